@@ -1,0 +1,272 @@
+"""Pulse fit of the filter benches filter_fast and filter_slow (their post script).
+
+    python3 -m truldi.fit [FILE] --fclk HZ --in-phase p1|p2 --out-phase p1|p2 [--phase-deg DEG]
+
+FILE (default $SIGNOFF_DIR/samples.txt) is written by the deck with ngspice
+`set wr_singlescale; set wr_vecnames; wrdata samples.txt vin vout vagnd vp1 vp2`: a header line
+`time vin vout vagnd vp1 vp2` (names may read v(NAME)) and rows of numbers at the simulator's time
+points. vin is the filter's input node, vout its output, vagnd the analog ground, vp1 and vp2 the
+two clock phases (0 to vdd).
+
+Sampling (`sample`). An edge of a phase is a falling crossing of half its high level (the phase's
+99th percentile), placed by linear interpolation. For the n-th falling edge t_n of the in-phase,
+u[n] = (vin - vagnd)(t_n - GUARD); y[n] = (vout - vagnd)(s_n - GUARD), where s_n is the first
+falling edge of the out-phase after t_n (within one clock). The clock period, the mean spacing of
+the in-phase edges, must be within 0.2% of 1/fclk, and every spacing within 5% of it.
+
+Model (`fit_arx`, `fit_model`). Equation-error (ARX) form of order 4 with a constant:
+    e[n] = y[n] + a1 y[n-1] + .. + a4 y[n-4] - (b0 u[n] + .. + b4 u[n-4]) - c,   n = 4 .. N-1,
+minimised in least squares (columns scaled to unit norm, numpy lstsq); a start transient is a free
+response of the same poles, which the AR part absorbs. This first pass is then repeated on the data
+prefiltered by the last pass's 1/A (Steiglitz-McBride), with four start-state terms d0..d3 in place
+of the first four rows, until A stops moving. Each pass is an equation-error fit; at convergence
+its equation error is the output error y - yhat. The passes are needed because the narrow band
+makes the plain ARX poles very sensitive to sample error (see `fit_model`).
+
+Figures (`analyse`), with b, a, c, d from the last pass:
+- fit_residual_pct = 100 rms(e[4..N-1]) / max_n |r[n]|: e is the last pass's equation error
+  (= the output error at convergence) and r = lfilter(b, a, u - median(u)) the fitted model's pulse
+  response to the sampled input from rest (median(u) is the input's rest level; the pulse takes one
+  sample of the run);
+- fc_err_pct, bw_err_pct, gain_db, selectivity_db, fc_hz, bw_hz: truldi.figures on B/A;
+- phase_deg = angle of H(fc), H = B/A, in (-180, 180]; polarity = +1 if cos(phase_deg - DEG) > 0,
+  else -1, where DEG (--phase-deg, default 0) is the design's phase at the centre: an inverted
+  output reads -1 and the run fails on it (a clock of delay moves the phase by 36 deg only);
+- offset_mv = 1000 mean over the last 100 samples of (y - m), in mV relative to vagnd, where m is the
+  fitted model's response: its output (B u + c + sum d_k delta_k)/A less its equilibrium c / A(1),
+  that is the forced response to u plus the free response from the start state.
+
+No figure is printed, and the exit status is 1, for: a missing, unreadable or garbled file (header,
+column count, a non-numeric or non-finite entry, time running back, fewer than MIN_SAMPLES samples,
+no clock edges, a clock period off 1/fclk), a stuck output (pulse response below FLOOR_V, or a
+singular fit), an unstable fitted model, a residual over 1%, or polarity -1. With a residual
+over 1% the residual line alone is printed before the error.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+
+import numpy as np
+from scipy.signal import lfilter
+
+from truldi.figures import figures
+
+COLUMNS = ("time", "vin", "vout", "vagnd", "vp1", "vp2")
+GUARD = 0.5e-9        # s: samples are taken this long before a falling edge
+ORDER = 4
+MIN_SAMPLES = 200     # the run is 400 clocks; the offset uses the last 100
+OFFSET_SAMPLES = 100
+FLOOR_V = 0.1e-3      # a pulse response below this is a stuck output
+MAX_RESIDUAL_PCT = 1.0
+MAX_PASSES = 50
+PERIOD_TOL = 2e-3     # mean clock period against 1/fclk
+SPACING_TOL = 0.05    # each edge spacing against the mean period
+
+
+class FitError(Exception):
+    """The run gives no figures."""
+
+
+def read_samples(path: str) -> dict:
+    """Parse an ngspice wrdata file into {name: array}; FitError on anything garbled."""
+    if not os.path.isfile(path):
+        raise FitError(f"no file {path}")
+    try:
+        with open(path, encoding="ascii") as fh:
+            lines = [ln for ln in fh.read().splitlines() if ln.strip()]
+    except (OSError, UnicodeDecodeError) as exc:
+        raise FitError(f"cannot read {path}: {exc}") from exc
+    if not lines:
+        raise FitError(f"{path} is empty")
+    names = tuple(nm[2:-1] if nm.lower().startswith("v(") and nm.endswith(")") else nm
+                  for nm in lines[0].lower().split())
+    if names != COLUMNS:
+        raise FitError(f"header {lines[0].strip()!r} is not {' '.join(COLUMNS)!r}")
+    rows = []
+    for k, ln in enumerate(lines[1:], start=2):
+        fields = ln.split()
+        if len(fields) != len(COLUMNS):
+            raise FitError(f"line {k}: {len(fields)} fields, expected {len(COLUMNS)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError as exc:
+            raise FitError(f"line {k}: not a number ({exc})") from exc
+    data = np.array(rows, dtype=float).reshape(-1, len(COLUMNS))
+    if not np.all(np.isfinite(data)):
+        raise FitError("non-finite entry")
+    if data.shape[0] < 2:
+        raise FitError(f"{data.shape[0]} data rows")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise FitError("time is not increasing")
+    return {nm: data[:, i] for i, nm in enumerate(COLUMNS)}
+
+
+def falling_edges(t: np.ndarray, v: np.ndarray) -> np.ndarray:
+    """Times where v falls through half its high level (its 99th percentile), interpolated."""
+    hi = np.percentile(v, 99)
+    th = hi / 2
+    if not hi > 0 or np.min(v) > th:
+        return np.array([])
+    k = np.nonzero((v[:-1] >= th) & (v[1:] < th))[0]
+    return t[k] + (v[k] - th) * (t[k + 1] - t[k]) / (v[k] - v[k + 1])
+
+
+def sample(d: dict, fclk: float, in_phase: str, out_phase: str):
+    """Sampled input u[n] and output y[n], both relative to vagnd (V); FitError on a bad clock."""
+    if in_phase == out_phase:
+        raise FitError("the input and the output must be sampled on different phases")
+    t = d["time"]
+    te = falling_edges(t, d["v" + in_phase])
+    to = falling_edges(t, d["v" + out_phase])
+    if te.size < 3 or to.size < 3:
+        raise FitError("no clock edges")
+    period = float(np.mean(np.diff(te)))
+    if abs(period * fclk - 1) > PERIOD_TOL:
+        raise FitError(f"clock period {period:.6e} s is off 1/fclk ({1 / fclk:.6e} s) by over 0.2%")
+    if np.any(np.abs(np.diff(te) / period - 1) > SPACING_TOL):
+        raise FitError("uneven in-phase edges")
+    k = np.searchsorted(to, te, side="right")     # first out-phase edge after each in-phase edge
+    ok = k < to.size
+    te, so = te[ok], to[k[ok]]
+    if np.any(so - te > period):
+        raise FitError("an out-phase edge is missing within a clock of an in-phase edge")
+    if te.size and te[0] - GUARD < t[0]:
+        te, so = te[1:], so[1:]
+    u = np.interp(te - GUARD, t, d["vin"] - d["vagnd"])
+    y = np.interp(so - GUARD, t, d["vout"] - d["vagnd"])
+    if u.size < MIN_SAMPLES:
+        raise FitError(f"{u.size} samples, fewer than {MIN_SAMPLES}")
+    return u, y
+
+
+def fit_arx(u: np.ndarray, y: np.ndarray, a_pre=None, order: int = ORDER):
+    """One equation-error least-squares fit on the data prefiltered by 1/a_pre (None: no prefilter).
+
+    With f = 1/a_pre, yf = f y, uf = f u, regressors over n = 0..N-1 (samples before 0 taken as 0):
+        yf[n] = -sum_k a_k yf[n-k] + sum_k b_k uf[n-k] + c (f 1)[n] + sum_{k<order} d_k (f delta_k)[n]
+    where delta_k is a unit sample at n = k. The d_k absorb the first `order` rows (the unknown
+    state at the start), so with no prefilter this is the plain ARX fit over n >= order.
+    Columns are scaled to unit norm before numpy lstsq. Returns b, a (a[0] = 1), c, d and the
+    equation error e[n] for n = order..N-1.
+    """
+    n_s = y.size
+    pre = (lambda x: x) if a_pre is None else (lambda x: lfilter([1.0], a_pre, x))
+    lag = lambda x, k: np.concatenate([np.zeros(k), x[:n_s - k]])  # noqa: E731
+    yf, uf = pre(y), pre(u)
+    cols = ([-lag(yf, k) for k in range(1, order + 1)] + [lag(uf, k) for k in range(order + 1)]
+            + [pre(np.ones(n_s))] + [pre(np.eye(1, n_s, k)[0]) for k in range(order)])
+    m = np.column_stack(cols)
+    scale = np.linalg.norm(m, axis=0)
+    if np.any(scale == 0):
+        raise FitError("singular fit: a regressor is zero")
+    theta, _, rank, sv = np.linalg.lstsq(m / scale, yf, rcond=None)
+    if rank < m.shape[1] or sv[-1] < 1e-10 * sv[0]:
+        raise FitError("singular fit (stuck output?)")
+    theta = theta / scale
+    a = np.concatenate([[1.0], theta[:order]])
+    b = theta[order:2 * order + 1]
+    c = float(theta[2 * order + 1])
+    d = theta[2 * order + 2:]
+    return b, a, c, d, (yf - m @ theta)[order:]
+
+
+def fit_model(u: np.ndarray, y: np.ndarray, order: int = ORDER):
+    """Iteratively prefiltered equation-error fit (Steiglitz-McBride).
+
+    The first pass is the plain ARX fit. Each further pass refits with the data prefiltered by the
+    previous pass's 1/A (its poles reflected inside the unit circle if any lies outside), until
+    the coefficients of A change by less than 1e-10 (at most MAX_PASSES passes). At convergence the
+    equation error equals the output error y - yhat, which the plain ARX fit amplifies by about
+    |[1 a1 .. a4]| (6.5 for the nominal filter) and which biases its poles: 3 uV rms of sample error
+    on a 9 mV response moves its bandwidth by some 80% (tests/test_fit.py).
+    Returns b, a, c, d, e and the number of passes.
+    """
+    b, a, c, d, e = fit_arx(u, y, None, order)
+    for k in range(2, MAX_PASSES + 1):
+        p = np.roots(a)
+        p = np.where(np.abs(p) >= 1, 1 / np.conj(p), p)
+        b, a_new, c, d, e = fit_arx(u, y, np.real(np.poly(p)), order)
+        done = np.max(np.abs(a_new - a)) < 1e-10
+        a = a_new
+        if done:
+            return b, a, c, d, e, k
+    raise FitError(f"the fit did not converge in {MAX_PASSES} passes")
+
+
+def model_output(b, a, c, d, u):
+    """The fitted model's whole output: (B u + c + sum_k d_k delta_k) / A, from rest before n = 0."""
+    drive = c * np.ones(u.size)
+    drive[:len(d)] += d
+    return lfilter(b, a, u) + lfilter([1.0], a, drive)
+
+
+def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0) -> dict:
+    """All figures from the sampled input and output (V, relative to vagnd); see the module doc.
+
+    Raises FitError for a stuck output or an unstable model. The residual is returned, not judged.
+    """
+    if np.ptp(y) < FLOOR_V:
+        raise FitError(f"stuck output: swing {1e3 * np.ptp(y):.4f} mV below {1e3 * FLOOR_V} mV")
+    b, a, c, d, e, _ = fit_model(u, y)
+    if np.max(np.abs(np.roots(a))) >= 1:
+        raise FitError("unstable fitted model")
+    r = lfilter(b, a, u - np.median(u))
+    peak = float(np.max(np.abs(r)))
+    if peak < FLOOR_V:
+        raise FitError(f"stuck output: pulse response {1e3 * peak:.4f} mV below {1e3 * FLOOR_V} mV")
+    out = {"fit_residual_pct": 100 * float(np.sqrt(np.mean(e ** 2))) / peak}
+    try:
+        f = figures(b, a, fclk)
+    except ValueError as exc:
+        raise FitError(f"fitted model: {exc}") from exc
+    out.update({k: f[k] for k in ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db",
+                                  "fc_hz", "bw_hz")})
+    zi = np.exp(-2j * np.pi * f["fc_hz"] / fclk)
+    hc = np.polyval(b[::-1], zi) / np.polyval(a[::-1], zi)
+    out["phase_deg"] = float(np.degrees(np.angle(hc)))
+    out["polarity"] = 1 if np.cos(np.radians(out["phase_deg"] - phase_deg)) > 0 else -1
+    y_off = c / float(np.sum(a))
+    tail = (y - model_output(b, a, c, d, u))[-OFFSET_SAMPLES:]
+    out["offset_mv"] = 1e3 * (y_off + float(np.mean(tail)))
+    return out
+
+
+PRINT_ORDER = ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db", "offset_mv",
+               "fit_residual_pct", "fc_hz", "bw_hz", "polarity", "phase_deg")
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="python3 -m truldi.fit", description=__doc__.split("\n")[0])
+    p.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/samples.txt)")
+    p.add_argument("--fclk", type=float, required=True, help="clock frequency, Hz")
+    p.add_argument("--in-phase", choices=("p1", "p2"), required=True)
+    p.add_argument("--out-phase", choices=("p1", "p2"), required=True)
+    p.add_argument("--phase-deg", type=float, default=0.0,
+                   help="the design's phase of H at the centre, deg (default 0)")
+    args = p.parse_args(argv)
+    try:
+        path = args.file
+        if path is None:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise FitError("no FILE given and SIGNOFF_DIR is not set")
+            path = os.path.join(os.environ["SIGNOFF_DIR"], "samples.txt")
+        u, y = sample(read_samples(path), args.fclk, args.in_phase, args.out_phase)
+        res = analyse(u, y, args.fclk, args.phase_deg)
+        if res["fit_residual_pct"] > MAX_RESIDUAL_PCT:
+            print(f"fit_residual_pct = {res['fit_residual_pct']:.6g}")
+            raise FitError(f"residual over {MAX_RESIDUAL_PCT}% of the peak: no figures")
+        if res["polarity"] != 1:
+            raise FitError(f"polarity -1: phase {res['phase_deg']:.1f} deg at the centre, over 90 "
+                           f"deg from the design's {args.phase_deg:g} deg (inverted output?)")
+    except FitError as exc:
+        print(f"fit error: {exc}")
+        return 1
+    for k in PRINT_ORDER:
+        print(f"{k} = {res[k]:.9g}" if isinstance(res[k], float) else f"{k} = {res[k]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
