@@ -24,3 +24,40 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# ---- The check that CI runs (README.md; .ci/run calls it) ----
+# make test: netlist the leaves, run pytest, run `signoff run` on each configuration in signoff/,
+# then print signoff/pending. Each step runs in order and the first failure stops it.
+# SIGNOFF_FLAGS passes options to `signoff run`, e.g. make test SIGNOFF_FLAGS=-j3 (default: all cores).
+SIGNOFF ?= signoff
+SIGNOFF_FLAGS ?=
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
+.PHONY: pending
+
+test:
+	$(MAKE) --no-print-directory netlist
+	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+# pytest's exit code stands; exit 5 (no test collected) is a failure with its own message.
+pytest:
+	@echo "== pytest"
+	$(PYTHON) -m pytest -q tests; rc=$$?; \
+	  if [ $$rc -eq 5 ]; then echo "pytest collected no tests: failing"; fi; exit $$rc
+
+# The verdict is signoff's: exit 0 for SIGNOFF PASS or SIGNOFF OPEN, non-zero for FAIL or ERROR.
+# Its whole output is printed, so its last line (the verdict) stays visible.
+signoff: netlist
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/ (signoff/*.toml other than *.limits.toml)"; exit 1; }
+	@for c in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $(SIGNOFF_FLAGS) $$c"; \
+	  $(SIGNOFF) run $(SIGNOFF_FLAGS) $$c || { echo "== $$c: signoff exited non-zero"; exit 1; }; \
+	done
+
+# The open items: every row, cell and fault of the specification not yet met or built.
+pending:
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
+	@echo "== signoff/pending: items not yet met or built"
+	@cat signoff/pending

@@ -247,10 +247,16 @@ def test_slow_mode(tmp_path, base):
         assert figs[k] == pytest.approx(base[0][k], abs=1e-3)
 
 
-def test_same_phase_fails(tmp_path):
+def test_same_phase(tmp_path, base):
+    """Input and output both read at the same phase's edges (the filter benches read both at the
+    end of phase 1): the same edge for both. Centre, bandwidth and gain are unchanged; the
+    synthetic input, held over its own phase, is read half a clock later here."""
     write_run(tmp_path / "samples.txt", pulse(), response(*h0()))
     rc, figs, out = run_cli(tmp_path, phases=("p2", "p2"))
-    assert rc != 0 and not figs, out
+    assert rc == 0, out
+    assert figs["fc_hz"] / base[1]["fc_hz"] - 1 == pytest.approx(0, abs=2e-4)
+    assert figs["bw_hz"] / base[1]["bw_hz"] - 1 == pytest.approx(0, abs=1e-3)
+    assert figs["gain_db"] == pytest.approx(base[1]["gain_db"], abs=0.01)
 
 
 def test_sample_error_plain_arx_vs_passes():

@@ -2,35 +2,81 @@
 
 Signal path (architecture, "Signal path"; reference "Monolithic IF filter in SC technique",
 section 2.1 and Table I, Fig. 7c for the bilinear terminations):
-  * doubly terminated second-order 0.1 dB Chebyshev lowpass, series L then shunt C;
-  * lowpass to bandpass at f0 = fclk/10, prewarped through the LDI map
-    s <-> fclk (z^1/2 - z^-1/2), i.e. Omega = 2 fclk sin(pi f / fclk);
-  * four integrators: I1 (L1 current, out i1), I2 (C1 voltage), I3 (C2 voltage, the output v2),
-    I4 (L2 current). I1 and I4 transfer in phase 2, I2 and I3 in phase 1;
-  * each bilinear termination -(G/2)(v[n] + v[n-1]) is built as an inverting own-output branch G
-    on an integrating capacitor reduced by G/2: the same charge equation, and stray-insensitive.
+
+* doubly terminated second-order 0.1 dB Chebyshev lowpass, series L then shunt C (RS = 1);
+* lowpass to bandpass at fclk/10, prewarped through the LDI map s <-> fclk (z^1/2 - z^-1/2),
+  i.e. Omega = 2 fclk sin(pi f / fclk); the edges handed to the prototype are then trimmed so that
+  the exact charge model has its -3 dB edges at the nominal frequencies;
+* four integrators, each an OTA with integrating capacitor Ck:
+    I1 = L1 current (out i1), I2 = C1 voltage, I3 = C2 voltage (out v2 = filter output),
+    I4 = L2 current; I1 and I4 transfer in phase 2, I2 and I3 in phase 1;
+* a bilinear termination -(G/2)(v[n] + v[n-1]) is an inverting own-output branch G on an
+  integrating capacitor reduced by G/2: the same charge equation, and stray-insensitive;
+* the state of I4 is negated, so that both resonators have the same form: the L integrator takes
+  the C integrator's output through an inverting branch, the C integrator takes the L integrator's
+  output through a non-inverting one.
+
+Finite-gain compensation (reference, section 3.2; architecture, "Finite-gain compensation"): in each
+resonator one unity-gain buffer copies the virtual ground of the L integrator while it holds
+(phase 1) and that of the C integrator while it holds (phase 2). Every input capacitor of an
+integrator rests on the buffer output while its integrator holds, so it arrives at the transfer
+already at the virtual-ground voltage: charge transfer is complete (no phase error, eq. 19b).
+Cc charges to the L integrator's virtual-ground voltage in phase 1 (top plate on the buffer, bottom
+plate on agnd) and in phase 2 its top plate joins the C integrator's virtual ground while its bottom
+plate goes to the buffer (now at that same virtual ground): the charge Cc x_L enters the C
+integrator during its hold phase, which is the moment the L integrator reads it, and cancels the
+loop's amplitude error. The wiring was found by a search over all four-switch wirings of one
+capacitor on the nodes {both virtual grounds, buffer, agnd} with the exact charge equations below,
+scored over A = 100 to 10^4 (see tests/test_design.py); a buffer on one virtual ground alone left
+Q -16% at A = 100 for every wiring (docs/failures.md).
+
 Every figure here comes from the exact charge equations of truldi.scnet.
 """
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import optimize
 
+from truldi.figures import figures_of
 from truldi.scnet import SCNet
 
 F_CLK_FAST = 4.65e6
 F_CLK_SLOW = 2.325e6
 BW_RATIO = 155.0          # nominal -3 dB bandwidth = fclk / 155 (30 kHz at 4.65 MHz)
 RIPPLE_DB = 0.1
+SWING = 1.5               # internal peak over output at the centre: agnd +-0.3 V for 200 mV peak
+UNIT_FF = 19.85           # cap_mim_m3_1, 3 x 3 um drawn: 2 fF/um^2 x (3.15 um)^2 (kit model)
+MIN_UNITS = 3             # smallest capacitor (design review R2)
+CPAR = 0.12               # virtual-ground parasitic over Ck: OTA input, buffer input, switches, wires
+CIN_BUF = 0.015           # buffer input capacitance over Ck (about 40 fF)
+
+PHASE = {1: 2, 2: 1, 3: 1, 4: 2}          # phase in which each integrator transfers
+RESONATORS = {"in": (1, 2), "out": (4, 3)}  # (L integrator, C integrator)
+FLIP = (4,)                               # negated state variables
+# sign of each branch (dest, src) in the analog equations with RS = 1:
+#   L1 s i1 = vs - i1 - vc1 - v2 ; C1 s vc1 = i1 ; C2 s v2 = i1 - il2 - v2/RL ; L2 s il2 = v2
+SIGNS = {(1, "in"): +1, (1, 2): -1, (1, 3): -1, (1, 1): -1,
+         (2, 1): +1,
+         (3, 1): +1, (3, 4): -1, (3, 3): -1,
+         (4, 3): +1}
+NAMES = {1: "L1", 2: "C1", 3: "C2", 4: "L2"}
+
+
+def branch_sign(d, s):
+    sign = SIGNS[(d, s)]
+    if s != "in" and s != d and ((d in FLIP) != (s in FLIP)):
+        sign = -sign
+    return sign
 
 
 # ---------------------------------------------------------------- prototype
 def chebyshev_g(n: int = 2, ripple_db: float = RIPPLE_DB):
-    """g-values of the doubly terminated Chebyshev lowpass (Matthaei, Young and Jones' recursion).
-    Returns g1..gn and the load g(n+1) (RL/RS), RS = 1."""
+    """g-values of the doubly terminated Chebyshev lowpass (the classical recursion).
+    Returns [g1..gn] and the load g(n+1) = RL/RS, with RS = 1."""
     beta = math.log(1.0 / math.tanh(ripple_db / 17.37))
     gam = math.sinh(beta / (2 * n))
     a = [math.sin((2 * k - 1) * math.pi / (2 * n)) for k in range(1, n + 1)]
@@ -38,15 +84,12 @@ def chebyshev_g(n: int = 2, ripple_db: float = RIPPLE_DB):
     g = [2 * a[0] / gam]
     for k in range(2, n + 1):
         g.append(4 * a[k - 2] * a[k - 1] / (b[k - 2] * g[-1]))
-    if n % 2:
-        gl = 1.0
-    else:
-        gl = 1.0 / math.tanh(beta / 4) ** 2
+    gl = 1.0 if n % 2 else 1.0 / math.tanh(beta / 4) ** 2
     return g, gl
 
 
 def prototype_response(w, g=None, gl=None):
-    """V2/Vs of the lowpass ladder Vs - RS(=1) - series L=g1 - shunt C=g2 || RL=gl."""
+    """V2/Vs of the lowpass ladder: Vs - RS(=1) - series L=g1 - shunt C=g2 || RL=gl."""
     if g is None:
         g, gl = chebyshev_g()
     s = 1j * np.asarray(w, dtype=float)
@@ -57,121 +100,114 @@ def prototype_response(w, g=None, gl=None):
 def band_ratio(g=None, gl=None):
     """-3 dB band over ripple band of the lowpass prototype (about 1.943)."""
     h0 = np.max(np.abs(prototype_response(np.linspace(0, 1, 2001), g, gl)))
-    f = lambda w: abs(prototype_response([w], g, gl)[0]) - h0 / math.sqrt(2)
+    f = lambda w: abs(prototype_response([w], g, gl)[0]) - h0 / math.sqrt(2)  # noqa: E731
     return optimize.brentq(f, 1.0, 5.0)
 
 
-# ---------------------------------------------------------------- leapfrog
-@dataclass
-class Caps:
-    """Capacitors in units of one integrator's own scale, as ratios to each Ck (floats) or counts."""
-    ck: dict          # integrating capacitor of I1..I4 (physical, after the bilinear reduction)
-    branch: dict      # (dest, src) -> capacitor; src 'in' is the filter input, src == dest a termination
-
-    def scaled(self, k):
-        return Caps({i: v * k for i, v in self.ck.items()}, {b: v * k for b, v in self.branch.items()})
+def nominal_edges(fclk):
+    f0, bw = fclk / 10, fclk / BW_RATIO
+    fl = -bw / 2 + math.sqrt(bw * bw / 4 + f0 * f0)
+    return fl, fl + bw
 
 
-# sign of each branch into its integrator (analog equations, RS = 1):
-#   L1 s i1 = vs - i1 - vc1 - v2 ; C1 s vc1 = i1 ; C2 s v2 = i1 - il2 - v2/RL ; L2 s il2 = v2
-SIGNS = {(1, "in"): +1, (1, 2): -1, (1, 3): -1, (1, 1): -1,
-         (2, 1): +1,
-         (3, 1): +1, (3, 4): -1, (3, 3): -1,
-         (4, 3): +1}
-PHASE = {1: 2, 2: 1, 3: 1, 4: 2}     # phase in which each integrator transfers
-
-
-def ideal_design(fclk=F_CLK_FAST, f_edges=None, swing=1.5):
-    """Capacitor ratios (Ck = 1 for each integrator) from the prewarped prototype.
-
-    f_edges: the -3 dB edges the prototype is mapped to (default: the nominal edges).
-    swing: peak of each internal integrator output over the passband, relative to the output
-    at the centre (0.3 V against 0.2 V)."""
+def bandpass_elements(fclk, f_edges):
+    """Prewarped bandpass elements (RS = 1): L1, C1 (series), C2, L2 (shunt), RL, and the loaded Q."""
     g, gl = chebyshev_g()
-    f0 = fclk / 10
-    if f_edges is None:
-        bw = fclk / BW_RATIO
-        fl = -bw / 2 + math.sqrt(bw * bw / 4 + f0 * f0)
-        f_edges = (fl, fl + bw)
     om = [2 * fclk * math.sin(math.pi * f / fclk) for f in f_edges]
     w0 = math.sqrt(om[0] * om[1])
     br = (om[1] - om[0]) / band_ratio(g, gl)
     L1, C1 = g[0] / br, br / (g[0] * w0 * w0)
     C2, L2 = g[1] / br, br / (g[1] * w0 * w0)
-    X = {1: L1 * fclk, 2: C1 * fclk, 3: C2 * fclk, 4: L2 * fclk}
+    return dict(L1=L1, C1=C1, C2=C2, L2=L2, RL=gl, w0=w0, q_loaded=w0 * L1)
+
+
+# ---------------------------------------------------------------- capacitors
+@dataclass
+class Caps:
+    """Capacitors of the filter, in any unit: ck[k] the integrating capacitor of integrator k
+    (physical, after the bilinear reduction), branch[(dest, src)] each input capacitor (src 'in'
+    is the filter input, src == dest a termination), cc[res] each compensation capacitor."""
+    ck: dict
+    branch: dict
+    cc: dict = field(default_factory=dict)
+
+    def ratios(self):
+        """Every capacitor over the integrating capacitor of the integrator it belongs to."""
+        r = {f"ck{k}": 1.0 for k in self.ck}
+        for (d, s), v in self.branch.items():
+            r[f"c{d}_{s}"] = v / self.ck[d]
+        for res, v in self.cc.items():
+            r[f"cc_{res}"] = v / self.ck[RESONATORS[res][1]]
+        return r
+
+
+def _caps_from(X, alpha, gl):
     coef = {(1, "in"): 1.0, (1, 2): 1.0, (1, 3): 1.0, (1, 1): 1.0, (2, 1): 1.0,
             (3, 1): 1.0, (3, 4): 1.0, (3, 3): 1.0 / gl, (4, 3): 1.0}
-    # scaling: alpha[k] multiplies state k; the output alpha[3] sets 0 dB at the centre
-    alpha = {k: 1.0 for k in (1, 2, 3, 4)}
-    alpha["in"] = 1.0
-    caps = _caps_from(X, coef, alpha)
-    net = build_net(caps)
-    fgrid = np.linspace(f0 - 3 * (f_edges[1] - f_edges[0]), f0 + 3 * (f_edges[1] - f_edges[0]), 601)
-    for _ in range(3):
-        h = {k: np.abs(net_response(net, fgrid, fclk, node=f"out{k}")) for k in (1, 2, 3, 4)}
-        hc = abs(net_response(net, [math.sqrt(f_edges[0] * f_edges[1])], fclk, node="out3")[0])
-        alpha[3] /= hc
-        for k in (1, 2, 4):
-            alpha[k] *= swing * hc / h[k].max() if False else 1.0
-        caps = _caps_from(X, coef, alpha)
-        net = build_net(caps)
-    # internal swings: each internal state peaks at `swing` times the output at the centre
-    for _ in range(3):
-        hc = abs(net_response(net, [math.sqrt(f_edges[0] * f_edges[1])], fclk, node="out3")[0])
-        for k in (1, 2, 4):
-            hk = np.abs(net_response(net, fgrid, fclk, node=f"out{k}")).max()
-            alpha[k] *= swing * hc / hk
-        caps = _caps_from(X, coef, alpha)
-        net = build_net(caps)
-    return caps
-
-
-def _caps_from(X, coef, alpha):
-    ck, br = {}, {}
+    br = {}
     for (d, s), c in coef.items():
-        src = alpha["in"] if s == "in" else alpha[s]
-        br[(d, s)] = c * alpha[d] / (src * X[d])
-    for k in (1, 2, 3, 4):
-        # bilinear: the integrating capacitor less half of the termination branch
-        ck[k] = 1.0 - br.get((k, k), 0.0) / 2
+        br[(d, s)] = c * alpha[d] / (alpha[s] * X[d])
+    ck = {k: 1.0 - br.get((k, k), 0.0) / 2 for k in (1, 2, 3, 4)}
     return Caps(ck, br)
 
 
+def ideal_design(fclk=F_CLK_FAST, f_edges=None, swing=SWING, cc=None):
+    """Capacitor ratios from the prewarped prototype, scaled so that the output has 0 dB at the
+    centre and each internal integrator output peaks at `swing` times the output at the centre."""
+    f_edges = f_edges or nominal_edges(fclk)
+    e = bandpass_elements(fclk, f_edges)
+    X = {1: e["L1"] * fclk, 2: e["C1"] * fclk, 3: e["C2"] * fclk, 4: e["L2"] * fclk}
+    alpha = {1: 1.0, 2: 1.0, 3: 1.0, 4: 1.0, "in": 1.0}
+    fc = math.sqrt(f_edges[0] * f_edges[1])
+    bw = f_edges[1] - f_edges[0]
+    grid = np.linspace(fc - 4 * bw, fc + 4 * bw, 801)
+    for _ in range(4):
+        caps = _caps_from(X, alpha, e["RL"])
+        net = build_net(caps, comp=False)
+        hc = abs(response(net, [fc], fclk)[0])
+        alpha["in"] *= hc
+        for k in (1, 2, 4):
+            hk = np.abs(response(net, grid, fclk, node=f"out{k}")).max()
+            alpha[k] *= swing * hc / hk
+    caps = _caps_from(X, alpha, e["RL"])
+    caps.cc = dict(cc) if cc else {"in": 1.9, "out": 1.36}
+    return caps
+
+
 # ---------------------------------------------------------------- the charge model
-@dataclass
-class Compensation:
-    """Finite-gain compensation of one resonator: a buffer copies the virtual ground of
-    integrator `sense`; Cc's top plate meets the virtual ground of `inject` in phase `p_top`
-    (else agnd), its bottom plate meets the buffer output in phase `p_bot` (else agnd)."""
-    sense: int
-    inject: int
-    cc: float
-    p_top: int
-    p_bot: int
-    complete: bool = True     # the sensed integrator's input capacitors rest on the buffer output
-    wiring: tuple = ()        # general form: (plate 't'|'b', phase, node) for each switch
-    shared: bool = False      # buffer input on vg(sense) while `sense` holds, on vg(inject) while it holds
-    cin: float = 0.01         # buffer input capacitance, as a share of Ck
-
-
-def build_net(caps: Caps, gain=None, comp=(), buf_gain=1.0, cpar=0.0, flip=(), short=()):
-    """The filter as an SCNet. gain: dict of OTA gains (default 1e7, near ideal); cpar: parasitic
-    of each virtual ground to agnd, as a share of that integrator's Ck (OTA input, wiring)."""
+def build_net(caps: Caps, gain=None, comp=True, buf_gain=1.0, cpar=0.0, cin=CIN_BUF, short_cc=()):
+    """The filter as an SCNet. gain: dict of OTA gains by integrator (default 1e7, near ideal).
+    comp: the finite-gain compensation present (buffers, resting on the buffer, Cc).
+    cpar: parasitic of each virtual ground to agnd, as a share of its Ck."""
     gain = gain or {}
     n = SCNet()
     n.source("in", 0)
     for k in (1, 2, 3, 4):
         vg, out = f"vg{k}", f"out{k}"
         n.cap(f"ck{k}", vg, out, caps.ck[k])
-        n.amp(f"ota{k}", "agnd", vg, out, gain.get(k, 1e7))
+        n.amp(f"ota_{NAMES[k]}", "agnd", vg, out, gain.get(k, 1e7))
         if cpar:
             n.cap(f"cp{k}", vg, "agnd", cpar * caps.ck[k])
-    rest = {c.sense: f"buf{j}" for j, c in enumerate(comp) if c.complete}
-    rest.update({c.inject: f"buf{j}" for j, c in enumerate(comp) if c.shared})
+    rest = {}
+    if comp:
+        for res, (kl, kc) in RESONATORS.items():
+            bo, bi = f"buf_{res}", f"bin_{res}"
+            rest[kl] = rest[kc] = bo
+            n.cap(f"cin_{res}", bi, "agnd", cin * caps.ck[kc])
+            n.switch(bi, f"vg{kl}", 3 - PHASE[kl])     # copies the L integrator while it holds
+            n.switch(bi, f"vg{kc}", 3 - PHASE[kc])     # and the C integrator while it holds
+            n.buffer(f"buf_{res}", bi, bo, buf_gain)
+            t, b = f"cct_{res}", f"ccb_{res}"
+            n.cap(f"cc_{res}", t, b, caps.cc[res])
+            # phase in which the L integrator holds: Cc samples its virtual ground
+            ph = 3 - PHASE[kl]
+            n.switch(t, bo, ph)
+            n.switch(b, "agnd", ph)
+            # the other phase (the C integrator holds): the charge goes into its virtual ground
+            n.switch(t, f"vg{kc}", 3 - ph)
+            n.switch(b, bo, 3 - ph)
     for (d, s), c in caps.branch.items():
-        sign = SIGNS[(d, s)]
-        if s != "in" and s != d and ((d in flip) != (s in flip)):
-            sign = -sign      # a negated state variable swaps inverting and non-inverting branches
+        sign = branch_sign(d, s)
         src = "in" if s == "in" else f"out{s}"
         t, b = f"t{d}_{s}", f"b{d}_{s}"
         n.cap(f"c{d}_{s}", t, b, c)
@@ -184,32 +220,184 @@ def build_net(caps: Caps, gain=None, comp=(), buf_gain=1.0, cpar=0.0, flip=(), s
             n.switch(b, "agnd", po)
         else:              # non-inverting: bottom plate samples the source in the other phase
             n.switch(b, src, po)
-            # complete discharge: the bottom plate meets the virtual ground too during the transfer
-            n.switch(b, f"vg{d}" if d in short else "agnd", pt)
-    for j, c in enumerate(comp):
-        bo = f"buf{j}"
-        if c.shared:
-            bi = f"bin{j}"
-            n.cap(f"cin{j}", bi, "agnd", c.cin)
-            n.switch(bi, f"vg{c.sense}", 3 - PHASE[c.sense])
-            n.switch(bi, f"vg{c.inject}", 3 - PHASE[c.inject])
-            n.buffer(f"buf{c.sense}{c.inject}", bi, bo, buf_gain)
-        else:
-            n.buffer(f"buf{c.sense}", f"vg{c.sense}", bo, buf_gain)
-        t, b = f"tc{j}", f"bc{j}"
-        n.cap(f"cc{j}", t, b, c.cc)
-        if c.wiring:
-            for plate, ph, node in c.wiring:
-                node = {"buf": bo, "vgs": f"vg{c.sense}", "vgi": f"vg{c.inject}",
-                        "outs": f"out{c.sense}", "outi": f"out{c.inject}"}.get(node, node)
-                n.switch(t if plate == "t" else b, node, ph)
-            continue
-        n.switch(t, f"vg{c.inject}", c.p_top)
-        n.switch(t, "agnd", 3 - c.p_top)
-        n.switch(b, bo, c.p_bot)
-        n.switch(b, "agnd", 3 - c.p_bot)
+            n.switch(b, "agnd", pt)
     return n
 
 
-def net_response(net, freqs, fclk, node="out3"):
-    return net.response(node, freqs, fclk, phase=PHASE[int(node[-1])] if node.startswith("out") else 1)
+def response(net, freqs, fclk, node="out3"):
+    """Response from the input (held over the clock) to node `out{k}` at the end of its transfer."""
+    return net.response(node, freqs, fclk, phase=PHASE[int(node[-1])])
+
+
+def filter_figures(caps, fclk=F_CLK_FAST, **kw):
+    """The specification's figures of the charge model (truldi.figures definitions)."""
+    net = build_net(caps, **kw)
+    f0 = fclk / 10
+    grid = np.linspace(f0 - 160e3 * fclk / F_CLK_FAST, f0 + 160e3 * fclk / F_CLK_FAST, 1601)
+    return figures_of(lambda f: np.abs(response(net, f, fclk)), fclk, grid)
+
+
+# ---------------------------------------------------------------- resonators alone
+def resonator_caps(caps, res):
+    kl, kc = RESONATORS[res]
+    ks = (kl, kc)
+    return Caps(dict(caps.ck), {b: v for b, v in caps.branch.items() if b[0] in ks and b[1] in ks},
+                {res: caps.cc[res]})
+
+
+def resonator_pole(caps, res, gain=None, comp=True, **kw):
+    """f0 (in units of fclk/10) and Q of one resonator with its termination, from its poles."""
+    rc = resonator_caps(caps, res)
+    net = build_net(rc, gain=gain, comp=False, **kw) if not comp else _res_net(rc, res, gain, **kw)
+    p = net.poles()
+    p = p[np.imag(p) > 1e-9]
+    if p.size == 0:
+        raise ValueError("no complex pole pair")
+    p = p[np.argmax(np.abs(p))]
+    th = float(np.angle(p))
+    return th / (2 * np.pi) * 10, th / (-2 * math.log(abs(p))), float(abs(p))
+
+
+def _res_net(rc, res, gain, **kw):
+    # build_net with only this resonator's compensation
+    other = [r for r in RESONATORS if r != res]
+    full = Caps(rc.ck, rc.branch, {res: rc.cc[res], **{r: 1e-12 for r in other}})
+    return build_net(full, gain=gain, comp=True, **kw)
+
+
+def resonator_errors(caps, res, A, comp=True, **kw):
+    """Relative errors (%) of one resonator's f0 and Q at OTA gain A, against A near infinity."""
+    kl, kc = RESONATORS[res]
+    f_i, q_i, _ = resonator_pole(caps, res, comp=comp, **kw)
+    f_a, q_a, _ = resonator_pole(caps, res, gain={kl: A, kc: A}, comp=comp, **kw)
+    return 100 * (f_a / f_i - 1), 100 * (q_a / q_i - 1)
+
+
+def compensation_score(caps, res, gains=(100, 300, 1000, 10000), **kw):
+    """Largest f0 error over 0.1% and Q error over 1% for A in `gains` (<= 1 meets both)."""
+    e = np.array([resonator_errors(caps, res, A, **kw) for A in gains])
+    return max(np.max(np.abs(e[:, 0])) / 0.1, np.max(np.abs(e[:, 1])) / 1.0)
+
+
+# ---------------------------------------------------------------- trimming and rounding
+def trimmed_design(fclk=F_CLK_FAST, swing=SWING):
+    """Ratios whose charge model has its -3 dB edges at the nominal frequencies and 0 dB at the centre."""
+    fl, fu = nominal_edges(fclk)
+
+    def err(x):
+        caps = ideal_design(fclk, (fl * (1 + x[0]), fu * (1 + x[1])), swing)
+        f = filter_figures(caps, fclk, comp=False)
+        return [f["f_lo_hz"] / fl - 1, f["f_hi_hz"] / fu - 1]
+
+    sol = optimize.fsolve(err, [0.0, 0.0], xtol=1e-12)
+    return ideal_design(fclk, (fl * (1 + sol[0]), fu * (1 + sol[1])), swing)
+
+
+def round_caps(ratios: Caps, scales: dict, cc_units: dict):
+    """Integer unit counts for per-integrator scales (units of each Ck)."""
+    ck = {k: int(round(scales[k] * ratios.ck[k])) for k in ratios.ck}
+    br = {b: int(round(scales[b[0]] * v)) for b, v in ratios.branch.items()}
+    return Caps(ck, br, dict(cc_units))
+
+
+def _scale_candidates(ratios, k, lo=126, hi=180, keep=4):
+    vals = [ratios.ck[k]] + [v for b, v in ratios.branch.items() if b[0] == k]
+    smin = max(lo, MIN_UNITS / min(vals) * 0.999)
+    cands = []
+    for s in np.arange(math.ceil(smin), hi + 1):
+        err = sum(((round(s * v) - s * v) / (s * v)) ** 2 for v in vals)
+        if min(round(s * v) for v in vals) >= MIN_UNITS:
+            cands.append((err, int(s)))
+    cands.sort()
+    return [s for _, s in cands[:keep]]
+
+
+def best_cc(caps, res, **kw):
+    """Integer Cc (units) that minimises the compensation score of one resonator: a bounded
+    search on the continuous value, then the integers around it."""
+    def score(u):
+        return compensation_score(Caps(caps.ck, caps.branch, {**caps.cc, res: u}), res, **kw)
+    c0 = caps.cc[res]
+    o = optimize.minimize_scalar(score, bounds=(0.5 * c0, 2.0 * c0), method="bounded",
+                                 options={"xatol": 0.2})
+    cands = range(max(MIN_UNITS, int(o.x) - 2), int(o.x) + 4)
+    return min((score(u), u) for u in cands)[::-1]
+
+
+def rounding_score(caps, fclk=F_CLK_FAST):
+    """Largest rounding error over its budget (design review R2): centre 0.05%, bandwidth 1%,
+    gain 0.1 dB, from the charge model with ideal amplifiers."""
+    f = filter_figures(caps, fclk, comp=False)
+    return max(abs(f["fc_err_pct"]) / 0.05, abs(f["bw_err_pct"]) / 1.0, abs(f["gain_db"]) / 0.1)
+
+
+def unit_design(fclk=F_CLK_FAST, lo=126, hi=176, sweeps=3):
+    """Integer counts: a scale (units of Ck) per integrator, Ck between `lo` and `hi` units (2.5 to
+    3.5 pF) and no capacitor under MIN_UNITS, found by coordinate search on rounding_score (design
+    review R2); then each Cc for the compensation (with the virtual-ground parasitic CPAR)."""
+    r = trimmed_design(fclk)
+
+    def build(scales):
+        return round_caps(r, scales, {res: r.cc[res] * scales[RESONATORS[res][1]] for res in RESONATORS})
+
+    ranges = {}
+    for k in (1, 2, 3, 4):
+        vals = [v for b, v in r.branch.items() if b[0] == k]
+        smin = max(lo, math.ceil((MIN_UNITS - 0.5) / min(vals)))
+        ranges[k] = range(smin, hi + 1)
+    scales = {k: _scale_candidates(r, k, lo, hi, keep=1)[0] for k in (1, 2, 3, 4)}
+    best = rounding_score(build(scales))
+    for _ in range(sweeps):
+        for k in (1, 2, 3, 4):
+            for s in ranges[k]:
+                trial = {**scales, k: s}
+                sc = rounding_score(build(trial))
+                if sc < best:
+                    best, scales = sc, trial
+    caps = build(scales)
+    for res in RESONATORS:
+        caps.cc[res] = best_cc(caps, res, cpar=CPAR)[0]
+    return caps
+
+
+# Integer counts of the product (units of UNIT_FF), written out by unit_design() and kept here so
+# that the netlists, the tests and the model read one table. tests/test_design.py checks that
+# unit_design() still returns them and that spice/resonator_*.sp hold them.
+UNITS = Caps(ck={1: 173, 2: 128, 3: 136, 4: 138},
+             branch={(1, "in"): 10, (1, 2): 110, (1, 3): 6, (1, 1): 4, (2, 1): 77,
+                     (3, 1): 3, (3, 4): 59, (3, 3): 3, (4, 3): 124},
+             cc={"in": 264, "out": 207})
+
+
+def centre_phase_deg(caps=UNITS, fclk=F_CLK_FAST):
+    """Phase of the output over the input at the centre, both read at the end of phase 1 (the
+    filter benches' sampling): the design phase that the pulse fit checks its polarity against."""
+    net = build_net(caps, comp=False)
+    return float(np.degrees(np.angle(response(net, [fclk / 10], fclk)[0])))
+
+
+def offset_gains(caps, **kw):
+    """DC gain from each OTA's and buffer's input offset to the filter output (design review R5)."""
+    net = build_net(caps, **kw)
+    return net.dc_offsets("out3", phase=PHASE[3])
+
+
+def required_bandwidth(caps, fclk=F_CLK_FAST, t_usable=None, eps=1e-3, cpar=CPAR, cin=CIN_BUF):
+    """Unity-gain bandwidth each OTA needs from eq. 19c of the reference (section 3.1),
+    eps = exp(-2 pi B t / (1 + k)), with 1 + k taken from everything on its virtual ground in each
+    phase in which it must settle (design review R3). Returns {name: (phase, 1+k, B_Hz)}."""
+    if t_usable is None:
+        t_usable = 0.5 / fclk - 10e-9     # half period less non-overlap (<= 8 ns) and edges
+    out = {}
+    for k in (1, 2, 3, 4):
+        ck = caps.ck[k]
+        on_vg = {PHASE[k]: sum(v for b, v in caps.branch.items() if b[0] == k)}
+        res = [r for r, ks in RESONATORS.items() if k in ks][0]
+        kl, kc = RESONATORS[res]
+        hold = 3 - PHASE[k]
+        on_vg[hold] = cin * caps.ck[kc] + (caps.cc[res] if k == kc else 0.0)
+        for ph, c in on_vg.items():
+            onek = 1 + (c + cpar * ck) / ck
+            b = math.log(1 / eps) * onek / (2 * math.pi * t_usable)
+            out[f"{NAMES[k]}_ph{ph}"] = (ph, onek, b)
+    return out

@@ -22,7 +22,7 @@ from __future__ import annotations
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-__all__ = ["figures", "mag"]
+__all__ = ["figures", "figures_of", "mag"]
 
 
 def mag(b: np.ndarray, a: np.ndarray, f, fclk: float):
@@ -50,12 +50,23 @@ def figures(b, a, fclk: float, offset_hz: float = 100e3, n: int = 1 << 17) -> di
     if not 0 < offset_hz < f0:
         raise ValueError("offset_hz must lie in (0, fclk/10)")
 
-    h = lambda f: float(mag(b, a, f, fclk))  # noqa: E731
-    grid = np.linspace(0.0, fclk / 2.0, n + 1)
-    hg = mag(b, a, grid, fclk)
+    return figures_of(lambda f: mag(b, a, f, fclk), fclk, np.linspace(0.0, fclk / 2.0, n + 1), offset_hz)
+
+
+def figures_of(hmag, fclk: float, grid, offset_hz: float = 100e3) -> dict:
+    """The same figures for any response given as a magnitude function hmag(f) (vectorised, Hz),
+    searched on `grid` (ascending; the peak must lie strictly inside it). figures() calls this with
+    the whole band (0, fclk/2); the charge model of truldi.design calls it with a band around fclk/10."""
+    grid = np.asarray(grid, dtype=float)
+    n = grid.size - 1
+    f0 = fclk / 10.0
+    if not 0 < offset_hz < f0:
+        raise ValueError("offset_hz must lie in (0, fclk/10)")
+    h = lambda f: float(np.asarray(hmag(np.atleast_1d(f)))[0])  # noqa: E731
+    hg = np.asarray(hmag(grid), dtype=float)
     k = int(np.argmax(hg))
     if k == 0 or k == n or not np.isfinite(hg[k]) or hg[k] <= 0:
-        raise ValueError("no peak of |H| inside (0, fclk/2)")
+        raise ValueError("no peak of |H| inside the searched band")
     r = minimize_scalar(lambda f: -h(f), bounds=(grid[k - 1], grid[k + 1]), method="bounded",
                         options={"xatol": 1e-9 * fclk})
     fmax, hmax = (r.x, -r.fun) if -r.fun >= hg[k] else (grid[k], hg[k])

@@ -11,7 +11,8 @@ two clock phases (0 to vdd).
 Sampling (`sample`). An edge of a phase is a falling crossing of half its high level (the phase's
 99th percentile), placed by linear interpolation. For the n-th falling edge t_n of the in-phase,
 u[n] = (vin - vagnd)(t_n - GUARD); y[n] = (vout - vagnd)(s_n - GUARD), where s_n is the first
-falling edge of the out-phase after t_n (within one clock). The clock period, the mean spacing of
+falling edge of the out-phase at or after t_n (within one clock): with one phase for both, the same
+edge, which suits an output that settles in the phase in which the input is sampled. The clock period, the mean spacing of
 the in-phase edges, must be within 0.2% of 1/fclk, and every spacing within 5% of it.
 
 Model (`fit_arx`, `fit_model`). Equation-error (ARX) form of order 4 with a constant:
@@ -115,8 +116,6 @@ def falling_edges(t: np.ndarray, v: np.ndarray) -> np.ndarray:
 
 def sample(d: dict, fclk: float, in_phase: str, out_phase: str):
     """Sampled input u[n] and output y[n], both relative to vagnd (V); FitError on a bad clock."""
-    if in_phase == out_phase:
-        raise FitError("the input and the output must be sampled on different phases")
     t = d["time"]
     te = falling_edges(t, d["v" + in_phase])
     to = falling_edges(t, d["v" + out_phase])
@@ -127,7 +126,7 @@ def sample(d: dict, fclk: float, in_phase: str, out_phase: str):
         raise FitError(f"clock period {period:.6e} s is off 1/fclk ({1 / fclk:.6e} s) by over 0.2%")
     if np.any(np.abs(np.diff(te) / period - 1) > SPACING_TOL):
         raise FitError("uneven in-phase edges")
-    k = np.searchsorted(to, te, side="right")     # first out-phase edge after each in-phase edge
+    k = np.searchsorted(to, te, side="left")      # first out-phase edge at or after each in-phase edge
     ok = k < to.size
     te, so = te[ok], to[k[ok]]
     if np.any(so - te > period):

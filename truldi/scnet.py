@@ -150,15 +150,12 @@ class SCNet:
         P, Q, M1, N1 = self.period()
         o = self.nodes.index(out)
         n = P.shape[0]
-        z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) / fclk)
-        H = np.empty(z.shape, dtype=complex)
-        for i, zi in enumerate(z):
-            X = np.linalg.solve(zi * np.eye(n) - P, Q[:, w_index])  # X(z) per unit input
-            if phase == 2:
-                H[i] = zi * X[o]
-            else:
-                H[i] = (M1 @ X)[o] + N1[o, w_index]
-        return H
+        z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(freqs, dtype=float)) / fclk)
+        lhs = z[:, None, None] * np.eye(n)[None] - P[None]
+        X = np.linalg.solve(lhs, np.broadcast_to(Q[:, w_index], (z.size, n))[..., None])[..., 0]
+        if phase == 2:
+            return z * X[:, o]
+        return X @ M1[o] + N1[o, w_index]
 
     def poles(self, tol=1e-9):
         P, *_ = self.period()

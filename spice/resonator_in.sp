@@ -1,0 +1,90 @@
+* resonator_in: the series resonator of Truldi (L1 and C1 integrators) with its finite-gain compensation.
+* Hand-written level above the leaf cells (ota, buffer, tgate). Capacitors are cap_mim_m3_1 units of
+* 3 x 3 um (19.85 fF); the counts are truldi.design.UNITS (tests/test_design.py checks that they agree).
+*
+* L1 integrator (out i1) transfers in phase 2 and holds in phase 1; C1 integrator (out c1o) transfers in
+* phase 1 and holds in phase 2. Input branches are stray-insensitive: top plate (c0) to the virtual ground
+* in the transfer phase, bottom plate (c1) on the source or agnd.
+*   inverting branch:     bottom plate on the source in the transfer phase, on agnd in the other;
+*   non-inverting branch: bottom plate samples the source in the other phase, on agnd in the transfer.
+* Compensation (truldi/design.py, module text): the buffer copies vgl while L1 holds (phase 1) and vgc
+* while C1 holds (phase 2); every input capacitor's top plate rests on the buffer output while its
+* integrator holds (complete charge transfer); Cc charges to vgl in phase 1 and pushes that charge into
+* vgc in phase 2.
+* Wire loads are estimates until the block is drawn: 60 fF on each virtual ground (wire, top plates,
+* switch junctions), 4% of each capacitor plus 10 fF on its bottom-plate node, 30 fF on each OTA output.
+*
+* Ports: in v2 i1 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
+.subckt resonator_in in v2 i1 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
+
+* ---- L1 integrator: OTA, Ck1 = 173 units (3.43 pF) ----
+xotal agnd vgl i1 vbn vbp vcn vcp vdd vss ota
+xck1 vgl i1 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=173 m=173
+* (1,in) input, non-inverting, 10 units (0.058 Ck1): 0 dB at the centre
+xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
+xs1in_a t1in vgl p2 p2b vdd vss tgate
+xs1in_b t1in bo p1 p1b vdd vss tgate
+xs1in_c b1in in p1 p1b vdd vss tgate
+xs1in_d b1in agnd p2 p2b vdd vss tgate
+* (1,2) loop from C1, inverting, 110 units (0.636 Ck1)
+xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=110 m=110
+xs12_a t12 vgl p2 p2b vdd vss tgate
+xs12_b t12 bo p1 p1b vdd vss tgate
+xs12_c b12 c1o p2 p2b vdd vss tgate
+xs12_d b12 agnd p1 p1b vdd vss tgate
+* (1,3) coupling from v2, inverting, 6 units (0.035 Ck1)
+xc13 t13 b13 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=6 m=6
+xs13_a t13 vgl p2 p2b vdd vss tgate
+xs13_b t13 bo p1 p1b vdd vss tgate
+xs13_c b13 v2 p2 p2b vdd vss tgate
+xs13_d b13 agnd p1 p1b vdd vss tgate
+* (1,1) bilinear source termination RS, inverting own-output branch, 4 units (0.023 Ck1);
+*       Ck1 already carries the -G/2 of the bilinear form
+xc11 t11 b11 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=4 m=4
+xs11_a t11 vgl p2 p2b vdd vss tgate
+xs11_b t11 bo p1 p1b vdd vss tgate
+xs11_c b11 i1 p2 p2b vdd vss tgate
+xs11_d b11 agnd p1 p1b vdd vss tgate
+
+* ---- C1 integrator: OTA, Ck2 = 128 units (2.54 pF) ----
+xotac agnd vgc c1o vbn vbp vcn vcp vdd vss ota
+xck2 vgc c1o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=128 m=128
+* (2,1) loop from L1, non-inverting, 77 units (0.602 Ck2)
+xc21 t21 b21 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=77 m=77
+xs21_a t21 vgc p1 p1b vdd vss tgate
+xs21_b t21 bo p2 p2b vdd vss tgate
+xs21_c b21 i1 p2 p2b vdd vss tgate
+xs21_d b21 agnd p1 p1b vdd vss tgate
+
+* ---- finite-gain compensation: buffer, its two input switches, Cc and four switches ----
+xsbi_l bin vgl p1 p1b vdd vss tgate
+xsbi_c bin vgc p2 p2b vdd vss tgate
+xbuf bin bo vbn vdd vss buffer
+* Cc = 264 units (5.24 pF, 2.06 Ck2): the design module's value for complete cancellation of the
+* loop's amplitude error with 12% of Ck on each virtual ground
+xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=264 m=264
+xscc_a tcc bo p1 p1b vdd vss tgate
+xscc_b tcc vgc p2 p2b vdd vss tgate
+xscc_c bcc agnd p1 p1b vdd vss tgate
+xscc_d bcc bo p2 p2b vdd vss tgate
+
+* ---- estimated wire loads (until drawn) ----
+cw_vgl vgl 0 60f
+cw_vgc vgc 0 60f
+cw_bin bin 0 20f
+cw_bo bo 0 40f
+cw_i1 i1 0 30f
+cw_c1o c1o 0 30f
+cw_b1in b1in 0 18f
+cw_b12 b12 0 98f
+cw_b13 b13 0 15f
+cw_b11 b11 0 13f
+cw_b21 b21 0 71f
+cw_bcc bcc 0 221f
+cw_t1in t1in 0 5f
+cw_t12 t12 0 10f
+cw_t13 t13 0 5f
+cw_t11 t11 0 5f
+cw_t21 t21 0 8f
+cw_tcc tcc 0 20f
+.ends resonator_in

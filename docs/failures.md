@@ -1,0 +1,98 @@
+# Truldi: design failures
+
+Each design failure met so far, with its cause and its fix. Figures are from ngspice on the schematic
+netlists (scratch decks with the kit's models, or `signoff sim` where a bench is named), unless the
+note says otherwise.
+
+## OTA (`xschem/ota.sch`)
+
+**Input pair stopped ngspice.** The nfet_01v8_lvt input pair with fingers of 1.25 um (W/nf) stopped
+ngspice with "Pclm is not positive".
+Cause: the kit's binned lvt models cover only some finger widths.
+Fix: fingers of 7 um at L = 0.5.
+
+**Hold-phase phase margin 55.6 deg at tt.** With the light load and a feedback factor of about 0.87,
+the loop crossed over at 251 MHz with 55.6 deg, under the 60 deg row (ota_stability).
+Cause: the pole of the folding node, near 370 MHz.
+Fix: a 1 pF MIM capacitor on the output and a wider pair (W 56 to 84 um): 72 deg at tt and 70.6 deg
+at ff_cold (`signoff sim signoff/truldi.toml ota_loop`).
+
+## Compensation buffer (`xschem/buffer.sch`)
+
+**Gain 22 dB.** The diff pair with a pfet_01v8 mirror had 22 dB of gain.
+Cause: the mirror's |Vgs| of about 1.27 V put the diode node at 0.42 V, which left the pair near triode.
+Fix: a pfet_01v8_lvt mirror (|Vgs| about 0.95 V). It also nulls the systematic offset.
+
+## Bias (`xschem/bias.sch`)
+
+**Pull-up stopped ngspice at ss and ff.** The weak start-up pull-up, pfet W = 0.42 L = 20 (and
+W = 0.55 L = 10), stopped ngspice at the ss and ff corners with "Pclm is not positive".
+Cause: the kit's narrow, long bins.
+Fix: W = 1 L = 20.
+
+**Cascoded units read low.** With plain output diodes, the cascoded unit sinks and sources carried 4 to
+8% less than the diode current, which put ss_cold at -30% of the design current.
+Cause: the diode's Vds equals its Vgs, while a unit sits at about 0.3 V behind its cascode.
+Fix: cascoded replicas as the output devices, with vcn and vcp taken from the core.
+
+**Scratch runs 3% off the sign-off.** Scratch ngspice runs of the bias gave currents 3% away from
+those of `signoff sim`.
+Cause: signoff's start-up file sets `ngbehavior=hsa`, and the scratch runs did not.
+Fix: scratch runs use the same setting.
+
+## Transmission gate (`xschem/tgate.sch`)
+
+**Nearly off at mid-rail when slow and cold.** Standard nfet_01v8 and pfet_01v8 gates are nearly off
+at mid-rail at ss_cold and 1.7 V: 5.8 kOhm at W = 8 / 8 um; W = 25 / 25 um gives 1.35 kOhm but 3.6 mV
+of charge injection on 2 pF.
+Cause: at mid-rail both devices have little overdrive at the slow corner and the low supply.
+Fix: low-Vt devices, nfet_01v8_lvt W = 6 L = 0.15 nf = 2 and pfet_01v8_lvt W = 8 L = 0.35 nf = 2:
+1126 Ohm and 0.93 mV at ss_cold.
+
+## Benches (`benches/`)
+
+**`gt` as a node name.** In ngspice `gt` is an operator, so a node named gt breaks `let`.
+Fix: no node is named after an operator.
+
+**Vectors and failed conditions.** A vector lives in the plot where it was made, and an `if` whose
+condition fails to evaluate counts as false.
+Fix: each check is written to pass only when its condition is true, so a check that can't be evaluated fails.
+
+**ngspice's own `meas` printouts read as figures.** signoff reads every `name = number` line, and
+ngspice prints each `meas` result that way (for example `ugb = ...` in Hz).
+Fix: `meas ... > /dev/null` keeps them out; only the bench's `echo` lines give figures.
+
+**Clock generator bench printed nothing.** A vector computed after `op` was gone once `tran` ran.
+Fix: the operating-point flag is kept as a shell variable (`set`), which lasts across analyses.
+
+## Pulse fit (`truldi/fit.py`)
+
+**Plain equation-error fit gave a narrow band.** On synthetic pulse responses of the ideal filter with
+3 uV rms of sample error on a 9 mV response, a plain ARX fit gave a bandwidth about 80% narrow while
+its residual sat at 0.5%.
+Cause: in the narrow band the lagged outputs are nearly collinear, so small sample errors steer the
+equation-error solution.
+Fix: the equation-error fit is repeated on data prefiltered by the last denominator
+(Steiglitz-McBride) until it stops moving: fc within 0.02%, bw within 0.3% and gain within 0.2 dB at
+100 uV rms (synthetic runs).
+
+## Netlisting (`Makefile`)
+
+**Subcircuit wrapper left commented out.** With xschem 3.4.7, `--tcl 'set top_subckt 1'` left the
+`**.subckt` line commented out.
+Cause: this xschem's variable is `top_is_subckt`.
+Fix: the Makefile sets `top_is_subckt 1`, and checks that each netlist starts its `.subckt`.
+
+## Finite-gain compensation (`truldi/design.py`)
+
+**A buffer on one virtual ground left Q 16% low.** With the buffer on one integrator's virtual ground
+only (its input capacitors resting on the buffer output) and Cc injecting into the other integrator,
+the exact charge equations of the resonator still gave Q -16% and f0 -1.6% at A = 100 (design module,
+model). No wiring of a single capacitor on one virtual ground met f0 within 0.1% and Q within 1% for
+A >= 100.
+Cause: the input capacitors of the other integrator still arrive away from its virtual-ground voltage,
+so its charge transfer stays incomplete (the phase error of eq. 19b in "Monolithic IF filter in SC technique", which acts as a loss).
+Fix: the buffer is shared between the two virtual grounds of the resonator: each integrator's input
+capacitors rest on it while that integrator holds, and Cc injects the sensed charge during the
+receiving integrator's hold phase. The design module's search over the wirings found this wiring and
+the value of Cc (truldi/design.py).
