@@ -7,7 +7,7 @@ LEAVES := ota buffer bias clkgen tgate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist test pytest signoff deps sim clean
+.PHONY: all netlist test pytest signoff sim compensation clean
 
 all: netlist
 
@@ -61,3 +61,23 @@ pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "== signoff/pending: items not yet met or built"
 	@cat signoff/pending
+
+# ---- Design runs outside CI ----
+# make sim: the whole filter at tt in fast mode (schematic, no mismatch), its figures, and a plot of
+# its fitted response beside the charge model's (docs/filter_fast_tt.png).
+SIM_DIR := build/signoff/truldi.sim.filter_fast/spec/filter_fast/tt
+sim: netlist
+	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0
+	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out docs/filter_fast_tt.png
+
+# make compensation: filter_fast at tt twice, as built and on a copy whose compensation switches are
+# held open (tests/cases/no_compensation.patch); both results go to docs/compensation.md.
+compensation: netlist
+	rm -rf build/nocomp && mkdir -p build/nocomp/build
+	git ls-files -z | xargs -0 cp --parents -t build/nocomp
+	cp -r build/xschem build/nocomp/build/
+	cd build/nocomp && patch -p1 < tests/cases/no_compensation.patch
+	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 | tee build/compensation_on.log
+	cd build/nocomp && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 | tee ../compensation_off.log
+	$(PYTHON) -m truldi.compare build/compensation_on.log build/compensation_off.log > docs/compensation.md
+	cat docs/compensation.md

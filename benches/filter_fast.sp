@@ -1,64 +1,6 @@
 * filter_fast: the whole Truldi filter at transistor level, fast mode (4.65 MHz clock, range = 0).
-* A one-clock pulse of 0.5 V above agnd enters through 1 kOhm after 16 clocks; the output drives 2 pF;
-* 400 clocks. The post script (truldi.fit) reads samples.txt: input and output at the end of phase 1,
-* where the input capacitor samples and the output integrator settles, and fits a fourth-order
-* z-domain model (equation-error form). power_mw: mean supply current over the last 300 clocks.
-* Start (design review R1): .ic at agnd on every OTA output and virtual ground (no uic), the clock low
-* at t = 0 (phase 2 on), and the transient fallback of the operating point switched off, so that a
-* failed operating point is an error, not a transient one.
+* The bench body (sources, loads, run, samples for the fit, power) is benches/filter.inc.
 .param fclk = 4.65e6
-.param tclk = {1/fclk}
 .param rng = 0
-.include ../spice/resonator_in.sp
-.include ../spice/resonator_out.sp
-.include ../spice/truldi.sp
-.option num_threads=1
-.option reltol=1e-4 abstol=1e-12 vntol=1e-7
-
-vdd vdd 0 {vdd}
-* analog ground at half the supply through a real source impedance, decoupled
-vag agns 0 {vdd/2}
-rag agns agnd 10
-cag agnd 0 1n
-* clock: 1 ns edges through 50 Ohm, low at t = 0
-vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-rclk clks clk 50
-* range through 1 kOhm
-vrng rngs 0 {rng*vdd}
-rrng rngs range 1k
-* input: agnd, then +0.5 V for one clock from 16.25 clocks (it covers phase 1 of clock 16), 1 ns edges
-vin ins 0 pwl(0 {vdd/2} {16.25*tclk} {vdd/2} {16.25*tclk+1n} {vdd/2+0.5} {17.25*tclk} {vdd/2+0.5} {17.25*tclk+1n} {vdd/2})
-rin ins in 1k
-
-xdut in out clk range agnd vdd 0 truldi
-cload out 0 2p
-
-.ic v(xdut.xrin.vgl)={vdd/2} v(xdut.xrin.vgc)={vdd/2} v(xdut.xrout.vgl)={vdd/2} v(xdut.xrout.vgc)={vdd/2}
-.ic v(xdut.i1)={vdd/2} v(xdut.xrin.c1o)={vdd/2} v(out)={vdd/2} v(xdut.xrout.l2o)={vdd/2}
-.ic v(xdut.xrin.bo)={vdd/2} v(xdut.xrout.bo)={vdd/2} v(xdut.xrin.bin)={vdd/2} v(xdut.xrout.bin)={vdd/2}
-
-.save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) i(vdd)
-.tran 0.5n {400*tclk}
-
-.control
-set num_threads=1
-optran 1 1 1 0 10u 0
-run
-if $#plots < 2
-  echo "filter_fast: no transient"
-  quit 1
-end
-let vin = v(in)
-let vout = v(out)
-let vagnd = v(agnd)
-let vp1 = v(xdut.p1)
-let vp2 = v(xdut.p2)
-set wr_singlescale
-set wr_vecnames
-wrdata samples.txt vin vout vagnd vp1 vp2
-meas tran idd avg i(vdd) from={100*tclk} to={400*tclk} > /dev/null
-let pw = -idd*vdd*1000
-echo "power_mw = $&pw"
-quit 0
-.endc
+.include filter.inc
 .end
