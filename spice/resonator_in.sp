@@ -60,9 +60,9 @@ xs21_d b21 agnd p1 p1b vdd vss tgate
 xsbi_l bin vgl p1 p1b vdd vss tgate
 xsbi_c bin vgc p2 p2b vdd vss tgate
 xbuf bin bo vbn vdd vss buffer
-* Cc = 264 units (5.24 pF, 2.06 Ck2): the design module's value for complete cancellation of the
+* Cc = 271 units (5.38 pF, 2.12 Ck2): the design module's value for complete cancellation of the
 * loop's amplitude error with 12% of Ck on each virtual ground
-xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=264 m=264
+xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=271 m=271
 xscc_a tcc bo p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
@@ -80,7 +80,7 @@ cw_b12 b12 0 98f
 cw_b13 b13 0 15f
 cw_b11 b11 0 13f
 cw_b21 b21 0 71f
-cw_bcc bcc 0 221f
+cw_bcc bcc 0 227f
 cw_t1in t1in 0 5f
 cw_t12 t12 0 10f
 cw_t13 t13 0 5f

@@ -51,8 +51,8 @@ xs43_d b43 agnd p1 p1b vdd vss tgate
 xsbi_l bin vgl p1 p1b vdd vss tgate
 xsbi_c bin vgc p2 p2b vdd vss tgate
 xbuf bin bo vbn vdd vss buffer
-* Cc = 207 units (4.11 pF, 1.52 Ck3): the design module's value, as in resonator_in
-xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=207 m=207
+* Cc = 213 units (4.23 pF, 1.57 Ck3): the design module's value, as in resonator_in
+xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=213 m=213
 xscc_a tcc bo p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
@@ -69,7 +69,7 @@ cw_b31 b31 0 12f
 cw_b34 b34 0 57f
 cw_b33 b33 0 12f
 cw_b43 b43 0 108f
-cw_bcc bcc 0 174f
+cw_bcc bcc 0 180f
 cw_t31 t31 0 5f
 cw_t34 t34 0 8f
 cw_t33 t33 0 5f

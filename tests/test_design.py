@@ -169,12 +169,12 @@ def test_compensated_resonator(res, a):
 
 @pytest.mark.parametrize("res", ["in", "out"])
 def test_compensated_resonator_real_buffer(res):
-    """The buffer's own gain error (1.4% at tt, buffer_loop) leaves that share of the phase error:
-    with gain 0.986, Q within 2% at A = 100 and within 1% from A = 250 (the OTA's worst gain is
-    about 290, ota_loop at ss_hot); f0 within 0.1% throughout."""
-    for a, qmax in ((100, 2.0), (250, 1.0), (1000, 0.3)):
-        df0, dq = d.resonator_errors(d.UNITS, res, a, cpar=d.CPAR, buf_gain=0.986)
-        assert abs(df0) < 0.1 and abs(dq) < qmax, (a, df0, dq)
+    """The buffer's own gain error leaves that share of the phase error: at the buffer's budget of
+    0.7% (gain 0.993; buffer_loop reads 0.23 to 0.32%), Q stays within 1% for A >= 100 and f0
+    within 0.1%."""
+    for a in (100, 300, 1000):
+        df0, dq = d.resonator_errors(d.UNITS, res, a, cpar=d.CPAR, buf_gain=0.993)
+        assert abs(df0) < 0.1 and abs(dq) < 1.0, (a, df0, dq)
 
 
 def test_compensated_filter_at_a100():
@@ -215,12 +215,12 @@ def test_offset_gains_uncompensated():
 
 
 def test_offset_gains_compensated():
-    """With the buffer resting the input capacitors, the L2 OTA reaches the output at about 1.5 and
+    """With the buffer resting the input capacitors, the L2 OTA reaches the output at about 1.6 and
     the output resonator's buffer at about 2.0; the input resonator's parts stay near 0 (these
     gains set the offset budget: datasheet)."""
     g = d.offset_gains(d.UNITS, gain=all_gain(300), cpar=d.CPAR)
-    assert g["ota_L2"] == pytest.approx(1.53, abs=0.05)
-    assert g["buf_out"] == pytest.approx(1.99, abs=0.05)
+    assert g["ota_L2"] == pytest.approx(1.58, abs=0.05)
+    assert g["buf_out"] == pytest.approx(2.0, abs=0.06)
     for k in ("ota_L1", "ota_C1", "ota_C2", "buf_in"):
         assert abs(g[k]) < 0.05
 

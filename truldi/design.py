@@ -52,7 +52,7 @@ SWING = 1.5               # internal peak over output at the centre: agnd +-0.3 
 UNIT_FF = 19.85           # cap_mim_m3_1, 3 x 3 um drawn: 2 fF/um^2 x (3.15 um)^2 (kit model)
 MIN_UNITS = 3             # smallest capacitor (design review R2)
 CPAR = 0.12               # virtual-ground parasitic over Ck: OTA input, buffer input, switches, wires
-CIN_BUF = 0.015           # buffer input capacitance over Ck (about 40 fF)
+CIN_BUF = 0.021           # buffer input capacitance over Ck (51 to 56 fF, buffer_loop cin_ff)
 
 PHASE = {1: 2, 2: 1, 3: 1, 4: 2}          # phase in which each integrator transfers
 RESONATORS = {"in": (1, 2), "out": (4, 3)}  # (L integrator, C integrator)
@@ -366,7 +366,7 @@ def unit_design(fclk=F_CLK_FAST, lo=126, hi=176, sweeps=3):
 UNITS = Caps(ck={1: 173, 2: 128, 3: 136, 4: 138},
              branch={(1, "in"): 10, (1, 2): 110, (1, 3): 6, (1, 1): 4, (2, 1): 77,
                      (3, 1): 3, (3, 4): 59, (3, 3): 3, (4, 3): 124},
-             cc={"in": 264, "out": 207})
+             cc={"in": 271, "out": 213})
 
 
 def centre_phase_deg(caps=UNITS, fclk=F_CLK_FAST):

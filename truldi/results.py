@@ -1,0 +1,108 @@
+"""README results table from a whole `signoff run` (generator of the table in README.md).
+
+    python3 -m truldi.results build/signoff/truldi/spec/values.csv "RUN TEXT"
+
+Reads signoff's values.csv (row, where, value, unit, netlist) and the locked limits
+(signoff/truldi.limits.toml); prints one markdown line per row of the specification: its limit, its
+figure at each corner (the worst printed there, against the limit), the statistics over mismatch
+samples where the row has samples, the source of the figures (schematic, extracted layout or
+model) and the run. A row with no figure in the file reads "not measured". A file without the
+header, or a value that is not a number, is an error (exit 1).
+"""
+from __future__ import annotations
+
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class ResultsError(Exception):
+    pass
+
+
+def limits(path=ROOT / "signoff" / "truldi.limits.toml"):
+    return tomllib.loads(Path(path).read_text())["spec"]
+
+
+def read_values(path):
+    try:
+        with open(path, newline="", encoding="utf-8") as fh:
+            rows = list(csv.reader(fh))
+    except OSError as exc:
+        raise ResultsError(str(exc)) from exc
+    if not rows or rows[0][:5] != ["row", "where", "value", "unit", "netlist"]:
+        raise ResultsError(f"{path}: not a signoff values.csv (header {rows[0] if rows else 'missing'})")
+    out = {}
+    for r in rows[1:]:
+        if len(r) < 5:
+            raise ResultsError(f"{path}: short line {r}")
+        try:
+            v = float(r[2])
+        except ValueError as exc:
+            raise ResultsError(f"{path}: value {r[2]!r} of {r[0]} is not a number") from exc
+        out.setdefault(r[0], []).append((r[1], v, r[3], r[4]))
+    return out
+
+
+def worst(spec, vals):
+    """The value furthest beyond (or nearest to) the row's limits."""
+    lo, hi = spec.get("min", -math.inf), spec.get("max", math.inf)
+
+    def margin(v):
+        return min(v - lo, hi - v)
+    return min(vals, key=margin)
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    return f">= {spec['min']:g}" if "min" in spec else f"<= {spec['max']:g}"
+
+
+def fmt(v):
+    return f"{v:.3g}" if abs(v) < 1000 else f"{v:.0f}"
+
+
+def table(values, specs, run):
+    head = "| row | limit | unit | " + " | ".join(CORNERS) + " | mismatch (tt) | source | run |"
+    lines = [head, "|" + "---|" * (len(CORNERS) + 6)]
+    for s in specs:
+        got = values.get(s["name"], [])
+        cells = []
+        for c in CORNERS:
+            vs = [v for w, v, _, _ in got if w == c or w.startswith(c + " ") and "sample" not in w]
+            cells.append(fmt(worst(s, vs)) if vs else ("" if s.get("corners") and c not in s["corners"] else "-"))
+        samp = [v for w, v, _, _ in got if "sample" in w]
+        if samp:
+            m = sum(samp) / len(samp)
+            sd = math.sqrt(sum((v - m) ** 2 for v in samp) / (len(samp) - 1)) if len(samp) > 1 else 0.0
+            mm = f"{len(samp)} samples: mean {fmt(m)}, sigma {fmt(sd)}, {fmt(min(samp))} to {fmt(max(samp))}"
+        else:
+            mm = ""
+        src = sorted({n for _, _, _, n in got}) or ["not measured"]
+        tag = " (stretch)" if s.get("stretch") else ""
+        lines.append(f"| {s['name']}{tag} | {limit_text(s)} | {s.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {mm} | {', '.join(src)} | {run if got else ''} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m truldi.results VALUES_CSV RUN_TEXT")
+        return 1
+    try:
+        sys.stdout.write(table(read_values(argv[0]), limits(), argv[1]))
+    except ResultsError as exc:
+        print(f"results error: {exc}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
