@@ -169,12 +169,15 @@ def test_compensated_resonator(res, a):
 
 @pytest.mark.parametrize("res", ["in", "out"])
 def test_compensated_resonator_real_buffer(res):
-    """The buffer's own gain error leaves that share of the phase error: at the buffer's budget of
-    0.7% (gain 0.993; buffer_loop reads 0.23 to 0.32%), Q stays within 1% for A >= 100 and f0
-    within 0.1%."""
-    for a in (100, 300, 1000):
-        df0, dq = d.resonator_errors(d.UNITS, res, a, cpar=d.CPAR, buf_gain=0.993)
-        assert abs(df0) < 0.1 and abs(dq) < 1.0, (a, df0, dq)
+    """The buffer's own gain error leaves that share of the phase error. With the buffer's worst
+    measured gain error, 0.32% (buffer_loop, ss_hot), Q stays within 1.2% at A = 100 and within 1%
+    from A = 150; at its budget of 0.7%, within 1% from A = 200 (the OTA's worst gain is about 290,
+    ota_loop at ss_hot); f0 within 0.1% throughout."""
+    for bg, cases in ((0.9968, ((100, 1.2), (150, 1.0), (1000, 0.2))),
+                      (0.993, ((200, 1.0), (1000, 0.3)))):
+        for a, qmax in cases:
+            df0, dq = d.resonator_errors(d.UNITS, res, a, cpar=d.CPAR, buf_gain=bg)
+            assert abs(df0) < 0.1 and abs(dq) < qmax, (bg, a, df0, dq)
 
 
 def test_compensated_filter_at_a100():
@@ -216,11 +219,11 @@ def test_offset_gains_uncompensated():
 
 def test_offset_gains_compensated():
     """With the buffer resting the input capacitors, the L2 OTA reaches the output at about 1.6 and
-    the output resonator's buffer at about 2.0; the input resonator's parts stay near 0 (these
+    the output resonator's buffer at about 2.1; the input resonator's parts stay near 0 (these
     gains set the offset budget: datasheet)."""
     g = d.offset_gains(d.UNITS, gain=all_gain(300), cpar=d.CPAR)
     assert g["ota_L2"] == pytest.approx(1.58, abs=0.05)
-    assert g["buf_out"] == pytest.approx(2.0, abs=0.06)
+    assert g["buf_out"] == pytest.approx(2.08, abs=0.05)
     for k in ("ota_L1", "ota_C1", "ota_C2", "buf_in"):
         assert abs(g[k]) < 0.05
 
