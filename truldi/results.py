@@ -75,10 +75,14 @@ def table(values, specs, run):
         got = values.get(s["name"], [])
         cells = []
         for c in CORNERS:
-            vs = [v for w, v, _, _ in got if w == c or w.startswith(c + " ") and "sample" not in w]
+            vs = [v for w, v, _, _ in got if w == c or (w.startswith(c + " ") and "sample" not in w)]
             cells.append(fmt(worst(s, vs)) if vs else ("" if s.get("corners") and c not in s["corners"] else "-"))
-        samp = [v for w, v, _, _ in got if "sample" in w]
-        if samp:
+        samp = [v for w, v, _, _ in got if " sample " in f" {w} "]
+        stat = [(w, v) for w, v, _, _ in got if "sigma of" in w]
+        if stat:
+            vals = [v for _, v in stat]
+            mm = f"{stat[0][0].split(', ', 1)[-1]}, mean -+ 3 sigma: {fmt(min(vals))} to {fmt(max(vals))}"
+        elif samp:
             m = sum(samp) / len(samp)
             sd = math.sqrt(sum((v - m) ** 2 for v in samp) / (len(samp) - 1)) if len(samp) > 1 else 0.0
             mm = f"{len(samp)} samples: mean {fmt(m)}, sigma {fmt(sd)}, {fmt(min(samp))} to {fmt(max(samp))}"
