@@ -25,13 +25,54 @@ folded-cascode OTAs suffice. `truldi/design.py` describes the compensation and h
 
 ## Results
 
-The table below is filled from `signoff run signoff/truldi.toml` (whole, all corners; see
-"Results run" below). Source: **schematic** means the transistor netlists of the leaf cells
-(xschem) with the hand-written levels above them and their estimated wire loads; nothing is drawn
-yet, so no figure comes from an extracted layout. Rows on the model are pending (the model is not
-built yet).
+Source: **schematic** means the transistor netlists of the leaf cells (xschem) with the
+hand-written levels above them and their estimated wire loads; nothing is drawn yet, so no figure
+comes from an extracted layout. Rows on the model are pending (the model is not built yet).
 
-RESULTS_TABLE
+Run R1: the whole `signoff run signoff/truldi.toml` of 2026-12-21 on commit e45553f (8 cores,
+29.4 minutes; each filter run took 6 to 8.5 minutes of one core
+with eight runs at once). Its verdict was SIGNOFF FAIL only for what was not yet listed in
+`signoff/pending` then (the two stretch rows, which need no pending row, and goals that signoff could
+not judge); every transistor row was met. The table was made from that run's
+`build/signoff/truldi/spec/values.csv` by `python3 -m truldi.results` (a generated table: its
+generator is truldi/results.py). Each corner cell is that corner's worst figure against the limit;
+"-" is a corner the row runs at but the run gave no figure for, blank a corner the row does not run at.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
+|---|---|---|---|---|---|---|---|---|---|
+| fc_fast | -1 to 1 | % | 0.0754 | 0.121 | 0.108 | 0.123 |  | schematic | R1 |
+| fc_slow | -1 to 1 | % | 0.0762 | 0.0223 | 0.0435 | 0.134 |  | schematic | R1 |
+| fc_fast_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean 0.0689, sigma 0.011, 0.0561 to 0.0853 | schematic | R1 |
+| fc_slow_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean 0.0706, sigma 0.0106, 0.0566 to 0.0895 | schematic | R1 |
+| bw_fast | -8 to 8 | % | 2.33 | 1.29 | 2.02 | 2.8 |  | schematic | R1 |
+| gain_fast | -1 to 1 | dB | 0.0994 | 0.456 | 0.0671 | 0.08 |  | schematic | R1 |
+| offset | -20 to 20 | mV | - | - | - | - | 3sigma of 10 samples, mean -+ 3 sigma: -8.47 to 9.61 | schematic | R1 |
+| rejection | >= 28 | dB | - | - | - | - |  | not measured |  |
+| power_fast | <= 8 | mW | 3.96 |  |  |  |  | schematic | R1 |
+| power_slow | <= 4 | mW | 2.07 |  |  |  |  | schematic | R1 |
+| model_agreement | -0.5 to 0.5 | % | - | - | - | - |  | not measured |  |
+| function_tt | >= 28 | dB | 32.5 |  |  |  |  | schematic | R1 |
+| function | >= 28 | dB | 32.5 | 32.9 | 32.5 | 32.3 |  | schematic | R1 |
+| ota_stability | >= 60 | deg | 71.9 | 72.5 | 73.6 | 70.6 |  | schematic | R1 |
+| buffer_stability | >= 60 | deg | 71.4 | 71.4 | 71.6 | 71.7 |  | schematic | R1 |
+| bias_startup | <= 10 | us | 0.02 | 0.185 | 0.0742 | 0 |  | schematic | R1 |
+| dynamic_range (stretch) | >= 60 | dB | - | - | - | - |  | not measured |  |
+| thd (stretch) | <= -50 | dBc | - | - | - | - |  | not measured |  |
+
+Notes:
+- Offset is the mean minus and plus three sigma over 10 mismatch samples at tt, as the row defines it.
+- The mismatch rows (fc_fast_mismatch, fc_slow_mismatch, offset) use ten fixed-seed samples at tt.
+- rejection and model_agreement are pending: the real-number model is not built yet. The stretch rows
+  dynamic_range and thd gate nothing and are not measured yet (no noise bench, no model).
+- Block figures against the architecture's budgets: `docs/blocks.md`. Design failures met on the way:
+  `docs/failures.md`.
+- The compensation shown at tt (`make compensation`, `docs/compensation.md`): with the switches held
+  open the tt filter reads fc +0.02%, bw +2.44%, gain -0.05 dB against +0.08%, +2.33%, +0.10 dB as
+  built. At tt the OTAs' gain is about 1800 (65 dB, ota_loop), where the uncompensated errors are
+  small anyway. The compensation matters where the gain is low: in the charge model at A = 100 the
+  filter's gain is -3.9 dB without it and -0.1 dB with it, and each resonator's Q -35% without it and
+  within 1% with it (tests/test_design.py; model, not transistors). A transistor run at low OTA gain
+  is not recorded yet.
 
 ## Use
 
@@ -41,6 +82,10 @@ RESULTS_TABLE
   plot of its fitted response beside the charge model's, `docs/filter_fast_tt.png`.
 - `make compensation`: filter_fast at tt as built and on a copy with the compensation switches held
   open; the two results go to `docs/compensation.md`.
+
+CI time: the whole `signoff run` took 29.4 minutes on 8 cores (28 filter runs of 6 to 8.5 minutes of
+one core each, eight at once). On a 2-core machine the same work would take roughly three times as
+long; that estimate has not been run.
 
 Tools the project needs: `signoff` (the machine's sign-off command, installed with the machine),
 ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest
