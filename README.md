@@ -59,6 +59,13 @@ generator is truldi/results.py). Each corner cell is that corner's worst figure 
 | dynamic_range (stretch) | >= 60 | dB | - | - | - | - |  | not measured |  |
 | thd (stretch) | <= -50 | dBc | - | - | - | - |  | not measured |  |
 
+![filter_fast at tt](docs/filter_fast_tt.png)
+
+The fitted fourth-order response of the transistor filter (filter_fast, tt, run R1, schematic) beside
+the charge model of the same capacitor counts with ideal amplifiers (truldi.design); the dotted lines
+mark clock/10 +- 100 kHz. `docs/filter_slow_tt.png` is the same for the slow mode (its marks at
++- 50 kHz, the same share of the clock).
+
 Notes:
 - Offset is the mean minus and plus three sigma over 10 mismatch samples at tt, as the row defines it.
 - The mismatch rows (fc_fast_mismatch, fc_slow_mismatch, offset) use ten fixed-seed samples at tt.
