@@ -25,10 +25,11 @@ Cc charges to the L integrator's virtual-ground voltage in phase 1 (top plate on
 plate on agnd) and in phase 2 its top plate joins the C integrator's virtual ground while its bottom
 plate goes to the buffer (now at that same virtual ground): the charge Cc x_L enters the C
 integrator during its hold phase, which is the moment the L integrator reads it, and cancels the
-loop's amplitude error. The wiring was found by a search over all four-switch wirings of one
-capacitor on the nodes {both virtual grounds, buffer, agnd} with the exact charge equations below,
-scored over A = 100 to 10^4 (see tests/test_design.py); a buffer on one virtual ground alone left
-Q -16% at A = 100 for every wiring (docs/failures.md).
+loop's amplitude error. The wiring was found by a search (a scratch script, not kept in the
+project) over every four-switch wiring of one capacitor on the nodes {both virtual grounds, buffer,
+agnd}, both orientations and both signs of the L2 state, with the exact charge equations below,
+scored over A = 100 to 10^4; tests/test_design.py checks the result. A buffer on one virtual ground
+alone left Q -16% at A = 100 for every wiring searched (docs/failures.md).
 
 Every figure here comes from the exact charge equations of truldi.scnet.
 """

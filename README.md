@@ -90,9 +90,10 @@ Notes:
 - `make compensation`: filter_fast at tt as built and on a copy with the compensation switches held
   open; the two results go to `docs/compensation.md`.
 
-CI time: the whole `signoff run` took 29.4 minutes on 8 cores (28 filter runs of 6 to 8.5 minutes of
-one core each, eight at once). On a 2-core machine the same work would take roughly three times as
-long; that estimate has not been run.
+CI time: `.ci/run` on a clean clone (with `shared/` beside it, empty HOME) took 23.8 minutes on this
+8-core machine and ended SIGNOFF OPEN; the whole `signoff run` inside it took 22.8 minutes (28 filter
+runs of 6 to 8.5 minutes of one core each, eight at once). On a 2-core machine the same work would
+take roughly three times as long; that has not been run.
 
 Tools the project needs: `signoff` (the machine's sign-off command, installed with the machine),
 ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest
