@@ -7,8 +7,10 @@
 * so that this resonator has the form of resonator_in: L2 takes v2 through an inverting branch, C2 takes
 * l2o through a non-inverting one. Branch rules and the compensation as in resonator_in: the buffer
 * copies vgl while L2 holds (phase 1) and vgc while C2 holds (phase 2); Cc charges to vgl in phase 1 and
-* pushes that charge into vgc in phase 2. With this orientation the buffer senses the L2 integrator and
-* Cc injects into the C2 (output) integrator (design review R5; offset gains in truldi.design).
+* pushes that charge into vgc in phase 2. Cc thus senses the L2 integrator and injects into the C2
+* (output) integrator, the orientation of design review R5; since the input capacitors of both
+* integrators rest on the buffer, its offset reaches the output too (offset gains in truldi.design:
+* L2 OTA about 1.6, this buffer about 2.1).
 * Wire loads are estimates until the block is drawn, as in resonator_in.
 *
 * Ports: i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss

@@ -108,7 +108,7 @@ C {devices/code_shown.sym} 0 300 0 0 {name=s1 only_toplevel=false value="* buffe
 *   integrator's virtual ground (near agnd = vdd/2, moving by mV) onto Cc and the resting input capacitors.
 * Topology: nfet_01v8_lvt pair M1 M2 with nfet_01v8_lvt cascodes M1c M2c, pfet_01v8_lvt mirror M3 M4. The cascode
 *   gate vc is the tail node plus the Vsg of the diode M6, fed with one unit by M9 M8 M5, so it follows the input.
-* Load per phase, each branch through its own tgate (0.45 kOhm tt, 1.1 kOhm ss_cold): phase 1 Cc 5.24 pF and
+* Load per phase, each branch through its own tgate (0.45 kOhm tt, 1.1 kOhm ss_cold): phase 1 Cc 5.38 pF (271 units) and
 *   2.6 pF of resting top plates; phase 2 about 4 pF; between phases only its own capacitance (switches open).
 * Budgets: a 5 mV step settles to 0.1% into the phase-1 load within 80 ns fast, 170 ns slow; gain error <= 0.7%;
 *   phase margin >= 60 deg in every load case, both modes; input capacitance under about 60 fF; offset sigma about
@@ -140,6 +140,6 @@ C {devices/code_shown.sym} 0 300 0 0 {name=s1 only_toplevel=false value="* buffe
 *          margin above 71 deg; loop gain stays below -6 dB from 3 crossovers up. A larger C1 costs settling:
 *          35 x 35 um gave 81 ns at ss_cold fast, 20 x 20 um 76.8 ns.
 * buffer_loop (signoff sim, four corners, schematic): pm_deg 71.4 to 78.4 (least of phase 1, phase 2, switches open);
-*   gain_err_pct 0.23 to 0.32; settle_fast_ns 18.2 (ff_cold) to 76.8 (ss_cold); settle_slow_ns 27.0 to 97.1;
+*   gain_err_pct 0.23 to 0.32; settle_fast_ns 18.2 (ff_cold) to 76.8 (ss_cold) with Cc at 264 units; 78.6 at ss_cold with 271 units (signoff run R1); settle_slow_ns 27.0 to 97.1;
 *   offset_mv -0.26 to +0.47; cin_ff 51.3 to 56.0; idd_ua 283 tt fast."}
 T {buffer: lvt pair with self-biased nmos cascodes in unity gain; device reasons in the code block s1 (also in the netlist)} -400 -450 0 0 0.25 0.25 {}

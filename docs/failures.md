@@ -23,6 +23,27 @@ at ff_cold (`signoff sim signoff/truldi.toml ota_loop`).
 Cause: the mirror's |Vgs| of about 1.27 V put the diode node at 0.42 V, which left the pair near triode.
 Fix: a pfet_01v8_lvt mirror (|Vgs| about 0.95 V). It also nulls the systematic offset.
 
+**Cascode bias with a zero-current state.** In the cascoded redesign, the first cascode gate bias took
+its current from the main mirror; at ff_cold the cell found an operating point with no current (output
+0.71 V).
+Cause: that bias depended on the loop it biased.
+Fix: a separate one-unit branch (M9, M8, M5) from vbn feeds the cascode-gate diode M6.
+
+**Offsets read wrong at the default tolerance.** Four identical buffer copies at ss_cold read 0.50 to
+1.21 mV of offset against a true -0.27 mV (buffer_loop, operating point).
+Cause: ngspice's default reltol of 1e-3 on 0.85 V nodes. A gain error read from a +-5 mV DC sweep
+was wrong the same way (0.46% against 0.26%).
+Fix: `.option reltol=1e-5` in buffer_loop, and the gain error read from the AC response at 10 Hz.
+The first buffer's recorded offset (mean -1.0 mV, sigma 1.73 mV) was read before this fix.
+
+**Singular phase-2 load.** The bench's phase-2 load left the node between Cc and the model virtual
+ground without a DC path.
+Fix: 1 GOhm to agnd on that node in the bench.
+
+**Output capacitor too large for settling.** A 35 x 35 um output MIM gave 81 ns of fast settling at
+ss_cold once the capacitors were MIM at their high corner.
+Fix: 20 x 20 um with a series res_high_po (zero near 0.7 GHz), the pair reshaped to W = 80 L = 0.45.
+
 ## Bias (`xschem/bias.sch`)
 
 **Pull-up stopped ngspice at ss and ff.** The weak start-up pull-up, pfet W = 0.42 L = 20 (and
