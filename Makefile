@@ -64,14 +64,14 @@ pending:
 
 # ---- Design runs outside CI ----
 # make sim: the whole filter at tt in fast mode (schematic, no mismatch), its figures, and a plot of
-# its fitted response beside the charge model's (docs/filter_fast_tt.png).
+# its fitted response beside the charge model's (doc/filter_fast_tt.png).
 SIM_DIR := build/signoff/truldi.sim.filter_fast/spec/filter_fast/tt
 sim: netlist
 	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0
-	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out docs/filter_fast_tt.png
+	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out doc/filter_fast_tt.png
 
 # make compensation: filter_fast at tt twice, as built and on a copy whose compensation switches are
-# held open (tests/cases/no_compensation.patch); both results go to docs/compensation.md.
+# held open (tests/cases/no_compensation.patch); both results go to doc/compensation.md.
 compensation: netlist
 	rm -rf build/nocomp && mkdir -p build/nocomp/build
 	git ls-files -z | xargs -0 cp --parents -t build/nocomp
@@ -79,5 +79,5 @@ compensation: netlist
 	cd build/nocomp && patch -p1 < tests/cases/no_compensation.patch
 	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 | tee build/compensation_on.log
 	cd build/nocomp && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 | tee ../compensation_off.log
-	$(PYTHON) -m truldi.compare build/compensation_on.log build/compensation_off.log > docs/compensation.md
-	cat docs/compensation.md
+	$(PYTHON) -m truldi.compare build/compensation_on.log build/compensation_off.log > doc/compensation.md
+	cat doc/compensation.md

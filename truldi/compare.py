@@ -1,7 +1,7 @@
 """Table of the compensation comparison (make compensation): filter_fast at tt with and without
 the finite-gain compensation, from the two `signoff sim` outputs.
 
-    python3 -m truldi.compare ON_LOG OFF_LOG > docs/compensation.md
+    python3 -m truldi.compare ON_LOG OFF_LOG > doc/compensation.md
 
 Each log holds the line that `signoff sim` prints for the run, `filter_fast tt: name=value, ...`.
 A missing log, a missing line or a missing figure is an error (exit 1), never an empty table.

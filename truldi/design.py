@@ -29,7 +29,7 @@ loop's amplitude error. The wiring was found by a search (a scratch script, not 
 project) over every four-switch wiring of one capacitor on the nodes {both virtual grounds, buffer,
 agnd}, both orientations and both signs of the L2 state, with the exact charge equations below,
 scored over A = 100 to 10^4; tests/test_design.py checks the result. A buffer on one virtual ground
-alone left Q -16% at A = 100 for every wiring searched (docs/failures.md).
+alone left Q -16% at A = 100 for every wiring searched (doc/failures.md).
 
 Every figure here comes from the exact charge equations of truldi.scnet.
 """

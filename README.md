@@ -59,11 +59,11 @@ generator is truldi/results.py). Each corner cell is that corner's worst figure 
 | dynamic_range (stretch) | >= 60 | dB | - | - | - | - |  | not measured |  |
 | thd (stretch) | <= -50 | dBc | - | - | - | - |  | not measured |  |
 
-![filter_fast at tt](docs/filter_fast_tt.png)
+![filter_fast at tt](doc/filter_fast_tt.png)
 
 The fitted fourth-order response of the transistor filter (filter_fast, tt, run R1, schematic) beside
 the charge model of the same capacitor counts with ideal amplifiers (truldi.design); the dotted lines
-mark clock/10 +- 100 kHz. `docs/filter_slow_tt.png` is the same for the slow mode (its marks at
+mark clock/10 +- 100 kHz. `doc/filter_slow_tt.png` is the same for the slow mode (its marks at
 +- 50 kHz, the same share of the clock).
 
 Notes:
@@ -71,9 +71,9 @@ Notes:
 - The mismatch rows (fc_fast_mismatch, fc_slow_mismatch, offset) use ten fixed-seed samples at tt.
 - rejection and model_agreement are pending: the real-number model is not built yet. The stretch rows
   dynamic_range and thd gate nothing and are not measured yet (no noise bench, no model).
-- Block figures against the architecture's budgets: `docs/blocks.md`. Design failures met on the way:
-  `docs/failures.md`.
-- The compensation shown at tt (`make compensation`, `docs/compensation.md`): with the switches held
+- Block figures against the architecture's budgets: `doc/blocks.md`. Design failures met on the way:
+  `doc/failures.md`.
+- The compensation shown at tt (`make compensation`, `doc/compensation.md`): with the switches held
   open the tt filter reads fc +0.02%, bw +2.44%, gain -0.05 dB against +0.08%, +2.33%, +0.10 dB as
   built. At tt the OTAs' gain is about 1800 (65 dB, ota_loop), where the uncompensated errors are
   small anyway. The compensation matters where the gain is low: in the charge model at A = 100 the
@@ -86,9 +86,9 @@ Notes:
 - `make test`: the check that CI runs (`.ci/run` calls it). It netlists the leaf cells with xschem,
   runs pytest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 - `make sim`: the whole filter at tt in fast mode (`signoff sim ... filter_fast --corner tt`) and a
-  plot of its fitted response beside the charge model's, `docs/filter_fast_tt.png`.
+  plot of its fitted response beside the charge model's, `doc/filter_fast_tt.png`.
 - `make compensation`: filter_fast at tt as built and on a copy with the compensation switches held
-  open; the two results go to `docs/compensation.md`.
+  open; the two results go to `doc/compensation.md`.
 
 CI time: `.ci/run` on a clean clone (with `shared/` beside it, empty HOME) took 23.8 minutes on this
 8-core machine and ended SIGNOFF OPEN; the whole `signoff run` inside it took 22.8 minutes (28 filter
@@ -111,7 +111,7 @@ ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, m
 | `truldi/` | Python: `design` (prototype, leapfrog, capacitor counts, charge model, compensation), `scnet` (charge-domain analysis), `fit` (the filter benches' pulse fit), `figures`, `plot`, `compare` |
 | `signoff/` | `truldi.toml` (cells, benches, faults, goals), `truldi.limits.toml` (locked copy), `pending` |
 | `tests/` | pytest; `cases/` (inputs written here), `faults/` (planted faults) |
-| `docs/` | `failures.md` (design failures, cause and fix), `review.md` (design review findings and what covers them), `convergence.md`, `compensation.md`, plots |
+| `doc/` | `failures.md` (design failures, cause and fix), `review.md` (design review findings and what covers them), `convergence.md`, `compensation.md`, plots |
 
 ## References
 

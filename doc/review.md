@@ -7,9 +7,9 @@ exists yet). What is not built yet is named as such; its rows and parts stand in
 
 | Finding | What it says | Test or run that covers it | State |
 |---|---|---|---|
-| R1 | The filter run starts from an undefined state and the pulse is too small to read over it: `.ic` at agnd, a 0.5 V pulse, an equation-error fit with its residual printed, no figures above 1% residual, offset from the last 100 clocks less the fitted response | benches/filter.inc (body of filter_fast and filter_slow): `.ic` at agnd on every OTA output, virtual ground and buffer node, no `uic`, clock low at t = 0, ngspice's transient fallback of the operating point switched off (`optran`), a one-clock 0.5 V pulse through 1 kOhm after 16 clocks, 400 clocks, 2 pF load. truldi/fit.py (post script): iterated equation-error fit, residual printed, no figures over 1%. tests/test_fit.py: start transient 100 times the response (`test_start_transient`, `test_arrays_transient_offset`), stuck output (`test_stuck_output`, `test_no_response_arrays`), garbled and missing files (`test_garbled_file`), residual (`test_residual_over_limit`, `test_residual_known_answer`). Convergence test recorded in docs/convergence.md | covered |
+| R1 | The filter run starts from an undefined state and the pulse is too small to read over it: `.ic` at agnd, a 0.5 V pulse, an equation-error fit with its residual printed, no figures above 1% residual, offset from the last 100 clocks less the fitted response | benches/filter.inc (body of filter_fast and filter_slow): `.ic` at agnd on every OTA output, virtual ground and buffer node, no `uic`, clock low at t = 0, ngspice's transient fallback of the operating point switched off (`optran`), a one-clock 0.5 V pulse through 1 kOhm after 16 clocks, 400 clocks, 2 pF load. truldi/fit.py (post script): iterated equation-error fit, residual printed, no figures over 1%. tests/test_fit.py: start transient 100 times the response (`test_start_transient`, `test_arrays_transient_offset`), stuck output (`test_stuck_output`, `test_no_response_arrays`), garbled and missing files (`test_garbled_file`), residual (`test_residual_over_limit`, `test_residual_known_answer`). Convergence test recorded in doc/convergence.md | covered |
 | R2 | One-unit smallest capacitors fail the bandwidth or gain row: at least 3 units, a scale search per integrator, rounding budgets of centre 0.05%, bandwidth 1%, gain 0.1 dB | truldi/design.py `unit_design` (coordinate search of a scale per integrator, Ck 126 to 176 units, no capacitor under 3 units); tests/test_design.py `test_units_meet_rounding_budgets` (centre 0.003%, bandwidth 0.79%, gain 0.08 dB), `test_units_follow_the_ratios`, `test_netlists_hold_the_design_counts` (spice/resonator_*.sp against truldi.design.UNITS) | covered |
-| R3 | 4 x clock is too little once Cc and the rest load the virtual ground: design target from eq. 19c with the full 1 + k at ss_hot, about 7 x clock | truldi/design.py `required_bandwidth` (eq. 19c, full 1 + k in every phase in which an OTA settles; the C1 OTA in its hold phase, where Cc enters, needs the most: about 37 MHz at 4.65 MHz); tests/test_design.py `test_required_bandwidth`. benches/ota_loop.sp prints `ugb_mhz` and `ugb_slow_mhz` at every corner (38.4 MHz fast at ss_hot). The whole-filter benches include the settling: filter_fast at ss_hot and ss_cold showed the buffer's settling as the limit (docs/failures.md). ota_loop's loads are still the architecture's estimates, not the design module's per-integrator figures | partly |
+| R3 | 4 x clock is too little once Cc and the rest load the virtual ground: design target from eq. 19c with the full 1 + k at ss_hot, about 7 x clock | truldi/design.py `required_bandwidth` (eq. 19c, full 1 + k in every phase in which an OTA settles; the C1 OTA in its hold phase, where Cc enters, needs the most: about 37 MHz at 4.65 MHz); tests/test_design.py `test_required_bandwidth`. benches/ota_loop.sp prints `ugb_mhz` and `ugb_slow_mhz` at every corner (38.4 MHz fast at ss_hot). The whole-filter benches include the settling: filter_fast at ss_hot and ss_cold showed the buffer's settling as the limit (doc/failures.md). ota_loop's loads are still the architecture's estimates, not the design module's per-integrator figures | partly |
 | R4 | Reference gm can't stay within 10% with a constant-gm bias: budget -15% / +20%, tt bandwidth 1.35 times the ss_hot target, phase margin checked at ff_cold | benches/ota_loop.sp at all four corners (row `ota_stability`: transfer and hold with light and heavy load, both modes); the power rows `power_fast` and `power_slow` from the filter benches at tt | covered |
 | R5 | The offset budget left out the buffer and the current sources, and the gains depend on Cc's orientation: sense L2, inject into C2; the design module reports every offset gain | truldi/design.py `offset_gains`; tests/test_design.py `test_offset_gains_uncompensated` (known answer: the L2 OTA at gain 1, the others 0) and `test_offset_gains_compensated` (with the shared buffer the L2 OTA reaches the output at about 1.6 and the output resonator's buffer at about 2.1: the orientation senses L2 and injects into C2, but the resting input capacitors add the buffer's offset). The offset row under mismatch: filter_fast, 10 samples at tt | covered |
 | R6 | 60 dB of dynamic range does not fit in 8 mW: the arithmetic stated, the stretch row planned as printed-unmet | The `noise` bench (estimate from .noise plus kT/C, with its breakdown per source): not yet built | open |
