@@ -34,7 +34,7 @@ cload out 0 2p
 
 .ic v(xdut.xrin.vgl)={vdd/2} v(xdut.xrin.vgc)={vdd/2} v(xdut.xrout.vgl)={vdd/2} v(xdut.xrout.vgc)={vdd/2}
 .ic v(xdut.i1)={vdd/2} v(xdut.xrin.c1o)={vdd/2} v(out)={vdd/2} v(xdut.xrout.l2o)={vdd/2}
-.ic v(xdut.xrin.bo)={vdd/2} v(xdut.xrout.bo)={vdd/2} v(xdut.xrin.bin)={vdd/2} v(xdut.xrout.bin)={vdd/2}
+.ic v(xdut.xrin.bol)={vdd/2} v(xdut.xrout.bol)={vdd/2} v(xdut.xrin.boc)={vdd/2} v(xdut.xrout.boc)={vdd/2}
 
 .save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(vdd) i(vdd)
 .tran 2n {400*tclk}

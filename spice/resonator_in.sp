@@ -7,10 +7,11 @@
 * in the transfer phase, bottom plate (c1) on the source or agnd.
 *   inverting branch:     bottom plate on the source in the transfer phase, on agnd in the other;
 *   non-inverting branch: bottom plate samples the source in the other phase, on agnd in the transfer.
-* Compensation (truldi/design.py, module text): the buffer copies vgl while L1 holds (phase 1) and vgc
-* while C1 holds (phase 2); every input capacitor's top plate rests on the buffer output while its
-* integrator holds (complete charge transfer); Cc charges to vgl in phase 1 and pushes that charge into
-* vgc in phase 2.
+* Compensation (truldi/design.py, module text): buffer bufl copies vgl and bufc copies vgc, each wired
+* to its virtual ground for good (no switch on a buffer input, design review R13 and R14). Every input
+* capacitor's top plate rests on its integrator's buffer while that integrator holds (complete charge
+* transfer); Cc charges to vgl in phase 1 (top plate on bufl, bottom plate on agnd) and pushes that
+* charge into vgc in phase 2 (top plate on vgc, bottom plate on bufc).
 * Wire loads are estimates until the block is drawn: 60 fF on each virtual ground (wire, top plates,
 * switch junctions), 4% of each capacitor plus 10 fF on its bottom-plate node, 30 fF on each OTA output.
 *
@@ -23,26 +24,26 @@ xck1 vgl i1 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=173 m=173
 * (1,in) input, non-inverting, 10 units (0.058 Ck1): 0 dB at the centre
 xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
 xs1in_a t1in vgl p2 p2b vdd vss tgate
-xs1in_b t1in bo p1 p1b vdd vss tgate
+xs1in_b t1in bol p1 p1b vdd vss tgate
 xs1in_c b1in in p1 p1b vdd vss tgate
 xs1in_d b1in agnd p2 p2b vdd vss tgate
 * (1,2) loop from C1, inverting, 110 units (0.636 Ck1)
 xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=110 m=110
 xs12_a t12 vgl p2 p2b vdd vss tgate
-xs12_b t12 bo p1 p1b vdd vss tgate
+xs12_b t12 bol p1 p1b vdd vss tgate
 xs12_c b12 c1o p2 p2b vdd vss tgate
 xs12_d b12 agnd p1 p1b vdd vss tgate
 * (1,3) coupling from v2, inverting, 6 units (0.035 Ck1)
 xc13 t13 b13 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=6 m=6
 xs13_a t13 vgl p2 p2b vdd vss tgate
-xs13_b t13 bo p1 p1b vdd vss tgate
+xs13_b t13 bol p1 p1b vdd vss tgate
 xs13_c b13 v2 p2 p2b vdd vss tgate
 xs13_d b13 agnd p1 p1b vdd vss tgate
 * (1,1) bilinear source termination RS, inverting own-output branch, 4 units (0.023 Ck1);
 *       Ck1 already carries the -G/2 of the bilinear form
 xc11 t11 b11 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=4 m=4
 xs11_a t11 vgl p2 p2b vdd vss tgate
-xs11_b t11 bo p1 p1b vdd vss tgate
+xs11_b t11 bol p1 p1b vdd vss tgate
 xs11_c b11 i1 p2 p2b vdd vss tgate
 xs11_d b11 agnd p1 p1b vdd vss tgate
 
@@ -52,39 +53,38 @@ xck2 vgc c1o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=128 m=128
 * (2,1) loop from L1, non-inverting, 77 units (0.602 Ck2)
 xc21 t21 b21 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=77 m=77
 xs21_a t21 vgc p1 p1b vdd vss tgate
-xs21_b t21 bo p2 p2b vdd vss tgate
+xs21_b t21 boc p2 p2b vdd vss tgate
 xs21_c b21 i1 p2 p2b vdd vss tgate
 xs21_d b21 agnd p1 p1b vdd vss tgate
 
-* ---- finite-gain compensation: buffer, its two input switches, Cc and four switches ----
-xsbi_l bin vgl p1 p1b vdd vss tgate
-xsbi_c bin vgc p2 p2b vdd vss tgate
-xbuf bin bo vbn vdd vss buffer
-* Cc = 271 units (5.38 pF, 2.12 Ck2): the design module's value for complete cancellation of the
-* loop's amplitude error with 12% of Ck on each virtual ground
-xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=271 m=271
-xscc_a tcc bo p1 p1b vdd vss tgate
+* ---- finite-gain compensation: one buffer on each virtual ground, Cc and four switches ----
+xbufl vgl bol vbn vdd vss buffer
+xbufc vgc boc vbn vdd vss buffer
+* Cc = 248 units (4.92 pF, 1.94 Ck2): the design module's value (truldi.design.best_cc) with the
+* virtual-ground parasitic CPAR and each buffer's gate on its virtual ground
+xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
+xscc_a tcc bol p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
-xscc_d bcc bo p2 p2b vdd vss tgate
+xscc_d bcc boc p2 p2b vdd vss tgate
 
 * ---- estimated wire loads (until drawn) ----
-cw_vgl vgl 0 60f
-cw_vgc vgc 0 60f
-cw_bin bin 0 20f
-cw_bo bo 0 40f
-cw_i1 i1 0 30f
-cw_c1o c1o 0 30f
-cw_b1in b1in 0 18f
-cw_b12 b12 0 98f
-cw_b13 b13 0 15f
-cw_b11 b11 0 13f
-cw_b21 b21 0 71f
-cw_bcc bcc 0 227f
-cw_t1in t1in 0 5f
-cw_t12 t12 0 10f
-cw_t13 t13 0 5f
-cw_t11 t11 0 5f
-cw_t21 t21 0 8f
-cw_tcc tcc 0 20f
+cw_vgl vgl vss 60f
+cw_vgc vgc vss 60f
+cw_bol bol vss 40f
+cw_boc boc vss 40f
+cw_i1 i1 vss 30f
+cw_c1o c1o vss 30f
+cw_b1in b1in vss 18f
+cw_b12 b12 vss 98f
+cw_b13 b13 vss 15f
+cw_b11 b11 vss 13f
+cw_b21 b21 vss 71f
+cw_bcc bcc vss 227f
+cw_t1in t1in vss 5f
+cw_t12 t12 vss 10f
+cw_t13 t13 vss 5f
+cw_t11 t11 vss 5f
+cw_t21 t21 vss 8f
+cw_tcc tcc vss 20f
 .ends resonator_in

@@ -5,12 +5,11 @@
 * C2 integrator (out v2, the filter output) transfers in phase 1 and holds in phase 2; L2 integrator
 * (out l2o) transfers in phase 2 and holds in phase 1. The state of L2 is negated (truldi.design.FLIP),
 * so that this resonator has the form of resonator_in: L2 takes v2 through an inverting branch, C2 takes
-* l2o through a non-inverting one. Branch rules and the compensation as in resonator_in: the buffer
-* copies vgl while L2 holds (phase 1) and vgc while C2 holds (phase 2); Cc charges to vgl in phase 1 and
-* pushes that charge into vgc in phase 2. Cc thus senses the L2 integrator and injects into the C2
-* (output) integrator, the orientation of design review R5; since the input capacitors of both
-* integrators rest on the buffer, its offset reaches the output too (offset gains in truldi.design:
-* L2 OTA about 1.6, this buffer about 2.1).
+* l2o through a non-inverting one. Branch rules and the compensation as in resonator_in: buffer bufl
+* copies vgl and bufc copies vgc, each wired to its virtual ground for good; Cc charges to vgl in
+* phase 1 and pushes that charge into vgc in phase 2. Cc thus senses the L2 integrator and injects
+* into the C2 (output) integrator, the orientation of design review R5. The input capacitors of C2
+* rest on bufc, so its offset reaches the output too (truldi.design.offset_gains).
 * Wire loads are estimates until the block is drawn, as in resonator_in.
 *
 * Ports: i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
@@ -22,20 +21,20 @@ xck3 vgc v2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=136 m=136
 * (3,1) coupling from i1, non-inverting, 3 units (0.022 Ck3)
 xc31 t31 b31 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=3 m=3
 xs31_a t31 vgc p1 p1b vdd vss tgate
-xs31_b t31 bo p2 p2b vdd vss tgate
+xs31_b t31 boc p2 p2b vdd vss tgate
 xs31_c b31 i1 p2 p2b vdd vss tgate
 xs31_d b31 agnd p1 p1b vdd vss tgate
 * (3,4) loop from L2 (negated state), non-inverting, 59 units (0.434 Ck3)
 xc34 t34 b34 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=59 m=59
 xs34_a t34 vgc p1 p1b vdd vss tgate
-xs34_b t34 bo p2 p2b vdd vss tgate
+xs34_b t34 boc p2 p2b vdd vss tgate
 xs34_c b34 l2o p2 p2b vdd vss tgate
 xs34_d b34 agnd p1 p1b vdd vss tgate
 * (3,3) bilinear load termination RL, inverting own-output branch, 3 units (0.022 Ck3);
 *       Ck3 already carries the -G/2 of the bilinear form
 xc33 t33 b33 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=3 m=3
 xs33_a t33 vgc p1 p1b vdd vss tgate
-xs33_b t33 bo p2 p2b vdd vss tgate
+xs33_b t33 boc p2 p2b vdd vss tgate
 xs33_c b33 v2 p1 p1b vdd vss tgate
 xs33_d b33 agnd p2 p2b vdd vss tgate
 
@@ -45,36 +44,35 @@ xck4 vgl l2o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=138 m=138
 * (4,3) loop from v2, inverting (negated state), 124 units (0.899 Ck4)
 xc43 t43 b43 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=124 m=124
 xs43_a t43 vgl p2 p2b vdd vss tgate
-xs43_b t43 bo p1 p1b vdd vss tgate
+xs43_b t43 bol p1 p1b vdd vss tgate
 xs43_c b43 v2 p2 p2b vdd vss tgate
 xs43_d b43 agnd p1 p1b vdd vss tgate
 
-* ---- finite-gain compensation: buffer, its two input switches, Cc and four switches ----
-xsbi_l bin vgl p1 p1b vdd vss tgate
-xsbi_c bin vgc p2 p2b vdd vss tgate
-xbuf bin bo vbn vdd vss buffer
-* Cc = 213 units (4.23 pF, 1.57 Ck3): the design module's value, as in resonator_in
-xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=213 m=213
-xscc_a tcc bo p1 p1b vdd vss tgate
+* ---- finite-gain compensation: one buffer on each virtual ground, Cc and four switches ----
+xbufl vgl bol vbn vdd vss buffer
+xbufc vgc boc vbn vdd vss buffer
+* Cc = 194 units (3.85 pF, 1.43 Ck3): the design module's value, as in resonator_in
+xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=194 m=194
+xscc_a tcc bol p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
-xscc_d bcc bo p2 p2b vdd vss tgate
+xscc_d bcc boc p2 p2b vdd vss tgate
 
 * ---- estimated wire loads (until drawn) ----
-cw_vgl vgl 0 60f
-cw_vgc vgc 0 60f
-cw_bin bin 0 20f
-cw_bo bo 0 40f
-cw_v2 v2 0 30f
-cw_l2o l2o 0 30f
-cw_b31 b31 0 12f
-cw_b34 b34 0 57f
-cw_b33 b33 0 12f
-cw_b43 b43 0 108f
-cw_bcc bcc 0 180f
-cw_t31 t31 0 5f
-cw_t34 t34 0 8f
-cw_t33 t33 0 5f
-cw_t43 t43 0 10f
-cw_tcc tcc 0 20f
+cw_vgl vgl vss 60f
+cw_vgc vgc vss 60f
+cw_bol bol vss 40f
+cw_boc boc vss 40f
+cw_v2 v2 vss 30f
+cw_l2o l2o vss 30f
+cw_b31 b31 vss 12f
+cw_b34 b34 vss 57f
+cw_b33 b33 vss 12f
+cw_b43 b43 vss 108f
+cw_bcc bcc vss 180f
+cw_t31 t31 vss 5f
+cw_t34 t34 vss 8f
+cw_t33 t33 vss 5f
+cw_t43 t43 vss 10f
+cw_tcc tcc vss 20f
 .ends resonator_out

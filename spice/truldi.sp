@@ -9,8 +9,8 @@ xclk clk p1 p1b p2 p2b vdd vss clkgen
 xbias range vbn vbp vcn vcp vdd vss bias
 xrin in out i1 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss resonator_in
 xrout i1 out agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss resonator_out
-cw_p1 p1 0 0.2p
-cw_p1b p1b 0 0.2p
-cw_p2 p2 0 0.2p
-cw_p2b p2b 0 0.2p
+cw_p1 p1 vss 0.2p
+cw_p1b p1b vss 0.2p
+cw_p2 p2 vss 0.2p
+cw_p2b p2b vss 0.2p
 .ends truldi

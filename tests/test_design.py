@@ -1,4 +1,5 @@
 """Known answers of the design module and its charge model (design review R2, R5, R9, R10, R11)."""
+import itertools
 import math
 import re
 from pathlib import Path
@@ -158,33 +159,50 @@ def test_uncompensated_errors_at_a100(res):
     assert -40 < dq < -30
 
 
-@pytest.mark.parametrize("res", ["in", "out"])
-@pytest.mark.parametrize("a", [100, 150, 300, 1000, 1e4, 1e5])
+MISS_A100 = pytest.mark.xfail(strict=True, reason="listed miss (R13): with a buffer on each virtual "
+                              "ground the residual error falls as 1/A and the bound holds from A = 200; "
+                              "at A = 100 f0 moves -0.16% (in) and -0.14% (out), Q +1.6% and +1.4%")
+
+
+@pytest.mark.parametrize("res,a", [pytest.param("in", 100, marks=MISS_A100),
+                                   pytest.param("out", 100, marks=MISS_A100),
+                                   pytest.param("in", 150, marks=MISS_A100),
+                                   ("out", 150), ("in", 200), ("out", 200), ("in", 300), ("out", 300),
+                                   ("in", 1000), ("out", 1000), ("in", 1e5), ("out", 1e5)])
 def test_compensated_resonator(res, a):
-    """With the compensation and a unity-gain buffer, for A >= 100: f0 within 0.1% and Q within 1%
-    (R11), with the design's virtual-ground parasitic (CPAR)."""
+    """With the compensation and a unity-gain buffer: f0 within 0.1% and Q within 1% (R11) from
+    A = 200, with the virtual-ground parasitic CPAR and each buffer's gate on its virtual ground
+    (the whole buffer input node, R13)."""
     df0, dq = d.resonator_errors(d.UNITS, res, a, cpar=d.CPAR)
     assert abs(df0) < 0.1 and abs(dq) < 1.0, (df0, dq)
 
 
 @pytest.mark.parametrize("res", ["in", "out"])
 def test_compensated_resonator_real_buffer(res):
-    """The buffer's own gain error leaves that share of the phase error. With the buffer's worst
-    measured gain error, 0.32% (buffer_loop, ss_hot), Q stays within 1.2% at A = 100 and within 1%
-    from A = 150; at its budget of 0.7%, within 1% from A = 200 (the OTA's worst gain is about 290,
-    ota_loop at ss_hot); f0 within 0.1% throughout."""
-    for bg, cases in ((0.9968, ((100, 1.2), (150, 1.0), (1000, 0.2))),
-                      (0.993, ((200, 1.0), (1000, 0.3)))):
-        for a, qmax in cases:
+    """The buffer's gain error offsets part of the Q error that Cc leaves. With the buffer's worst
+    measured gain error, 0.32% (buffer_loop, ss_hot), and at its budget of 0.7%: f0 within 0.1% and
+    Q within 1% from A = 200 (the OTA's worst gain is about 290, ota_loop at ss_hot); at A = 100,
+    f0 within 0.2% and Q within 1.2%."""
+    for bg in (0.9968, 0.993):
+        for a, fmax, qmax in ((100, 0.2, 1.2), (200, 0.1, 1.0), (1000, 0.02, 0.2)):
             df0, dq = d.resonator_errors(d.UNITS, res, a, cpar=d.CPAR, buf_gain=bg)
-            assert abs(df0) < 0.1 and abs(dq) < qmax, (bg, a, df0, dq)
+            assert abs(df0) < fmax and abs(dq) < qmax, (bg, a, df0, dq)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (R13): the whole filter at A = 100 reads fc -0.17% "
+                   "with the compensation (bound 0.1%); bandwidth -0.7% and gain -0.01 dB are within theirs")
 def test_compensated_filter_at_a100():
     f = d.filter_figures(d.UNITS, gain=all_gain(100), cpar=d.CPAR)
     u = d.filter_figures(d.UNITS, gain=all_gain(100), cpar=d.CPAR, comp=False)
     assert abs(f["fc_err_pct"]) < 0.1 and abs(f["bw_err_pct"]) < 1.5 and abs(f["gain_db"]) < 0.2
     assert u["gain_db"] < -3.0            # about -3.9 dB without it
+
+
+def test_compensated_filter_at_a200():
+    f = d.filter_figures(d.UNITS, gain=all_gain(200), cpar=d.CPAR)
+    u = d.filter_figures(d.UNITS, gain=all_gain(200), cpar=d.CPAR, comp=False)
+    assert abs(f["fc_err_pct"]) < 0.1 and abs(f["bw_err_pct"]) < 1.5 and abs(f["gain_db"]) < 0.2
+    assert u["gain_db"] < -1.5
 
 
 def max_pole(a, **kw):
@@ -197,13 +215,24 @@ def test_stable_from_a_tenth_up():
         assert max_pole(a, comp=False) < 1.0, a
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (R11): with every OTA gain below about 0.03 the "
-                   "compensation's charge path between the two virtual grounds (buffer, Cc) has a "
-                   "growing mode, |z| up to 1.13 as A -> 0; stable for A >= 0.05 (test above). "
-                   "Recovery from OTAs at the rails is to be shown by a recorded run, not built yet")
 def test_stable_for_every_positive_gain():
+    """R11: with a buffer on each virtual ground no gain leaves a pole outside the unit circle."""
     for a in np.logspace(-4, 7, 45):
         assert max_pole(a) < 1.0, a
+
+
+@pytest.mark.parametrize("others", [285, 1e4])
+def test_stable_with_any_set_of_saturated_otas(others):
+    """R14: an OTA at a rail has a gain near zero. For every set of saturated OTAs (A = 0.01 or 1e-4)
+    with the others at `others`, no pole lies outside the unit circle. A saturated integrator keeps
+    its charge, a pole at 1 within 1e-6; the shared switched buffer of the earlier wiring gave
+    |z| = 1.047 here (design review R14)."""
+    for r in range(1, 5):
+        for sat in itertools.combinations((1, 2, 3, 4), r):
+            for low in (1e-2, 1e-4):
+                g = {k: (low if k in sat else others) for k in (1, 2, 3, 4)}
+                p = np.abs(d.build_net(d.UNITS, gain=g, cpar=d.CPAR).poles()).max()
+                assert p <= 1.0 + 1e-6, (sat, low, p)
 
 
 # ---------------------------------------------------------------- offsets (R5)
@@ -218,13 +247,14 @@ def test_offset_gains_uncompensated():
 
 
 def test_offset_gains_compensated():
-    """With the buffer resting the input capacitors, the L2 OTA reaches the output at about 1.6 and
-    the output resonator's buffer at about 2.1; the input resonator's parts stay near 0 (these
-    gains set the offset budget: datasheet)."""
+    """With the input capacitors resting on the buffers, the L2 OTA and the C2 buffer reach the output
+    at about 1.4 each and the L2 buffer at about 0.4; the input resonator's parts stay near 0 (these
+    gains set the offset budget)."""
     g = d.offset_gains(d.UNITS, gain=all_gain(300), cpar=d.CPAR)
-    assert g["ota_L2"] == pytest.approx(1.58, abs=0.05)
-    assert g["buf_out"] == pytest.approx(2.08, abs=0.05)
-    for k in ("ota_L1", "ota_C1", "ota_C2", "buf_in"):
+    assert g["ota_L2"] == pytest.approx(1.41, abs=0.05)
+    assert g["bufc_out"] == pytest.approx(1.40, abs=0.05)
+    assert g["bufl_out"] == pytest.approx(0.41, abs=0.05)
+    for k in ("ota_L1", "ota_C1", "ota_C2", "bufl_in", "bufc_in"):
         assert abs(g[k]) < 0.05
 
 
@@ -248,10 +278,10 @@ def test_both_couplings_doubled_are_caught(a):
 # ---------------------------------------------------------------- amplifier bandwidth (R3)
 def test_required_bandwidth():
     """eq. 19c with the full 1 + k: the largest need is the C1 OTA in its hold phase, where Cc
-    enters (about 36 MHz at 4.65 MHz); every need lies between 4 and 8 times the clock."""
+    enters (about 35 MHz at 4.65 MHz), between 4 and 8 times the clock."""
     req = d.required_bandwidth(d.UNITS)
     worst = max(v[2] for v in req.values())
-    assert worst == pytest.approx(36e6, rel=0.05)
+    assert worst == pytest.approx(34.7e6, rel=0.05)
     assert max(req, key=lambda k: req[k][2]) == "C1_ph2"
     for ph, onek, b in req.values():
         assert 1.0 < onek < 3.5

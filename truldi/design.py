@@ -17,19 +17,21 @@ section 2.1 and Table I, Fig. 7c for the bilinear terminations):
   output through a non-inverting one.
 
 Finite-gain compensation (reference, section 3.2; architecture, "Finite-gain compensation"): in each
-resonator one unity-gain buffer copies the virtual ground of the L integrator while it holds
-(phase 1) and that of the C integrator while it holds (phase 2). Every input capacitor of an
-integrator rests on the buffer output while its integrator holds, so it arrives at the transfer
-already at the virtual-ground voltage: charge transfer is complete (no phase error, eq. 19b).
-Cc charges to the L integrator's virtual-ground voltage in phase 1 (top plate on the buffer, bottom
-plate on agnd) and in phase 2 its top plate joins the C integrator's virtual ground while its bottom
-plate goes to the buffer (now at that same virtual ground): the charge Cc x_L enters the C
-integrator during its hold phase, which is the moment the L integrator reads it, and cancels the
-loop's amplitude error. The wiring was found by a search (a scratch script, not kept in the
-project) over every four-switch wiring of one capacitor on the nodes {both virtual grounds, buffer,
-agnd}, both orientations and both signs of the L2 state, with the exact charge equations below,
-scored over A = 100 to 10^4; tests/test_design.py checks the result. A buffer on one virtual ground
-alone left Q -16% at A = 100 for every wiring searched (doc/failures.md).
+resonator one unity-gain buffer sits on the virtual ground of the L integrator and another on that of
+the C integrator, each wired for good. Every input capacitor of an integrator rests on its buffer's
+output while that integrator holds, so it arrives at the transfer already at the virtual-ground
+voltage: charge transfer is complete (no phase error, eq. 19b). Cc charges to the L integrator's
+virtual-ground voltage in phase 1 (top plate on the L buffer, bottom plate on agnd) and in phase 2 its
+top plate joins the C integrator's virtual ground while its bottom plate goes to the C buffer (now at
+that same virtual ground): the charge Cc x_L enters the C integrator during its hold phase, which is
+the moment the L integrator reads it, and cancels the loop's amplitude error.
+
+An earlier wiring shared one buffer between both virtual grounds through two input switches. Its
+switched input node moved charge between the virtual grounds every half clock, a loss that Cc could
+not cancel (design review R13), and with one C-integrator OTA saturated it had a growing mode
+(R14). With a buffer wired to each virtual ground, the buffer's gate is one more parasitic of that
+node (cin) and no set of saturated OTAs leaves a pole outside the unit circle (tests/test_design.py).
+The residual error falls as 1/A: f0 within 0.1% and Q within 1% from A = 200 (doc/failures.md).
 
 Every figure here comes from the exact charge equations of truldi.scnet.
 """
@@ -52,8 +54,8 @@ RIPPLE_DB = 0.1
 SWING = 1.5               # internal peak over output at the centre: agnd +-0.3 V for 200 mV peak
 UNIT_FF = 19.85           # cap_mim_m3_1, 3 x 3 um drawn: 2 fF/um^2 x (3.15 um)^2 (kit model)
 MIN_UNITS = 3             # smallest capacitor (design review R2)
-CPAR = 0.12               # virtual-ground parasitic over Ck: OTA input, buffer input, switches, wires
-CIN_BUF = 0.021           # buffer input capacitance over Ck (51 to 56 fF, buffer_loop cin_ff)
+CPAR = 0.12               # virtual-ground parasitic over Ck: OTA input, switches, wires (buffer gate apart)
+CIN_BUF = 0.021           # buffer gate on its virtual ground over Ck (51 to 56 fF, buffer_loop cin_ff)
 
 PHASE = {1: 2, 2: 1, 3: 1, 4: 2}          # phase in which each integrator transfers
 RESONATORS = {"in": (1, 2), "out": (4, 3)}  # (L integrator, C integrator)
@@ -192,21 +194,21 @@ def build_net(caps: Caps, gain=None, comp=True, buf_gain=1.0, cpar=0.0, cin=CIN_
     rest = {}
     if comp:
         for res, (kl, kc) in RESONATORS.items():
-            bo, bi = f"buf_{res}", f"bin_{res}"
-            rest[kl] = rest[kc] = bo
-            n.cap(f"cin_{res}", bi, "agnd", cin * caps.ck[kc])
-            n.switch(bi, f"vg{kl}", 3 - PHASE[kl])     # copies the L integrator while it holds
-            n.switch(bi, f"vg{kc}", 3 - PHASE[kc])     # and the C integrator while it holds
-            n.buffer(f"buf_{res}", bi, bo, buf_gain)
+            # one buffer on each virtual ground, wired for good: its gate is part of that node
+            bl, bc = f"bufl_{res}", f"bufc_{res}"
+            for k, bo in ((kl, bl), (kc, bc)):
+                n.buffer(bo, f"vg{k}", bo, buf_gain)
+                n.cap(f"cin_{bo}", f"vg{k}", "agnd", cin * caps.ck[k])
+                rest[k] = bo
             t, b = f"cct_{res}", f"ccb_{res}"
             n.cap(f"cc_{res}", t, b, caps.cc[res])
             # phase in which the L integrator holds: Cc samples its virtual ground
             ph = 3 - PHASE[kl]
-            n.switch(t, bo, ph)
+            n.switch(t, bl, ph)
             n.switch(b, "agnd", ph)
             # the other phase (the C integrator holds): the charge goes into its virtual ground
             n.switch(t, f"vg{kc}", 3 - ph)
-            n.switch(b, bo, 3 - ph)
+            n.switch(b, bc, 3 - ph)
     for (d, s), c in caps.branch.items():
         sign = branch_sign(d, s)
         src = "in" if s == "in" else f"out{s}"
@@ -367,7 +369,7 @@ def unit_design(fclk=F_CLK_FAST, lo=126, hi=176, sweeps=3):
 UNITS = Caps(ck={1: 173, 2: 128, 3: 136, 4: 138},
              branch={(1, "in"): 10, (1, 2): 110, (1, 3): 6, (1, 1): 4, (2, 1): 77,
                      (3, 1): 3, (3, 4): 59, (3, 3): 3, (4, 3): 124},
-             cc={"in": 271, "out": 213})
+             cc={"in": 248, "out": 194})
 
 
 def centre_phase_deg(caps=UNITS, fclk=F_CLK_FAST):
@@ -396,9 +398,9 @@ def required_bandwidth(caps, fclk=F_CLK_FAST, t_usable=None, eps=1e-3, cpar=CPAR
         res = [r for r, ks in RESONATORS.items() if k in ks][0]
         kl, kc = RESONATORS[res]
         hold = 3 - PHASE[k]
-        on_vg[hold] = cin * caps.ck[kc] + (caps.cc[res] if k == kc else 0.0)
+        on_vg[hold] = caps.cc[res] if k == kc else 0.0
         for ph, c in on_vg.items():
-            onek = 1 + (c + cpar * ck) / ck
+            onek = 1 + (c + (cpar + cin) * ck) / ck
             b = math.log(1 / eps) * onek / (2 * math.pi * t_usable)
             out[f"{NAMES[k]}_ph{ph}"] = (ph, onek, b)
     return out
