@@ -15,6 +15,11 @@ to y[n] by a ramp during p2 of clock n (from 6 ns to 40 ns after its rise) and h
 n+1. After each sample (the falling crossing of p1 for vin, of p2 for vout) the node takes a 20 mV
 triangular kick 2 ns long, as switch charge injection would, so that a sample taken after the edge
 reads wrong. u is a 0.5 V one-sample pulse at n = 16 (of 400), y = lfilter(H0, u) + a 3 mV offset.
+
+The second-order cases (--order 2, the resonator bench) use one resonator R(err, q): a pole pair
+p = r exp(j theta) with theta = 2 pi (1 + err/100) / 10 and r = exp(-theta / 2q), so that the fit's
+fc_err_pct must read err and q_pole must read q, and a numerator 0.02 (z^-1 - z^-2), a response
+of about 10 mV peak to the same pulse.
 """
 from __future__ import annotations
 
@@ -29,6 +34,7 @@ from scipy.signal import cheby1, lfilter
 
 from truldi.figures import figures
 from truldi import fit
+from truldi.fit import OFFSET_SAMPLES
 
 ROOT = Path(__file__).resolve().parents[1]
 FCLK = 4.65e6
@@ -46,6 +52,13 @@ def h0(shift: float = 1.0):
         p = np.roots(a)
         a = np.real(np.poly(np.abs(p) * np.exp(1j * shift * np.angle(p))))
     return b, a
+
+
+def resonator(err_pct: float, q: float):
+    """The second-order case R(err, q) of the module docstring."""
+    theta = 2 * np.pi * (1 + err_pct / 100) / 10
+    r = np.exp(-theta / (2 * q))
+    return 0.02 * np.array([0.0, 1.0, -1.0]), np.array([1.0, -2 * r * np.cos(theta), r * r])
 
 
 def pulse():
@@ -273,9 +286,9 @@ def test_sample_error_plain_arx_vs_passes():
     assert res["fc_hz"] / ref["fc_hz"] - 1 == pytest.approx(0, abs=1e-4)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: at seed 12 the gain moves by -0.103 dB, over the "
-                   "0.1 dB set here (fc -0.001%, bw -0.01%, offset 0.0002 mV); the single pulse "
-                   "leaves B less averaged than A")
+@pytest.mark.xfail(strict=True, reason="listed miss: at seed 12 the gain moves by -0.104 dB, over the "
+                   "0.1 dB set here (fc -0.001%, bw -0.01%, offset 0.0002 mV); the scatter over 40 "
+                   "seeds is stated in the test_scatter_* cases")
 def test_sample_error_near_limit():
     """30 uV rms of white sample error (about 0.33% residual) with the start transient: the figures
     stay well inside the specification's windows (fc 0.02%, bw 1%, gain 0.1 dB, offset 0.1 mV)."""
@@ -290,6 +303,238 @@ def test_sample_error_near_limit():
         assert res["bw_hz"] / ref["bw_hz"] - 1 == pytest.approx(0, abs=1e-2)
         assert res["gain_db"] == pytest.approx(ref["gain_db"], abs=0.1)
         assert res["offset_mv"] == pytest.approx(3.0, abs=0.1)
+
+
+# ---- Scatter over noise seeds (design review R16)
+# H0 with 30 uV rms of white sample error, noise seeds 100 to 139, each once from rest and once with
+# the 100-fold start transient (transient state seeded as the seed): 80 runs. Each figure's stated
+# worst error over the 80 is asserted, and its tolerance (fc 0.02%, bw 1%, gain 0.1 dB, offset
+# 0.1 mV) beside it. Measured: fc 0.0100%, bw 0.203%, gain 0.136 dB (13 of 80 runs over 0.1 dB,
+# standard deviation 0.064 dB), offset 0.0050 mV.
+SCATTER_SEEDS = range(40)
+SCATTER_NOISE = 30e-6
+SCATTER = {"fc": (0.011, 0.02), "bw": (0.21, 1.0), "gain": (0.14, 0.1), "offset": (0.006, 0.1)}
+
+
+@pytest.fixture(scope="module")
+def scatter():
+    """Errors of every scatter run against H0: {figure: array over the 80 runs} (%, %, dB, mV)."""
+    b, a = h0()
+    ref = figures(b, a, FCLK)
+    err = {k: [] for k in SCATTER}
+    for transient in (0.0, 100.0):
+        for seed in SCATTER_SEEDS:
+            y = response(b, a, transient=transient, seed=seed)
+            y = y + SCATTER_NOISE * np.random.default_rng(100 + seed).standard_normal(N)
+            res = fit.analyse(pulse(), y, FCLK)
+            assert 0.25 < res["fit_residual_pct"] < 0.4
+            err["fc"].append(100 * (res["fc_hz"] / ref["fc_hz"] - 1))
+            err["bw"].append(100 * (res["bw_hz"] / ref["bw_hz"] - 1))
+            err["gain"].append(res["gain_db"] - ref["gain_db"])
+            err["offset"].append(res["offset_mv"] - 1e3 * OFFSET)
+    return {k: np.array(v) for k, v in err.items()}
+
+
+@pytest.mark.parametrize("figure", ["fc", "bw", "offset"])
+def test_scatter_within_tolerance(scatter, figure):
+    stated, tolerance = SCATTER[figure]
+    assert len(scatter[figure]) == 2 * len(SCATTER_SEEDS)
+    assert np.max(np.abs(scatter[figure])) <= stated <= tolerance
+
+
+def test_scatter_gain_stated(scatter):
+    """The gain's stated scatter: worst 0.14 dB, standard deviation under 0.07 dB, and no more
+    than 16 of the 80 runs over the 0.1 dB tolerance (13 measured)."""
+    g = scatter["gain"]
+    assert np.max(np.abs(g)) <= SCATTER["gain"][0]
+    assert np.std(g) < 0.07
+    assert np.sum(np.abs(g) > SCATTER["gain"][1]) <= 16
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 13 of 80 runs read the gain over 0.1 dB off "
+                   "(worst 0.136 dB, standard deviation 0.064 dB). With the pulse at clock 16 the "
+                   "start-state terms leave B set mainly by the 16 samples before the pulse: the "
+                   "same noise with the pulse at clock 50 gives 0.023 dB worst, 0.010 dB deviation")
+def test_scatter_gain_within_tolerance(scatter):
+    assert np.max(np.abs(scatter["gain"])) <= SCATTER["gain"][1]
+
+
+def test_pulse_position_sets_gain_scatter():
+    """The cause named in the listed miss above: H0 from rest, noise seeds 10 to 49, the pulse at
+    clock 16 and at clock 50."""
+    b, a = h0()
+    ref = figures(b, a, FCLK)
+    spread = {}
+    for at in (16, 50):
+        u = np.zeros(N)
+        u[at] = 0.5
+        g = [fit.analyse(u, lfilter(b, a, u) + OFFSET + SCATTER_NOISE
+                         * np.random.default_rng(10 + seed).standard_normal(N), FCLK)["gain_db"]
+             for seed in SCATTER_SEEDS]
+        spread[at] = np.std(np.array(g) - ref["gain_db"])
+    assert spread[16] > 0.05 and spread[50] < 0.012
+
+
+# ---- Slow transient not from the filter's poles (design review R16): modelled by the drift term
+def slow(tau: float, amp: float):
+    return amp * np.exp(-np.arange(N) / tau)
+
+
+@pytest.mark.parametrize("amp", [0.2e-3, -0.2e-3])
+@pytest.mark.parametrize("tau, gain_tol", [(2000, 0.001), (400, 0.015)])
+def test_slow_transient(amp, tau, gain_tol):
+    """0.2 mV decaying over 2000 or 400 clocks (the filter's own poles decay over about 85), either
+    sign: the figures stay put, and the offset is the output's level over the last 100 clocks."""
+    b, a = h0()
+    ref = figures(b, a, FCLK)
+    y = response(b, a) + slow(tau, amp)
+    res = fit.analyse(pulse(), y, FCLK)
+    assert res["gain_db"] == pytest.approx(ref["gain_db"], abs=gain_tol)
+    assert res["fc_hz"] / ref["fc_hz"] - 1 == pytest.approx(0, abs=1e-5)
+    assert res["bw_hz"] / ref["bw_hz"] - 1 == pytest.approx(0, abs=2e-4)
+    end = 1e3 * (OFFSET + np.mean(slow(tau, amp)[-OFFSET_SAMPLES:]))
+    assert res["offset_mv"] == pytest.approx(end, abs=1e-3)
+
+
+def test_fast_transient_limit():
+    """The limit of the drift term: 0.2 mV over 200 clocks, close to the filter's own decay, is not
+    a ramp over the run and moves the gain by 0.039 dB (the sign follows the transient's). Stated
+    here so that a change of it shows."""
+    b, a = h0()
+    ref = figures(b, a, FCLK)
+    for amp in (0.2e-3, -0.2e-3):
+        res = fit.analyse(pulse(), response(b, a) + slow(200, amp), FCLK)
+        assert -np.sign(amp) * (res["gain_db"] - ref["gain_db"]) == pytest.approx(0.039, abs=0.003)
+        assert res["fit_residual_pct"] < 0.2
+
+
+# ---- Run length (design review R16)
+def cut(path: Path, clocks: float, fclk=FCLK):
+    """Keep the header and the rows up to `clocks` clocks: a file cut at a row boundary."""
+    lines = path.read_text().splitlines(keepends=True)
+    keep = [ln for ln in lines[1:] if float(ln.split()[0]) <= clocks / fclk]
+    assert 0 < len(keep) < len(lines) - 1
+    path.write_text("".join(lines[:1] + keep))
+
+
+def test_cut_run_fails(tmp_path):
+    """A file cut at 240 of the bench's 400 clocks fails with no figures; told the run is 240
+    clocks long, the same file gives figures."""
+    write_run(tmp_path / "samples.txt", pulse(), response(*h0()))
+    cut(tmp_path / "samples.txt", 240)
+    rc, figs, out = run_cli(tmp_path)
+    assert rc != 0 and not figs, out
+    assert "fewer than the bench's 400" in out, out
+    rc, figs, out = run_cli(tmp_path, "--clocks", "240")
+    assert rc == 0 and "fc_err_pct" in figs, out
+
+
+@pytest.mark.parametrize("clocks, word", [(800, "fewer than"), (410, "fewer than"),
+                                          (390, "more than"), (200, "more than")])
+def test_run_length_against_clocks(tmp_path, clocks, word):
+    """A whole 400-clock run against another clock count fails, longer or shorter."""
+    write_run(tmp_path / "samples.txt", pulse(), response(*h0()))
+    rc, figs, out = run_cli(tmp_path, "--clocks", str(clocks))
+    assert rc != 0 and not figs, out
+    assert word in out, out
+
+
+def test_run_length_arrays(tmp_path):
+    write_run(tmp_path / "samples.txt", pulse(), response(*h0()))
+    d = fit.read_samples(str(tmp_path / "samples.txt"))
+    assert fit.sample(d, FCLK, "p1", "p2", clocks=400)[0].size >= 398
+    cut(tmp_path / "samples.txt", 240)
+    d = fit.read_samples(str(tmp_path / "samples.txt"))
+    with pytest.raises(fit.FitError, match="fewer than"):
+        fit.sample(d, FCLK, "p1", "p2", clocks=400)
+
+
+# ---- Second order: one resonator (--order 2)
+ORDER2 = ("fc_err_pct", "q_pole", "offset_mv", "fit_residual_pct", "fc_hz")
+
+
+@pytest.mark.parametrize("err_pct, q", [(0.5, 20.0), (-0.3, 10.0), (0.05, 40.0)])
+def test_order2_known_pole(tmp_path, err_pct, q):
+    """R(err, q) through the whole post script: fc_err_pct reads err (its sign too) within 0.002,
+    q_pole reads q within 0.2%, and no fourth-order figure or polarity is printed."""
+    b, a = resonator(err_pct, q)
+    write_run(tmp_path / "samples.txt", pulse(), lfilter(b, a, pulse()) + OFFSET)
+    rc, figs, out = run_cli(tmp_path, "--order", "2")
+    assert rc == 0, out
+    assert set(figs) == set(ORDER2), out
+    assert figs["fc_err_pct"] == pytest.approx(err_pct, abs=2e-3)
+    assert figs["q_pole"] == pytest.approx(q, rel=2e-3)
+    assert figs["fc_hz"] == pytest.approx(FCLK / 10 * (1 + err_pct / 100), rel=2e-5)
+    assert figs["offset_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figs["fit_residual_pct"] < 0.01
+
+
+def test_order2_design_definition():
+    """The order-2 figures read the pole as truldi.design.resonator_pole does: a model with
+    resonator_out's pole from the design module (charge model, ideal amplifiers) reads back its
+    f0 and Q, from rest and with a start transient 100 times the response."""
+    from truldi import design
+    f0, q, radius = design.resonator_pole(design.UNITS, "out")
+    p = radius * np.exp(2j * np.pi * f0 / 10)
+    a = np.real(np.poly([p, np.conj(p)]))
+    b = 0.02 * np.array([0.0, 1.0, -1.0])
+    for transient in (0.0, 100.0):
+        res = fit.analyse(pulse(), response(b, a, transient=transient), FCLK, order=2)
+        assert res["fc_err_pct"] == pytest.approx(100 * (f0 - 1), abs=1e-6)
+        assert res["q_pole"] == pytest.approx(q, rel=1e-7)
+        assert res["offset_mv"] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_order2_noise():
+    """30 uV rms over noise seeds 100 to 139 on R(0.5, 20): fc_err_pct within 0.01 of 0.5 and
+    q_pole within 0.5% of 20 in every run (measured 0.0070 and 0.29%)."""
+    b, a = resonator(0.5, 20.0)
+    for seed in SCATTER_SEEDS:
+        y = response(b, a) + SCATTER_NOISE * np.random.default_rng(100 + seed).standard_normal(N)
+        res = fit.analyse(pulse(), y, FCLK, order=2)
+        assert res["fc_err_pct"] == pytest.approx(0.5, abs=0.01)
+        assert res["q_pole"] == pytest.approx(20.0, rel=5e-3)
+
+
+def test_order2_on_fourth_order_fails(tmp_path):
+    """The whole filter's response read at order 2 leaves a residual far over 1%: no figures."""
+    write_run(tmp_path / "samples.txt", pulse(), response(*h0()))
+    rc, figs, out = run_cli(tmp_path, "--order", "2")
+    assert rc != 0, out
+    assert set(figs) == {"fit_residual_pct"} and figs["fit_residual_pct"] > 10, out
+
+
+def test_order2_real_poles_fail():
+    """Two real poles (no resonance): no complex pole pair, no figures."""
+    a = np.real(np.poly([0.9, 0.8]))
+    with pytest.raises(fit.FitError, match="no complex pole pair"):
+        fit.analyse(pulse(), lfilter([0.0, 0.05, -0.05], a, pulse()) + OFFSET, FCLK, order=2)
+
+
+def test_order2_stuck_and_growing(tmp_path):
+    write_run(tmp_path / "samples.txt", pulse(), response(*resonator(0.5, 20.0)),
+              vout=VAGND + 0.01)
+    rc, figs, out = run_cli(tmp_path, "--order", "2")
+    assert rc != 0 and not figs and "stuck" in out, out
+    theta = 2 * np.pi / 10
+    a = np.array([1.0, -2 * 1.002 * np.cos(theta), 1.002 ** 2])
+    with pytest.raises(fit.FitError, match="unstable"):
+        fit.analyse(pulse(), lfilter([0.0, 0.02, -0.02], a, pulse()) + OFFSET, FCLK, order=2)
+
+
+def test_order2_cut_run_fails(tmp_path):
+    write_run(tmp_path / "samples.txt", pulse(), response(*resonator(0.5, 20.0)))
+    cut(tmp_path / "samples.txt", 240)
+    rc, figs, out = run_cli(tmp_path, "--order", "2")
+    assert rc != 0 and not figs and "fewer than the bench's 400" in out, out
+
+
+def test_unknown_order(tmp_path):
+    write_run(tmp_path / "samples.txt", pulse(), response(*h0()))
+    rc, figs, out = run_cli(tmp_path, "--order", "3")
+    assert rc != 0 and not figs, out
+    with pytest.raises(fit.FitError):
+        fit.analyse(pulse(), response(*h0()), FCLK, order=3)
 
 
 def test_stuck_output(tmp_path):
@@ -355,6 +600,17 @@ def test_garbled_file(tmp_path, how):
     rc, figs, out = run_cli(tmp_path)
     assert rc != 0, out
     assert not figs, out
+    assert "fit error" in out and GARBLED[how] in out, out
+
+
+@pytest.mark.parametrize("how", sorted(GARBLED))
+def test_order2_garbled_file(tmp_path, how):
+    path = tmp_path / "samples.txt"
+    if how != "missing file":
+        write_run(path, pulse(), response(*resonator(0.5, 20.0)))
+        _garble(path, how)
+    rc, figs, out = run_cli(tmp_path, "--order", "2")
+    assert rc != 0 and not figs, out
     assert "fit error" in out and GARBLED[how] in out, out
 
 

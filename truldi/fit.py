@@ -1,47 +1,75 @@
-"""Pulse fit of the filter benches filter_fast and filter_slow (their post script).
+"""Pulse fit of the filter benches filter_fast and filter_slow, and of the resonator bench (their post script).
 
     python3 -m truldi.fit [FILE] --fclk HZ --in-phase p1|p2 --out-phase p1|p2 [--phase-deg DEG]
+                          [--order 4|2] [--clocks N]
 
 FILE (default $SIGNOFF_DIR/samples.txt) is written by the deck with ngspice
 `set wr_singlescale; set wr_vecnames; wrdata samples.txt vin vout vagnd vp1 vp2`: a header line
 `time vin vout vagnd vp1 vp2` (names may read v(NAME)) and rows of numbers at the simulator's time
-points. vin is the filter's input node, vout its output, vagnd the analog ground, vp1 and vp2 the
-two clock phases (0 to vdd).
+points. vin is the driven input node, vout the output, vagnd the analog ground, vp1 and vp2 the
+two clock phases (0 to vdd). --order 4 (default) fits the whole filter; --order 2 fits one
+resonator (the resonator bench drives i1 of resonator_out and reads v2).
 
 Sampling (`sample`). An edge of a phase is a falling crossing of half its high level (the phase's
 99th percentile), placed by linear interpolation. For the n-th falling edge t_n of the in-phase,
 u[n] = (vin - vagnd)(t_n - GUARD); y[n] = (vout - vagnd)(s_n - GUARD), where s_n is the first
 falling edge of the out-phase at or after t_n (within one clock): with one phase for both, the same
 edge, which suits an output that settles in the phase in which the input is sampled. The clock period, the mean spacing of
-the in-phase edges, must be within 0.2% of 1/fclk, and every spacing within 5% of it.
+the in-phase edges, must be within 0.2% of 1/fclk, and every spacing within 5% of it. The run must
+hold the bench's clock count (--clocks, default 400): its in-phase edges and its time span each
+within CLOCK_SLACK clocks of it, so that a file cut short, or a run of another length, fails
+(design review R16).
 
-Model (`fit_arx`, `fit_model`). Equation-error (ARX) form of order 4 with a constant:
-    e[n] = y[n] + a1 y[n-1] + .. + a4 y[n-4] - (b0 u[n] + .. + b4 u[n-4]) - c,   n = 4 .. N-1,
+Model (`fit_arx`, `fit_model`). Equation-error (ARX) form of order M (4 or 2) with a constant and
+a drift:
+    e[n] = y[n] + a1 y[n-1] + .. + aM y[n-M] - (b0 u[n] + .. + bM u[n-M]) - c - s n/N,   n = M .. N-1,
 minimised in least squares (columns scaled to unit norm, numpy lstsq); a start transient is a free
 response of the same poles, which the AR part absorbs. This first pass is then repeated on the data
-prefiltered by the last pass's 1/A (Steiglitz-McBride), with four start-state terms d0..d3 in place
-of the first four rows, until A stops moving. Each pass is an equation-error fit; at convergence
+prefiltered by the last pass's 1/A (Steiglitz-McBride), with M start-state terms d0..d(M-1) in place
+of the first M rows, until A stops moving. Each pass is an equation-error fit; at convergence
 its equation error is the output error y - yhat. The passes are needed because the narrow band
 makes the plain ARX poles very sensitive to sample error (see `fit_model`).
 
-Figures (`analyse`), with b, a, c, d from the last pass:
-- fit_residual_pct = 100 rms(e[4..N-1]) / max_n |r[n]|: e is the last pass's equation error
+The drift term s models a slow transient that is not from the filter's poles (design review R16):
+s n/N driven through 1/A is a ramp at the output. Without it, 0.2 mV decaying with a time constant
+of 2000 clocks biased the gain by 0.02 dB and one of 400 clocks by 0.08 dB (synthetic runs, the fit
+before this term); with it the bias is under 0.001 dB and 0.014 dB. A transient whose time
+constant is near the filter's own (about 85 clocks) is no ramp over the run and still biases the
+figures: 0.2 mV over 200 clocks moves the gain by 0.04 dB (tests/test_fit.py).
+
+Noise. With 30 uV rms of sample error on the 9 mV response, centre and bandwidth scatter by 0.01%
+and 0.2% at worst, but the gain by 0.064 dB rms (0.14 dB worst, a listed miss in tests/test_fit.py).
+The start-state terms can take any free response of the poles, so B is pinned mainly by the samples
+before the pulse: with the pulse at clock 16 those are few. A pulse at clock 50 cuts the scatter
+sixfold.
+
+Figures (`analyse`), with b, a, c, s, d from the last pass:
+- fit_residual_pct = 100 rms(e[M..N-1]) / max_n |r[n]|: e is the last pass's equation error
   (= the output error at convergence) and r = lfilter(b, a, u - median(u)) the fitted model's pulse
   response to the sampled input from rest (median(u) is the input's rest level; the pulse takes one
   sample of the run);
+- offset_mv = 1000 mean over the last 100 samples of (y - yhat + level), in mV relative to vagnd:
+  yhat is the fitted model's whole output and level its settled part without the response, that
+  is the output less the forced response to u and every free response of the poles. level is
+  (c + s (n + K)/N) / A(1) with K = (a1 + 2 a2 + .. + M aM) / A(1), the constant and the ramp
+  that c and s n/N drive through 1/A, so a drift still running at the end of the run is part of
+  the offset.
+Order 4:
 - fc_err_pct, bw_err_pct, gain_db, selectivity_db, fc_hz, bw_hz: truldi.figures on B/A;
 - phase_deg = angle of H(fc), H = B/A, in (-180, 180]; polarity = +1 if cos(phase_deg - DEG) > 0,
   else -1, where DEG (--phase-deg, default 0) is the design's phase at the centre: an inverted
-  output reads -1 and the run fails on it (a clock of delay moves the phase by 36 deg only);
-- offset_mv = 1000 mean over the last 100 samples of (y - m), in mV relative to vagnd, where m is the
-  fitted model's response: its output (B u + c + sum d_k delta_k)/A less its equilibrium c / A(1),
-  that is the forced response to u plus the free response from the start state.
+  output reads -1 and the run fails on it (a clock of delay moves the phase by 36 deg only).
+Order 2 (the pole pair p = r exp(j theta) of A, as truldi.design.resonator_pole reads it):
+- fc_hz = theta fclk / (2 pi); fc_err_pct = 100 (fc_hz / (fclk/10) - 1);
+- q_pole = theta / (-2 ln r).
+  No polarity is judged at order 2: the pole pair does not depend on the output's sign.
 
 No figure is printed, and the exit status is 1, for: a missing, unreadable or garbled file (header,
 column count, a non-numeric or non-finite entry, time running back, fewer than MIN_SAMPLES samples,
-no clock edges, a clock period off 1/fclk), a stuck output (pulse response below FLOOR_V, or a
-singular fit), an unstable fitted model, a residual over 1%, or polarity -1. With a residual
-over 1% the residual line alone is printed before the error.
+no clock edges, a clock period off 1/fclk, a run not of the bench's clock count), a stuck output
+(pulse response below FLOOR_V, or a singular fit), an unstable fitted model, no complex pole pair
+(order 2), a residual over 1%, or polarity -1 (order 4). With a residual over 1% the residual line
+alone is printed before the error.
 """
 from __future__ import annotations
 
@@ -57,7 +85,10 @@ from truldi.figures import figures
 COLUMNS = ("time", "vin", "vout", "vagnd", "vp1", "vp2")
 GUARD = 0.5e-9        # s: samples are taken this long before a falling edge
 ORDER = 4
-MIN_SAMPLES = 200     # the run is 400 clocks; the offset uses the last 100
+ORDERS = (4, 2)       # whole filter, one resonator
+CLOCKS = 400          # the benches' run length
+CLOCK_SLACK = 2       # clocks of the run that may give no sample (first and last edge)
+MIN_SAMPLES = 200     # the offset uses the last 100
 OFFSET_SAMPLES = 100
 FLOOR_V = 0.1e-3      # a pulse response below this is a stuck output
 MAX_RESIDUAL_PCT = 1.0
@@ -114,13 +145,22 @@ def falling_edges(t: np.ndarray, v: np.ndarray) -> np.ndarray:
     return t[k] + (v[k] - th) * (t[k + 1] - t[k]) / (v[k] - v[k + 1])
 
 
-def sample(d: dict, fclk: float, in_phase: str, out_phase: str):
-    """Sampled input u[n] and output y[n], both relative to vagnd (V); FitError on a bad clock."""
+def sample(d: dict, fclk: float, in_phase: str, out_phase: str, clocks: int | None = None):
+    """Sampled input u[n] and output y[n], both relative to vagnd (V); FitError on a bad clock or,
+    with `clocks` given, on a run that does not hold that many clocks."""
     t = d["time"]
     te = falling_edges(t, d["v" + in_phase])
     to = falling_edges(t, d["v" + out_phase])
     if te.size < 3 or to.size < 3:
         raise FitError("no clock edges")
+    if clocks is not None:
+        span = (t[-1] - t[0]) * fclk
+        for what, count in (("in-phase edges", te.size), ("clocks of time", span)):
+            if count < clocks - CLOCK_SLACK:
+                raise FitError(f"run of {count:.6g} {what}, fewer than the bench's {clocks} "
+                               f"(file cut short?)")
+            if count > clocks + CLOCK_SLACK:
+                raise FitError(f"run of {count:.6g} {what}, more than the bench's {clocks}")
     period = float(np.mean(np.diff(te)))
     if abs(period * fclk - 1) > PERIOD_TOL:
         raise FitError(f"clock period {period:.6e} s is off 1/fclk ({1 / fclk:.6e} s) by over 0.2%")
@@ -144,10 +184,11 @@ def fit_arx(u: np.ndarray, y: np.ndarray, a_pre=None, order: int = ORDER):
     """One equation-error least-squares fit on the data prefiltered by 1/a_pre (None: no prefilter).
 
     With f = 1/a_pre, yf = f y, uf = f u, regressors over n = 0..N-1 (samples before 0 taken as 0):
-        yf[n] = -sum_k a_k yf[n-k] + sum_k b_k uf[n-k] + c (f 1)[n] + sum_{k<order} d_k (f delta_k)[n]
+        yf[n] = -sum_k a_k yf[n-k] + sum_k b_k uf[n-k] + c (f 1)[n] + s (f n/N)[n]
+                + sum_{k<order} d_k (f delta_k)[n]
     where delta_k is a unit sample at n = k. The d_k absorb the first `order` rows (the unknown
     state at the start), so with no prefilter this is the plain ARX fit over n >= order.
-    Columns are scaled to unit norm before numpy lstsq. Returns b, a (a[0] = 1), c, d and the
+    Columns are scaled to unit norm before numpy lstsq. Returns b, a (a[0] = 1), c, s, d and the
     equation error e[n] for n = order..N-1.
     """
     n_s = y.size
@@ -155,7 +196,8 @@ def fit_arx(u: np.ndarray, y: np.ndarray, a_pre=None, order: int = ORDER):
     lag = lambda x, k: np.concatenate([np.zeros(k), x[:n_s - k]])  # noqa: E731
     yf, uf = pre(y), pre(u)
     cols = ([-lag(yf, k) for k in range(1, order + 1)] + [lag(uf, k) for k in range(order + 1)]
-            + [pre(np.ones(n_s))] + [pre(np.eye(1, n_s, k)[0]) for k in range(order)])
+            + [pre(np.ones(n_s)), pre(np.arange(n_s) / n_s)]
+            + [pre(np.eye(1, n_s, k)[0]) for k in range(order)])
     m = np.column_stack(cols)
     scale = np.linalg.norm(m, axis=0)
     if np.any(scale == 0):
@@ -166,9 +208,9 @@ def fit_arx(u: np.ndarray, y: np.ndarray, a_pre=None, order: int = ORDER):
     theta = theta / scale
     a = np.concatenate([[1.0], theta[:order]])
     b = theta[order:2 * order + 1]
-    c = float(theta[2 * order + 1])
-    d = theta[2 * order + 2:]
-    return b, a, c, d, (yf - m @ theta)[order:]
+    c, s = float(theta[2 * order + 1]), float(theta[2 * order + 2])
+    d = theta[2 * order + 3:]
+    return b, a, c, s, d, (yf - m @ theta)[order:]
 
 
 def fit_model(u: np.ndarray, y: np.ndarray, order: int = ORDER):
@@ -180,35 +222,59 @@ def fit_model(u: np.ndarray, y: np.ndarray, order: int = ORDER):
     equation error equals the output error y - yhat, which the plain ARX fit amplifies by about
     |[1 a1 .. a4]| (6.5 for the nominal filter) and which biases its poles: 3 uV rms of sample error
     on a 9 mV response moves its bandwidth by some 80% (tests/test_fit.py).
-    Returns b, a, c, d, e and the number of passes.
+    Returns b, a, c, s, d, e and the number of passes.
     """
-    b, a, c, d, e = fit_arx(u, y, None, order)
+    b, a, c, s, d, e = fit_arx(u, y, None, order)
     for k in range(2, MAX_PASSES + 1):
         p = np.roots(a)
         p = np.where(np.abs(p) >= 1, 1 / np.conj(p), p)
-        b, a_new, c, d, e = fit_arx(u, y, np.real(np.poly(p)), order)
+        b, a_new, c, s, d, e = fit_arx(u, y, np.real(np.poly(p)), order)
         done = np.max(np.abs(a_new - a)) < 1e-10
         a = a_new
         if done:
-            return b, a, c, d, e, k
+            return b, a, c, s, d, e, k
     raise FitError(f"the fit did not converge in {MAX_PASSES} passes")
 
 
-def model_output(b, a, c, d, u):
-    """The fitted model's whole output: (B u + c + sum_k d_k delta_k) / A, from rest before n = 0."""
-    drive = c * np.ones(u.size)
-    drive[:len(d)] += d
+def model_output(b, a, c, s, d, u):
+    """The fitted model's whole output: (B u + c + s n/N + sum_k d_k delta_k) / A, from rest."""
+    start = np.zeros(u.size)
+    start[:len(d)] = d
+    drive = start + c + s * np.arange(u.size) / u.size
     return lfilter(b, a, u) + lfilter([1.0], a, drive)
 
 
-def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0) -> dict:
+def settled_level(a, c, s, n_s):
+    """The output that c + s n/N drives through 1/A once its transient has gone (module doc)."""
+    a1 = float(np.sum(a))
+    k = float(np.dot(np.arange(a.size), a)) / a1
+    return (c + s * (np.arange(n_s) + k) / n_s) / a1
+
+
+def pole_figures(a, fclk: float) -> dict:
+    """Frequency and Q of the complex pole pair of a second-order A (module doc, order 2)."""
+    p = np.roots(a)
+    p = p[np.imag(p) > 0]
+    if p.size != 1:
+        raise FitError("no complex pole pair")
+    theta, radius = float(np.angle(p[0])), float(np.abs(p[0]))
+    fc = theta * fclk / (2 * np.pi)
+    return {"fc_hz": fc, "fc_err_pct": 100 * (fc / (fclk / 10) - 1),
+            "q_pole": float(theta / (-2 * np.log(radius)))}
+
+
+def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0,
+            order: int = ORDER) -> dict:
     """All figures from the sampled input and output (V, relative to vagnd); see the module doc.
 
-    Raises FitError for a stuck output or an unstable model. The residual is returned, not judged.
+    Raises FitError for a stuck output, an unstable model or (order 2) no complex pole pair.
+    The residual is returned, not judged.
     """
+    if order not in ORDERS:
+        raise FitError(f"order {order} is not one of {ORDERS}")
     if np.ptp(y) < FLOOR_V:
         raise FitError(f"stuck output: swing {1e3 * np.ptp(y):.4f} mV below {1e3 * FLOOR_V} mV")
-    b, a, c, d, e, _ = fit_model(u, y)
+    b, a, c, s, d, e, _ = fit_model(u, y, order)
     if np.max(np.abs(np.roots(a))) >= 1:
         raise FitError("unstable fitted model")
     r = lfilter(b, a, u - np.median(u))
@@ -216,6 +282,11 @@ def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0) -
     if peak < FLOOR_V:
         raise FitError(f"stuck output: pulse response {1e3 * peak:.4f} mV below {1e3 * FLOOR_V} mV")
     out = {"fit_residual_pct": 100 * float(np.sqrt(np.mean(e ** 2))) / peak}
+    tail = (y - model_output(b, a, c, s, d, u) + settled_level(a, c, s, u.size))[-OFFSET_SAMPLES:]
+    out["offset_mv"] = 1e3 * float(np.mean(tail))
+    if order == 2:
+        out.update(pole_figures(a, fclk))
+        return out
     try:
         f = figures(b, a, fclk)
     except ValueError as exc:
@@ -226,14 +297,12 @@ def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0) -
     hc = np.polyval(b[::-1], zi) / np.polyval(a[::-1], zi)
     out["phase_deg"] = float(np.degrees(np.angle(hc)))
     out["polarity"] = 1 if np.cos(np.radians(out["phase_deg"] - phase_deg)) > 0 else -1
-    y_off = c / float(np.sum(a))
-    tail = (y - model_output(b, a, c, d, u))[-OFFSET_SAMPLES:]
-    out["offset_mv"] = 1e3 * (y_off + float(np.mean(tail)))
     return out
 
 
-PRINT_ORDER = ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db", "offset_mv",
-               "fit_residual_pct", "fc_hz", "bw_hz", "polarity", "phase_deg")
+PRINT_ORDER = {4: ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db", "offset_mv",
+                   "fit_residual_pct", "fc_hz", "bw_hz", "polarity", "phase_deg"),
+               2: ("fc_err_pct", "q_pole", "offset_mv", "fit_residual_pct", "fc_hz")}
 
 
 def main(argv=None) -> int:
@@ -243,7 +312,11 @@ def main(argv=None) -> int:
     p.add_argument("--in-phase", choices=("p1", "p2"), required=True)
     p.add_argument("--out-phase", choices=("p1", "p2"), required=True)
     p.add_argument("--phase-deg", type=float, default=0.0,
-                   help="the design's phase of H at the centre, deg (default 0)")
+                   help="the design's phase of H at the centre, deg (default 0; order 4 only)")
+    p.add_argument("--order", type=int, choices=ORDERS, default=ORDER,
+                   help="4: the whole filter (default); 2: one resonator")
+    p.add_argument("--clocks", type=int, default=CLOCKS,
+                   help=f"the bench's run length in clocks (default {CLOCKS})")
     args = p.parse_args(argv)
     try:
         path = args.file
@@ -251,18 +324,18 @@ def main(argv=None) -> int:
             if not os.environ.get("SIGNOFF_DIR"):
                 raise FitError("no FILE given and SIGNOFF_DIR is not set")
             path = os.path.join(os.environ["SIGNOFF_DIR"], "samples.txt")
-        u, y = sample(read_samples(path), args.fclk, args.in_phase, args.out_phase)
-        res = analyse(u, y, args.fclk, args.phase_deg)
+        u, y = sample(read_samples(path), args.fclk, args.in_phase, args.out_phase, args.clocks)
+        res = analyse(u, y, args.fclk, args.phase_deg, args.order)
         if res["fit_residual_pct"] > MAX_RESIDUAL_PCT:
             print(f"fit_residual_pct = {res['fit_residual_pct']:.6g}")
             raise FitError(f"residual over {MAX_RESIDUAL_PCT}% of the peak: no figures")
-        if res["polarity"] != 1:
+        if args.order == 4 and res["polarity"] != 1:
             raise FitError(f"polarity -1: phase {res['phase_deg']:.1f} deg at the centre, over 90 "
                            f"deg from the design's {args.phase_deg:g} deg (inverted output?)")
     except FitError as exc:
         print(f"fit error: {exc}")
         return 1
-    for k in PRINT_ORDER:
+    for k in PRINT_ORDER[args.order]:
         print(f"{k} = {res[k]:.9g}" if isinstance(res[k], float) else f"{k} = {res[k]}")
     return 0
 
