@@ -3,40 +3,21 @@
 * A one-clock pulse of 0.5 V above agnd enters through 1 kOhm after 16 clocks; the output drives 2 pF;
 * 400 clocks. The post script (truldi.fit) reads samples.txt: input and output at the end of phase 1,
 * where the input capacitor samples and the output integrator settles, and fits a fourth-order
-* z-domain model (equation-error form). power_mw: mean supply power over the last 300 clocks.
+* z-domain model (equation-error form). power_mw: mean supply power over the last 300 clocks, plus the
+* agnd source's share: its mean current, sourced or sunk, times vdd, as an on-chip agnd buffer would draw it.
 * Start (design review R1): .ic at agnd on every OTA output, virtual ground and buffer node (no uic),
 * the clock low at t = 0 (phase 2 on), and the transient fallback of the operating point switched
 * off (optran), so that a failed operating point is an error, not a transient one.
-.param tclk = {1/fclk}
-.include ../spice/resonator_in.sp
-.include ../spice/resonator_out.sp
-.include ../spice/truldi.sp
-.option num_threads=1
-.option reltol=1e-4 abstol=1e-12 vntol=1e-7
+.include filter_dut.inc
 
-vdd vdd 0 {vdd}
-* analog ground at half the supply through a real source impedance, decoupled
-vag agns 0 {vdd/2}
-rag agns agnd 10
-cag agnd 0 1n
-* clock: 1 ns edges through 50 Ohm, low at t = 0
-vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-rclk clks clk 50
-* range through 1 kOhm
-vrng rngs 0 {rng*vdd}
-rrng rngs range 1k
 * input: agnd, then +0.5 V for one clock from 16.25 clocks (it covers phase 1 of clock 16), 1 ns edges
 vin ins 0 pwl(0 {vdd/2} {16.25*tclk} {vdd/2} {16.25*tclk+1n} {vdd/2+0.5} {17.25*tclk} {vdd/2+0.5} {17.25*tclk+1n} {vdd/2})
-rin ins in 1k
-
-xdut in out clk range agnd vdd 0 truldi
-cload out 0 2p
 
 .ic v(xdut.xrin.vgl)={vdd/2} v(xdut.xrin.vgc)={vdd/2} v(xdut.xrout.vgl)={vdd/2} v(xdut.xrout.vgc)={vdd/2}
 .ic v(xdut.i1)={vdd/2} v(xdut.xrin.c1o)={vdd/2} v(out)={vdd/2} v(xdut.xrout.l2o)={vdd/2}
 .ic v(xdut.xrin.bol)={vdd/2} v(xdut.xrout.bol)={vdd/2} v(xdut.xrin.boc)={vdd/2} v(xdut.xrout.boc)={vdd/2}
 
-.save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(vdd) i(vdd)
+.save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(vdd) i(vdd) i(vag)
 .tran 2n {400*tclk}
 
 .control
@@ -62,13 +43,19 @@ let tfrom = tend/4
 * (the supply source's current is negative while it delivers power)
 let idd = 1
 let vddm = 0
+let iag = 1
 meas tran idd avg i(vdd) from=$&tfrom to=$&tend > /dev/null
 meas tran vddm avg v(vdd) from=$&tfrom to=$&tend > /dev/null
-if idd >= 0 or vddm < 1
-  echo "filter bench: supply current not measured"
+meas tran iag avg i(vag) from=$&tfrom to=$&tend > /dev/null
+if idd >= 0 or vddm < 1 or iag = 1
+  echo "filter bench: supply or agnd current not measured"
   quit 1
 end
-let pw = -idd*vddm*1000
+let pvdd = -idd*vddm*1000
+let pag = abs(iag)*vddm*1000
+let pw = pvdd + pag
+echo "power_vdd_mw = $&pvdd"
+echo "power_agnd_mw = $&pag"
 echo "power_mw = $&pw"
 quit 0
 .endc

@@ -1,0 +1,25 @@
+* filter_dut.inc: Truldi at transistor level with its supply, analog ground, clock, range pin and load,
+* shared by the filter benches (filter.inc) and the recovery benches (recovery.inc). The including deck
+* sets fclk and rng and drives the node ins (the input source; it reaches in through 1 kOhm).
+.param tclk = {1/fclk}
+.include ../spice/resonator_in.sp
+.include ../spice/resonator_out.sp
+.include ../spice/truldi.sp
+.option num_threads=1
+.option reltol=1e-4 abstol=1e-12 vntol=1e-7
+
+vdd vdd 0 {vdd}
+* analog ground at half the supply through a real source impedance, decoupled
+vag agns 0 {vdd/2}
+rag agns agnd 10
+cag agnd 0 1n
+* clock: 1 ns edges through 50 Ohm, low at t = 0
+vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk clks clk 50
+* range through 1 kOhm
+vrng rngs 0 {rng*vdd}
+rrng rngs range 1k
+rin ins in 1k
+
+xdut in out clk range agnd vdd 0 truldi
+cload out 0 2p
