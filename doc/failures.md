@@ -127,6 +127,21 @@ Fix: the 1% bound is shown for a unity-gain buffer (tests/test_design.py); with 
 test holds Q within 2% at A = 100 and within 1% from A = 250, and the buffer's gain error is now a
 budget of its own (at most 0.7%).
 
+**The shared buffer's switched input was a loss and a growing mode.** The shared buffer reached
+both virtual grounds through two input switches. Counting the whole input node (gate, about 20 fF of
+wire and both switches), Q came out -1.0 to -2.2% at A = 100, and no Cc brought it within 1% (design
+review R13). With one C-integrator OTA saturated and the others at A = 285, the charge model had a real
+pole at z = 1.047 (R14).
+Cause: each half clock the input node's charge moved from one virtual ground to the other, a loss of
+Cbin/(A Ck) a clock that Cc does not see; with a dead C integrator the same path fed its displaced
+virtual ground into the L integrator with a positive sign.
+Fix: one buffer on each virtual ground, wired for good, as in the reference's section 3.2 (a second
+buffer a resonator, two switches fewer). Cc searched again with each buffer's gate on its virtual
+ground: 248 and 194 units. No set of saturated OTAs leaves a pole outside the unit circle, and the
+residual error falls as 1/A: f0 within 0.1% and Q within 1% from A = 200, not from A = 100 (at
+A = 100, f0 -0.16% and Q +1.6%; tests/test_design.py lists those cases as misses). The OTA's
+lowest open-loop gain over the corners is about 285 (ota_loop, ss_hot).
+
 ## Whole filter (`benches/filter.inc`, `spice/`)
 
 **Gain +1.75 dB at ss_hot and a runaway Q at ss_cold with the first buffer.** filter_fast (schematic)
