@@ -7,15 +7,27 @@ LEAVES := ota buffer bias clkgen tgate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlist test pytest signoff sim compensation clean
+.PHONY: all deps pdk-root netlist test pytest signoff sim compensation clean
 
 all: netlist
 
+# The Python packages that truldi/ and tests/ import, pinned to the versions the tests were run with.
+PIP_PINS := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0
+deps:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet --root-user-action=ignore $(PIP_PINS)
+
 # Leaves are xschem schematics, netlisted with the kit's xschemrc, each wrapped in its .subckt.
 # xschem may exit 0 without writing a netlist, so the file is checked after each run.
-netlist: $(NETLISTS)
+# The kit is checked first on every run: without it xschem only says that it wrote no netlist.
+netlist: pdk-root $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+pdk-root:
+	@test -n "$(PDK_ROOT)" && test -f "$(XSCHEMRC)" || { \
+	  echo "PDK_ROOT is $(if $(PDK_ROOT),$(PDK_ROOT),unset): it must be the folder that holds the SKY130 kit,"; \
+	  echo "so that \$$PDK_ROOT/sky130A exists (xschem reads $(if $(PDK_ROOT),$(XSCHEMRC),\$$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc))"; \
+	  exit 1; }
+
+build/xschem/%.spice: xschem/%.sch | pdk-root
 	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x -b --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >/dev/null 2>&1 || true
@@ -26,8 +38,8 @@ clean:
 	rm -rf build
 
 # ---- The check that CI runs (README.md; .ci/run calls it) ----
-# make test: netlist the leaves, run pytest, run `signoff run` on each configuration in signoff/,
-# then print signoff/pending. Each step runs in order and the first failure stops it.
+# make test: install the pinned Python packages (deps), netlist the leaves, run pytest, run `signoff run`
+# on each configuration in signoff/, then print signoff/pending. Each step runs in order and the first failure stops it.
 # SIGNOFF_FLAGS passes options to `signoff run`, e.g. make test SIGNOFF_FLAGS=-j3 (default: all cores).
 SIGNOFF ?= signoff
 SIGNOFF_FLAGS ?=
@@ -36,6 +48,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 .PHONY: pending
 
 test:
+	$(MAKE) --no-print-directory deps
 	$(MAKE) --no-print-directory netlist
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory signoff
@@ -64,11 +77,15 @@ pending:
 
 # ---- Design runs outside CI ----
 # make sim: the whole filter at tt in fast mode (schematic, no mismatch), its figures, and a plot of
-# its fitted response beside the charge model's (doc/filter_fast_tt.png).
+# its fitted response beside the charge model's in build/, so that the committed plots in doc/ keep
+# the run that their captions name.
 SIM_DIR := build/signoff/truldi.sim.filter_fast/spec/filter_fast/tt
-sim: netlist
+sim: deps netlist
+	@echo "== make sim: $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0"
+	@echo "   the whole filter at transistor level, 400 clocks: about 7 minutes of one core, silent while it runs;"
+	@echo "   then its figures, and its plot in build/filter_fast_tt.png"
 	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0
-	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out doc/filter_fast_tt.png
+	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out build/filter_fast_tt.png
 
 # make compensation: filter_fast at tt twice, as built and on a copy whose compensation switches are
 # held open (tests/cases/no_compensation.patch); both results go to doc/compensation.md.
@@ -81,3 +98,62 @@ compensation: netlist
 	cd build/nocomp && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 | tee ../compensation_off.log
 	$(PYTHON) -m truldi.compare build/compensation_on.log build/compensation_off.log > doc/compensation.md
 	cat doc/compensation.md
+
+# ---- Closing the corners: runs outside CI, recorded in doc/ ----
+# Each takes the cores given by JOBS (default: all). Plain `signoff sim` output goes to build/*.log;
+# truldi.runs turns it into the tables of doc/recovery.md and doc/crossings.md.
+JOBS ?= $(shell nproc)
+comma := ,
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+RECOVERY := recovery_rail_fast recovery_rail_slow recovery_burst_fast recovery_burst_slow
+CROSSINGS := ss_cold_typrc,ff_hot_lowv,ss_lowrc_hot,ff_highrc_cold
+BLOCK_BENCHES := ota_loop buffer_loop bias_startup clkgen_check tgate_check
+# the crossing with the least block margin, where the whole filter runs (doc/crossings.md says why)
+CROSSING ?= ss_lowrc_hot
+
+.PHONY: recovery crossings crossings-blocks crossings-filter
+
+# make recovery: the whole filter from the rails and after a burst, every corner, both modes
+# (16 runs of 800 clocks, each about 15 minutes of one core)
+recovery: netlist
+	@echo "== recovery: 16 runs of the whole filter, about $$(( 16 * 15 / $(JOBS) + 15 )) minutes on $(JOBS) cores"
+	$(SIGNOFF) sim closing/recovery.toml $(RECOVERY) --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/recovery | tee build/recovery.log
+	$(PYTHON) -m truldi.runs build/recovery.log --benches $(subst $(eval) ,$(comma),$(RECOVERY)) \
+	  --corners $(CORNERS) > build/recovery_tables.md
+	cat build/recovery_tables.md
+
+# make crossings: each block's bench at the crossings, then the whole filter at $(CROSSING)
+crossings: crossings-blocks crossings-filter
+
+crossings-blocks: netlist
+	@echo "== crossings: $(words $(BLOCK_BENCHES)) block benches at 4 crossings, a few minutes"
+	$(SIGNOFF) sim closing/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/crossings | tee build/crossings_blocks.log
+	$(PYTHON) -m truldi.runs build/crossings_blocks.log --benches $(subst $(eval) ,$(comma),$(BLOCK_BENCHES)) \
+	  --corners $(CROSSINGS) > build/crossings_blocks.md
+
+crossings-filter: netlist
+	@echo "== crossings: filter_fast and filter_slow at $(CROSSING), about 15 minutes"
+	$(SIGNOFF) sim closing/crossings.toml filter_fast filter_slow --corner $(CROSSING) --samples 0 \
+	  -j $(JOBS) --out build/crossings_filter | tee build/crossings_filter.log
+	$(PYTHON) -m truldi.runs build/crossings_filter.log --benches filter_fast,filter_slow \
+	  --corners $(CROSSING) > build/crossings_filter.md
+
+# make bwbudget: filter_fast at tt as built and on copies made by the diagnostic patches
+# tests/cases/bw_*.patch (quarter-rate clock, no wire loads), three runs at once, about 15 to 40
+# minutes; each copy's output goes to build/bw/NAME.log (doc/bandwidth_budget.md)
+BW_CASES := $(basename $(notdir $(wildcard tests/cases/bw_*.patch)))
+.PHONY: bwbudget
+bwbudget: netlist
+	@echo "== bwbudget: filter_fast at tt as built and for $(BW_CASES); the quarter-rate clock run takes about 40 minutes"
+	rm -rf build/bw && mkdir -p build/bw
+	for c in $(BW_CASES); do \
+	  mkdir -p build/bw/$$c/build && git ls-files -z | xargs -0 cp --parents -t build/bw/$$c && \
+	  cp -r build/xschem build/bw/$$c/build/ && (cd build/bw/$$c && patch -s -p1 < $(CURDIR)/tests/cases/$$c.patch) || exit 1; \
+	done
+	( $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 --out build/bw/built.run > build/bw/built.log ) & \
+	for c in $(BW_CASES); do \
+	  ( cd build/bw/$$c && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 --out build/run > ../$$c.log ) & \
+	done; wait
+	grep -h "^filter_fast tt:" build/bw/*.log

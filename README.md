@@ -101,6 +101,24 @@ ngspice, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, m
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which lists every row not yet met and every part not yet built, with its reason.
 
+## Set-up
+
+A fresh machine needs the tools that come with it on the PATH (`signoff`, ngspice, xschem, make and
+patch), Python 3 with pip, and the SKY130 kit. `PDK_ROOT` must name the folder that holds the kit,
+so that `$PDK_ROOT/sky130A` exists (`/opt/pdk` on this machine). When it is unset or wrong,
+`make netlist`, and with it every target that simulates or tests, stops with a message that says so.
+
+```
+export PDK_ROOT=/opt/pdk
+make deps   # numpy, scipy, matplotlib and pytest at the pinned versions, with pip
+make sim    # filter_fast at tt, about 7 minutes of one core; plot in build/filter_fast_tt.png
+make test   # the CI check (deps, netlists, pytest, signoff run, pending list)
+```
+
+`make sim` and `make test` run `make deps` themselves, so the three commands can be given in any
+order. The plots in `doc/` are not overwritten by `make sim`; they stay those of the run that their
+captions name.
+
 ## Layout of the project
 
 | folder | what |
