@@ -111,7 +111,7 @@ so that `$PDK_ROOT/sky130A` exists (`/opt/pdk` on this machine). When it is unse
 ```
 export PDK_ROOT=/opt/pdk
 make deps   # numpy, scipy, matplotlib and pytest at the pinned versions, with pip
-make sim    # filter_fast at tt, about 7 minutes of one core; plot in build/filter_fast_tt.png
+make sim    # filter_fast at tt, 7 to 11 minutes of one core; plot in build/filter_fast_tt.png
 make test   # the CI check (deps, netlists, pytest, signoff run, pending list)
 ```
 

@@ -83,6 +83,13 @@ Fix: each check is written to pass only when its condition is true, so a check t
 ngspice prints each `meas` result that way (for example `ugb = ...` in Hz).
 Fix: `meas ... > /dev/null` keeps them out; only the bench's `echo` lines give figures.
 
+**ota_loop's loads were estimates.** The deck took 3 pF of Ck and 5.3 pF on the virtual ground
+for every case, and 0.5 to 3.5 pF of output load, from the architecture (design review R3).
+Fix: `benches/ota_loads.inc` is written by `python3 -m truldi.loads` from the design module's
+counts and wiring. With it (tt, ss_hot, ff_cold) the least phase margin is 67.8 deg (L2 holding,
+ff_cold), and the slowest case, C2 holding with Cc on its virtual ground and 4.8 pF on its output,
+reaches 33.0 MHz at ss_hot against the 28.9 MHz it needs (`signoff sim ... ota_loop`).
+
 **Clock generator bench printed nothing.** A vector computed after `op` was gone once `tran` ran.
 Fix: the operating-point flag is kept as a shell variable (`set`), which lasts across analyses.
 
@@ -97,12 +104,39 @@ Fix: the equation-error fit is repeated on data prefiltered by the last denomina
 (Steiglitz-McBride) until it stops moving: fc within 0.02%, bw within 0.3% and gain within 0.2 dB at
 100 uV rms (synthetic runs).
 
+**A run cut short gave figures.** A samples file cut at a row boundary at 240 of the 400 clocks was
+fitted and printed figures (design review R16).
+Cause: the fit asked only for 200 samples.
+Fix: the run must hold the bench's clock count (`--clocks`, default 400), counted in clock edges and
+in time.
+
+**A slow transient biased the gain.** 0.2 mV decaying over 400 clocks, not from the filter's poles,
+moved the gain by 0.08 dB and passed the residual check (synthetic runs).
+Cause: the model held a constant but nothing that drifts, so B and A took the transient up.
+Fix: a drift term, a ramp at the output, in every pass: 0.014 dB for the same case. A transient
+of 200 clocks, near the filter's own decay, still moves the gain by 0.04 dB (stated in
+tests/test_fit.py).
+
+**Gain scatter at 30 uV rms (open).** Over 80 synthetic runs with 30 uV rms of sample error, the
+gain read 0.064 dB rms and 0.136 dB at worst, 13 runs over 0.1 dB; centre and bandwidth stayed
+within 0.010% and 0.21%.
+Cause: the start-state terms can take up any free response of the poles, so B rests mainly on the
+16 samples before the pulse.
+Not fixed: a pulse at clock 50 cuts the scatter sixfold, but the pulse is set by the bench
+(`benches/filter.inc`). It stays a listed miss in tests/test_fit.py. The transistor run at tt fits
+with a residual of 0.03%, a tenth of these cases'.
+
 ## Netlisting (`Makefile`)
 
 **Subcircuit wrapper left commented out.** With xschem 3.4.7, `--tcl 'set top_subckt 1'` left the
 `**.subckt` line commented out.
 Cause: this xschem's variable is `top_is_subckt`.
 Fix: the Makefile sets `top_is_subckt 1`, and checks that each netlist starts its `.subckt`.
+
+**An unset PDK_ROOT gave "xschem wrote no netlist".** The message named neither the variable nor
+the kit (design review, lesser points of the second round).
+Fix: `make netlist` checks first that `$PDK_ROOT/sky130A` holds the kit's xschemrc and says what
+PDK_ROOT must hold when it does not.
 
 ## Finite-gain compensation (`truldi/design.py`)
 
