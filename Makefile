@@ -157,3 +157,25 @@ bwbudget: netlist
 	  ( cd build/bw/$$c && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 --out build/run > ../$$c.log ) & \
 	done; wait
 	grep -h "^filter_fast tt:" build/bw/*.log
+
+# ---- layout ----
+# make layout: resonator_out drawn by layout/resonator_out.tcl (Magic, batch) into build/layout, and
+# its LVS schematic there: spice/resonator_out.sp less the estimated wire loads that the layout
+# replaces. signoff needs both, so the signoff target builds them first.
+# make layout-plot: doc/resonator_out_layout.png from the built GDS.
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-plot
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/resonator_out.tcl \
+	  < /dev/null > magic.log 2>&1 || true
+	@test -s build/layout/resonator_out.gds || { grep -i error build/layout/magic.log; \
+	  echo "Magic wrote no GDS: see build/layout/magic.log"; exit 1; }
+	sed '/^cw_/d' spice/resonator_out.sp > build/layout/resonator_out.sp
+
+signoff: layout
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/resonator_out.gds doc/resonator_out_layout.png
