@@ -1,14 +1,19 @@
 * buffer_loop: compensation buffer in unity gain with its switched loads, fast and slow bias
 * The unity-gain connection is inside the cell, so the loop gain comes from the closed loop:
 * with feedback factor 1, T = H/(1 - H), H = v(out)/v(in).
-* Loads, each through the tgate cell held on (or off), capacitors as cap_mim_m3_1 units of 3 x 3 um
-* (0.0198 pF each, as in the resonators), bottom plates on agnd:
-*   p1:   phase 1, Cc (271 units, 5.38 pF, top plate) and the resting top plates of the L integrator's input
-*         capacitors (131 units, 2.6 pF), each through its own switch;
-*   p2:   phase 2, Cc's bottom plate in series with a 5 pF virtual ground, and 1.5 pF of the C integrator's
-*         input capacitors (76 units), each through its own switch;
-*   open: both p1 switches held open, so out sees only its own capacitance and the switches'.
-*   st:   the p1 load, with a 5 mV step on in (the virtual ground moves by a few mV each phase).
+* Loads are cap_mim_m3_1 units of 3 x 3 um (19.85 fF) as in the resonators, each through its own switch.
+* A switch on the buffer output is two tgates in parallel, as in the resonators; the others are one.
+*   p1:   bufl of resonator_in in phase 1: Cc (248 units, top plate) and the resting top plates of the
+*         L1 input capacitors (130 units), bottom plates on agnd;
+*   p2:   bufc of resonator_in in phase 2: Cc's bottom plate in series with the C1 virtual ground
+*         (Ck2 2.54 pF and strays, taken as 5 pF to agnd) and the resting top plate of c21 (77 units);
+*   open: the p1 switches held open, so out sees only its own capacitance and the switches'.
+*   kick: design review R12. The clock generator runs one phase 2, then holds phase 1 for about 1 us.
+*         In phase 2 c12 (110 units) samples c1o = agnd +- 0.3 V and Cc sits on agnd; in phase 1 both
+*         top plates land on the buffer output while c12's bottom plate swings to agnd and Cc's goes to
+*         agnd, each through its own switches, with the 20 other resting units; wire loads as in
+*         resonator_in. kf is timed at 4.65 MHz (fast), ks at 2.325 MHz (slow), each for both signs.
+*         Cc is judged by the voltage across it, the charge that phase 2 delivers.
 * Figures, for range 0 then range 1:
 *   pm_deg        the least phase margin of the three loop cases p1, p2 and open (also pm_p1_deg, pm_p2_deg,
 *                 pm_open_deg);
@@ -16,13 +21,16 @@
 *   offset_mv     systematic offset v(out) - v(in) at agnd;
 *   cin_ff        input capacitance at 1 MHz (switches open);
 *   idd_ua        the buffer's supply current;
-*   settle_fast_ns, settle_slow_ns: from the start of the step until out and both loaded plates stay within
-*                 0.1% of the step of their final value (the one at the end of the 400 ns window);
-* and once: settle_ns = max(settle_fast_ns, settle_slow_ns x 80/170), the slow time scaled by the ratio of the
-*   two settling budgets (80 ns fast, 170 ns slow), so that one limit of 80 ns judges both modes.
+*   kick_settle_fast_ns (range 0, kf), kick_settle_slow_ns (range 1, ks): from phase 1's edge until the
+*                 voltage across Cc stays within 5 uV of its final value (the one at the end of the run),
+*                 worse sign;
+*   kick_peak_mv  the largest excursion of the buffer output in the kick, worse sign;
+* and once: kick_err_uv, the distance of the voltage across Cc from its final value at the end of the
+*   usable phase (half a clock period less 10 ns after phase 1's edge), the worst of both modes and signs.
 * Any figure that cannot be measured is not printed, and the deck ends with quit 1.
-.param rin=100 vstep=5m
+.param rin=100 vkick=0.3
 .param rrange=10k ragnd=10
+.param thalf_f={0.5/4.65e6} thalf_s={0.5/2.325e6}
 .option num_threads=1
 * reltol 1e-5: the default 1e-3 stops Newton within about 1 mV on a 0.9 V node, which showed as copy-to-copy
 * differences of about 1 mV in the systematic offset (ss_cold); at 1e-5 the copies agree within 1 uV
@@ -33,56 +41,116 @@ Vag agsrc 0 {vdd/2}
 Rag agsrc agnd {ragnd}
 Vrg rgsrc 0 0
 Rrg rgsrc range {rrange}
-xbias range vbn vbp vcn vcp vdd 0 bias
+
+* Each case has its own bias cell: on a shared vbn the cases' signals reach one another through the
+* tail devices' gate capacitance.
 
 * p1: phase-1 load; its supply runs through an ammeter
+xbias_p1 range vbn_p1 vbp_p1 vcn_p1 vcp_p1 vdd 0 bias
 Vs_p1 s_p1 agnd dc 0 ac 1
 Rin_p1 s_p1 i_p1 {rin}
 Vdd_p1 vdd vdd_p1 0
-xp1 i_p1 o_p1 vbn vdd_p1 0 buffer
-xsa_p1 o_p1 a_p1 vdd 0 vdd 0 tgate
-xca_p1 a_p1 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=271 m=271
-xsb_p1 o_p1 b_p1 vdd 0 vdd 0 tgate
-xcb_p1 b_p1 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=131 m=131
+xp1 i_p1 o_p1 vbn_p1 vdd_p1 0 buffer
+xsa_p1 a_p1 o_p1 vdd 0 vdd 0 tgate
+xsa2_p1 a_p1 o_p1 vdd 0 vdd 0 tgate
+xca_p1 a_p1 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
+xsb_p1 b_p1 o_p1 vdd 0 vdd 0 tgate
+xsb2_p1 b_p1 o_p1 vdd 0 vdd 0 tgate
+xcb_p1 b_p1 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=130 m=130
 
-* p2: phase-2 load (Cc's bottom plate on the switch, its top plate on a 5 pF virtual ground)
+* p2: phase-2 load
+xbias_p2 range vbn_p2 vbp_p2 vcn_p2 vcp_p2 vdd 0 bias
 Vs_p2 s_p2 agnd dc 0 ac 1
 Rin_p2 s_p2 i_p2 {rin}
-xp2 i_p2 o_p2 vbn vdd 0 buffer
-xsa_p2 o_p2 a_p2 vdd 0 vdd 0 tgate
-xca_p2 v_p2 a_p2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=271 m=271
+xp2 i_p2 o_p2 vbn_p2 vdd 0 buffer
+xsa_p2 a_p2 o_p2 vdd 0 vdd 0 tgate
+xsa2_p2 a_p2 o_p2 vdd 0 vdd 0 tgate
+xca_p2 v_p2 a_p2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
 Cv_p2 v_p2 agnd 5p
 * the OTA holds the virtual ground at agnd: a DC path, without effect above 1 Hz
 Rv_p2 v_p2 agnd 1G
-xsb_p2 o_p2 b_p2 vdd 0 vdd 0 tgate
-xcb_p2 b_p2 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=76 m=76
+xsb_p2 b_p2 o_p2 vdd 0 vdd 0 tgate
+xsb2_p2 b_p2 o_p2 vdd 0 vdd 0 tgate
+xcb_p2 b_p2 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=77 m=77
 
 * open: the p1 switches held open
+xbias_op range vbn_op vbp_op vcn_op vcp_op vdd 0 bias
 Vs_op s_op agnd dc 0 ac 1
 Rin_op s_op i_op {rin}
-xop i_op o_op vbn vdd 0 buffer
-xsa_op o_op a_op 0 vdd vdd 0 tgate
-xca_op a_op agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=271 m=271
-xsb_op o_op b_op 0 vdd vdd 0 tgate
-xcb_op b_op agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=131 m=131
+xop i_op o_op vbn_op vdd 0 buffer
+xsa_op a_op o_op 0 vdd vdd 0 tgate
+xsa2_op a_op o_op 0 vdd vdd 0 tgate
+xca_op a_op agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
+xsb_op b_op o_op 0 vdd vdd 0 tgate
+xsb2_op b_op o_op 0 vdd vdd 0 tgate
+xcb_op b_op agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=130 m=130
 
-* st: the phase-1 load and a 5 mV step
-* the step starts at 20 ns and holds for the 400 ns window (the .control block reads these times)
-Vs_st s_st agnd dc 0 pulse(0 {vstep} 20n 1n 1n 400n 1200n)
-Rin_st s_st i_st {rin}
-xst i_st o_st vbn vdd 0 buffer
-xsa_st o_st a_st vdd 0 vdd 0 tgate
-xca_st a_st agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=271 m=271
-xsb_st o_st b_st vdd 0 vdd 0 tgate
-xcb_st b_st agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=131 m=131
+* kick: one clock generator a mode; the clock rises after one half period (phase 2) and stays high
+Vck_f ck_f 0 pulse(0 {vdd} {thalf_f} 1n 1n 2u 4u)
+xclk_f ck_f p1_f p1b_f p2_f p2b_f vdd 0 clkgen
+Vck_s ck_s 0 pulse(0 {vdd} {thalf_s} 1n 1n 2u 4u)
+xclk_s ck_s p1_s p1b_s p2_s p2b_s vdd 0 clkgen
+* phase lines: 0.2 pF of wire as in the top level and 0.2 pF for the gates of the switches not here
+cp1_f p1_f 0 0.4p
+cp1b_f p1b_f 0 0.4p
+cp2_f p2_f 0 0.4p
+cp2b_f p2b_f 0 0.4p
+cp1_s p1_s 0 0.4p
+cp1b_s p1b_s 0 0.4p
+cp2_s p2_s 0 0.4p
+cp2b_s p2b_s 0 0.4p
+
+.subckt kick out agnd c1o p1 p1b p2 p2b vbn vdd vss
+Rin agnd in {rin}
+xbuf in out vbn vdd vss buffer
+* c12: top plate on the virtual ground (agnd) in phase 2, on out in phase 1; bottom plate on c1o, then agnd
+xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=110 m=110
+xs12_a t12 agnd p2 p2b vdd vss tgate
+xs12_b t12 out p1 p1b vdd vss tgate
+xs12_b2 t12 out p1 p1b vdd vss tgate
+xs12_c b12 c1o p2 p2b vdd vss tgate
+xs12_d b12 agnd p1 p1b vdd vss tgate
+* Cc: both plates on agnd in phase 2 (vgc and boc), top plate on out and bottom plate on agnd in phase 1
+xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
+xscc_a tcc out p1 p1b vdd vss tgate
+xscc_a2 tcc out p1 p1b vdd vss tgate
+xscc_b tcc agnd p2 p2b vdd vss tgate
+xscc_c bcc agnd p1 p1b vdd vss tgate
+xscc_d bcc agnd p2 p2b vdd vss tgate
+* c1in, c13, c11: 20 units resting, bottom plates on agnd
+xcr tr agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=20 m=20
+xsr_a tr agnd p2 p2b vdd vss tgate
+xsr_b tr out p1 p1b vdd vss tgate
+xsr_b2 tr out p1 p1b vdd vss tgate
+cw_out out vss 40f
+cw_b12 b12 vss 98f
+cw_bcc bcc vss 227f
+cw_t12 t12 vss 10f
+cw_tcc tcc vss 20f
+cw_tr tr vss 15f
+.ends kick
+
+* the kick cases take agnd from an ideal source, so that they do not disturb one another (the slow
+* case's kick comes 110 ns after the fast one's)
+Vak ak 0 {vdd/2}
+Vkp c1op ak {vkick}
+Vkn c1on ak {-vkick}
+xbias_kfp range vbn_kfp vbp_kfp vcn_kfp vcp_kfp vdd 0 bias
+xkfp o_kfp ak c1op p1_f p1b_f p2_f p2b_f vbn_kfp vdd 0 kick
+xbias_kfn range vbn_kfn vbp_kfn vcn_kfn vcp_kfn vdd 0 bias
+xkfn o_kfn ak c1on p1_f p1b_f p2_f p2b_f vbn_kfn vdd 0 kick
+xbias_ksp range vbn_ksp vbp_ksp vcn_ksp vcp_ksp vdd 0 bias
+xksp o_ksp ak c1op p1_s p1b_s p2_s p2b_s vbn_ksp vdd 0 kick
+xbias_ksn range vbn_ksn vbp_ksn vcn_ksn vcp_ksn vdd 0 bias
+xksn o_ksn ak c1on p1_s p1b_s p2_s p2b_s vbn_ksn vdd 0 kick
 
 .control
 set num_threads=1
 set bad = 0
 op
 set vddv = $&vdd
-set ts0 = -1
-set ts1 = -1
+set kerr0 = -1
+set kerr1 = -1
 foreach rg 0 1
   if $rg = 1
     alter vrg dc = $vddv
@@ -189,67 +257,110 @@ foreach rg 0 1
     echo "buffer_loop: range $rg: input capacitance not found"
     set bad = 1
   end
-  * ---- settling of a 5 mV step into the phase-1 load
-  tran 0.05n 420n 0 0.25n
-  let vi0 = -1
-  let vi1 = -1
-  meas tran vi0 find v(i_st) at=10n > /dev/null
-  meas tran vi1 find v(i_st) at=420n > /dev/null
-  let stp = vi1 - vi0
-  let tol = 1e-3*stp
-  let eo = v(o_st) - v(i_st)
-  let ea = v(a_st) - v(i_st)
-  let eb = v(b_st) - v(i_st)
-  let eo1 = -1
-  let ea1 = -1
-  let eb1 = -1
-  meas tran eo1 find eo at=420n > /dev/null
-  meas tran ea1 find ea at=420n > /dev/null
-  meas tran eb1 find eb at=420n > /dev/null
-  let dvo = abs(eo - eo1)
-  let dva = abs(ea - ea1)
-  let dvb = abs(eb - eb1)
-  let to = -1
-  let ta = -1
-  let tb = -1
-  meas tran to when dvo=tol fall=last > /dev/null
-  meas tran ta when dva=tol fall=last > /dev/null
-  meas tran tb when dvb=tol fall=last > /dev/null
-  let tw = to
-  if ta > tw
-    let tw = ta
+  * ---- the kick: kf in range 0, ks in range 1
+  tran 0.1n 1.3u 0 0.25n
+  if $rg = 0
+    let th = 0.5/4.65e6
+    let vp1 = v(p1_f)
+    let vcp = v(xkfp.tcc) - v(xkfp.bcc)
+    let vcn = v(xkfn.tcc) - v(xkfn.bcc)
+    let vtp = v(xkfp.tcc)
+    let vtn = v(xkfn.tcc)
+    let vop = v(o_kfp)
+    let von = v(o_kfn)
+  else
+    let th = 0.5/2.325e6
+    let vp1 = v(p1_s)
+    let vcp = v(xksp.tcc) - v(xksp.bcc)
+    let vcn = v(xksn.tcc) - v(xksn.bcc)
+    let vtp = v(xksp.tcc)
+    let vtn = v(xksn.tcc)
+    let vop = v(o_ksp)
+    let von = v(o_ksn)
   end
-  if tb > tw
-    let tw = tb
-  end
-  let tset = (tw - 20n)*1e9
-  * the step must be there, and the last crossing must leave at least 100 ns of flat tail in the window
-  if abs(stp - 5m) < 0.5m and to > 20n and ta > 20n and tb > 20n and tw < 320n
-    if $rg = 0
-      set ts0 = $&tset
-      echo "settle_fast_ns = $&tset"
+  * the final value is read 2 ns before the end of the run, and 300 ns earlier to see that it is flat
+  let tfin = 1.298u
+  let tlate = tfin - 300n
+  let tol = 5e-6
+  * phase 1's edge, found after the clock's rise
+  let vhalf = $vddv/2
+  let tp1 = -1
+  meas tran tp1 when vp1=$&vhalf rise=1 > /dev/null
+  let tj = tp1 + th - 10n
+  let tb = tp1 - 5n
+  let ktw = -1
+  let kew = -1
+  let kpw = -1
+  let kok = 1
+  foreach sg p n
+    let vc = vc$sg
+    let vt = vt$sg
+    let vo = vo$sg
+    let vfin = -1
+    let vlate = -1
+    let vtfin = -1
+    let v0 = -1
+    meas tran vfin find vc at=$&tfin > /dev/null
+    meas tran vlate find vc at=$&tlate > /dev/null
+    meas tran vtfin find vt at=$&tfin > /dev/null
+    meas tran v0 find vo at=$&tb > /dev/null
+    let dc = vc - vfin
+    let dt = vt - vtfin
+    let dv = abs(dc)
+    let ke = -1
+    let kt = -1
+    let ts = -1
+    let kpk = -1
+    meas tran ke find dc at=$&tj > /dev/null
+    meas tran kt find dt at=$&tj > /dev/null
+    meas tran ts when dv=$&tol fall=last > /dev/null
+    let dvo = abs(vo - v0)
+    meas tran kpk max dvo from=$&tp1 to=$&tj > /dev/null
+    let keu = abs(ke)*1e6
+    let ktu = abs(kt)*1e6
+    let ksn = (ts - tp1)*1e9
+    let kp = kpk*1000
+    echo "range $rg: sign $sg: across Cc $&keu uV, top plate $&ktu uV, within 5 uV after $&ksn ns, peak $&kp mV"
+    * every measure must have found its event, and the window must end flat (last 300 ns within tol/2)
+    if tp1 > th and tp1 < th + 20n and vfin > -1 and vtfin > 0 and v0 > 0 and ke > -1 and kt > -1 and ts > tp1 and ts < tlate and kpk > 0 and abs(vfin - vlate) < tol/2
+      if ksn > ktw
+        let ktw = ksn
+      end
+      if keu > kew
+        let kew = keu
+      end
+      if kp > kpw
+        let kpw = kp
+      end
     else
-      set ts1 = $&tset
-      echo "settle_slow_ns = $&tset"
+      echo "buffer_loop: range $rg: sign $sg: kick not measured"
+      let kok = 0
+    end
+  end
+  if kok = 1
+    if $rg = 0
+      echo "kick_settle_fast_ns = $&ktw"
+    else
+      echo "kick_settle_slow_ns = $&ktw"
+    end
+    echo "kick_peak_mv = $&kpw"
+    if $rg = 0
+      set kerr0 = $&kew
+    else
+      set kerr1 = $&kew
     end
   else
-    echo "buffer_loop: range $rg: settling to 0.1% not found"
     set bad = 1
   end
 end
-let ts_fast = $ts0
-let ts_slow = $ts1
-if ts_fast > 0 and ts_slow > 0
-  let tss = ts_slow*80/170
-  let tsw = ts_fast
-  if tss > tsw
-    let tsw = tss
-  end
-  echo "settle_ns = $&tsw"
-else
-  set bad = 1
+let kerr = $kerr0
+let kerr1 = $kerr1
+if kerr1 > kerr
+  let kerr = kerr1
 end
-if $bad = 1
+if $bad = 0 and kerr >= 0
+  echo "kick_err_uv = $&kerr"
+else
   echo "buffer_loop: a figure could not be measured"
   quit 1
 end

@@ -25,18 +25,21 @@ xck1 vgl i1 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=173 m=173
 xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
 xs1in_a t1in vgl p2 p2b vdd vss tgate
 xs1in_b t1in bol p1 p1b vdd vss tgate
+xs1in_b2 t1in bol p1 p1b vdd vss tgate
 xs1in_c b1in in p1 p1b vdd vss tgate
 xs1in_d b1in agnd p2 p2b vdd vss tgate
 * (1,2) loop from C1, inverting, 110 units (0.636 Ck1)
 xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=110 m=110
 xs12_a t12 vgl p2 p2b vdd vss tgate
 xs12_b t12 bol p1 p1b vdd vss tgate
+xs12_b2 t12 bol p1 p1b vdd vss tgate
 xs12_c b12 c1o p2 p2b vdd vss tgate
 xs12_d b12 agnd p1 p1b vdd vss tgate
 * (1,3) coupling from v2, inverting, 6 units (0.035 Ck1)
 xc13 t13 b13 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=6 m=6
 xs13_a t13 vgl p2 p2b vdd vss tgate
 xs13_b t13 bol p1 p1b vdd vss tgate
+xs13_b2 t13 bol p1 p1b vdd vss tgate
 xs13_c b13 v2 p2 p2b vdd vss tgate
 xs13_d b13 agnd p1 p1b vdd vss tgate
 * (1,1) bilinear source termination RS, inverting own-output branch, 4 units (0.023 Ck1);
@@ -44,6 +47,7 @@ xs13_d b13 agnd p1 p1b vdd vss tgate
 xc11 t11 b11 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=4 m=4
 xs11_a t11 vgl p2 p2b vdd vss tgate
 xs11_b t11 bol p1 p1b vdd vss tgate
+xs11_b2 t11 bol p1 p1b vdd vss tgate
 xs11_c b11 i1 p2 p2b vdd vss tgate
 xs11_d b11 agnd p1 p1b vdd vss tgate
 
@@ -54,6 +58,7 @@ xck2 vgc c1o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=128 m=128
 xc21 t21 b21 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=77 m=77
 xs21_a t21 vgc p1 p1b vdd vss tgate
 xs21_b t21 boc p2 p2b vdd vss tgate
+xs21_b2 t21 boc p2 p2b vdd vss tgate
 xs21_c b21 i1 p2 p2b vdd vss tgate
 xs21_d b21 agnd p1 p1b vdd vss tgate
 
@@ -64,9 +69,11 @@ xbufc vgc boc vbn vdd vss buffer
 * virtual-ground parasitic CPAR and each buffer's gate on its virtual ground
 xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
 xscc_a tcc bol p1 p1b vdd vss tgate
+xscc_a2 tcc bol p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
 xscc_d bcc boc p2 p2b vdd vss tgate
+xscc_d2 bcc boc p2 p2b vdd vss tgate
 
 * ---- estimated wire loads (until drawn) ----
 cw_vgl vgl vss 60f

@@ -22,12 +22,14 @@ xck3 vgc v2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=136 m=136
 xc31 t31 b31 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=3 m=3
 xs31_a t31 vgc p1 p1b vdd vss tgate
 xs31_b t31 boc p2 p2b vdd vss tgate
+xs31_b2 t31 boc p2 p2b vdd vss tgate
 xs31_c b31 i1 p2 p2b vdd vss tgate
 xs31_d b31 agnd p1 p1b vdd vss tgate
 * (3,4) loop from L2 (negated state), non-inverting, 59 units (0.434 Ck3)
 xc34 t34 b34 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=59 m=59
 xs34_a t34 vgc p1 p1b vdd vss tgate
 xs34_b t34 boc p2 p2b vdd vss tgate
+xs34_b2 t34 boc p2 p2b vdd vss tgate
 xs34_c b34 l2o p2 p2b vdd vss tgate
 xs34_d b34 agnd p1 p1b vdd vss tgate
 * (3,3) bilinear load termination RL, inverting own-output branch, 3 units (0.022 Ck3);
@@ -35,6 +37,7 @@ xs34_d b34 agnd p1 p1b vdd vss tgate
 xc33 t33 b33 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=3 m=3
 xs33_a t33 vgc p1 p1b vdd vss tgate
 xs33_b t33 boc p2 p2b vdd vss tgate
+xs33_b2 t33 boc p2 p2b vdd vss tgate
 xs33_c b33 v2 p1 p1b vdd vss tgate
 xs33_d b33 agnd p2 p2b vdd vss tgate
 
@@ -45,6 +48,7 @@ xck4 vgl l2o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=138 m=138
 xc43 t43 b43 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=124 m=124
 xs43_a t43 vgl p2 p2b vdd vss tgate
 xs43_b t43 bol p1 p1b vdd vss tgate
+xs43_b2 t43 bol p1 p1b vdd vss tgate
 xs43_c b43 v2 p2 p2b vdd vss tgate
 xs43_d b43 agnd p1 p1b vdd vss tgate
 
@@ -54,9 +58,11 @@ xbufc vgc boc vbn vdd vss buffer
 * Cc = 194 units (3.85 pF, 1.43 Ck3): the design module's value, as in resonator_in
 xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=194 m=194
 xscc_a tcc bol p1 p1b vdd vss tgate
+xscc_a2 tcc bol p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
 xscc_d bcc boc p2 p2b vdd vss tgate
+xscc_d2 bcc boc p2 p2b vdd vss tgate
 
 * ---- estimated wire loads (until drawn) ----
 cw_vgl vgl vss 60f

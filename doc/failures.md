@@ -44,6 +44,25 @@ Fix: 1 GOhm to agnd on that node in the bench.
 ss_cold once the capacitors were MIM at their high corner.
 Fix: 20 x 20 um with a series res_high_po (zero near 0.7 GHz), the pair reshaped to W = 80 L = 0.45.
 
+**Settling judged on the wrong event (design review R12).** The 5 mV input step of the old bench settled
+in time, but the real event, c12's bottom plate swinging 0.3 V while its top plate and Cc land on the
+buffer, left Cc's top plate 62 uV off at the end of the phase (ss_cold, fast, one tgate a switch).
+Cause: the kick moves the output by 30 to 70 mV, and Cc then settles through its switches and 1/gm.
+Fix: the bench's settling case is that kick, judged on the voltage across Cc; the tail went from 28 to
+44 units, the pair to W = 90 L = 0.35, and every switch on a buffer output to two tgates. Left at
+ss_cold fast: 11.2 uV across Cc (4.8 uV on the top plate) against about 5 uV.
+
+**Bench cases coupled.** The first kick bench read 111 ns of settling at tt fast, where the error had
+fallen below 0.01 uV by the end of the phase.
+Cause: all cases shared agnd (through 10 Ohm) and vbn, so the slow case's kick, 110 ns later,
+reached the fast one, and the AC cases reached one another through the tail devices' gates.
+Fix: the kick cases take agnd from an ideal source, and every case has its own bias cell.
+
+**Tail current alone falls short on Cc's charge.** Twice the old tail current (56 units) with the
+output switches doubled still left 9.5 uV across Cc at ss_cold fast.
+Cause: Cc's bottom-plate switch to agnd (one tgate, 1.13 kOhm at ss_cold) is then the largest
+resistance in Cc's path. With it doubled too, the error was 1.5 uV at 44 units (scratch run).
+
 ## Bias (`xschem/bias.sch`)
 
 **Pull-up stopped ngspice at ss and ff.** The weak start-up pull-up, pfet W = 0.42 L = 20 (and
