@@ -37,6 +37,7 @@ cload v2 0 2p
 xc13 t13 b13 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=6 m=6
 xs13_a t13 agnd p2 p2b vdd 0 tgate
 xs13_b t13 agnd p1 p1b vdd 0 tgate
+xs13_b2 t13 agnd p1 p1b vdd 0 tgate
 xs13_c b13 v2 p2 p2b vdd 0 tgate
 xs13_d b13 agnd p1 p1b vdd 0 tgate
 

@@ -12,10 +12,10 @@ set ota_sizes {
     load    {w 22 l 22}
 }
 set buffer_sizes {
-    mirror  {type pfet_01v8_lvt w 60  l 2    nf 4}
-    casc    {type nfet_01v8_lvt w 56  l 0.5  nf 8}
-    pair    {type nfet_01v8_lvt w 80  l 0.45 nf 8}
-    tail    {type nfet_01v8     w 56  l 1    nf 28}
+    mirror  {type pfet_01v8_lvt w 90  l 2    nf 6}
+    casc    {type nfet_01v8_lvt w 84  l 0.5  nf 12}
+    pair    {type nfet_01v8_lvt w 90  l 0.35 nf 9}
+    tail    {type nfet_01v8     w 88  l 1    nf 44}
     bias    {type pfet_01v8_lvt w 4   l 1    nf 1}
     diode   {type pfet_01v8_lvt w 1.5 l 1    nf 1}
     sink    {type nfet_01v8     w 2   l 1    nf 1}
@@ -32,6 +32,8 @@ set units {ck3 136 c34 59 c31 3 c33 3 ck4 138 c43 124 cc 194}
 set plates {ck3 {vgc v2} c34 {t34 b34} c31 {t31 b31} c33 {t33 b33} ck4 {vgl l2o} c43 {t43 b43} cc {tcc bcc}}
 # the integrating capacitors and their loop capacitors share the centre, Cc lies around them
 set central {ck3 c34 c31 c33 ck4 c43}
+# order of the tracks in each channel: each virtual ground between branches that switch onto it
+set track_order {c31 c33 c34 ck3 cc ck4 c43}
 # active units in rows and columns, ringed by dummies
 set array_rows 17
 set array_cols 39
@@ -45,7 +47,7 @@ set switches {
     scc_a {tcc bol p1}  scc_b {tcc vgc p2}  scc_c {bcc agnd p1} scc_d {bcc boc p2}
 }
 # tgates in parallel on each switch to a buffer output (bol, boc)
-set buffer_switch_tgates 1
+set buffer_switch_tgates 2
 
 # ---- drawing helpers (um, on the 5 nm grid) ----
 proc um {v} {format %.3fum [expr {round($v * 200.0) / 200.0}]}
@@ -570,9 +572,9 @@ proc unit_cell {} {
 # Rows alternate in facing, so each channel holds either top-plate tracks (T) or bottom-plate
 # tracks (B), never both; vss tracks line each channel next to the plates.
 proc tracks {kind} {
-    global plates
+    global plates track_order
     set nets vss
-    dict for {cap pair} $plates {lappend nets [lindex $pair [expr {$kind eq "B"}]]}
+    foreach cap $track_order {lappend nets [lindex [dict get $plates $cap] [expr {$kind eq "B"}]]}
     lappend nets vss
 }
 # Metal3 that is not a bottom plate keeps 1.34 um from any capm, so T channels keep their via
@@ -590,7 +592,7 @@ proc cellbox {name} {
 # Vertical metal3 lines are keyed "side,net": buses beside the array, then the switch
 # columns' phase and supply lines further out.
 proc resonator_out_cell {} {
-    global array_rows array_cols pitch_x plates switches buffer_switch_tgates tgate_ports ports_of box_of
+    global array_rows array_cols pitch_x plates track_order switches buffer_switch_tgates tgate_ports ports_of box_of
     load resonator_out
     set rows [expr {$array_rows + 2}]
     set cols [expr {$array_cols + 2}]
@@ -599,7 +601,7 @@ proc resonator_out_cell {} {
     set map [placement [expr {3.4 + ([channel_height T [llength $T]] + [channel_height B [llength $B]]) / 2}]]
     set tops {}
     set bottoms {}
-    dict for {cap pair} $plates {lappend tops [lindex $pair 0]; lappend bottoms [lindex $pair 1]}
+    foreach cap $track_order {lappend tops [lindex [dict get $plates $cap] 0]; lappend bottoms [lindex [dict get $plates $cap] 1]}
 
     # rows and channels, from the bottom edge channel at y = 0
     set channels [list [list B 0 vss -1 0]]

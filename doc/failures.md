@@ -216,3 +216,45 @@ measured value from one that fails its check, and quits with an error when a mea
 
 **Included netlists not found.** `signoff` resolves a deck's `.include` relative to the deck's own
 file, not to the run folder: `../spice/...` from `benches/`.
+
+## Layout (`layout/resonator_out.tcl`)
+
+**Every device drawn at the origin.** The kit's `sky130::*_draw` procedures reset the box to the origin,
+so devices drawn in one cell landed on top of each other.
+Cause: the procedures are written to fill a cell of their own.
+Fix: each device is a cell of its own (`magic::gencell_makecell`), placed with `getcell`.
+
+**N-well spacing between stacked pfets (nwell.2a).** The wells of pfets stacked 0.8 um apart (ring to
+ring) were 0.27 um apart.
+Cause: each kit pfet carries its own well, 0.27 um beyond its guard ring.
+Fix: the gap between neighbouring vdd wells is filled with nwell.
+
+**Buffer: via2 within the MIM spacing (capm.8).** R1's guard ring reached the vss line on metal2
+under C1, and the via2 on the line fell inside C1.
+Fix: the ring taps vss through C1's own bottom plate (metal3), beside it.
+
+**Metal3 minimum area (met3.6)** at stacked vias (R1 to C1, the array's top-plate landings).
+Fix: 0.6 um metal3 pads at every stacked via.
+
+**Unit array: bottom-plate contacts.** The kit's 3 x 3 um unit brings its bottom plate up to metal4 at
+its side, 0.26 um from the next unit's top-plate stub (met4.2) and 0.75 um from the next unit's top
+plate, a cross coupling between different capacitors. An erase in the unit cell did not reach it.
+Cause: the paint lies in the kit's own device cell, under the unit.
+Fix: the contact (via3, metal4 and its metal3 tab) is cut in the device cell itself; every bottom plate
+is reached on metal3 from its channel.
+
+**Unit array: metal3 near the capacitors (capm.11, capm.2b).** With units 4.4 um apart and the via
+pads of the top-plate landings 0.65 um from the plates, Magic found metal3 within 1.34 um of capm and
+KLayout's deck bottom plates 1.12 um apart (1.2 um needed).
+Fix: units 4.6 um apart; top-plate channels keep their via pads 1.44 um from the plate edges, and
+bottom-plate channels keep the far ends of their stubs as far from the next row.
+
+**LVS against `spice/resonator_out.sp`.** Its estimated wire loads (cw_*) are ideal capacitors, which
+no layout can match.
+Fix: `make layout` writes the LVS schematic without them (build/layout/resonator_out.sp); the drawn
+layout carries the real wiring.
+
+**Odd finger count in the buffer redesign.** The pair at nf = 9 each could not be split into drain
+columns of two fingers, the pattern used for the other pairs.
+Fix: an odd pair has no dummies, A and B each take one single-finger end column, and mirrored pairs of
+inner columns are shared out so that both centroids meet (within 0.1 finger).
