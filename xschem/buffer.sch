@@ -147,5 +147,6 @@ C {devices/code_shown.sym} 0 300 0 0 {name=s1 only_toplevel=false value="* buffe
 *   (least of phase 1, phase 2, switches open); kick_err_uv (Cc's voltage at the end of the phase, worse mode)
 *   0.002 tt, 11.2 ss_cold, 1.4 ss_hot, 0.002 ff_cold (top plate 4.8 uV at ss_cold); gain_err_pct 0.23 to 0.35; offset_mv -0.28 to +0.46;
 *   cin_ff 50.0 to 55.8; idd_ua 436 tt fast. At ss_cold fast Cc's bottom-plate switch (one tgate, 1.13 kOhm)
-*   is the largest resistance left in the kick's path: with it doubled too the error was 1.5 uV (scratch run)."}
+*   is the largest resistance left in the kick's path: doubled, it gave 1.5 uV (scratch run, pair W=80 L=0.45) but left filter_fast
+*   at ss_cold unchanged, gain_db +0.148 against +0.150 (tt +0.130), so it stays one tgate."}
 T {buffer: lvt pair with self-biased nmos cascodes in unity gain; device reasons in the code block s1 (also in the netlist)} -400 -450 0 0 0.25 0.25 {}

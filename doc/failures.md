@@ -50,7 +50,8 @@ buffer, left Cc's top plate 62 uV off at the end of the phase (ss_cold, fast, on
 Cause: the kick moves the output by 30 to 70 mV, and Cc then settles through its switches and 1/gm.
 Fix: the bench's settling case is that kick, judged on the voltage across Cc; the tail went from 28 to
 44 units, the pair to W = 90 L = 0.35, and every switch on a buffer output to two tgates. Left at
-ss_cold fast: 11.2 uV across Cc (4.8 uV on the top plate) against about 5 uV.
+ss_cold fast: 11.2 uV across Cc (4.8 uV on the top plate) against about 5 uV. filter_fast then read
+gain_db +0.15 at ss_cold against +0.13 at tt (+0.46 at ss_cold before).
 
 **Bench cases coupled.** The first kick bench read 111 ns of settling at tt fast, where the error had
 fallen below 0.01 uV by the end of the phase.
@@ -61,7 +62,8 @@ Fix: the kick cases take agnd from an ideal source, and every case has its own b
 **Tail current alone falls short on Cc's charge.** Twice the old tail current (56 units) with the
 output switches doubled still left 9.5 uV across Cc at ss_cold fast.
 Cause: Cc's bottom-plate switch to agnd (one tgate, 1.13 kOhm at ss_cold) is then the largest
-resistance in Cc's path. With it doubled too, the error was 1.5 uV at 44 units (scratch run).
+resistance in Cc's path. With it doubled too, the error was 1.5 uV at 44 units (scratch run), but
+filter_fast at ss_cold did not move (gain_db +0.148 against +0.150), so it stays one tgate.
 
 ## Bias (`xschem/bias.sch`)
 
