@@ -12,6 +12,9 @@
 * capacitor's top plate rests on its integrator's buffer while that integrator holds (complete charge
 * transfer); Cc charges to vgl in phase 1 (top plate on bufl, bottom plate on agnd) and pushes that
 * charge into vgc in phase 2 (top plate on vgc, bottom plate on bufc).
+* Every switch that lands on a buffer output is two tgates in parallel (the *_b2, xscc_a2 and xscc_d2
+* instances): half the resistance, so that a resting capacitor's kick settles within the phase
+* (design review R12, buffer_loop).
 * Wire loads are estimates until the block is drawn: 60 fF on each virtual ground (wire, top plates,
 * switch junctions), 4% of each capacitor plus 10 fF on its bottom-plate node, 30 fF on each OTA output.
 *

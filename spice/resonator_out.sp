@@ -10,6 +10,9 @@
 * phase 1 and pushes that charge into vgc in phase 2. Cc thus senses the L2 integrator and injects
 * into the C2 (output) integrator, the orientation of design review R5. The input capacitors of C2
 * rest on bufc, so its offset reaches the output too (truldi.design.offset_gains).
+* Every switch that lands on a buffer output is two tgates in parallel (the *_b2, xscc_a2 and xscc_d2
+* instances): half the resistance, so that a resting capacitor's kick settles within the phase
+* (design review R12, buffer_loop).
 * Wire loads are estimates until the block is drawn, as in resonator_in.
 *
 * Ports: i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
