@@ -1,0 +1,29 @@
+Truldi design review table
+==========================
+
+The findings of the design review of the plan (R1 to R11) and of the built filter (R12 to R16), each
+with its failing case, its severity, the fix or the reason for none, the test or run that covers it,
+and its state. *Covered* means that every test or run the finding asks for exists and was run;
+*partly* that some of it exists; *open* that none does yet. Items not built stand in
+``signoff/pending``.
+
+.. csv-table::
+   :header: "Finding", "Failing case", "Severity", "Fix or reason for none", "Test or run", "State"
+   :widths: 4, 24, 6, 26, 32, 6
+
+   "R1", "The filter run starts from an undefined state; a 100 mV pulse gives 1.8 mV at the output, near the solver's error", "serious", "``.ic`` at agnd on every OTA output, virtual ground and buffer output (no ``uic``), clock low at t = 0, ``optran`` so that a failed operating point is an error; a 0.5 V pulse; an iterated equation-error fit with its residual printed, no figures above 1%", "benches/filter.inc and filter_dut.inc; tests/test_fit.py (start transient 100 times the response, stuck output, garbled file, residual); doc/convergence.md (rerun on commit 2a7d5cd)", "covered"
+   "R2", "Capacitors of one unit miss the bandwidth or gain row after rounding", "serious", "At least 3 units; a scale search per integrator; rounding budgets of centre 0.05%, bandwidth 1%, gain 0.1 dB", "tests/test_design.py ``test_units_meet_rounding_budgets`` (0.003%, 0.79%, 0.08 dB), ``test_units_follow_the_ratios``, ``test_netlists_hold_the_design_counts``", "covered"
+   "R3", "4 x clock is too little once Cc and the rest load the virtual ground (1.7% settling error at ss_hot)", "serious", "Design target from eq. 19c with the full 1 + k and the usable phase time; ota_loop loaded by the design module's own figures for each integrator", "truldi/design.py ``required_bandwidth`` and ``test_required_bandwidth`` (largest need 34.7 MHz, C1 in its hold phase); benches/ota_loads.inc written by truldi/loads.py (tests/test_loads.py checks it); ota_loop at every corner prints each case's unity-gain frequency beside its need", "covered"
+   "R4", "A constant-gm bias cannot hold gm within 10% over the corners", "serious", "gm budget -15% / +20%; OTA sized for 1.35 times the ss_hot target; phase margin checked at ff_cold", "ota_loop at every corner (row ota_stability), doc/blocks.md; power rows at tt", "covered"
+   "R5", "The offset budget left out the buffer and depends on Cc's orientation", "serious", "Sense L2 and inject into C2; every offset gain reported", "tests/test_design.py ``test_offset_gains_uncompensated`` (L2 OTA at 1, others 0) and ``test_offset_gains_compensated`` (L2 OTA 1.41, C2 buffer 1.40, L2 buffer 0.41); the offset row under mismatch", "covered"
+   "R6", "60 dB of dynamic range does not fit in 8 mW (about 52 dB from kT/C)", "serious", "The arithmetic stated; the stretch row planned as printed and unmet", "The ``noise`` bench: not built (signoff/pending)", "open"
+   "R7", "``bias_startup`` judged against each current's final value passes a dead start-up; range 1 never shown", "serious", "Each current judged against its design value; the run length printed when a current ends low; both ranges, both ramps", "benches/bias_startup.sp; planted fault 2 (tests/faults/bias_startup_gate_to_source.patch) fails ``spec:bias_startup``", "covered"
+   "R8", "Range pin and clock rate are two unrelated inputs", "serious", "The datasheet states the pairing and the order of a change", "The mode-change run and the datasheet: not built (signoff/pending)", "open"
+   "R9", "Fault 1 with one coupling capacitor doubled is not caught (28.25 dB)", "serious", "Both coupling capacitors doubled; the design module asserts at most 26 dB", "tests/test_design.py ``test_both_couplings_doubled_are_caught``; the fault's entry comes with the model bench (signoff/pending)", "partly"
+   "R10", "Numbers in the plan were off", "serious", "Figures recomputed from \|H(clock/10)\| and the charge model", "tests/test_design.py ``test_loaded_q``, ``test_trimmed_ideal_edges_and_rejection``, ``test_uncompensated_errors_at_a100``", "covered"
+   "R11", "The compensation's bound and its stability for every A > 0", "serious", "Exact charge equations with the virtual-ground parasitics; a buffer on each virtual ground (see R13, R14)", "tests/test_design.py ``test_compensated_resonator`` (bound from A = 200; A = 100 and 150 listed misses), ``test_stable_for_every_positive_gain`` (met since the rewiring), ``test_stable_with_any_set_of_saturated_otas``; recovery runs in doc/recovery.md", "covered"
+   "R12", "The buffer's settling was judged on a 5 mV input step; the real event, c12's bottom plate swinging 0.3 V, left 63 uV on Cc at ss_cold and +0.46 dB of gain", "serious", "Buffer tail 44 units (0.436 mA at tt), pair W 90 L 0.35, every switch on a buffer output doubled; Cc's bottom-plate switch to agnd left single (doubling it moved the filter's gain by 0.002 dB)", "buffer_loop judges the kick at every corner in both modes: 11.2 uV across Cc, 4.8 uV on its top plate at ss_cold fast; filter_fast at ss_cold +0.15 dB against +0.13 dB at tt (doc/blocks.md)", "covered"
+   "R13", "The switched buffer input is a loss that Cc cannot cancel; the module counted only the buffer's gate", "serious", "One buffer on each virtual ground, no switched input; each buffer's gate counted on its virtual ground", "tests/test_design.py ``test_compensated_resonator``: f0 within 0.1% and Q within 1% from A = 200 (stated in the test); at A = 100 f0 -0.16%, Q +1.6% (listed misses)", "covered"
+   "R14", "With one C-integrator OTA saturated the charge model had a growing mode (z = 1.047)", "serious", "One buffer on each virtual ground; Cc searched again (248 and 194 units)", "tests/test_design.py ``test_stable_with_any_set_of_saturated_otas``; ``make recovery``: rail start and burst at every corner in both modes (doc/recovery.md)", "covered"
+   "R15", "About 1.5% of the tt bandwidth error was unexplained", "moderate", "Budget found with runs on copies (doc/bandwidth_budget.md)", "``make bwbudget`` with the diagnostic patches tests/cases/bw_*.patch; doc/bandwidth_budget.md", "covered"
+   "R16", "The pulse fit accepted a short run; its tolerances came from one noise seed; a slow transient biased the gain", "moderate", "The run length checked against the bench's clock count; scatter stated over 80 noise runs; a drift term models the slow transient", "tests/test_fit.py: cut file at 240 of 400 clocks fails, scatter tests (gain over 0.1 dB in 13 of 80 runs: a listed miss, caused by the pulse's position at clock 16), drift cases", "covered"
