@@ -107,9 +107,9 @@ foreach nm p1 p1b p2 p2b
     let h$nm$ed = -1
     let l$nm$ed = -1
     let u$nm$ed = -1
-    meas tran h$nm$ed when v($nm)=$&vh $ed=2
-    meas tran l$nm$ed when v($nm)=$&v10 $ed=2
-    meas tran u$nm$ed when v($nm)=$&v90 $ed=2
+    meas tran h$nm$ed when v($nm)=$&vh $ed=2 > /dev/null
+    meas tran l$nm$ed when v($nm)=$&v10 $ed=2 > /dev/null
+    meas tran u$nm$ed when v($nm)=$&v90 $ed=2 > /dev/null
     if (h$nm$ed le 0) | (l$nm$ed le 0) | (u$nm$ed le 0)
       let found = 0
     end

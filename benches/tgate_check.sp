@@ -55,8 +55,8 @@ let lvl1 = ag - 0.03
 let lvl2 = ag - 0.03*exp(-1)
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ct)=$&lvl1 rise=1
-meas tran t2 when v(ct)=$&lvl2 rise=1
+meas tran t1 when v(ct)=$&lvl1 rise=1 > /dev/null
+meas tran t2 when v(ct)=$&lvl2 rise=1 > /dev/null
 if (t1 gt 0) & (t2 gt t1)
   let tau = (t2 - t1)/1n
   echo "tau_ns = $&tau"
@@ -65,8 +65,8 @@ else
 end
 let von = -1
 let voff = -1
-meas tran von find v(ct) at=58n
-meas tran voff find v(ct) at=110n
+meas tran von find v(ct) at=58n > /dev/null
+meas tran voff find v(ct) at=110n > /dev/null
 let settled = abs(von - ag)
 if settled lt 1m
   let inj = (voff - von)/1m
