@@ -20,11 +20,13 @@ C {devices/code_shown.sym} -500 1300 0 0 {name=reasons only_toplevel=false value
 * Sizes and their reasons (clkgen); 1.8 V standard devices, L = 0.15 except the delay inverters
 * Mi0n/p Mi1n/p  W=1 / 2.5   clock input inverters: clkb to NOR A, clkd (one more stage) to NOR B
 * NOR A, NOR B: nfets W=1, series pfets W=4   about equal rise and fall into the next stage
-* Ma1n/p Mc1n/p W=0.5 / 1.25  pre-drivers of p1 / p2 (fan-out about 4 into the drivers)
-* Ma2n/p Mc2n/p W=2 / 5       drivers of p1 / p2: 24 tgate nfet gates + 0.2 pF wire (about 0.45 pF); edge about 1 ns at ss_cold
-* Mabn/p Mcbn/p W=0.5 / 0.5   always-on transmission gates: stand in for the pre-driver's delay, so that
+* Ma1n/p Mc1n/p W=1 / 2.5     pre-drivers of p1 / p2 (fan-out about 6 into the drivers)
+* Ma2n/p Mc2n/p W=6 / 15      drivers of p1 / p2: 29 tgate nfet gates + 0.2 pF wire. Three times the width that
+*                             the edge budget needs: the switches' charge follows the edge rate, and 1 ns edges
+*                             added +0.46% to the filter's bandwidth error at tt (0.32 ns edges, doc/bandwidth_budget.md)
+* Mabn/p Mcbn/p W=1 / 1       always-on transmission gates: stand in for the pre-driver's delay, so that
 *                             p1b / p2b (one inversion) switch with p1 / p2 (two inversions): skew under 0.1 ns
-* Mab2n/p Mcb2n/p W=3 / 8     drivers of p1b / p2b: 24 tgate pfet gates (W=8 L=0.35) + 0.2 pF (about 0.85 pF)
+* Mab2n/p Mcb2n/p W=9 / 24    drivers of p1b / p2b: 29 tgate pfet gates (W=8 L=0.35) + 0.2 pF, three times wide as above
 * Md1..Md4 n/p W=0.5 / 1.25 L=2   feedback delay, two inverters per phase from the output line to the other NOR:
 *                             the gap is 2.9 ns at ff_cold and 4.7 ns at ss_cold (limits >= 2 and <= 8 ns);
 *                             long L gives the delay in two stages with little area and current
@@ -93,7 +95,7 @@ C {devices/lab_pin.sym} 620 120 0 1 {name=l29 lab=n1}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l30 lab=f2}
 C {devices/lab_pin.sym} 620 180 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 150 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Ma1p W=1.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Ma1p W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +103,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l34 lab=n1}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l35 lab=a1}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=Ma1n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=Ma1n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,7 +111,7 @@ C {devices/lab_pin.sym} 820 120 0 1 {name=l37 lab=a1}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l38 lab=n1}
 C {devices/lab_pin.sym} 820 180 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 820 150 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Ma2p W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Ma2p W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,7 +119,7 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l42 lab=a1}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l43 lab=p1}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Ma2n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=Ma2n W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +127,7 @@ C {devices/lab_pin.sym} 1020 120 0 1 {name=l45 lab=p1}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l46 lab=a1}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1020 150 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mabp W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mabp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +135,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l51 lab=ab}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=Mabn W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=Mabn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,7 +143,7 @@ C {devices/lab_pin.sym} 1220 120 0 1 {name=l53 lab=n1}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1220 180 0 1 {name=l55 lab=ab}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=Mab2p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=Mab2p W=24 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,7 +151,7 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l58 lab=ab}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l59 lab=p1b}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=Mab2n W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=Mab2n W=9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -189,7 +191,7 @@ C {devices/lab_pin.sym} 620 520 0 1 {name=l77 lab=n2}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l78 lab=f1}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=Mc1p W=1.25 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=Mc1p W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -197,7 +199,7 @@ C {devices/lab_pin.sym} 820 370 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l82 lab=n2}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l83 lab=c1}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 550 0 0 {name=Mc1n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 550 0 0 {name=Mc1n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -205,7 +207,7 @@ C {devices/lab_pin.sym} 820 520 0 1 {name=l85 lab=c1}
 C {devices/lab_pin.sym} 780 550 0 0 {name=l86 lab=n2}
 C {devices/lab_pin.sym} 820 580 0 1 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 820 550 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=Mc2p W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=Mc2p W=15 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -213,7 +215,7 @@ C {devices/lab_pin.sym} 1020 370 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l90 lab=c1}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l91 lab=p2}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=Mc2n W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 550 0 0 {name=Mc2n W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -221,7 +223,7 @@ C {devices/lab_pin.sym} 1020 520 0 1 {name=l93 lab=p2}
 C {devices/lab_pin.sym} 980 550 0 0 {name=l94 lab=c1}
 C {devices/lab_pin.sym} 1020 580 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1020 550 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=Mcbp W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=Mcbp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -229,7 +231,7 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l97 lab=n2}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l99 lab=cb}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=Mcbn W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=Mcbn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -237,7 +239,7 @@ C {devices/lab_pin.sym} 1220 520 0 1 {name=l101 lab=n2}
 C {devices/lab_pin.sym} 1180 550 0 0 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 1220 580 0 1 {name=l103 lab=cb}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=Mcb2p W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=Mcb2p W=24 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -245,7 +247,7 @@ C {devices/lab_pin.sym} 1420 370 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1380 400 0 0 {name=l106 lab=cb}
 C {devices/lab_pin.sym} 1420 430 0 1 {name=l107 lab=p2b}
 C {devices/lab_pin.sym} 1420 400 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=Mcb2n W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 550 0 0 {name=Mcb2n W=9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
