@@ -141,22 +141,23 @@ crossings-filter: netlist
 	  --corners $(CROSSING) > build/crossings_filter.md
 
 # make bwbudget: filter_fast at tt as built and on copies made by the diagnostic patches
-# tests/cases/bw_*.patch (quarter-rate clock, no wire loads), three runs at once, about 15 to 40
-# minutes; each copy's output goes to build/bw/NAME.log (doc/bandwidth_budget.md)
+# tests/cases/bw_*.patch, all at once, about 15 minutes (the quarter-rate runs about 20). Each copy is
+# the committed tree (git archive HEAD) with its own netlists; its output goes to build/bw/NAME.log
+# (doc/bandwidth_budget.md)
 BW_CASES := $(basename $(notdir $(wildcard tests/cases/bw_*.patch)))
 .PHONY: bwbudget
-bwbudget: netlist
-	@echo "== bwbudget: filter_fast at tt as built and for $(BW_CASES); the quarter-rate clock run takes about 40 minutes"
+bwbudget:
+	@echo "== bwbudget: filter_fast at tt as built and for $(BW_CASES), about 20 minutes"
 	rm -rf build/bw && mkdir -p build/bw
-	for c in $(BW_CASES); do \
-	  mkdir -p build/bw/$$c/build && git ls-files -z | xargs -0 cp --parents -t build/bw/$$c && \
-	  cp -r build/xschem build/bw/$$c/build/ && (cd build/bw/$$c && patch -s -p1 < $(CURDIR)/tests/cases/$$c.patch) || exit 1; \
+	for c in built $(BW_CASES); do \
+	  mkdir -p build/bw/$$c && git archive HEAD | tar -x -C build/bw/$$c && \
+	  (cd build/bw/$$c && { [ $$c = built ] || patch -s -p1 < $(CURDIR)/tests/cases/$$c.patch; } && \
+	   $(MAKE) -s netlist >/dev/null) || exit 1; \
 	done
-	( $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 --out build/bw/built.run > build/bw/built.log ) & \
-	for c in $(BW_CASES); do \
+	for c in built $(BW_CASES); do \
 	  ( cd build/bw/$$c && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 --out build/run > ../$$c.log ) & \
 	done; wait
-	grep -h "^filter_fast tt:" build/bw/*.log
+	grep -H "^filter_fast tt:" build/bw/*.log
 
 # ---- layout ----
 # make layout: resonator_out drawn by layout/resonator_out.tcl (Magic, batch) into build/layout, and

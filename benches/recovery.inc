@@ -1,6 +1,6 @@
 * recovery.inc: the body of the recovery benches (design review R14), Truldi at transistor level over
-* 800 clocks, long enough for a start from the rails to decay about ten of the filter's time constants.
-* The including deck sets fclk, rng and start:
+* nclk clocks: 800 from the rails, about nine of the filter's time constants (91 clocks), and 600 after
+* the burst, whose peak is a fifth of a rail start's. The including deck sets fclk, rng, start and nclk:
 *   start = 0: every OTA output starts near a rail (i1 and out at vdd - 0.1 V, c1o and l2o at 0.1 V),
 *              virtual grounds and buffer outputs at agnd, no input;
 *   start = 1: a quiet start at agnd, then a burst of 0.8 V peak at clock/10 through 1 kOhm for
@@ -20,8 +20,12 @@ vb2 ins inb1 sin(0 {-vburst} {fsig} {36*tclk})
 .ic v(out)={start == 0 ? vdd-0.1 : vdd/2} v(xdut.xrout.l2o)={start == 0 ? 0.1 : vdd/2}
 .ic v(xdut.xrin.bol)={vdd/2} v(xdut.xrout.bol)={vdd/2} v(xdut.xrin.boc)={vdd/2} v(xdut.xrout.boc)={vdd/2}
 
-.save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(xdut.i1) v(xdut.xrin.c1o) v(xdut.xrout.l2o)
-.tran 2n {800*tclk}
+* a source that only carries the clock period into the control section
+vperiod period 0 {tclk}
+rperiod period 0 1meg
+
+.save v(period) v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(xdut.i1) v(xdut.xrin.c1o) v(xdut.xrout.l2o)
+.tran 2n {nclk*tclk}
 
 .control
 set num_threads=1
@@ -41,7 +45,8 @@ set wr_vecnames
 wrdata samples.txt vin vout vagnd vp1 vp2
 * every OTA output over the last 100 clocks: none may sit at a rail
 let tend = time[length(time)-1]
-let tfrom = tend - 100*tclk
+* the last 100 clocks (parameters are not seen in the control section: the period comes from vperiod)
+let tfrom = tend - 100*v(period)[0]
 let vmin = 10
 let vmax = -10
 foreach node xdut.i1 xdut.xrin.c1o out xdut.xrout.l2o

@@ -2,5 +2,6 @@
 .param fclk = 4.65e6
 .param rng = 0
 .param start = 1
+.param nclk = 600
 .include recovery.inc
 .end

@@ -2,5 +2,6 @@
 .param fclk = 2.325e6
 .param rng = 1
 .param start = 1
+.param nclk = 600
 .include recovery.inc
 .end

@@ -2,5 +2,6 @@
 .param fclk = 4.65e6
 .param rng = 0
 .param start = 0
+.param nclk = 800
 .include recovery.inc
 .end

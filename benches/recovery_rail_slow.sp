@@ -2,5 +2,6 @@
 .param fclk = 2.325e6
 .param rng = 1
 .param start = 0
+.param nclk = 800
 .include recovery.inc
 .end
