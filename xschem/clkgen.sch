@@ -25,10 +25,10 @@ C {devices/code_shown.sym} -500 1300 0 0 {name=reasons only_toplevel=false value
 *                             the edge budget needs: the switches' charge follows the edge rate, and 1 ns edges
 *                             added +0.46% to the filter's bandwidth error at tt (0.32 ns edges, doc/bandwidth_budget.md)
 * Mabn/p Mcbn/p W=1 / 1       always-on transmission gates: stand in for the pre-driver's delay, so that
-*                             p1b / p2b (one inversion) switch with p1 / p2 (two inversions): skew under 0.1 ns
+*                             p1b / p2b (one inversion) switch with p1 / p2 (two inversions): skew under 0.17 ns
 * Mab2n/p Mcb2n/p W=9 / 24    drivers of p1b / p2b: 29 tgate pfet gates (W=8 L=0.35) + 0.2 pF, widened as above
 * Md1..Md4 n/p W=0.5 / 1.25 L=2   feedback delay, two inverters per phase from the output line to the other NOR:
-*                             the gap is 2.9 ns at ff_cold and 4.7 ns at ss_cold (limits >= 2 and <= 8 ns);
+*                             the gap is 2.8 ns at ff_cold and 4.5 ns at ss_cold (limits >= 2 and <= 8 ns);
 *                             long L gives the delay in two stages with little area and current
 "}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mi0p W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X

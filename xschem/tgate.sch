@@ -21,7 +21,8 @@ C {devices/code_shown.sym} -300 300 0 0 {name=reasons only_toplevel=false value=
 * Mn nfet_01v8_lvt W=6 L=0.15 nf=2   minimum length (least channel charge); carries the gate below agnd
 * Mp pfet_01v8_lvt W=8 L=0.35 nf=2   the kit's minimum length for this device; carries the gate above agnd
 *   tgate_check, ss_cold: R_on 1.13 kOhm at agnd, 1.22 kOhm at agnd + 0.3 V, 0.26 kOhm at agnd - 0.3 V;
-*   2 pF settles with tau 2.3 ns; -0.93 mV left on 2 pF when it opens (1 ns edges)
+*   Cc of resonator_in (5.15 pF with wire) settles with tau 6.2 ns, over the budget (about 4.2 ns), so the
+*   single Cc switches xscc_b and xscc_c miss it at ss; -0.34 mV left on Cc when it opens (1 ns edges)
 "}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -60 0 0 {name=Mn W=6 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
