@@ -1,54 +1,101 @@
-# Block figures against the architecture's budgets
+# Block figures against their budgets
 
-Source: schematic (xschem leaf cells, ngspice, the kit's corner models). Runs:
-- ota_loop, buffer_loop, bias_startup: the whole `signoff run signoff/truldi.toml` of 2026-12-21
-  (run R1 of README.md), each bench at its row's corners; figures read from each run's run.log.
-- clkgen_check, tgate_check: `signoff sim signoff/truldi.toml clkgen_check tgate_check --corner
-  tt,ss_cold,ss_hot,ff_cold --out build/blocks` (no row of the specification uses them, so
-  `signoff run` does not run them; these budgets are not gated by CI).
+Every figure here comes from the schematic (xschem leaf cells netlisted by `make netlist`, ngspice,
+the kit's corner models, estimated wire loads). Each bench ran once at the four locked corners with
+`signoff sim signoff/truldi.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold -j 2`:
 
-Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C), ss_hot (ss, 1.7 V, 85 C), ff_cold (ff, 1.9 V, -20 C).
+| run (`--out`) | benches | tree |
+|---|---|---|
+| build/h_blocks/corners | ota_loop, buffer_loop, bias_startup | commit 9b89ad0 |
+| build/h_blocks/corners_tgate | tgate_check | commit 6db37ac |
+| build/h_blocks/corners_clkgen | clkgen_check | commit be47a25 |
+
+The clock generator ran after commit 5fc9bb7, which made its output drivers three times as wide.
+The leaf cells are the same at all three commits apart from that change. The tables were typed
+from each run's `run.log`, in the order in which the bench prints its figures (fast mode, then slow).
+`python3 -m truldi.runs` cannot read them, because `signoff sim` prints a figure given more than once
+as a range (`pm_deg=69.46..88.226`) and a swept row as `bias_startup tt ramp=1u:`.
+
+Only ota_stability, buffer_stability and bias_startup are rows of the specification. The other
+budgets come from the benches' headers and the sizing reasons in the cells, and `signoff run` does
+not judge them. Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, R and C high), ss_hot
+(ss, 1.7 V, 85 C, R and C high), ff_cold (ff, 1.9 V, -20 C, R and C low).
 
 ## OTA (ota_loop)
+
+Loads come from the design module (`benches/ota_loads.inc`): tr is L1 transferring, ha is L2
+holding (the lightest load), hb is C2 holding with Cc on its virtual ground (the slowest case).
+
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| worst phase margin, six cases (deg) | >= 60 | 71.9 | 72.5 | 73.6 | 70.6 |
-| unity-gain bandwidth, transfer load, fast (MHz) | >= 37 (design module, C1 in hold) at ss_hot | 45.8 | 39.1 | 38.4 | 53.7 |
-| unity-gain bandwidth, slow (MHz) | >= 18.4 | 26.2 | 22.5 | 22.2 | 30.6 |
-| worst open-loop gain, output at agnd and +-0.3 V (dB) | >= 40 | 65.0 | 67.2 | 49.1 | 68.1 |
+| phase margin, least of tr, ha, hb, fast / slow (deg) | >= 60 (ota_stability) | 69.5 / 71.0 | 70.4 / 70.9 | 71.6 / 72.8 | 67.8 / 69.5 |
+| open-loop unity-gain frequency, hb load, fast (MHz) | >= 28.9 (design module), >= 18.6 (4 x clock) | 39.2 | 33.6 | 33.0 | 45.8 |
+| open-loop unity-gain frequency, hb load, slow (MHz) | >= 13.8 (design module), >= 9.3 (4 x clock) | 22.5 | 19.4 | 19.1 | 26.1 |
+| loop-gain crossover (closed-loop bandwidth), hb, fast (MHz) | - | 14.9 | 12.8 | 12.6 | 17.4 |
+| worst open-loop gain, output at agnd and agnd +-0.3 V (dB) | >= 40 (A >= 100) | 65.0 | 67.2 | 49.1 | 68.1 |
 | supply current, fast / slow (uA) | about 400 / 200 | 391 / 197 | 287 / 145 | 380 / 192 | 410 / 206 |
-| input noise at 465 kHz (nV/rtHz) | - | 13.8 | 13.2 | 15.4 | 12.7 |
+| input noise at 465 kHz (nV/rtHz) | - | 13.9 | 13.3 | 15.5 | 12.8 |
 
-## Compensation buffer (buffer_loop; load: Cc 271 units and 2.6 pF through switches)
+The least phase margin is always the ha case. The tr and hb cases keep 85 to 88 deg. The lowest
+gain, 49.1 dB at ss_hot, is read with the output at agnd - 0.3 V.
+
+## Compensation buffer (buffer_loop)
+
+Loads are those of resonator_in, Cc of 248 units and the resting input capacitors, through two tgates
+on the output side. The kick case is the one of design review R12. The usable phase is half a clock
+less 10 ns, which is 97.5 ns fast and 205 ns slow.
+
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| phase margin, fast / slow, worst of the loop cases (deg) | >= 60 | 78.2 / 71.4 | 78.0 / 71.4 | 78.4 / 71.6 | 78.3 / 71.7 |
-| 0.1% settling of a 5 mV step, fast / slow (ns) | <= 80 / 170 | 35.4 / 50.3 | 78.6 / 99.3 | 64.1 / 85.5 | 18.9 / 28.0 |
-| gain error, fast / slow (%) | <= 0.7 | 0.26 / 0.26 | 0.27 / 0.28 | 0.32 / 0.29 | 0.23 / 0.24 |
-| systematic offset, fast / slow (mV) | within 1.5 | 0.05 / 0.35 | -0.26 / -0.07 | -0.07 / 0.26 | 0.18 / 0.47 |
-| input capacitance (fF) | <= 60 | 52.3 | 54.7 | 56.0 | 51.3 |
-| supply current, fast / slow (uA) | <= 300 / 150 | 283 / 148 | 216 / 115 | 270 / 145 | 297 / 154 |
+| phase margin, least of p1, p2, open, fast / slow (deg) | >= 60 (buffer_stability) | 80.4 / 75.9 | 84.0 / 75.1 | 84.5 / 75.6 | 75.7 / 72.5 |
+| kick, Cc's error at the end of the usable phase, worse mode (uV) | about 5 | 0.002 | **11.2** | 1.36 | 0.002 |
+| kick, settling of Cc to 5 uV, fast / slow (ns) | <= 97.5 / 205 | 43.9 / 55.5 | **107.3** / 125.7 | 85.4 / 103.0 | 20.9 / 30.8 |
+| kick, peak on the output, fast / slow (mV) | - | 53.3 / 66.3 | 39.1 / 53.8 | 45.6 / 59.4 | 59.3 / 70.6 |
+| gain error, fast / slow (%) | <= 0.7 | 0.27 / 0.27 | 0.28 / 0.28 | 0.35 / 0.31 | 0.23 / 0.24 |
+| systematic offset, fast / slow (mV) | within +-1.5 | 0.03 / 0.33 | -0.28 / -0.08 | -0.10 / 0.24 | 0.16 / 0.46 |
+| input capacitance, fast / slow (fF) | <= 60 | 51.2 / 50.0 | 53.8 / 50.9 | 55.8 / 50.9 | 50.1 / 50.0 |
+| supply current, fast / slow (uA) | <= 450 fast at tt | 436 / 229 | 332 / 177 | 413 / 223 | 459 / 237 |
 
-The fast settling at ss_cold, 78.6 ns against 80 ns, is the thinnest margin of the blocks.
+The kick budget is missed at ss_cold in fast mode. The largest resistance left in Cc's path there is
+its single bottom-plate switch to agnd. The buffer's failure notes record that doubling it brought
+the error to 1.5 uV in a scratch run without moving filter_fast's gain at ss_cold, so it stays one tgate.
 
 ## Bias (bias_startup)
+
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| start-up, 1 us ramp (us) | <= 10 | 0.02 | 0.18 | 0.07 | 0 |
-| start-up, 100 us ramp (us) | <= 10 | 0 | 0 | 0 | 0 |
+| start-up, 1 us ramp (us) | <= 10 (bias_startup) | 0.02 | 0.18 | 0.07 | 0 |
+| start-up, 100 us ramp (us) | <= 10 (bias_startup) | 0 | 0 | 0 | 0 |
 
-0 means every current was already within 5% of its design value when the supply reached 95%.
+A 0 means that every current was already within 5% of its design value when the supply reached 95%.
 
-## Clock generator (clkgen_check, 4.65 MHz, load: 24 tgates and 0.2 pF on each line)
+## Clock generator (clkgen_check)
+
+At 4.65 MHz, each phase line carries the tgate gates that hang on it in resonator_in and
+resonator_out (29 on p1 and p1b, 28 on p2 and p2b) plus the 0.2 pF wire estimate of the top level.
+
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| non-overlap, both gaps (ns) | >= 2 (ff_cold), <= 8 (ss_cold) | 3.91 | 4.85 | 5.00 | 3.03 |
-| worst 10-90% edge (ns) | <= 2 | 0.87 | 1.07 | 1.02 | 0.75 |
-| skew between p and pb (ns) | - | 0.042 | 0.048 | 0.073 | 0.036 |
+| non-overlap, p1 falling to p2 rising / p2 falling to p1 rising (ns) | >= 2 (ff_cold), <= 8 (ss_cold) | 3.66 / 3.66 | 4.51 / 4.51 | 4.68 / 4.68 | 2.82 / 2.82 |
+| worst 10-90% edge (ns) | <= 2 | 0.34 | 0.39 | 0.41 | 0.28 |
+| worst skew between p and pb (ns) | well under the non-overlap | 0.096 | 0.165 | 0.149 | 0.026 |
 
 ## Transmission gate (tgate_check)
+
+The time constant and the injection are taken on the largest capacitor that one tgate switches.
+That is Cc of resonator_in (248 units, 4.92 pF, plus 227 fF of bottom-plate wire), which sits behind
+the single switches xscc_b and xscc_c. The switch budget is a third of the slowest integrator's
+closed-loop time constant at the same corner, 1/(3 x 2 pi x the hb bandwidth of ota_loop, fast).
+
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| on-resistance at agnd -0.3 V to agnd +0.3 V (Ohm) | <= 1500 at agnd, ss_cold | 236 to 980 | 262 to 1220 | 340 to 1292 | 169 to 731 |
-| time constant with 2 pF (ns) | <= 4.4 (a third of the C1 OTA's closed-loop 13 ns at ss_hot) | 0.88 | 2.29 | 1.75 | 0.47 |
-| charge injection on 2 pF at agnd (mV) | well under 3 | -0.25 | -0.93 | -0.27 | -0.09 |
+| on-resistance at agnd / agnd + 0.3 V / agnd - 0.3 V (Ohm) | <= 1500 at agnd | 454 / 980 / 236 | 1126 / 1220 / 262 | 820 / 1292 / 340 | 269 / 731 / 169 |
+| time constant on Cc (ns) | <= 3.56 / 4.16 / 4.23 / 3.05 | 2.25 | **6.15** | **4.70** | 1.14 |
+| charge injection on Cc (mV) | well under 3 | -0.09 | -0.34 | -0.10 | -0.02 |
+
+Cc's two single switches miss the switch budget at both slow corners, as design review R12 found with
+the earlier 271-unit Cc. Scaled by capacitance, resonator_out's Cc (194 units, 4.03 pF with wire) gives
+about 4.8 ns at ss_cold and misses there too. Every other switch of the filter carries 2.6 pF or less
+(c43, 124 units, with wire) or is doubled, and stays within the budget. Doubling xscc_c left
+filter_fast's gain at ss_cold unchanged (buffer failure notes); doubling xscc_b has not been tried.
+The switches stay as drawn and the miss remains open.
