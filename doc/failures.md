@@ -63,7 +63,17 @@ Fix: the kick cases take agnd from an ideal source, and every case has its own b
 output switches doubled still left 9.5 uV across Cc at ss_cold fast.
 Cause: Cc's bottom-plate switch to agnd (one tgate, 1.13 kOhm at ss_cold) is then the largest
 resistance in Cc's path. With it doubled too, the error was 1.5 uV at 44 units (scratch run), but
-filter_fast at ss_cold did not move (gain_db +0.148 against +0.150), so it stays one tgate.
+filter_fast at ss_cold did not move (gain_db +0.148 against +0.150).
+Fix: 44 units with the output switches doubled; Cc's switch to agnd stays one tgate, and the 11.2 uV
+left across Cc (4.8 uV on its top plate) is recorded as buffer_loop's figure.
+
+**Input capacitance 68.6 fF at ss_lowrc_hot (crossing, open).** buffer_loop at ss, 1.7 V, 85 C with
+low resistors read 68.6 fF in fast mode against about 60, and 0.63% of gain error against 0.7.
+Cause: the bias gives 1.6 times its design current there, so the tail M7 (Vds 0.21 V, Vdsat 0.26 V)
+and the cascode M1c (Vds 0.16 V, Vdsat 0.14 V) reach triode with the pair at agnd = 0.85 V, and the
+tail node follows the input less (scratch operating point from the run's deck).
+Not mended: a tail with less Vdsat needs another unit than the bias's, and the cell is drawn in
+resonator_out. The filter's run at that crossing is in doc/crossings.md.
 
 ## Bias (`xschem/bias.sch`)
 
@@ -82,6 +92,14 @@ those of `signoff sim`.
 Cause: signoff's start-up file sets `ngbehavior=hsa`, and the scratch runs did not.
 Fix: scratch runs use the same setting.
 
+**bias_startup prints no figure at two crossings (open).** At ss_lowrc_hot the design-value copy
+reads 16.0 uA (range 0) against the hand value of 10 uA, and at ff_highrc_cold its cascoded readers
+read 6.8 uA. Both lie outside the bench's +-30% window, so the bench prints no figure.
+Cause: the window was set for the locked corners, while a constant-gm bias follows 1/R^2 and the
+mobility, so its current moves by -32 to +60% over the crossings.
+Not a fault of the cell: the run logs show every current of xa0 and xa1 in band within 0.094 us of
+the supply reaching 95%, at both ramps. The window belongs to `benches/bias_startup.sp`.
+
 ## Transmission gate (`xschem/tgate.sch`)
 
 **Nearly off at mid-rail when slow and cold.** Standard nfet_01v8 and pfet_01v8 gates are nearly off
@@ -90,6 +108,12 @@ of charge injection on 2 pF.
 Cause: at mid-rail both devices have little overdrive at the slow corner and the low supply.
 Fix: low-Vt devices, nfet_01v8_lvt W = 6 L = 0.15 nf = 2 and pfet_01v8_lvt W = 8 L = 0.35 nf = 2:
 1126 Ohm and 0.93 mV at ss_cold.
+
+**Cc's switches miss the switch budget at ss (open).** tgate_check on Cc of resonator_in (5.15 pF
+with wire) gives a time constant of 6.15 ns at ss_cold and 4.70 ns at ss_hot, against a third of
+the slowest integrator's closed-loop time constant (4.16 and 4.23 ns).
+Cause: xscc_b and xscc_c are single tgates on the largest capacitor of the filter.
+Fix: none yet. Doubling xscc_c left filter_fast at ss_cold unchanged (buffer notes).
 
 ## Benches (`benches/`)
 
@@ -216,8 +240,9 @@ control section could read.
 Fix: the control section measures from `time` itself (the last 300 of the 400 clocks), starts each
 measured value from one that fails its check, and quits with an error when a measure found nothing.
 
-**Included netlists not found.** `signoff` resolves a deck's `.include` relative to the deck's own
-file, not to the run folder: `../spice/...` from `benches/`.
+**Included netlists not found.** A deck's `.include spice/...` found nothing.
+Cause: `signoff` resolves a deck's `.include` relative to the deck's own file, not to the run folder.
+Fix: the decks include `../spice/...`, relative to `benches/`.
 
 ## Layout (`layout/resonator_out.tcl`)
 
