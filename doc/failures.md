@@ -70,10 +70,10 @@ left across Cc (4.8 uV on its top plate) is recorded as buffer_loop's figure.
 **Input capacitance 68.6 fF at ss_lowrc_hot (crossing, open).** buffer_loop at ss, 1.7 V, 85 C with
 low resistors read 68.6 fF in fast mode against about 60, and 0.63% of gain error against 0.7.
 Cause: the bias gives 1.6 times its design current there, so the tail M7 (Vds 0.21 V, Vdsat 0.26 V)
-and the cascode M1c (Vds 0.16 V, Vdsat 0.14 V) reach triode with the pair at agnd = 0.85 V, and the
-tail node follows the input less (scratch operating point from the run's deck).
+and the cascode M1c (Vds 0.16 V, Vdsat 0.14 V) are at or near triode with the pair at agnd = 0.85 V.
+With the input 0.1 V higher the capacitance is 63.8 fF (scratch runs from the run's deck).
 Not mended: a tail with less Vdsat needs another unit than the bias's, and the cell is drawn in
-resonator_out. The filter's run at that crossing is in doc/crossings.md.
+resonator_out. The filter meets its rows at that crossing (doc/crossings.md).
 
 ## Bias (`xschem/bias.sch`)
 
