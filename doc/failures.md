@@ -72,7 +72,7 @@ low resistors read 68.6 fF in fast mode against about 60, and 0.63% of gain erro
 Cause: the bias gives 1.6 times its design current there, so the tail M7 (Vds 0.21 V, Vdsat 0.26 V)
 and the cascode M1c (Vds 0.16 V, Vdsat 0.14 V) are at or near triode with the pair at agnd = 0.85 V.
 With the input 0.1 V higher the capacitance is 63.8 fF (scratch runs from the run's deck).
-Not mended: a tail with less Vdsat needs another unit than the bias's, and the cell is drawn in
+Fix: none yet. A tail with less Vdsat needs another unit than the bias's, and the cell is drawn in
 resonator_out. The filter meets its rows at that crossing (doc/crossings.md).
 
 ## Bias (`xschem/bias.sch`)
@@ -97,8 +97,9 @@ reads 16.0 uA (range 0) against the hand value of 10 uA, and at ff_highrc_cold i
 read 6.8 uA. Both lie outside the bench's +-30% window, so the bench prints no figure.
 Cause: the window was set for the locked corners, while a constant-gm bias follows 1/R^2 and the
 mobility, so its current moves by -32 to +60% over the crossings.
-Not a fault of the cell: the run logs show every current of xa0 and xa1 in band within 0.094 us of
-the supply reaching 95%, at both ramps. The window belongs to `benches/bias_startup.sp`.
+The cell is not at fault: the run logs show every current of xa0 and xa1 in band within 0.094 us of
+the supply reaching 95%, at both ramps.
+Fix: none yet. The window in `benches/bias_startup.sp` has to follow the corner.
 
 ## Transmission gate (`xschem/tgate.sch`)
 
