@@ -114,11 +114,16 @@ CROSSING ?= ss_lowrc_hot
 .PHONY: recovery crossings crossings-blocks crossings-filter
 
 # make recovery: the whole filter from the rails and after a burst, every corner, both modes
-# (16 runs of 800 clocks, each about 15 minutes of one core)
-recovery: netlist
-	@echo "== recovery: 16 runs of the whole filter, about $$(( 16 * 15 / $(JOBS) + 15 )) minutes on $(JOBS) cores"
-	$(SIGNOFF) sim closing/recovery.toml $(RECOVERY) --corner $(CORNERS) --samples 0 -j $(JOBS) \
-	  --out build/recovery | tee build/recovery.log
+# (16 runs of 600 or 800 clocks, each 17 to 30 minutes of one core). It runs on a copy of the
+# committed tree (git archive HEAD in build/recovery_tree), so that edits made meanwhile don't reach
+# runs that start later.
+recovery:
+	@echo "== recovery: 16 runs of the whole filter, about $$(( 16 * 25 / $(JOBS) + 25 )) minutes on $(JOBS) cores"
+	rm -rf build/recovery_tree && mkdir -p build/recovery_tree
+	git archive HEAD | tar -x -C build/recovery_tree
+	$(MAKE) -s -C build/recovery_tree netlist
+	cd build/recovery_tree && $(SIGNOFF) sim closing/recovery.toml $(RECOVERY) --corner $(CORNERS) \
+	  --samples 0 -j $(JOBS) --out build/recovery | tee ../recovery.log
 	$(PYTHON) -m truldi.runs build/recovery.log --benches $(subst $(eval) ,$(comma),$(RECOVERY)) \
 	  --corners $(CORNERS) > build/recovery_tables.md
 	cat build/recovery_tables.md
@@ -131,7 +136,7 @@ crossings-blocks: netlist
 	$(SIGNOFF) sim closing/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
 	  --out build/crossings | tee build/crossings_blocks.log
 	$(PYTHON) -m truldi.runs build/crossings_blocks.log --benches $(subst $(eval) ,$(comma),$(BLOCK_BENCHES)) \
-	  --corners $(CROSSINGS) > build/crossings_blocks.md
+	  > build/crossings_blocks.md
 
 crossings-filter: netlist
 	@echo "== crossings: filter_fast and filter_slow at $(CROSSING), about 15 minutes"

@@ -4,8 +4,10 @@
 *   xa0 (range = 0) and xa1 (range = 1) on the supply ramp: the cells under test, each with the load of the filter's
 *       bias lines (2 pF on vbn, 1 pF on vbp, 0.5 pF on vcn and vcp, as MIM capacitors);
 *   xd0 (range = 0) and xd1 (range = 1) on a steady supply, started by .nodeset on their core nodes (not by their own
-*       start-up circuit): their currents are the design values at this corner. Each must lie within +-30% of the hand
-*       design value (10 uA range 0, 5 uA range 1), or the bench prints no figure.
+*       start-up circuit): their currents are the design values at this corner. Each must lie within half and twice
+*       the hand design value (10 uA range 0, 5 uA range 1), or the bench prints no figure. The window only rejects a
+*       copy caught in the zero-current state: a constant-gm bias follows 1/R^2 and the mobility, and its current
+*       moves by -32 to +60% over the crossings of the ranges (doc/crossings.md).
 * Each copy drives four readers: an nfet unit (W=2 L=1) at vbn, a pfet unit (W=6 L=1) at vbp, and the cascoded units
 * (nfet W=2 L=1 under W=2 L=0.5 at vcn; pfet W=6 L=1 under W=6 L=0.5 at vcp). Each reader's drain is held at half the
 * supply through a 0 V ammeter.
@@ -92,7 +94,7 @@ let runlen = tend/1u
 * supply: its final value and the first time that it reaches 95% of it
 let vfin = v(vdda)[n-1]
 let t95 = vecmin(time + 1*(v(vdda) lt 0.95*vfin))
-* design values: the steady copies at the end of the run, each within +-30% of the hand design value
+* design values: the steady copies at the end of the run, each within half and twice the hand design value
 let refok = 1
 let worst = 0
 let dead = 0
@@ -100,9 +102,9 @@ foreach r n p nc pc
   foreach k 0 1
     let idsn = i(vd$r$k)[n-1]
     let ihand = 10u/(1 + $k)
-    if (idsn lt 0.7*ihand) | (idsn gt 1.3*ihand)
+    if (idsn lt 0.5*ihand) | (idsn gt 2*ihand)
       let refok = 0
-      echo "bias_startup: design-value copy xd$k reader $r gives $&idsn A, outside +-30% of $&ihand A"
+      echo "bias_startup: design-value copy xd$k reader $r gives $&idsn A, outside half to twice $&ihand A"
     end
     let ratio = i(vt$r$k)/idsn
     let bad = abs(ratio - 1) gt 0.05

@@ -1,7 +1,7 @@
 * clkgen_check: non-overlap, edges and skew of the two-phase clock generator at 4.65 MHz
 *
 * The clock comes through 50 Ohm with 1 ns edges, low at t = 0. Each phase line carries the gates of the filter's tgate
-* cells on that phase (resonator_in and resonator_out: 29 on p1 and p1b, 28 on p2 and p2b) plus the 0.2 pF wire
+* cells on that phase (resonator_in and resonator_out: 31 on p1 and p1b, 30 on p2 and p2b) plus the 0.2 pF wire
 * estimate of truldi.sp; the gates' terminals sit at agnd = vdd/2.
 * Operating point: the transient fallback of ngspice is switched off (optran with step 0), so an operating point
 * that does not converge voids the run; the deck also checks that it gives p2 high and p1 low with clk low.
@@ -15,7 +15,7 @@ vclk clks 0 pulse(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 50
 xdut clk p1 p1b p2 p2b vdd 0 clkgen
 
-* switch load: 29 gates on p1 and p1b, 28 on p2 and p2b, terminals at agnd; estimated wire 0.2 pF a line
+* switch load: 31 gates on p1 and p1b, 30 on p2 and p2b, terminals at agnd; estimated wire 0.2 pF a line
 vag ag 0 {vdd/2}
 xs1_1 ag ag p1 p1b vdd 0 tgate
 xs1_2 ag ag p1 p1b vdd 0 tgate
@@ -46,6 +46,8 @@ xs1_26 ag ag p1 p1b vdd 0 tgate
 xs1_27 ag ag p1 p1b vdd 0 tgate
 xs1_28 ag ag p1 p1b vdd 0 tgate
 xs1_29 ag ag p1 p1b vdd 0 tgate
+xs1_30 ag ag p1 p1b vdd 0 tgate
+xs1_31 ag ag p1 p1b vdd 0 tgate
 xs2_1 ag ag p2 p2b vdd 0 tgate
 xs2_2 ag ag p2 p2b vdd 0 tgate
 xs2_3 ag ag p2 p2b vdd 0 tgate
@@ -74,6 +76,8 @@ xs2_25 ag ag p2 p2b vdd 0 tgate
 xs2_26 ag ag p2 p2b vdd 0 tgate
 xs2_27 ag ag p2 p2b vdd 0 tgate
 xs2_28 ag ag p2 p2b vdd 0 tgate
+xs2_29 ag ag p2 p2b vdd 0 tgate
+xs2_30 ag ag p2 p2b vdd 0 tgate
 cw1 p1 0 0.2p
 cw1b p1b 0 0.2p
 cw2 p2 0 0.2p

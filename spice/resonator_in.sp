@@ -12,9 +12,10 @@
 * capacitor's top plate rests on its integrator's buffer while that integrator holds (complete charge
 * transfer); Cc charges to vgl in phase 1 (top plate on bufl, bottom plate on agnd) and pushes that
 * charge into vgc in phase 2 (top plate on vgc, bottom plate on bufc).
-* Every switch that lands on a buffer output is two tgates in parallel (the *_b2, xscc_a2 and xscc_d2
-* instances): half the resistance, so that a resting capacitor's kick settles within the phase
-* (design review R12, buffer_loop).
+* Every switch that lands on a buffer output is two tgates in parallel (the *_b2 instances), and so is
+* each of Cc's four: half the resistance, so that a resting capacitor's kick settles within the phase
+* (design review R12, buffer_loop) and Cc's switches meet a third of the OTA's closed-loop time
+* constant at ss_cold (tgate_check).
 * Wire loads are estimates until the block is drawn: 60 fF on each virtual ground (wire, top plates,
 * switch junctions), 4% of each capacitor plus 10 fF on its bottom-plate node, 30 fF on each OTA output.
 *
@@ -74,7 +75,9 @@ xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
 xscc_a tcc bol p1 p1b vdd vss tgate
 xscc_a2 tcc bol p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
+xscc_b2 tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
+xscc_c2 bcc agnd p1 p1b vdd vss tgate
 xscc_d bcc boc p2 p2b vdd vss tgate
 xscc_d2 bcc boc p2 p2b vdd vss tgate
 

@@ -10,9 +10,10 @@
 * phase 1 and pushes that charge into vgc in phase 2. Cc thus senses the L2 integrator and injects
 * into the C2 (output) integrator, the orientation of design review R5. The input capacitors of C2
 * rest on bufc, so its offset reaches the output too (truldi.design.offset_gains).
-* Every switch that lands on a buffer output is two tgates in parallel (the *_b2, xscc_a2 and xscc_d2
-* instances): half the resistance, so that a resting capacitor's kick settles within the phase
-* (design review R12, buffer_loop).
+* Every switch that lands on a buffer output is two tgates in parallel (the *_b2 instances), and so is
+* each of Cc's four: half the resistance, so that a resting capacitor's kick settles within the phase
+* (design review R12, buffer_loop) and Cc's switches meet a third of the OTA's closed-loop time
+* constant at ss_cold (tgate_check).
 * Wire loads are estimates until the block is drawn, as in resonator_in.
 *
 * Ports: i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
@@ -63,7 +64,9 @@ xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=194 m=194
 xscc_a tcc bol p1 p1b vdd vss tgate
 xscc_a2 tcc bol p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate
+xscc_b2 tcc vgc p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
+xscc_c2 bcc agnd p1 p1b vdd vss tgate
 xscc_d bcc boc p2 p2b vdd vss tgate
 xscc_d2 bcc boc p2 p2b vdd vss tgate
 

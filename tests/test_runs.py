@@ -44,3 +44,17 @@ def test_missing_bench_corner_figure_or_file_fails(tmp_path):
         runs.table(r["ota_loop"], figures=["a0_db"])
     assert runs.main([str(tmp_path / "none.log"), "--benches", "ota_loop"]) == 1
     assert runs.main([path, "--benches", "ota_loop"]) == 0
+
+
+def test_ranges_and_sweeps(tmp_path):
+    text = ("ota_loop ff_cold: pm_deg=67.771..88.194, a0_db=68.1\n"
+            "bias_startup tt ramp=1u: startup_us=0.02\n"
+            "bias_startup tt ramp=100u: startup_us=-0\n")
+    r = runs.read([write(tmp_path, text)], ["ota_loop", "bias_startup"])
+    assert r["ota_loop"]["ff_cold"]["pm_deg"] == (67.771, 88.194)
+    assert r["bias_startup"]["tt ramp=100u"]["startup_us"] == 0.0
+    t = runs.table(r["ota_loop"]).splitlines()
+    assert t[2] == "| pm_deg | 67.77 to 88.19 |"
+    assert runs.table(r["bias_startup"]).splitlines()[0] == "| figure | tt ramp=1u | tt ramp=100u |"
+    with pytest.raises(runs.RunsError):
+        runs.read([write(tmp_path, "ota_loop tt: pm_deg=67.7..\n", "bad.log")], ["ota_loop"])

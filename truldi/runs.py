@@ -2,9 +2,11 @@
 
     python3 -m truldi.runs LOG [LOG ...] --benches B1,B2 [--figures F1,F2] [--corners C1,C2]
 
-`signoff sim` prints one line per run, `BENCH CORNER: name=value, name=value, ...`; every such line
-of the named benches is read, and one markdown table per bench is printed: a line per figure, a
-column per corner, in the order given (default: the order met). A bench line whose pairs do not
+`signoff sim` prints one line per run, `BENCH CORNER: name=value, name=value, ...`, or
+`BENCH CORNER PARAM=VALUE: ...` for a run of a sweep; a figure printed more than once in a run reads
+`name=low..high`. Every such line of the named benches is read, and one markdown table per bench is
+printed: a line per figure, a column per corner (`CORNER PARAM=VALUE` for a sweep), in the order
+given (default: the order met); a range is shown as `low to high`. A bench line whose pairs do not
 parse, a named bench with no line, or a named figure or corner missing from a bench is an error
 (exit 1): the table never shows a blank where a run was expected.
 """
@@ -14,8 +16,10 @@ import argparse
 import re
 import sys
 
-LINE = re.compile(r"^(?P<bench>[A-Za-z0-9_]+) (?P<corner>[A-Za-z0-9_]+): (?P<pairs>.*)$")
-PAIR = re.compile(r"^(?P<name>[A-Za-z0-9_]+)=(?P<value>[-+0-9.eE]+|nan|inf|-inf)$")
+NUMBER = r"[-+]?(?:(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|nan|inf)"
+LINE = re.compile(r"^(?P<bench>[A-Za-z0-9_]+) (?P<corner>[A-Za-z0-9_]+(?: [A-Za-z0-9_]+=[^ :]+)*): "
+                  r"(?P<pairs>.*)$")
+PAIR = re.compile(rf"^(?P<name>[A-Za-z0-9_]+)=(?P<low>{NUMBER})(?:\.\.(?P<high>{NUMBER}))?$")
 
 
 class RunsError(Exception):
@@ -39,7 +43,8 @@ def read(paths, benches):
                 p = PAIR.match(pair.strip())
                 if not p:
                     raise RunsError(f"{path}:{k}: cannot read {pair!r}")
-                figs[p["name"]] = float(p["value"])
+                low = float(p["low"])
+                figs[p["name"]] = (low, float(p["high"])) if p["high"] else low
             out[m["bench"]].setdefault(m["corner"], {}).update(figs)
     for b, runs in out.items():
         if not runs:
@@ -58,7 +63,8 @@ def table(runs, figures=None, corners=None):
                 raise RunsError(f"no run at {c}")
             if n not in runs[c]:
                 raise RunsError(f"{n} missing at {c}")
-            cells.append(f"{runs[c][n]:.4g}")
+            v = runs[c][n]
+            cells.append(f"{v[0]:.4g} to {v[1]:.4g}" if isinstance(v, tuple) else f"{v:.4g}")
         lines.append(f"| {n} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
