@@ -34,20 +34,21 @@ set plates {ck3 {vgc v2} c34 {t34 b34} c31 {t31 b31} c33 {t33 b33} ck4 {vgl l2o}
 set central {ck3 c34 c31 c33 ck4 c43}
 # order of the tracks in each channel: each virtual ground between branches that switch onto it
 set track_order {c31 c33 c34 ck3 cc ck4 c43}
+# top plates whose buses and switches sit on the right, beside the L2 integrator's OTA, so that
+# each virtual ground reaches its own OTA and buffer from the nearer side; the rest go left
+set right_tops {ck4 c43}
 # active units in rows and columns, ringed by dummies
 set array_rows 17
 set array_cols 39
 
-# switches: plate net, other end, phase
+# switches: plate net, other end, phase, tgates in parallel
 set switches {
-    s31_a {t31 vgc p1}  s31_b {t31 boc p2}  s31_c {b31 i1 p2}   s31_d {b31 agnd p1}
-    s34_a {t34 vgc p1}  s34_b {t34 boc p2}  s34_c {b34 l2o p2}  s34_d {b34 agnd p1}
-    s33_a {t33 vgc p1}  s33_b {t33 boc p2}  s33_c {b33 v2 p1}   s33_d {b33 agnd p2}
-    s43_a {t43 vgl p2}  s43_b {t43 bol p1}  s43_c {b43 v2 p2}   s43_d {b43 agnd p1}
-    scc_a {tcc bol p1}  scc_b {tcc vgc p2}  scc_c {bcc agnd p1} scc_d {bcc boc p2}
+    s31_a {t31 vgc p1 1}  s31_b {t31 boc p2 2}  s31_c {b31 i1 p2 1}   s31_d {b31 agnd p1 1}
+    s34_a {t34 vgc p1 1}  s34_b {t34 boc p2 2}  s34_c {b34 l2o p2 1}  s34_d {b34 agnd p1 1}
+    s33_a {t33 vgc p1 1}  s33_b {t33 boc p2 2}  s33_c {b33 v2 p1 1}   s33_d {b33 agnd p2 1}
+    s43_a {t43 vgl p2 1}  s43_b {t43 bol p1 2}  s43_c {b43 v2 p2 1}   s43_d {b43 agnd p1 1}
+    scc_a {tcc bol p1 2}  scc_b {tcc vgc p2 2}  scc_c {bcc agnd p1 2} scc_d {bcc boc p2 2}
 }
-# tgates in parallel on each switch to a buffer output (bol, boc)
-set buffer_switch_tgates 2
 
 # ---- drawing helpers (um, on the 5 nm grid) ----
 proc um {v} {format %.3fum [expr {round($v * 200.0) / 200.0}]}
@@ -76,13 +77,13 @@ proc stackvia {n m x y} {
 }
 
 # a kit device as its own cell, placed with its origin at (x, y)
-proc place {device params x y {orient 0}} {
+proc place {device params x y} {
     global made
     set key "$device $params"
     if {![info exists made($key)]} {
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$params]
     }
-    getcell $made($key) child 0 0 parent [um $x] [um $y] $orient
+    getcell $made($key) child 0 0 parent [um $x] [um $y]
 }
 
 proc pitch {l} {expr {$l < 0.19 ? 0.48 : $l + 0.29}}
@@ -309,9 +310,8 @@ proc size {table device key} {dict get [dict get $table $device] $key}
 proc ota_cell {} {
     global ota_sizes line reach
     load ota
-    set s ota_sizes
     foreach d {source pcasc pair tail ncasc mirror} {
-        foreach key {type w l nf} {set $d.$key [size [set $s] $d $key]}
+        foreach key {type w l nf} {set $d.$key [size $ota_sizes $d $key]}
         set $d.fw [expr {double([set $d.w]) / [set $d.nf]}]
     }
     set rows {}
@@ -592,7 +592,8 @@ proc cellbox {name} {
 # Vertical metal3 lines are keyed "side,net": buses beside the array, then the switch
 # columns' phase and supply lines further out.
 proc resonator_out_cell {} {
-    global array_rows array_cols pitch_x plates track_order switches buffer_switch_tgates tgate_ports ports_of box_of
+    global array_rows array_cols pitch_x plates track_order right_tops switches tgate_ports \
+        ports_of box_of
     load resonator_out
     set rows [expr {$array_rows + 2}]
     set cols [expr {$array_cols + 2}]
@@ -620,17 +621,24 @@ proc resonator_out_cell {} {
     set xlv [expr {$xa0 - 1.6}]
     set xrv [expr {$xa1 + 1.6}]
 
-    # buses: top plates and their switches' other ends left, bottom plates right
-    set on(left) $tops
+    # buses: the C2 integrator's top plates and their switches' other ends left; bottom plates,
+    # then (behind a vss line) the L2 integrator's top plates right
+    set on(left) {}
+    set outer {}
+    foreach cap $track_order {
+        set top [lindex [dict get $plates $cap] 0]
+        if {$cap in $right_tops} {lappend outer $top} else {lappend on(left) $top}
+    }
     set on(right) $bottoms
     array set placed {left {} right {}}
     dict for {name sw} $switches {
-        lassign $sw plate other phase
-        set side [expr {$plate in $tops ? "left" : "right"}]
-        if {$other ni $on($side)} {lappend on($side) $other}
-        set copies [expr {$other in {bol boc} ? $buffer_switch_tgates : 1}]
+        lassign $sw plate other phase copies
+        set side [expr {$plate in $on(left) ? "left" : "right"}]
+        set group [expr {$plate in $outer ? "outer" : "on($side)"}]
+        if {$other ni [set $group]} {lappend $group $other}
         for {set k 0} {$k < $copies} {incr k} {lappend placed($side) [list $plate $other $phase]}
     }
+    if {[llength $outer]} {lappend on(right) shield {*}$outer}
     set lines [dict create]
     foreach side {left right} sign {-1 1} start [list $xlv $xrv] {
         set k 0
@@ -670,9 +678,9 @@ proc resonator_out_cell {} {
                 foreach sx [list $xlv $xrv] {via 2 $sx $ty($k)}
                 dict lappend reach strap $ty($k)
             } else {
-                set side [expr {$kind eq "T" ? "left" : "right"}]
+                set side [expr {[dict exists $lines left,$net] ? "left" : "right"}]
                 set bx [dict get $lines $side,$net]
-                if {$kind eq "T"} {
+                if {$side eq "left"} {
                     hwire metal2 $ty($k) [expr {$bx - 0.2}] $xa1 0.3
                 } else {
                     hwire metal2 $ty($k) $xa0 [expr {$bx + 0.2}] 0.3
@@ -735,24 +743,31 @@ proc resonator_out_cell {} {
     }
 
     # blocks under the array, joined through a channel of metal2 tracks
+    # the C2 integrator's blocks mirrored, so that both face the left buses
     set blocks {
-        xbufc buffer {in vgc out boc vbn vbn vdd vdd vss vss}
-        xotac ota {inp agnd inn vgc out v2 vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
-        xotal ota {inp agnd inn vgl out l2o vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
-        xbufl buffer {in vgl out bol vbn vbn vdd vdd vss vss}
+        xotac ota h {inp agnd inn vgc out v2 vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
+        xbufc buffer h {in vgc out boc vbn vbn vdd vdd vss vss}
+        xbufl buffer 0 {in vgl out bol vbn vbn vdd vdd vss vss}
+        xotal ota 0 {inp agnd inn vgl out l2o vbn vbn vbp vbp vcn vcn vcp vcp vdd vdd vss vss}
     }
     set channel {vgc vss vgl vss boc bol v2 l2o agnd vcp vcn vbp vbn vss vdd}
     set k 0
     foreach net $channel {lappend cy($net) [expr {-1.5 - 0.8 * $k}]; incr k}
     set btop [expr {-1.5 - 0.8 * [llength $channel] - 0.7}]
     set x [expr {$xlv + 1.5}]
-    foreach {inst cell nets} $blocks {
+    foreach {inst cell mirror nets} $blocks {
         lassign [dict get $box_of $cell] x1 y1 x2 y2
+        set sign [expr {$mirror eq "h" ? -1 : 1}]
+        if {$sign < 0} {lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2}
         set ox [expr {$x - $x1}]
         set oy [expr {$btop - $y2}]
-        getcell $cell child 0 0 parent [um $ox] [um $oy]
+        if {$sign < 0} {
+            getcell $cell child 0 0 parent [um $ox] [um $oy] h
+        } else {
+            getcell $cell child 0 0 parent [um $ox] [um $oy]
+        }
         dict for {port net} $nets {
-            set px [expr {$ox + [dict get $ports_of $cell $port]}]
+            set px [expr {$ox + $sign * [dict get $ports_of $cell $port]}]
             set at [lindex $cy($net) end]
             vwire metal3 $px [expr {$btop - 0.5}] [expr {$at + 0.2}]
             via 2 $px $at
@@ -763,11 +778,13 @@ proc resonator_out_cell {} {
     if {$x - 3.0 > $xrv - 1.0} {error "the blocks are wider than the array"}
 
     # buses and lines down to the channel
-    foreach key [list left,vgc left,vgl left,boc left,bol right,v2 right,l2o right,boc right,agnd \
-                     left,vdd left,vss right,vdd right,vss] {
-        if {![dict exists $lines $key]} continue
+    dict for {key lx} $lines {
         set net [lindex [split $key ,] 1]
-        set lx [dict get $lines $key]
+        if {$net eq "shield"} {
+            set net vss
+            dict lappend reach $key [tcl::mathfunc::min {*}[dict get $reach right,[lindex $outer 0]]] $ytop
+        }
+        if {$net ni $channel} continue
         set at [lindex $cy($net) 0]
         via 2 $lx $at
         dict lappend reach $key $at
@@ -805,7 +822,8 @@ proc resonator_out_cell {} {
     }
 
     # inner nets that benches set or probe keep their names without a schematic match
-    foreach key {left,vgc left,vgl right,l2o left,boc left,bol} {
+    foreach net {vgc vgl l2o boc bol} {
+        set key [expr {[dict exists $lines left,$net] ? "left,$net" : "right,$net"}]
         set ys [dict get $reach $key]
         set lx [dict get $lines $key]
         set ly [tcl::mathfunc::max {*}$ys]
