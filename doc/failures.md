@@ -286,3 +286,15 @@ layout carries the real wiring.
 columns of two fingers, the pattern used for the other pairs.
 Fix: an odd pair has no dummies, A and B each take one single-finger end column, and mirrored pairs of
 inner columns are shared out so that both centroids meet (within 0.1 finger).
+
+**Virtual grounds loaded by the shield tracks.** The first extraction put 243 fF between vgc and vss,
+most of it from vgc's track lying beside the vss shield in every top-plate channel.
+Fix: the tracks are ordered so that each virtual ground lies between branches that switch onto it
+(t34, tcc beside vgc; tcc, t43 beside vgl): vgc to vss fell to 85 fF. Its 180 fF to t34 and to tcc
+carry only the small differences between vgc, boc and bol.
+
+**Long virtual-ground routes.** With every top-plate bus on the left and the four blocks in a row, vgl
+crossed about 180 um of the block channel to the L2 integrator's OTA and buffer.
+Fix: the L2 integrator's top-plate buses (vgl, t43, bol) and their switches sit on the right, behind a
+vss line that keeps them from the bottom-plate buses, and the blocks are mirrored to face the nearer
+buses: vgc and vgl now run about 50 um along the channel.
