@@ -297,4 +297,4 @@ carry only the small differences between vgc, boc and bol.
 crossed about 180 um of the block channel to the L2 integrator's OTA and buffer.
 Fix: the L2 integrator's top-plate buses (vgl, t43, bol) and their switches sit on the right, behind a
 vss line that keeps them from the bottom-plate buses, and the blocks are mirrored to face the nearer
-buses: vgc and vgl now run about 50 um along the channel.
+buses: vgc and vgl now run 53 and 64 um along the channel.
