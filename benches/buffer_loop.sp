@@ -2,7 +2,8 @@
 * The unity-gain connection is inside the cell, so the loop gain comes from the closed loop:
 * with feedback factor 1, T = H/(1 - H), H = v(out)/v(in).
 * Loads are cap_mim_m3_1 units of 3 x 3 um (19.85 fF) as in the resonators, each through its own switch.
-* A switch on the buffer output is two tgates in parallel, as in the resonators; the others are one.
+* A switch on the buffer output, and each of Cc's four, is two tgates in parallel, as in the resonators;
+* the others are one.
 *   p1:   bufl of resonator_in in phase 1: Cc (248 units, top plate) and the resting top plates of the
 *         L1 input capacitors (130 units), bottom plates on agnd;
 *   p2:   bufc of resonator_in in phase 2: Cc's bottom plate in series with the C1 virtual ground
@@ -115,8 +116,11 @@ xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=248 m=248
 xscc_a tcc out p1 p1b vdd vss tgate
 xscc_a2 tcc out p1 p1b vdd vss tgate
 xscc_b tcc agnd p2 p2b vdd vss tgate
+xscc_b2 tcc agnd p2 p2b vdd vss tgate
 xscc_c bcc agnd p1 p1b vdd vss tgate
+xscc_c2 bcc agnd p1 p1b vdd vss tgate
 xscc_d bcc agnd p2 p2b vdd vss tgate
+xscc_d2 bcc agnd p2 p2b vdd vss tgate
 * c1in, c13, c11: 20 units resting, bottom plates on agnd
 xcr tr agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=20 m=20
 xsr_a tr agnd p2 p2b vdd vss tgate

@@ -9,12 +9,12 @@ the kit's corner models, estimated wire loads). Each bench ran once at the four 
 | build/h_blocks/corners | ota_loop, buffer_loop, bias_startup | commit 9b89ad0 |
 | build/h_blocks/corners_tgate | tgate_check | commit 6db37ac |
 | build/h_blocks/corners_clkgen | clkgen_check | commit be47a25 |
+| build/me/blocks2 | tgate_check, bias_startup, clkgen_check (Cc's switches doubled) | commit d80525e |
 
 The clock generator ran after commit 5fc9bb7, which made its output drivers three times as wide.
 The leaf cells are the same at all three commits apart from that change. The tables were typed
 from each run's `run.log`, in the order in which the bench prints its figures (fast mode, then slow).
-`python3 -m truldi.runs` cannot read them, because `signoff sim` prints a figure given more than once
-as a range (`pm_deg=69.46..88.226`) and a swept row as `bias_startup tt ramp=1u:`.
+(`python3 -m truldi.runs` reads such logs since commit d80525e.)
 
 Only ota_stability, buffer_stability and bias_startup are rows of the specification. The other
 budgets come from the benches' headers and the sizing reasons in the cells, and `signoff run` does
@@ -48,17 +48,17 @@ less 10 ns, which is 97.5 ns fast and 205 ns slow.
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | phase margin, least of p1, p2, open, fast / slow (deg) | >= 60 (buffer_stability) | 80.4 / 75.9 | 84.0 / 75.1 | 84.5 / 75.6 | 75.7 / 72.5 |
-| kick, Cc's error at the end of the usable phase, worse mode (uV) | about 5 | 0.002 | **11.2** | 1.36 | 0.002 |
-| kick, settling of Cc to 5 uV, fast / slow (ns) | <= 97.5 / 205 | 43.9 / 55.5 | **107.3** / 125.7 | 85.4 / 103.0 | 20.9 / 30.8 |
-| kick, peak on the output, fast / slow (mV) | - | 53.3 / 66.3 | 39.1 / 53.8 | 45.6 / 59.4 | 59.3 / 70.6 |
+| kick, Cc's error at the end of the usable phase, worse mode (uV) | about 5 | 0.0004 | 0.93 | 0.043 | 0.0005 |
+| kick, settling of Cc to 5 uV, fast / slow (ns) | <= 97.5 / 205 | 33.2 / 43.9 | 82.9 / 100.2 | 66.4 / 83.8 | 22.5 / 30.2 |
+| kick, peak on the output, fast / slow (mV) | - | 53.2 / 62.8 | 40.2 / 52.4 | 45.5 / 56.7 | 59.0 / 66.8 |
 | gain error, fast / slow (%) | <= 0.7 | 0.27 / 0.27 | 0.28 / 0.28 | 0.35 / 0.31 | 0.23 / 0.24 |
 | systematic offset, fast / slow (mV) | within +-1.5 | 0.03 / 0.33 | -0.28 / -0.08 | -0.10 / 0.24 | 0.16 / 0.46 |
 | input capacitance, fast / slow (fF) | <= 60 | 51.2 / 50.0 | 53.8 / 50.9 | 55.8 / 50.9 | 50.1 / 50.0 |
 | supply current, fast / slow (uA) | <= 450 fast at tt | 436 / 229 | 332 / 177 | 413 / 223 | 459 / 237 |
 
-The kick budget is missed at ss_cold in fast mode. The largest resistance left in Cc's path there is
-its single bottom-plate switch to agnd. The buffer's failure notes record that doubling it brought
-the error to 1.5 uV in a scratch run without moving filter_fast's gain at ss_cold, so it stays one tgate.
+The kick rows are from build/me/bl (commit d80525e plus Cc's doubled switches in the bench), run
+after all four of Cc's switches were doubled; with its bottom-plate switch to agnd single, the first
+run read 11.2 uV and 107.3 ns at ss_cold fast. The other rows are the same in both runs.
 
 ## Bias (bias_startup)
 
@@ -72,30 +72,31 @@ A 0 means that every current was already within 5% of its design value when the 
 ## Clock generator (clkgen_check)
 
 At 4.65 MHz, each phase line carries the tgate gates that hang on it in resonator_in and
-resonator_out (29 on p1 and p1b, 28 on p2 and p2b) plus the 0.2 pF wire estimate of the top level.
+resonator_out (31 on p1 and p1b, 30 on p2 and p2b since Cc's switches were doubled) plus the 0.2 pF
+wire estimate of the top level. Run build/me/blocks2.
 
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| non-overlap, p1 falling to p2 rising / p2 falling to p1 rising (ns) | >= 2 (ff_cold), <= 8 (ss_cold) | 3.66 / 3.66 | 4.51 / 4.51 | 4.68 / 4.68 | 2.82 / 2.82 |
-| worst 10-90% edge (ns) | <= 2 | 0.34 | 0.39 | 0.41 | 0.28 |
-| worst skew between p and pb (ns) | well under the non-overlap | 0.096 | 0.165 | 0.149 | 0.026 |
+| non-overlap, p1 falling to p2 rising / p2 falling to p1 rising (ns) | >= 2 (ff_cold), <= 8 (ss_cold) | 3.66 / 3.67 | 4.51 / 4.52 | 4.69 / 4.69 | 2.82 / 2.82 |
+| worst 10-90% edge (ns) | <= 2 | 0.34 | 0.40 | 0.42 | 0.29 |
+| worst skew between p and pb (ns) | well under the non-overlap | 0.096 | 0.165 | 0.150 | 0.026 |
 
 ## Transmission gate (tgate_check)
 
-The time constant and the injection are taken on the largest capacitor that one tgate switches.
-That is Cc of resonator_in (248 units, 4.92 pF, plus 227 fF of bottom-plate wire), which sits behind
-the single switches xscc_b and xscc_c. The switch budget is a third of the slowest integrator's
-closed-loop time constant at the same corner, 1/(3 x 2 pi x the hb bandwidth of ota_loop, fast).
+The time constant and the injection are taken on the largest capacitor that one tgate switches. The
+first run (build/h_blocks/corners_tgate) charged Cc of resonator_in (248 units, 4.92 pF, plus 227 fF
+of bottom-plate wire) through one gate, as xscc_b and xscc_c then were. The switch budget is a third
+of the slowest integrator's closed-loop time constant at the same corner, 1/(3 x 2 pi x the hb
+bandwidth of ota_loop, fast). Cc's single switches missed it at both slow corners, as design review
+R12 had found with the earlier 271-unit Cc. All four of Cc's switches are now two gates in parallel in
+both resonators, so a gate's largest load is 124 units (c43 of resonator_out with its 108 fF of wire,
+or half of Cc); the second run (build/me/blocks2) charges that.
 
 | figure | budget | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | on-resistance at agnd / agnd + 0.3 V / agnd - 0.3 V (Ohm) | <= 1500 at agnd | 454 / 980 / 236 | 1126 / 1220 / 262 | 820 / 1292 / 340 | 269 / 731 / 169 |
-| time constant on Cc (ns) | <= 3.56 / 4.16 / 4.23 / 3.05 | 2.25 | **6.15** | **4.70** | 1.14 |
-| charge injection on Cc (mV) | well under 3 | -0.09 | -0.34 | -0.10 | -0.02 |
+| time constant on Cc, one gate (first run, ns) | <= 3.56 / 4.16 / 4.23 / 3.05 | 2.25 | **6.15** | **4.70** | 1.14 |
+| time constant on 124 units, one gate (second run, ns) | <= 3.56 / 4.16 / 4.23 / 3.05 | 1.12 | 3.08 | 2.35 | 0.57 |
+| charge injection, second run (mV) | well under 3 | -0.19 | -0.69 | -0.20 | -0.07 |
 
-Cc's two single switches miss the switch budget at both slow corners, as design review R12 found with
-the earlier 271-unit Cc. Scaled by capacitance, resonator_out's Cc (194 units, 4.03 pF with wire) gives
-about 4.8 ns at ss_cold and misses there too. Every other switch of the filter carries 2.6 pF or less
-(c43, 124 units, with wire) or is doubled, and stays within the budget. Doubling xscc_c left
-filter_fast's gain at ss_cold unchanged (buffer failure notes); doubling xscc_b has not been tried.
-The switches stay as drawn and the miss remains open.
+Every switch now meets the budget at every corner.

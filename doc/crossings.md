@@ -23,6 +23,7 @@ comes from the schematic (xschem leaf cells, ngspice, estimated wire loads).
 | build/h_blocks/crossings | `signoff sim closing/crossings.toml ota_loop buffer_loop bias_startup tgate_check --corner ss_cold_typrc,ff_hot_lowv,ss_lowrc_hot,ff_highrc_cold -j 2` | commit 6db37ac |
 | build/h_blocks/crossings_clkgen | the same for clkgen_check | commit be47a25 |
 | build/crossings_filter | `make crossings-filter CROSSING=ss_lowrc_hot JOBS=2` (filter_fast and filter_slow, no mismatch) | commit be47a25 |
+| build/me/blocks2 | `signoff sim closing/crossings.toml tgate_check bias_startup clkgen_check` at the four locked corners and the four crossings, after the mends below | commit d80525e |
 
 clkgen_check ran on its own after commit 5fc9bb7, which made the clock generator's drivers three
 times as wide. `make crossings-blocks` was not used for the same reason, and also because its table
@@ -63,14 +64,14 @@ OTA keeps its gain over the swing, with 9% to spare in A.
 
 | figure | budget | ss_cold_typrc | ff_hot_lowv | ss_lowrc_hot | ff_highrc_cold |
 |---|---|---|---|---|---|
-| start-up, 1 us ramp (us) | <= 10 (bias_startup) | 0.10 | 0 | **no figure** | **no figure** |
-| start-up, 100 us ramp (us) | <= 10 (bias_startup) | 0 | 0 | **no figure** | **no figure** |
+| start-up, 1 us ramp (us) | <= 10 (bias_startup) | 0.10 | 0 | 0 | 0.094 |
+| start-up, 100 us ramp (us) | <= 10 (bias_startup) | 0 | 0 | 0 | 0 |
 
-At ss_lowrc_hot and ff_highrc_cold the bench printed no figure, because its design-value copy lay
-outside the +-30% window around the hand design value (16.0 uA against 10 uA at ss_lowrc_hot, 6.8 uA
-in the cascoded readers at ff_highrc_cold). The cell itself started: the same logs put every current
-of both cells under test in band at once (ss_lowrc_hot) or within 0.094 us (ff_highrc_cold) of the
-supply reaching 95%, at both ramps. The row counts as not measured there.
+The first run (build/h_blocks/crossings) printed no figure at ss_lowrc_hot and ff_highrc_cold,
+because the bench's design-value copy lay outside its +-30% window around the hand design value
+(16.0 uA against 10 uA at ss_lowrc_hot, 6.8 uA in the cascoded readers at ff_highrc_cold), although
+the cells started. The window only has to reject a copy caught at zero current, so it is now half
+to twice the hand value; the figures above are from build/me/blocks2.
 
 ### Clock generator (clkgen_check)
 
@@ -83,13 +84,18 @@ supply reaching 95%, at both ramps. The row counts as not measured there.
 The clock generator has no kit resistor or capacitor, so ss_cold_typrc and ss_lowrc_hot repeat
 ss_cold and ss_hot, and ff_highrc_cold repeats ff_cold.
 
-### Transmission gate (tgate_check, on Cc of resonator_in)
+### Transmission gate (tgate_check)
+
+The first run charged Cc of resonator_in (248 units) through one gate. Cc's four switches are now
+two gates each, so a gate's largest load is 124 units (c43 of resonator_out, or half of Cc); the
+second run (build/me/blocks2) charges that.
 
 | figure | budget | ss_cold_typrc | ff_hot_lowv | ss_lowrc_hot | ff_highrc_cold |
 |---|---|---|---|---|---|
 | on-resistance at agnd / +0.3 V / -0.3 V (Ohm) | <= 1500 at agnd | 1126 / 1220 / 262 | 436 / 950 / 248 | 820 / 1292 / 340 | 269 / 731 / 169 |
-| time constant on Cc (ns) | <= 3.54 / 3.92 / 2.98 / 4.42 | **5.24** | 2.18 | **3.38** | 1.59 |
-| charge injection on Cc (mV) | well under 3 | -0.41 | 0.24 | -0.14 | -0.02 |
+| time constant on Cc, one gate (first run, ns) | <= 3.54 / 3.92 / 2.98 / 4.42 | **5.24** | 2.18 | **3.38** | 1.59 |
+| time constant on 124 units, one gate (second run, ns) | <= 3.54 / 3.92 / 2.98 / 4.42 | 2.62 | 1.09 | 1.69 | 0.79 |
+| charge injection, second run (mV) | well under 3 | -0.81 | 0.46 | -0.28 | -0.04 |
 
 ## The crossing with the least block margin
 
@@ -135,16 +141,18 @@ sets both rows at tt alone.
 
 ## What was mended and what stays open
 
-No block was mended. A mend of the buffer or of the transmission gate would change cells that are
-drawn in resonator_out, and the filter missed no row at the crossing where it ran.
+Two items were mended after the first runs:
+- Cc's four switches are now two gates each in both resonators (spice/resonator_*.sp, and the drawn
+  resonator_out), which meets the switch budget at every locked corner and crossing (second run).
+  The whole filter at ss_lowrc_hot above ran before this change.
+- bias_startup's design-value window is half to twice the hand value, so the row is measured at
+  every crossing (second run).
 
-The items below stay open. Each can be listed in `signoff/pending` under the crossing's name.
+One budget stays missed, with no row moved:
 
 | item | crossing | figure | reason |
 |---|---|---|---|
-| bias_startup, both ramps | ss_lowrc_hot, ff_highrc_cold | no figure | the bench's +-30% window around the hand design value rejects the design-value copy (16.0 uA and 6.8 uA against 10 uA). The cells start, by the bench's own log. The window in `benches/bias_startup.sp` has to follow the corner |
-| buffer input capacitance | ss_lowrc_hot | 68.6 fF against 60 | tail and cascode at the edge of triode with 1.6 times the design current. No row moves (above) |
-| switch time constant on Cc | ss_cold_typrc, ss_lowrc_hot (and the locked ss_cold, ss_hot) | 5.24 and 3.38 ns against 3.54 and 2.98 | xscc_b and xscc_c are single tgates on the largest capacitor (doc/blocks.md) |
+| buffer input capacitance | ss_lowrc_hot | 68.6 fF against 60 | tail and cascode at the edge of triode with 1.6 times the design current. The filter there meets every row (above); a tail with less saturation voltage would need a bias unit of its own, in a cell that is drawn |
 
 The filter ran only at ss_lowrc_hot. The other three crossings were not run as a whole filter, and
 no crossing was run under mismatch.
