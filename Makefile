@@ -61,13 +61,20 @@ pytest:
 	  if [ $$rc -eq 5 ]; then echo "pytest collected no tests: failing"; fi; exit $$rc
 
 # The verdict is signoff's: exit 0 for SIGNOFF PASS or SIGNOFF OPEN, non-zero for FAIL or ERROR.
-# Its whole output is printed, so its last line (the verdict) stays visible.
+# The configurations run at once (the drawn resonator's takes a fraction of the filter's time), each
+# into build/signoff_NAME.log; then every log is printed whole, so that each verdict is its last line.
 signoff: netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/ (signoff/*.toml other than *.limits.toml)"; exit 1; }
 	@for c in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $(SIGNOFF_FLAGS) $$c"; \
-	  $(SIGNOFF) run $(SIGNOFF_FLAGS) $$c || { echo "== $$c: signoff exited non-zero"; exit 1; }; \
-	done
+	  echo "== $(SIGNOFF) run $(SIGNOFF_FLAGS) $$c (log: build/signoff_$$(basename $$c .toml).log)"; \
+	  ( $(SIGNOFF) run $(SIGNOFF_FLAGS) $$c > build/signoff_$$(basename $$c .toml).log 2>&1; \
+	    echo $$? > build/signoff_$$(basename $$c .toml).rc ) & \
+	done; wait; \
+	bad=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== $(SIGNOFF) run $$c"; cat build/signoff_$$n.log; \
+	  rc=$$(cat build/signoff_$$n.rc 2>/dev/null || echo missing); \
+	  if [ "$$rc" != 0 ]; then echo "== $$c: signoff exited $$rc"; bad=1; fi; \
+	done; exit $$bad
 
 # The open items: every row, cell and fault of the specification not yet met or built.
 pending:
