@@ -94,15 +94,18 @@ sim: deps netlist
 	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0
 	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out build/filter_fast_tt.png
 
-# make compensation: filter_fast at tt twice, as built and on a copy whose compensation switches are
-# held open (tests/cases/no_compensation.patch); both results go to doc/compensation.md.
+# make compensation: filter_fast at tt twice, at once, as built and on a copy whose compensation
+# switches are held open (tests/cases/no_compensation.patch, written by
+# tests/cases/make_no_compensation.py); both on the schematic (--schematic), since the patch edits
+# the netlists and not the drawn resonator_out. Both results go to doc/compensation.md.
 compensation: netlist
-	rm -rf build/nocomp && mkdir -p build/nocomp/build
-	git ls-files -z | xargs -0 cp --parents -t build/nocomp
-	cp -r build/xschem build/nocomp/build/
-	cd build/nocomp && patch -p1 < tests/cases/no_compensation.patch
-	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 | tee build/compensation_on.log
-	cd build/nocomp && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 | tee ../compensation_off.log
+	rm -rf build/nocomp && mkdir -p build/nocomp
+	git archive HEAD | tar -x -C build/nocomp
+	cd build/nocomp && patch -s -p1 < tests/cases/no_compensation.patch && $(MAKE) -s netlist
+	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 --schematic \
+	  --out build/compensation_on > build/compensation_on.log & \
+	( cd build/nocomp && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 \
+	  --schematic --out build/run > ../compensation_off.log ) & wait
 	$(PYTHON) -m truldi.compare build/compensation_on.log build/compensation_off.log > doc/compensation.md
 	cat doc/compensation.md
 
