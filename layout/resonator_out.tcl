@@ -600,9 +600,8 @@ proc resonator_out_cell {} {
     set T [tracks T]
     set B [tracks B]
     set map [placement [expr {3.4 + ([channel_height T [llength $T]] + [channel_height B [llength $B]]) / 2}]]
-    set tops {}
     set bottoms {}
-    foreach cap $track_order {lappend tops [lindex [dict get $plates $cap] 0]; lappend bottoms [lindex [dict get $plates $cap] 1]}
+    foreach cap $track_order {lappend bottoms [lindex [dict get $plates $cap] 1]}
 
     # rows and channels, from the bottom edge channel at y = 0
     set channels [list [list B 0 vss -1 0]]
