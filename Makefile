@@ -83,13 +83,13 @@ pending:
 	@cat signoff/pending
 
 # ---- Design runs outside CI ----
-# make sim: the whole filter at tt in fast mode (schematic, no mismatch), its figures, and a plot of
+# make sim: the whole filter at tt in fast mode (resonator_out extracted, no mismatch), its figures, and a plot of
 # its fitted response beside the charge model's in build/, so that the committed plots in doc/ keep
 # the run that their captions name.
 SIM_DIR := build/signoff/truldi.sim.filter_fast/spec/filter_fast/tt
-sim: deps netlist
+sim: deps netlist layout
 	@echo "== make sim: $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0"
-	@echo "   the whole filter at transistor level, 400 clocks: 7 to 11 minutes of one core, silent while it runs;"
+	@echo "   the whole filter at transistor level, 400 clocks: 7 to 15 minutes of one core, silent while it runs;"
 	@echo "   then its figures, and its plot in build/filter_fast_tt.png"
 	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0
 	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out build/filter_fast_tt.png
