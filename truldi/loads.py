@@ -66,22 +66,6 @@ class Load:
         return (self.out_ff + self.feedback_ff * (1 - self.beta)) / self.beta
 
 
-def groups(net, phase: int) -> dict:
-    """{node: representative} for the nodes joined by the switches closed in `phase`."""
-    parent = {n: n for n in net.nodes}
-
-    def find(n):
-        while parent[n] != n:
-            parent[n] = parent[parent[n]]
-            n = parent[n]
-        return n
-
-    for a, b, p in net.switches:
-        if p == phase:
-            parent[find(a)] = find(b)
-    return {n: find(n) for n in net.nodes}
-
-
 def driven(net, group: dict) -> set:
     """Groups held at a voltage: agnd, sources, amplifier and buffer outputs, virtual grounds."""
     nodes = ["agnd", *net.sources]
@@ -95,7 +79,7 @@ def integrator_loads(caps=design.UNITS, unit_ff=design.UNIT_FF, cpar=design.CPAR
     net = design.build_net(caps, cpar=cpar, cin=cin)
     loads = []
     for phase in (1, 2):
-        group = groups(net, phase)
+        group = net.groups(phase)
         held = driven(net, group)
         for k in (1, 2, 3, 4):
             vg, out = group[f"vg{k}"], group[f"out{k}"]

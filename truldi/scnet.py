@@ -59,30 +59,32 @@ class SCNet:
         """Names of the offset inputs, in the order of w[1:]."""
         return [a[0] for a in self.amps] + [b[0] for b in self.buffers]
 
+    def groups(self, phase: int) -> dict:
+        """{node: representative node} for the nodes joined by the switches closed in `phase`."""
+        parent = {n: n for n in self.nodes}
+
+        def find(n):
+            while parent[n] != n:
+                parent[n] = parent[parent[n]]
+                n = parent[n]
+            return n
+
+        for a, b, p in self.switches:
+            if p == phase:
+                ra, rb = find(a), find(b)
+                if ra != rb:
+                    parent[ra] = rb
+        return {n: find(n) for n in self.nodes}
+
     def phase_map(self, phase: int):
         """M, N with v_end = M v_prev + N w for one phase."""
         nn = len(self.nodes)
         idx = {n: i for i, n in enumerate(self.nodes)}
-        parent = list(range(nn))
-
-        def find(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
-
-        for a, b, p in self.switches:
-            if p == phase:
-                ra, rb = find(idx[a]), find(idx[b])
-                if ra != rb:
-                    parent[ra] = rb
-        groups = {}
-        for i in range(nn):
-            groups.setdefault(find(i), []).append(i)
-        gl = list(groups)
+        rep = self.groups(phase)
+        gl = list(dict.fromkeys(idx[rep[n]] for n in self.nodes))
         gi = {r: k for k, r in enumerate(gl)}
         ng = len(gl)
-        grp = [gi[find(i)] for i in range(nn)]
+        grp = [gi[idx[rep[n]]] for n in self.nodes]
         noff = len(self.offsets())
         nw = 1 + noff
         A = np.zeros((ng, ng))
