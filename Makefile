@@ -175,12 +175,11 @@ bwbudget:
 	grep -H "^filter_fast tt:" build/bw/*.log
 
 # ---- layout ----
-# make layout: resonator_out drawn by layout/resonator_out.tcl (Magic, batch) into build/layout, and
-# its LVS schematic there: spice/resonator_out.sp less the estimated wire loads that the layout
-# replaces; then the netlist that the filter benches simulate, resonator_out.ext.spice: Magic's flat
+# make layout: resonator_out drawn by layout/resonator_out.tcl (Magic, batch) into build/layout,
+# then the netlist that the filter benches simulate, resonator_out.ext.spice: Magic's flat
 # extraction, capacitance only, with the fingers of each device merged (layout/extract.tcl), in the
-# schematic's port order (layout/ports.py). signoff needs all three, so the signoff target builds
-# them first.
+# schematic's port order (layout/ports.py). signoff needs both, so the signoff target builds them
+# first.
 # make layout-plot: doc/resonator_out_layout.png from the built GDS.
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -192,7 +191,6 @@ layout:
 	  < /dev/null > magic.log 2>&1 || true
 	@test -s build/layout/resonator_out.gds || { grep -i error build/layout/magic.log; \
 	  echo "Magic wrote no GDS: see build/layout/magic.log"; exit 1; }
-	sed '/^cw_/d' spice/resonator_out.sp > build/layout/resonator_out.sp
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
 	  < /dev/null > extract.log 2>&1 || true
 	@test -s build/layout/resonator_out_flat.spice || { echo "Magic wrote no extracted netlist: see build/layout/extract.log"; exit 1; }

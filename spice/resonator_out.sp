@@ -14,7 +14,8 @@
 * each of Cc's four: half the resistance, so that a resting capacitor's kick settles within the phase
 * (design review R12, buffer_loop) and Cc's switches meet a third of the OTA's closed-loop time
 * constant at ss_cold (tgate_check).
-* Wire loads are estimates until the block is drawn, as in resonator_in.
+* The block is drawn (layout/resonator_out.tcl): its wires come from the extraction (make layout), so
+* this netlist carries no estimated wire loads; it is the LVS reference of the layout.
 *
 * Ports: i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
 .subckt resonator_out i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
@@ -70,21 +71,4 @@ xscc_c2 bcc agnd p1 p1b vdd vss tgate
 xscc_d bcc boc p2 p2b vdd vss tgate
 xscc_d2 bcc boc p2 p2b vdd vss tgate
 
-* ---- estimated wire loads (until drawn) ----
-cw_vgl vgl vss 60f
-cw_vgc vgc vss 60f
-cw_bol bol vss 40f
-cw_boc boc vss 40f
-cw_v2 v2 vss 30f
-cw_l2o l2o vss 30f
-cw_b31 b31 vss 12f
-cw_b34 b34 vss 57f
-cw_b33 b33 vss 12f
-cw_b43 b43 vss 108f
-cw_bcc bcc vss 180f
-cw_t31 t31 vss 5f
-cw_t34 t34 vss 8f
-cw_t33 t33 vss 5f
-cw_t43 t43 vss 10f
-cw_tcc tcc vss 20f
 .ends resonator_out
