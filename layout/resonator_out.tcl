@@ -307,6 +307,18 @@ proc pin {name layer x y} {
 proc size {table device key} {dict get [dict get $table $device] $key}
 
 # ---- OTA: folded cascode, one stack of guard-ringed devices ----
+# a cell's load capacitor under its device stack, its bottom plate on the vss line; returns x y w l
+proc load_cap {sizes bottom} {
+    global line reach
+    set cw [size $sizes load w]
+    set cl [size $sizes load l]
+    set cx [expr {[dict get $line vss] - 0.4 + $cw / 2 + 0.93}]
+    set cy [expr {$bottom - 2.0 - $cl / 2 - 0.2 - 1.3}]
+    place cap_mim_m3_1 [list w $cw l $cl] $cx $cy
+    dict lappend reach vss [expr {$cy + $cl / 2}]
+    return [list $cx $cy $cw $cl]
+}
+
 proc ota_cell {} {
     global ota_sizes line reach
     load ota
@@ -339,12 +351,7 @@ proc ota_cell {} {
     set bottom [stack $rows]
 
     # load capacitor C1 (out to vss) under the stack; its bottom plate meets the vss line
-    set cw [size $ota_sizes load w]
-    set cl [size $ota_sizes load l]
-    set cx [expr {[dict get $line vss] - 0.4 + $cw / 2 + 0.93}]
-    set cy [expr {$bottom - 2.0 - $cl / 2 - 0.2 - 1.3}]
-    place cap_mim_m3_1 [list w $cw l $cl] $cx $cy
-    dict lappend reach vss [expr {$cy + $cl / 2}]
+    lassign [load_cap $ota_sizes $bottom] cx cy cw cl
     set ty [expr {$cy + $cl / 2 + 1.3}]
     set ox [dict get $line out]
     dict lappend reach out $ty
@@ -439,12 +446,7 @@ proc buffer_cell {} {
     set bottom [stack $rows]
 
     # C1 (c0t to vss) under the stack, R1 (out to c0t) beside it
-    set cw [size $buffer_sizes load w]
-    set cl [size $buffer_sizes load l]
-    set cx [expr {[dict get $line vss] - 0.4 + $cw / 2 + 0.93}]
-    set cy [expr {$bottom - 2.0 - $cl / 2 - 0.2 - 1.3}]
-    place cap_mim_m3_1 [list w $cw l $cl] $cx $cy
-    dict lappend reach vss [expr {$cy + $cl / 2}]
+    lassign [load_cap $buffer_sizes $bottom] cx cy cw cl
     set rw [size $buffer_sizes zero w]
     set rl [size $buffer_sizes zero l]
     set rx [expr {$cx + $cw / 2 + 1.66 + 0.8 + $rw / 2 + 0.8}]
