@@ -241,6 +241,22 @@ control section could read.
 Fix: the control section measures from `time` itself (the last 300 of the 400 clocks), starts each
 measured value from one that fails its check, and quits with an error when a measure found nothing.
 
+**The extracted filter ran five times as long as the schematic.** With resonator_out put back as
+Magic's flat extraction, a 40-clock filter run took 505 s against about 100 s, and a 400-clock run
+passed signoff's 30-minute limit with eight runs at once.
+Cause: the flat netlist gives every finger of every device an instance of its own (616 transistors in
+resonator_out against 89 devices with fingers), and each is evaluated at every time point. The
+parasitic capacitors cost little: without them the run took as long.
+Fix: `make layout` writes the project's own extraction (layout/extract.tcl), Magic's flat capacitance
+extraction as signoff runs it with `ext2spice merge conservative`, which merges the fingers of a
+device (their four terminals are the same) into one instance with M=N; signoff matches it against the
+schematic, and the configurations simulate it (`extracted`). The 40-clock run took 100 s, with the
+same power to 1e-4. The filter benches may run 90 minutes (`minutes`).
+
+**Recovery runs cut off at 30 minutes.** The first `make recovery` left the rail-start runs with no
+figures: signoff ends a run after 30 minutes, and 800 clocks took longer with eight runs at once.
+Fix: the recovery benches may run 120 minutes.
+
 **Included netlists not found.** A deck's `.include spice/...` found nothing.
 Cause: `signoff` resolves a deck's `.include` relative to the deck's own file, not to the run folder.
 Fix: the decks include `../spice/...`, relative to `benches/`.
