@@ -56,6 +56,16 @@ capacitor. That takes two delayed phases from the clock generator and a wire pai
 switch column. We did not do this, because the error sits under a third of the ±8% limit at every
 corner (doc/crossings.md and the results table in the README).
 
+## With the layout
+
+Since resonator_out is drawn and extracted, the filter at tt reads fc -0.04%, bandwidth -0.68% and
+gain +0.19 dB (filter_fast in the CI run of 2026-12-22 on commit ef44f52, resonator_out extracted,
+the rest schematic). The layout moves the bandwidth by about -3% against the schematic with its
+estimated wire loads; its units carry about 1 fF each from top to bottom plate and its routes their
+own capacitance, which shift the output resonator's centre by about -0.3% (the resonator bench:
++0.31% extracted against +0.61% on the schematic without wire loads). That shift was not split
+further.
+
 ## Not run
 
 The first set was not rerun on the final design. The final design at tt is the second set's last
