@@ -1,0 +1,78 @@
+# Recovery from the rails and from overload
+
+An overload can drive an integrator's OTA into a rail, where its gain falls to nearly zero. The
+compensation must then not hold the filter there or make it grow (design review R14). With one buffer
+on each virtual ground, the charge model has no pole outside the unit circle for any set of saturated
+OTAs (`tests/test_design.py`, `test_stable_with_any_set_of_saturated_otas`). These runs show the
+same on the transistors.
+
+`make recovery` runs the whole filter at every locked corner in both modes (closing/recovery.toml,
+benches `recovery_*`, body `benches/recovery.inc`, post script `truldi.recovery`):
+
+- **rail start**: every OTA output starts near a rail (i1 and out at vdd - 0.1 V, c1o and l2o at
+  0.1 V), with no input, for 800 clocks;
+- **burst**: a quiet start, then 0.8 V peak at clock/10 through 1 kOhm for 20 clocks (two periods of
+  the centre), then agnd, for 600 clocks.
+
+The output is sampled at the end of phase 1. From the quiet input on, the post script takes the
+envelope of the output's distance from its final level (the largest in each 10-clock window) and
+fits its time constant between 100 mV and 3 mV. The filter's own time constant is that of its
+slowest pole in the charge model, 91 clocks. A run passes when the envelope's time constant lies
+within 0.7 to 1.4 times that and the output ends within 2 mV of its final level over the last 50
+clocks. The deck also reports the range of all four OTA outputs over the last 100 clocks, which must
+sit near agnd. The final level is compared with the offset of the filter bench at the same corner and
+mode.
+
+## Runs
+
+`make recovery JOBS=8` on commit 02fe753 (a copy of the committed tree in
+build/recovery_tree), schematic (resonator_out as its transistor netlist with its estimated wire
+loads, as it was at that commit), 2026-12-22. The figures below were read from each run's post.log and
+run.log. The runs shared the machine with the CI run of the same night at a lower priority, and
+those marked "not finished" had not ended when this record was written; they are listed in
+`signoff/pending` (recovery).
+
+| bench | corner | tau_clk | tau_ratio | peak_mv | end_dev_mv | final_mv | OTA outputs, last 100 clocks (V) | recovered |
+|---|---|---|---|---|---|---|---|---|
+| recovery_rail_fast | tt | 102.0 | 1.12 | 793 | 0.15 | 0.43 | 0.897 to 0.913 | yes |
+| recovery_rail_fast | ss_cold | 96.8 | 1.06 | 754 | 0.13 | -0.40 | 0.838 to 0.859 | yes |
+| recovery_rail_fast | ss_hot | 100.1 | 1.10 | 730 | 0.15 | -0.05 | 0.846 to 0.861 | yes |
+| recovery_rail_fast | ff_cold | 101.2 | 1.11 | 853 | 0.16 | 0.93 | 0.947 to 0.963 | yes |
+| recovery_rail_slow | tt | 99.9 | 1.10 | 809 | 0.15 | 0.97 | 0.899 to 0.915 | yes |
+| recovery_rail_slow | ss_cold | 95.6 | 1.05 | 765 | 0.14 | -0.05 | 0.839 to 0.861 | yes |
+| recovery_rail_slow | ss_hot | 100.1 | 1.10 | 750 | 0.16 | 0.54 | 0.849 to 0.863 | yes |
+| recovery_rail_slow | ff_cold | 99.3 | 1.09 | 867 | 0.18 | 1.45 | 0.947 to 0.966 | yes |
+| recovery_burst_fast | tt | not finished | | | | | | |
+| recovery_burst_fast | ss_cold | not finished | | | | | | |
+| recovery_burst_fast | ss_hot | not finished | | | | | | |
+| recovery_burst_fast | ff_cold | not finished | | | | | | |
+| recovery_burst_slow | tt | not finished | | | | | | |
+| recovery_burst_slow | ss_cold | not finished | | | | | | |
+| recovery_burst_slow | ss_hot | not finished | | | | | | |
+| recovery_burst_slow | ff_cold | not finished | | | | | | |
+
+
+## What the runs show
+
+Every rail start recovers, at every corner in both modes. The envelope decays with a time constant
+of 96 to 102 clocks, 1.05 to 1.12 times the filter's own, from 730 to 867 mV down to within 0.18 mV
+of its final level, and every OTA output ends within 20 mV of agnd. Nothing stays at a rail and
+nothing grows.
+
+The final level is the filter's offset. Against the offset of the filter benches at the same corner
+and mode (the CI run of 2026-12-22 on commit ef44f52, with resonator_out extracted; the recovery runs
+have its schematic), the rail starts end within 0.43 mV:
+
+| mode | corner | rail start, final (mV) | filter bench offset (mV) | difference (mV) |
+|---|---|---|---|---|
+| fast | tt | 0.43 | 0.23 | 0.20 |
+| fast | ss_cold | -0.40 | -0.35 | 0.05 |
+| fast | ss_hot | -0.05 | -0.06 | 0.01 |
+| fast | ff_cold | 0.93 | 0.52 | 0.41 |
+| slow | tt | 0.97 | 0.76 | 0.21 |
+| slow | ss_cold | -0.05 | -0.01 | 0.04 |
+| slow | ss_hot | 0.54 | 0.52 | 0.02 |
+| slow | ff_cold | 1.45 | 1.02 | 0.43 |
+
+The burst runs had not finished when this was written (see the table). They stay open in
+`signoff/pending` until `make recovery` has recorded them.
