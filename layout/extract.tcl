@@ -1,9 +1,10 @@
 # resonator_out for simulation: Magic's extraction as the sign-off runs it (flat, capacitance only),
 # with the parallel fingers of each device merged into one instance (M=N).
 # Run in build/layout after resonator_out.tcl; writes resonator_out_flat.spice.
-# Merging keeps every node and capacitance and changes no device: the fingers of one device share all
-# four terminals. It cuts the filter run about five times, because each finger is otherwise evaluated
-# on its own (616 transistors against 89).
+# Merging keeps every node and capacitance: the fingers of one device share all four terminals, and
+# layout/ports.py writes each merged device with its whole width and nf fingers. It cuts the filter
+# run about five times, because each finger is otherwise evaluated on its own (616 transistors
+# against 89).
 crashbackups stop
 drc off
 gds read resonator_out.gds

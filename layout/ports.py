@@ -1,12 +1,21 @@
-"""Give Magic's flat netlist the schematic's subcircuit name and port order.
+"""Magic's flat netlist made ready for simulation: the schematic's subcircuit name and port order,
+and each merged device written with its fingers.
 
     python3 layout/ports.py FLAT.spice SCHEMATIC.sp CELL > OUT.spice
 
 Magic orders the ports of a GDS-read cell by itself; the filter's decks and the sign-off call the
-cell by the schematic's order. Exit 1 when the two port sets differ or a header is missing.
+cell by the schematic's order. `ext2spice merge` writes N identical fingers as one transistor of one
+finger's width with M=N, and ngspice gives such copies one mismatch draw, sized for one finger: the
+device's mismatch would come out sqrt(N) times too large. Each such line is therefore written as the
+schematic writes the device, the whole width with nf=N and the diffusion areas and perimeters of all
+N fingers, so that its mismatch is that of its whole area. Exit 1 when the two port sets differ, a
+header is missing, or a merged line can't be read.
 """
 import re
 import sys
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FET = re.compile(r"^(X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__[np]fet\S*) (.*) M=(\d+)\s*$")
 
 
 def header(text, name=None):
@@ -17,6 +26,29 @@ def header(text, name=None):
     raise SystemExit(f"ports.py: no .subckt {name or ''} header")
 
 
+def number(text):
+    """A SPICE number with its scale suffix (1.22176k)."""
+    m = re.match(r"^([-+0-9.eE]+)(t|g|meg|k|m|u|n|p|f)?$", text.lower())
+    if not m:
+        raise ValueError(f"not a number: {text}")
+    return float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+
+
+def fingers(line):
+    m = FET.match(line)
+    if not m:
+        return line
+    n = int(m.group(3))
+    params = dict(kv.split("=", 1) for kv in m.group(2).split())
+    try:
+        for key in ("w", "ad", "as", "pd", "ps"):
+            params[key] = f"{number(params[key]) * n:.6g}"
+    except (KeyError, ValueError) as exc:
+        raise SystemExit(f"ports.py: cannot read the merged device {line!r} ({exc})")
+    params["nf"] = str(n)
+    return m.group(1) + " " + " ".join(f"{k}={v}" for k, v in params.items())
+
+
 def main(flat_path, schematic_path, cell):
     flat = open(flat_path).read()
     line, _, ports = header(flat)
@@ -25,6 +57,7 @@ def main(flat_path, schematic_path, cell):
         raise SystemExit(f"ports.py: extracted ports {sorted(ports)} differ from the schematic's {sorted(want)}")
     out = flat.replace(line, f".subckt {cell} {' '.join(want)}", 1)
     out = re.sub(r"^\.ends\b.*$", f".ends {cell}", out, flags=re.M)
+    out = "\n".join(fingers(ln) for ln in out.splitlines()) + "\n"
     sys.stdout.write(out)
 
 

@@ -253,6 +253,16 @@ device (their four terminals are the same) into one instance with M=N; signoff m
 schematic, and the configurations simulate it (`extracted`). The 40-clock run took 100 s, with the
 same power to 1e-4. The filter benches may run 90 minutes (`minutes`).
 
+**Offset under mismatch three times too large with the merged extraction.** The CI run of commit
+ef44f52 read the filter's offset at tt over eight mismatch samples as 9.7, 0.1, 19.2, 7.6, -6.6, 6.2,
+-30.0 and -0.7 mV (sigma 14.6 mV, the row's mean -+ 3 sigma -43 to +45 mV against +-20), where the
+schematic had read -8.5 to +9.6.
+Cause: `ext2spice merge` writes N fingers as one finger's width with M=N, and ngspice gives such
+copies one mismatch draw sized for one finger, so each device's mismatch came out sqrt(N) times too
+large (up to 6.6 times for the buffer's 44-finger tail).
+Fix: layout/ports.py writes each merged device as the schematic does, the whole width with nf=N and
+the diffusion of all N fingers, so that its draw is sized for its whole area.
+
 **Recovery runs cut off at 30 minutes.** The first `make recovery` left the rail-start runs with no
 figures: signoff ends a run after 30 minutes, and 800 clocks took longer with eight runs at once.
 Fix: the recovery benches may run 120 minutes.
