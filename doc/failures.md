@@ -249,8 +249,9 @@ resonator_out against 89 devices with fingers), and each is evaluated at every t
 parasitic capacitors cost little: without them the run took as long.
 Fix: `make layout` writes the project's own extraction (layout/extract.tcl), Magic's flat capacitance
 extraction as signoff runs it with `ext2spice merge conservative`, which merges the fingers of a
-device (their four terminals are the same) into one instance with M=N; signoff matches it against the
-schematic, and the configurations simulate it (`extracted`). The 40-clock run took 100 s, with the
+device (their four terminals are the same) into one instance, written with its whole width and nf
+fingers (layout/ports.py; see the next note); signoff matches it against the schematic, and the
+configurations simulate it (`extracted`). The 40-clock run took 100 s, with the
 same power to 1e-4. The filter benches may run 90 minutes (`minutes`).
 
 **Offset under mismatch three times too large with the merged extraction.** The CI run of commit
