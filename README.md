@@ -27,36 +27,57 @@ its extracted netlist.
 
 ## Results
 
-Source: **extracted** means that resonator_out, the drawn output resonator, is simulated as extracted
-from its layout (Magic, capacitance only, fingers merged; `make layout`), while resonator_in, the
-clock generator, the bias and the top level stay as their transistor netlists (xschem leaves and
-hand-written levels) with estimated wire loads. No row is judged on the schematic of resonator_out
-any more. Rows on the model are pending (the model is not built yet).
+Source: **layout** means that resonator_out, the drawn output resonator, is simulated as extracted
+from its layout (Magic, capacitance only, the fingers of each device merged; `make layout`), while
+resonator_in, the clock generator, the bias and the top level stay as their transistor netlists
+(xschem leaves and hand-written levels) with estimated wire loads. **schematic** means the transistor
+netlists alone. Rows on the model are pending (the model is not built yet).
 
-Run CI-2026-12-22: `.ci/run` on a clean clone of commit ef44f52 with `shared/` beside it and an empty
-HOME, on this 8-core machine, 2026-12-22. Its `signoff run signoff/truldi.toml` ended (still running when this was written).
-The table was made from that run's `build/signoff/truldi/spec/values.csv` by
-`python3 -m truldi.results` (a generated table: its generator is truldi/results.py). Each corner
-cell is that corner's worst figure against the limit; "-" is a corner the row runs at but the run
-gave no figure for, blank a corner the row does not run at.
+The runs (2026-12-22, this 8-core machine):
+- **Run A**: `.ci/run` on a clean clone of commit ef44f52, with `shared/` beside it and an empty
+  HOME, started 02:10 UTC. Its `signoff run signoff/resonator_out.toml` ended SIGNOFF PASS. Its
+  `signoff run signoff/truldi.toml` was stopped at 03:19 UTC, with every corner run and eight of
+  the ten fast-mode mismatch samples done, because those samples showed that its extracted netlist
+  gave each transistor the mismatch of a single finger (doc/failures.md, "Offset under mismatch").
+  Its corner runs have no mismatch, so they stand; its mismatch samples are void.
+- **Run B**: `signoff sim signoff/truldi.toml filter_fast --corner tt --samples 7` on the tree of
+  commit 8b134d5, after the fix, started 03:19 UTC: tt and the first seven of the ten mismatch
+  samples. It leaves out samples 8 to 10 and the slow mode; at tt it read fc -0.034%, bw -0.54%
+  and gain +0.18 dB, against run A's -0.043%, -0.68% and +0.19 dB with the earlier netlist.
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | source |
-|---|---|---|---|---|---|---|---|
-| fc_fast | -1 to 1 | % | -0.0431 | -0.0677 | -0.0496 | -0.0385 | layout |
-| bw_fast | -8 to 8 | % | -0.675 | -0.984 | -0.481 | -0.617 | layout |
-| gain_fast | -1 to 1 | dB | 0.188 | 0.312 | 0.204 | 0.176 | layout |
-| power_fast | <= 8 | mW | 6.11 |  |  |  | layout |
-| function | >= 28 | dB | 33.0 | 33.2 | 33.0 | 33.0 | layout |
+The table was typed from each run's post.log and run.log (`build/signoff/truldi/spec/` of run A,
+`build/me/mm/spec/` of run B); the block rows are those of doc/blocks.md, from the schematic, since
+those blocks are not drawn. "-" is a corner the row runs at but the run gave no figure for, blank a
+corner the row does not run at.
 
-(Provisional: the fast-mode corner runs of the CI run in progress, read from their logs; the
-slow-mode and mismatch rows were still running when this was written.)
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
+|---|---|---|---|---|---|---|---|---|---|
+| fc_fast | -1 to 1 | % | -0.0431 | -0.0677 | -0.0496 | -0.0385 |  | layout | A |
+| fc_slow | -1 to 1 | % | -0.0362 | -0.0502 | -0.0421 | -0.0428 |  | layout | A |
+| fc_fast_mismatch | -1 to 1 | % | - | - | - | - | 7 of 10 samples: -0.063 to -0.0116 | layout | B |
+| fc_slow_mismatch | -1 to 1 | % | - | - | - | - | not rerun since the fix (run A's samples void) | layout |  |
+| bw_fast | -8 to 8 | % | -0.675 | -0.984 | -0.481 | -0.617 |  | layout | A |
+| gain_fast | -1 to 1 | dB | 0.188 | 0.312 | 0.204 | 0.176 |  | layout | A |
+| offset | -20 to 20 | mV | - | - | - | - | 7 of 10 samples: mean 0.445, sigma 4.64, mean -+ 3 sigma -13.5 to 14.4 | layout | B |
+| rejection | >= 28 | dB | - | - | - | - |  | not measured |  |
+| power_fast | <= 8 | mW | 6.11 |  |  |  |  | layout | A |
+| power_slow | <= 4 | mW | 3.2 |  |  |  |  | layout | A |
+| model_agreement | -0.5 to 0.5 | % | - | - | - | - |  | not measured |  |
+| function_tt | >= 28 | dB | 33 |  |  |  |  | layout | A |
+| function | >= 28 | dB | 33 | 33.2 | 33 | 33 |  | layout | A |
+| ota_stability | >= 60 | deg | 69.5 | 70.4 | 71.6 | 67.8 |  | schematic | doc/blocks.md |
+| buffer_stability | >= 60 | deg | 75.9 | 75.1 | 75.6 | 72.5 |  | schematic | doc/blocks.md |
+| bias_startup | <= 10 | us | 0.02 | 0.185 | 0.0742 | 0 |  | schematic | doc/blocks.md |
+| dynamic_range (stretch) | >= 60 | dB | - | - | - | - |  | not measured |  |
+| thd (stretch) | <= -50 | dBc | - | - | - | - |  | not measured |  |
 
-The drawn resonator alone (`signoff/resonator_out.toml`, the same run): DRC (KLayout and Magic) and
-LVS pass, area 76,418 um2, and `resonator_fc` reads +0.313% (tt), +0.274% (ss_cold), +0.319% (ss_hot), +0.296% (ff_cold) (limit -1 to 1%, extracted).
+The drawn resonator alone (`signoff/resonator_out.toml`, run A): DRC (KLayout and Magic), LVS and
+fault 3 pass, area 76,418 um2, and `resonator_fc` reads +0.313% (tt), +0.274% (ss_cold), +0.319%
+(ss_hot) and +0.296% (ff_cold), within the -1 to 1% limit, extracted.
 
 ![filter_fast at tt](doc/filter_fast_tt.png)
 
-The fitted fourth-order response of the filter (filter_fast, tt, run CI-2026-12-22, resonator_out extracted)
+The fitted fourth-order response of the filter (filter_fast, tt, run A, resonator_out extracted)
 beside the charge model of the same capacitor counts with ideal amplifiers (truldi.design); the
 dotted lines mark clock/10 +- 100 kHz. `doc/filter_slow_tt.png` is the same for the slow mode (its
 marks at +- 50 kHz, the same share of the clock). The layout is in `doc/resonator_out_layout.png`.
@@ -81,20 +102,21 @@ Notes:
 
 | target | what | time on this machine |
 |---|---|---|
-| `make test` | the check that CI runs (`.ci/run` calls it): Python packages, netlists, layout, pytest, `signoff run` on each configuration in `signoff/`, then `signoff/pending` | about 90 minutes on 8 cores (see below) |
+| `make test` | the check that CI runs (`.ci/run` calls it): Python packages, netlists, layout, pytest, `signoff run` on each configuration in `signoff/`, then `signoff/pending` | about 100 minutes on 8 cores (see below) |
 | `make sim` | filter_fast at tt (drawn resonator_out) and a plot of its fitted response beside the charge model's, `build/filter_fast_tt.png` | 7 to 15 minutes |
-| `make layout` | resonator_out drawn by `layout/resonator_out.tcl` into `build/layout`, with its LVS schematic and its extracted netlist | under a minute |
+| `make layout` | resonator_out drawn by `layout/resonator_out.tcl` into `build/layout`, with the extracted netlist that the benches simulate | under a minute |
 | `make layout-plot` | `doc/resonator_out_layout.png` from the built GDS | seconds |
 | `make recovery` | the whole filter started from the rails and after a burst, every corner, both modes (`doc/recovery.md`) | about 90 minutes on 8 cores |
 | `make crossings` | each block's bench at the crossings of the ranges, then the filter at the one with the least margin (`doc/crossings.md`) | about 30 minutes |
 | `make bwbudget` | filter_fast at tt on diagnostic copies for the bandwidth error budget (`doc/bandwidth_budget.md`) | about 20 minutes |
 | `make compensation` | filter_fast at tt with and without the compensation (`doc/compensation.md`) | about 15 minutes |
 
-CI time: `.ci/run` on a clean clone takes about 90 minutes on this 8-core machine, three times the
-30-minute aim: 28 runs of the whole filter (four corners and ten mismatch samples, both modes), each
+CI time: `.ci/run` on a clean clone takes an estimated 95 to 105 minutes on this 8-core machine,
+over three times the 30-minute aim (run A was stopped after 69 minutes with 24 of its 32 filter and
+resonator runs done): 28 runs of the whole filter (four corners and ten mismatch samples, both modes), each
 15 to 27 minutes of one core with eight at once, since the drawn resonator_out is simulated as
-extracted (89 transistors and 783 capacitor units with 532 parasitic capacitors, against about 35
-devices on its schematic). The schematic filter ran in 23 minutes. On a 2-core machine the same run
+extracted (89 transistor instances, 783 capacitor units that each draw their own mismatch, and 532
+parasitic capacitors). The last CI with resonator_out on its schematic took 23.8 minutes. On a 2-core machine the same run
 would take roughly four times as long and would pass CI's 120-minute limit; that has not been run.
 
 Tools the project needs: `signoff` (the machine's sign-off command, installed with the machine),
