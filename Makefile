@@ -109,6 +109,45 @@ compensation: netlist
 	$(PYTHON) -m truldi.compare build/compensation_on.log build/compensation_off.log > doc/compensation.md
 	cat doc/compensation.md
 
+# make compensation-low-gain: filter_fast at tt, at once, on two copies of the committed tree whose
+# integrator OTAs are loaded to a DC gain of about 100 (tests/cases/low_gain.patch, written by
+# tests/cases/make_low_gain.py), one with the compensation as built and one with
+# tests/cases/no_compensation.patch on top; both on the schematic, as in `make compensation`. ota_loop
+# on the first copy runs before them and gives the loaded gain (its a0_db line). About 20 minutes on a
+# quiet machine. Logs in build/lowgain/; doc/compensation.md, "At a gain of 100", quotes them.
+.PHONY: compensation-low-gain mode-change
+compensation-low-gain:
+	rm -rf build/lowgain && mkdir -p build/lowgain
+	for c in on off; do \
+	  mkdir -p build/lowgain/$$c && git archive HEAD | tar -x -C build/lowgain/$$c && \
+	  (cd build/lowgain/$$c && patch -s -p1 < tests/cases/low_gain.patch && \
+	   { [ $$c = on ] || patch -s -p1 < tests/cases/no_compensation.patch; } && \
+	   $(MAKE) -s netlist >/dev/null) || exit 1; \
+	done
+	cd build/lowgain/on && $(SIGNOFF) sim signoff/truldi.toml ota_loop --corner tt --out build/ota > ../ota_loop.log
+	grep "a0_db" build/lowgain/on/build/ota/spec/ota_loop/tt/run.log
+	for c in on off; do \
+	  ( cd build/lowgain/$$c && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 \
+	    --schematic --out build/run > ../$$c.log ) & \
+	done; wait
+	@for c in on off; do grep -H "^filter_fast tt:" build/lowgain/$$c.log || \
+	  { echo "build/lowgain/$$c.log: no filter_fast figures"; exit 1; }; done
+
+# make mode-change: the whole filter at tt through a change to slow mode and back (design review R8,
+# benches/mode_change.sp in closing/mode_change.toml), with resonator_out extracted, on a copy of the
+# committed tree (build/mode_change_tree). 1640 clocks: about 80 minutes of one core on a quiet
+# machine. Figures in build/mode_change.log, the envelope plot in build/mode_change.png
+# (doc/mode_change.md).
+MODE_RUN := build/mode_change_tree/build/run/spec/mode_change/tt
+mode-change:
+	rm -rf build/mode_change_tree && mkdir -p build/mode_change_tree
+	git archive HEAD | tar -x -C build/mode_change_tree
+	$(MAKE) -s -C build/mode_change_tree netlist layout
+	set -o pipefail; cd build/mode_change_tree && $(SIGNOFF) sim closing/mode_change.toml mode_change \
+	  --corner tt --samples 0 --out build/run | tee ../mode_change.log
+	$(PYTHON) -m truldi.settle $(MODE_RUN)/samples.txt --clocks 1640 --plot build/mode_change.png \
+	  --title "mode_change at tt, resonator_out extracted (make mode-change)"
+
 # ---- Closing the corners: runs outside CI, recorded in doc/ ----
 # Each takes the cores given by JOBS (default: all). Plain `signoff sim` output goes to build/*.log;
 # truldi.runs turns it into the tables of doc/recovery.md and doc/crossings.md.
