@@ -5,7 +5,10 @@
 .include ../spice/resonator_in.sp
 .include ../spice/resonator_out.sp
 .include ../spice/truldi.sp
-.option num_threads=1
+* KLU: fc, bw and gain move by less than halving the tolerances moves them, and a run takes about a quarter
+* less time than with the default sparse solver. Every looser setting tried spoils the fit
+* (doc/convergence.md).
+.option num_threads=1 klu
 .option reltol=1e-4 abstol=1e-12 vntol=1e-7
 
 vdd vdd 0 {vdd}
