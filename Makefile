@@ -170,7 +170,7 @@ recovery:
 	@echo "== recovery: 16 runs of the whole filter, about $$(( 16 * 25 / $(JOBS) + 25 )) minutes on $(JOBS) cores"
 	rm -rf build/recovery_tree && mkdir -p build/recovery_tree
 	git archive HEAD | tar -x -C build/recovery_tree
-	$(MAKE) -s -C build/recovery_tree netlist
+	$(MAKE) -s -C build/recovery_tree netlist layout
 	cd build/recovery_tree && $(SIGNOFF) sim closing/recovery.toml $(RECOVERY) --corner $(CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/recovery | tee ../recovery.log
 	$(PYTHON) -m truldi.runs build/recovery.log --benches $(subst $(eval) ,$(comma),$(RECOVERY)) \
@@ -187,7 +187,7 @@ crossings-blocks: netlist
 	$(PYTHON) -m truldi.runs build/crossings_blocks.log --benches $(subst $(eval) ,$(comma),$(BLOCK_BENCHES)) \
 	  > build/crossings_blocks.md
 
-crossings-filter: netlist
+crossings-filter: netlist layout
 	@echo "== crossings: filter_fast and filter_slow at $(CROSSING), about 15 minutes"
 	$(SIGNOFF) sim closing/crossings.toml filter_fast filter_slow --corner $(CROSSING) --samples 0 \
 	  -j $(JOBS) --out build/crossings_filter | tee build/crossings_filter.log
@@ -206,7 +206,7 @@ bwbudget:
 	for c in built $(BW_CASES); do \
 	  mkdir -p build/bw/$$c && git archive HEAD | tar -x -C build/bw/$$c && \
 	  (cd build/bw/$$c && { [ $$c = built ] || patch -s -p1 < $(CURDIR)/tests/cases/$$c.patch; } && \
-	   $(MAKE) -s netlist >/dev/null) || exit 1; \
+	   $(MAKE) -s netlist layout >/dev/null) || exit 1; \
 	done
 	for c in built $(BW_CASES); do \
 	  ( cd build/bw/$$c && $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0 --out build/run > ../$$c.log ) & \
