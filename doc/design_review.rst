@@ -16,7 +16,7 @@ and its state. *Covered* means that every test or run the finding asks for exist
    "R3", "4 x clock is too little once Cc and the rest load the virtual ground (1.7% settling error at ss_hot)", "serious", "Design target from eq. 19c with the full 1 + k and the usable phase time; ota_loop loaded by the design module's own figures for each integrator", "truldi/design.py ``required_bandwidth`` and ``test_required_bandwidth`` (largest need 34.7 MHz, C1 in its hold phase); benches/ota_loads.inc written by truldi/loads.py (tests/test_loads.py checks it); ota_loop at every corner prints each case's unity-gain frequency beside its need", "covered"
    "R4", "A constant-gm bias cannot hold gm within 10% over the corners", "serious", "gm budget -15% / +20%; OTA sized for 1.35 times the ss_hot target; phase margin checked at ff_cold", "ota_loop at every corner (row ota_stability), doc/blocks.md; power rows at tt", "covered"
    "R5", "The offset budget left out the buffer and depends on Cc's orientation", "serious", "Sense L2 and inject into C2; every offset gain reported", "tests/test_design.py ``test_offset_gains_uncompensated`` (L2 OTA at 1, others 0) and ``test_offset_gains_compensated`` (L2 OTA 1.41, C2 buffer 1.40, L2 buffer 0.41); the offset row under mismatch", "covered"
-   "R6", "60 dB of dynamic range does not fit in 8 mW (about 52 dB from kT/C)", "serious", "The arithmetic stated; the stretch row planned as printed and unmet", "The ``noise`` bench: not built (signoff/pending)", "open"
+   "R6", "60 dB of dynamic range does not fit in 8 mW (about 52 dB from kT/C)", "serious", "The arithmetic stated; the stretch row planned as printed and unmet", "The ``noise`` bench (``truldi/noise.py``, row dynamic_range, stretch), doc/noise.md: 46.5 to 49.0 dB over the four corners, an estimate from .noise plus sampled kT/C (kT/C alone 305 uV at tt, about 53 dB; the amplifiers' folded white noise is the larger part); printed and unmet, with its analysis in the datasheet", "covered"
    "R7", "``bias_startup`` judged against each current's final value passes a dead start-up; range 1 never shown", "serious", "Each current judged against its design value; the run length printed when a current ends low; both ranges, both ramps", "benches/bias_startup.sp; planted fault 2 (tests/faults/bias_startup_gate_to_source.patch) fails ``spec:bias_startup``", "covered"
    "R8", "Range pin and clock rate are two unrelated inputs", "serious", "The datasheet states the pairing and the order of a change", "The mode-change run and the datasheet: not built (signoff/pending)", "open"
    "R9", "Fault 1 with one coupling capacitor doubled is not caught (28.25 dB)", "serious", "Both coupling capacitors doubled; the design module asserts at most 26 dB", "tests/test_design.py ``test_both_couplings_doubled_are_caught``; the fault's entry comes with the model bench (signoff/pending)", "partly"
