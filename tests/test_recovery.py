@@ -75,3 +75,10 @@ def test_main_reads_a_run_and_rejects_bad_files(tmp_path, capsys):
     bad = tmp_path / "bad.txt"
     bad.write_text(good.read_text().replace("e-", "x-", 5))
     assert r.main([str(bad), "--fclk", "4.65e6"]) == 1
+
+
+def test_plot_writes_a_png(tmp_path):
+    y = ringing(90.0)
+    out = tmp_path / "recovery.png"
+    r.plot(y, r.analyse(y, tau_own=90.0), 0, str(out), "known decay")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -1,6 +1,6 @@
 """Recovery of the filter from the rails and from overload (post script of the recovery benches).
 
-    python3 -m truldi.recovery [FILE] --fclk HZ [--clocks 800] [--quiet-from N]
+    python3 -m truldi.recovery [FILE] --fclk HZ [--clocks 800] [--quiet-from N] [--plot PNG]
 
 FILE (default $SIGNOFF_DIR/samples.txt) is the wrdata file of the recovery benches, in the format of
 the filter benches (truldi.fit.read_samples); the output is sampled at the end of phase 1
@@ -20,7 +20,8 @@ the last END_SAMPLES samples and d[n] = |y[n] - y_end|:
 The run recovers when tau_ratio lies within TAU_RATIO and end_dev_mv is at most END_DEV_MV
 (`recovered = 1`, else 0); the deck adds the OTA outputs' range over the last 100 clocks. No figure
 is printed, and the exit status is 1, for a missing or garbled file, a run not of --clocks clocks, an
-envelope that never falls into the fitting range, or a growing one.
+envelope that never falls into the fitting range, or a growing one. --plot draws the output and its
+envelope against the fitted decay (for the datasheet).
 """
 from __future__ import annotations
 
@@ -85,12 +86,42 @@ def analyse(y: np.ndarray, quiet_from: int = 0, tau_own: float | None = None) ->
             "end_dev_mv": end_dev, "final_mv": 1e3 * y_end, "recovered": int(ok)}
 
 
+def plot(y: np.ndarray, f: dict, quiet_from: int, out: str, title: str = "") -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    n = np.arange(y.size)
+    y_end = f["final_mv"] * 1e-3
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    ax.plot(n, 1e3 * y, lw=0.6)
+    ax.set_ylabel("output - agnd (mV)")
+    ax.grid(True, lw=0.3)
+    dev = np.abs(y - y_end)
+    bx.semilogy(n[quiet_from:], 1e3 * np.maximum(dev[quiet_from:], 1e-6), lw=0.4, color="0.6",
+                label="|output - final level|")
+    i0 = quiet_from + int(np.argmax(dev[quiet_from:] <= FIT_HI))
+    fitted = dev[i0:i0 + WINDOW].max() * np.exp(-(n[i0:] - i0) / f["tau_clk"])
+    bx.semilogy(n[i0:], 1e3 * fitted, "--", color="C3",
+                label=f"fitted decay, {f['tau_clk']:.0f} clocks ({f['tau_ratio']:.2f} x the filter's own)")
+    bx.set_ylim(1e-3, 2e3)
+    bx.set_xlabel("clock")
+    bx.set_ylabel("mV")
+    bx.grid(True, lw=0.3, which="both")
+    bx.legend(fontsize=8, loc="upper right")
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m truldi.recovery", description=__doc__.split("\n")[0])
     p.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/samples.txt)")
     p.add_argument("--fclk", type=float, required=True, help="clock frequency, Hz")
     p.add_argument("--clocks", type=int, default=800, help="the bench's run length in clocks")
     p.add_argument("--quiet-from", type=int, default=0, help="first clock with a quiet input")
+    p.add_argument("--plot", help="PNG of the output and its envelope")
+    p.add_argument("--title", default="", help="the plot's title")
     a = p.parse_args(argv)
     path = a.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "samples.txt")
     try:
@@ -101,6 +132,8 @@ def main(argv=None) -> int:
         return 1
     for k, v in f.items():
         print(f"{k} = {v:.6g}")
+    if a.plot:
+        plot(y, f, a.quiet_from, a.plot, a.title)
     return 0
 
 
