@@ -1,0 +1,196 @@
+"""The command benches `model` and `agreement` (signoff/truldi.toml), one corner a run.
+
+    python3 -m truldi.modelbench model
+    python3 -m truldi.modelbench agreement
+
+Both run in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fast mode (4.65 MHz, range 0).
+
+model: capacitors from the netlists (truldi.capread: resonator_out as extracted where
+$SIGNOFF_NETLIST holds it, resonator_in from spice/resonator_in.sp), block figures at the corner
+(truldi.blocks), then the model (truldi.model): its impulse response gives rejection_db (the
+lesser side at the centre +-100 kHz), fc_err_pct, bw_err_pct and gain_db; a sine of 200 mV peak
+at the output at the centre, every OTA on its DC curve, gives thd_dbc.
+
+agreement: the same model, and the transistor filter of benches/filter_fast.sp (its body
+benches/filter.inc, every .include inlined except the levels that $SIGNOFF_NETLIST holds) fitted
+by truldi.fit; fc_diff_pct = 100 (model centre - transistor centre) / transistor centre.
+
+Any failed simulation, fit or model run prints the reason and exits 1, with no figure.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from truldi import blocks, capread, design, model
+
+ROOT = Path(__file__).resolve().parents[1]
+FCLK = design.F_CLK_FAST
+FILTER_DECK = ROOT / "benches" / "filter_fast.sp"
+FIT = [sys.executable, "-m", "truldi.fit", "--fclk", repr(FCLK), "--in-phase", "p1",
+       "--out-phase", "p1"]
+FILTER_MINUTES = 80
+
+
+class BenchError(Exception):
+    """The bench gives no figures."""
+
+
+def environment():
+    """(folder, header, netlist, corner) from signoff's variables."""
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [v for v in need if not os.environ.get(v)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    folder, header, netlist = (Path(os.environ[v]) for v in need)
+    for p in (header, netlist):
+        if not p.is_file():
+            raise BenchError(f"no file {p}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "corner")
+
+
+def model_at_corner(folder, header, netlist, corner, log=print):
+    """Capacitors, block figures and the model's linear figures. Returns (Parameters, figures,
+    impulse response)."""
+    found = capread.read_filter(netlist, ROOT)
+    resonators = {n: r for n, (r, _) in found.items()}
+    for n, (r, src) in found.items():
+        log(f"model: {n} from {src}")
+    caps, vg = capread.filter_caps(resonators, design.UNIT_FF)
+    b = blocks.characterise(folder, header, netlist, caps, vg, corner)
+    p = model.from_blocks(resonators, b, FCLK)
+    log(f"model: unit {b.unit_ff:.3f} fF, buffer gain {b.buffer['gain']:.5f}, "
+        f"offset {b.buffer['offset_mv']:.3f} mV, cin {b.buffer['cin_ff']:.1f} fF")
+    for k in (1, 2, 3, 4):
+        log(f"model: {design.NAMES[k]} A {p.gain[k]:.0f}, B {p.bandwidth[(k, 1)] / 1e6:.1f} / "
+            f"{p.bandwidth[(k, 2)] / 1e6:.1f} MHz (phase 1 / 2), Ck {p.caps.ck[k]:.1f} fF, "
+            f"cpar {p.cpar[k]:.1f} fF")
+    h = model.impulse_response(p, folder)
+    return p, model.figures(h, FCLK), h
+
+
+def model_bench():
+    folder, header, netlist, corner = environment()
+    p, f, h = model_at_corner(folder, header, netlist, corner)
+    gain = abs(model.response(h, [FCLK / 10], FCLK)[0])
+    thd_dbc, peak = model.centre_thd(p, folder, gain)
+    print(f"model: sel_lo_db {f['sel_lo_db']:.4f} sel_hi_db {f['sel_hi_db']:.4f}, "
+          f"sine {peak * 1000:.1f} mV peak at the output")
+    print(f"rejection_db = {f['selectivity_db']:.6g}")
+    print(f"thd_dbc = {thd_dbc:.6g}")
+    print(f"fc_err_pct = {f['fc_err_pct']:.6g}")
+    print(f"bw_err_pct = {f['bw_err_pct']:.6g}")
+    print(f"gain_db = {f['gain_db']:.6g}")
+
+
+# ---------------------------------------------------------------- the transistor filter
+def defined_subckts(path) -> set:
+    text = Path(path).read_text(errors="replace").lower()
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.M))
+
+
+def inline(path, provided: set, seen=()) -> list:
+    """The lines of a deck with every .include expanded in place, except files that define a
+    subcircuit among `provided` (the netlist's), which are left out."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    out = []
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\s*\.include\s+(\S+)", line, flags=re.I)
+        if not m:
+            out.append(line)
+            continue
+        target = (path.parent / m.group(1).strip("'\"")).resolve()
+        if target.is_file() and defined_subckts(target) & provided:
+            out.append(f"* {m.group(1)}: taken from the netlist")
+            continue
+        out.extend(inline(target, provided, seen + (path,)))
+    return out
+
+
+def filter_deck(folder, header, netlist, deck=FILTER_DECK) -> Path:
+    """run.sp: the deck's title, the header and netlist, then the deck's body inlined."""
+    lines = inline(deck, defined_subckts(netlist))
+    if not lines or lines[0].startswith("."):
+        raise BenchError(f"{deck} has no title line")
+    text = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    text += lines[1:]
+    path = Path(folder) / "filter_fast.sp"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def transistor_centre(folder, header, netlist):
+    """Centre frequency (Hz) of the transistor filter at this corner, from truldi.fit."""
+    deck = filter_deck(folder, header, netlist)
+    log = Path(folder) / "filter_fast.log"
+    try:
+        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                           text=True, timeout=FILTER_MINUTES * 60)
+    except FileNotFoundError:
+        raise BenchError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the filter ran over {FILTER_MINUTES} minutes") from None
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BenchError(f"the filter run failed, ngspice exit {p.returncode} (see {log})")
+    fit = subprocess.run([*FIT, str(Path(folder) / "samples.txt")], capture_output=True,
+                         text=True, timeout=600, cwd=ROOT)
+    (Path(folder) / "fit.log").write_text(fit.stdout + fit.stderr)
+    if fit.returncode != 0:
+        raise BenchError(f"the fit failed: {fit.stdout.strip()} {fit.stderr.strip()}")
+    return fit_figure(fit.stdout, "fc_hz")
+
+
+def fit_figure(text, name):
+    found = re.findall(rf"^{name} = (\S+)$", text, flags=re.M)
+    if len(found) != 1:
+        raise BenchError(f"the fit printed {len(found)} values of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the fit's {name} is not a number: {found[0]}") from None
+    if not value > 0:
+        raise BenchError(f"the fit's {name} is {value}")
+    return value
+
+
+def centre_difference_pct(model_hz, transistor_hz):
+    if not (model_hz > 0 and transistor_hz > 0):
+        raise BenchError("a centre frequency is not positive")
+    return 100.0 * (model_hz - transistor_hz) / transistor_hz
+
+
+def agreement_bench():
+    folder, header, netlist, corner = environment()
+    _, f, _ = model_at_corner(folder, header, netlist, corner)
+    fc_transistor = transistor_centre(folder, header, netlist)
+    print(f"agreement: model centre {f['fc_hz']:.2f} Hz, transistors {fc_transistor:.2f} Hz")
+    print(f"fc_diff_pct = {centre_difference_pct(f['fc_hz'], fc_transistor):.6g}")
+
+
+BENCHES = {"model": model_bench, "agreement": agreement_bench}
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m truldi.modelbench {'|'.join(BENCHES)}")
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (BenchError, blocks.BlockError, capread.NetlistError, model.ModelError, OSError) as exc:
+        print(f"{argv[0]} bench error: {exc}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
