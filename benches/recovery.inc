@@ -25,7 +25,7 @@ vperiod period 0 {tclk}
 rperiod period 0 1meg
 
 .save v(period) v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(xdut.i1) v(xdut.xrin.c1o) v(xdut.xrout.l2o)
-.tran 2n {nclk*tclk}
+.tran 5n {nclk*tclk}
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@
 .include ../build/xschem/clkgen.spice
 .include ../build/xschem/bias.spice
 .include ../build/xschem/tgate.spice
-.option num_threads=1
+.option num_threads=1 klu
 .option reltol=1e-4 abstol=1e-12 vntol=1e-7
 
 vdd vdd 0 {vdd}
@@ -45,7 +45,8 @@ xs13_d b13 agnd p1 p1b vdd 0 tgate
 .ic v(xdut.boc)={vdd/2} v(xdut.bol)={vdd/2}
 
 .save v(i1) v(v2) v(agnd) v(p1) v(p2)
-.tran 2n {400*tclk}
+* largest step 5 ns and KLU, as the filter benches (doc/convergence.md)
+.tran 5n {400*tclk}
 
 .control
 set num_threads=1

@@ -1,9 +1,52 @@
 # Convergence test of the filter benches
 
-The filter benches run with reltol = 1e-4, abstol = 1e-12, vntol = 1e-7 and `.tran 2n` (a largest
-step of 2 ns), set in `benches/filter_dut.inc` (in `benches/filter.inc` before the bench body was
-split). These settings were chosen by this test (design review R1): halving reltol and the step must
-move fc, bw and gain by under a tenth of their limits (0.1%, 0.8%, 0.1 dB).
+The filter benches run with reltol = 1e-4, abstol = 1e-12, vntol = 1e-7, the KLU solver and
+`.tran 5n` (a largest step of 5 ns), set in `benches/filter_dut.inc` and `benches/filter.inc`; the
+recovery benches and the resonator bench of `signoff/resonator_out.toml` use the same. The
+tolerances were chosen by the test below (design review R1): halving reltol and the step must move
+fc, bw and gain by under a tenth of their limits (0.1%, 0.8%, 0.1 dB).
+
+## Solver and step with resonator_out extracted
+
+Once resonator_out was simulated as extracted, a filter run took 15 to 31 minutes of one core with
+the machine full, so the solver and the step were tried again for run time. Each run is the deck
+that `signoff sim signoff/truldi.toml filter_fast --corner tt` wrote on commit b4bfd22 (fast mode,
+nominal, resonator_out extracted), rerun with plain ngspice 45 and signoff's start-up file, with only
+the options named changed; `bypass=1` is ngspice's device bypass. Figures come from
+`python3 -m truldi.fit --fclk 4.65e6 --in-phase p1 --out-phase p1` at that commit. The sparse
+solver's run is run B of the README (commit 8b134d5, the same netlist). Wall times are with four to
+ten runs sharing the 8 cores (2026-12-22, 06:10 to 07:20 UTC), so they compare only roughly; the
+time points (rows of samples.txt) compare exactly.
+
+| run | solver | reltol | step | other | time points | wall time | fc_err_pct | bw_err_pct | gain_db | offset_mv | fit residual |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| B (before) | sparse | 1e-4 | 2 ns | | 128 854 | 1424 s (eight at once) | -0.0339 | -0.544 | 0.178 | 0.2262 | 0.032% |
+| K | KLU | 1e-4 | 2 ns | | 128 862 | 1054 s | -0.0339 | -0.529 | 0.191 | 0.2261 | 0.034% |
+| **K5 (chosen)** | KLU | 1e-4 | 5 ns | | 107 221 | 1361 s (ten at once) | -0.0377 | -0.468 | 0.190 | 0.2259 | 0.035% |
+| K10 | KLU | 1e-4 | 10 ns | trtol 20 | 68 122 | 586 s | -0.0166 | -0.882 | 0.186 | 0.2265 | 0.31% |
+| R3 | KLU | 1e-3 | 2 ns | | 64 730 | 421 s | no figures | | | | 1.25% |
+| R3K10 | KLU | 1e-3 | 10 ns | trtol 20 | 25 477 | 182 s | no figures | | | | 1.17% |
+| BY | KLU | 1e-4 | 2 ns | bypass | 128 771 | 784 s | no figures | | | | 1.09% |
+| BY5 | KLU | 1e-4 | 5 ns | bypass | 107 240 | 706 s | 0.0261 | -0.542 | 0.238 | 0.2330 | 0.34% |
+| BYT | KLU | 1e-4 | 2 ns | bypass, trtol 15 | 107 019 | 671 s | 0.1165 | 0.162 | 0.250 | 0.2333 | 0.66% |
+| BYG | KLU | 1e-4 | 2 ns | bypass, gear | 166 721 | 977 s | 0.0970 | -0.189 | 0.200 | 0.2378 | 0.62% |
+
+KLU moves fc by 0.0000%, bw by 0.015% and gain by 0.013 dB from the sparse solver, and K5 moves them
+by a further 0.004%, 0.06% and 0.001 dB, all far under a tenth of the limits, with the fit's residual
+unchanged. On 30-clock runs started together, KLU took 97 s against the sparse solver's 131 s. Every
+looser setting raised the residual of the fit ten to forty times: with reltol 1e-3 or device bypass
+the fit refuses the run (residual over 1%), and the rest move fc by up to 0.15% and gain by up to
+0.06 dB. The charge that the integrators carry from clock to clock is only as good as each step's
+Newton solution, so reltol stays at 1e-4. A larger step than 5 ns was tried only with trtol raised
+(K10), so its effect alone is not known.
+
+Two probes on 30-clock runs showed where the time goes: dropping the 532 parasitic capacitors of the
+extraction saved 8%, and merging the 783 capacitor units back into one instance a capacitor saved
+nothing. The time goes into the transistors, at about 320 time points a clock, two thirds of them in
+the 10 ns after each clock edge.
+
+The resonator bench and the recovery benches took KLU and the 5 ns step from this test; they were
+not tested on their own.
 
 ## Commit 2a7d5cd (one buffer on each virtual ground)
 
