@@ -14,9 +14,9 @@ module integrator;
   // the node's charge reads
   //   c_node * vg - c_feedback * out = q
   // and the OTA holds vg = -vd(out). The output covers all but eps of its way from the last
-  // phase's value to that solution, with eps = exp(-2 pi B t / (1 + k)) (reference, eq. 19c),
-  // 1 + k = c_loop / c_feedback and c_loop all that is switched onto the node; vg then follows
-  // from the charge, which holds at every instant.
+  // phase's value to that solution, with eps = exp(-2 pi B t / (1 + k)) (eq. 19c of "Monolithic
+  // IF filter in SC technique", section 3.1), 1 + k = c_loop / c_feedback and c_loop all that is
+  // switched onto the node; vg then follows from the charge, which holds at every instant.
   task automatic settle(input int phase, input real c_node, input real c_feedback,
                         input real c_loop, input real q);
     real target;

@@ -8,16 +8,15 @@ module ota;
   int  points = 0;
   real curve_out [0:MAX_POINTS-1];   // output less agnd, rising
   real curve_vd  [0:MAX_POINTS-1];   // v(inp) - v(inn) that holds that output
+  int  last = 0;                     // segment found by the last search
 
   initial begin
     bandwidth[1] = 1.0e15;
     bandwidth[2] = 1.0e15;
   end
 
-  // curve segment that holds out (the end segments reach beyond the curve); the search starts
-  // from the last segment found, since the output moves little from one call to the next
-  int last = 0;
-
+  // Curve segment that holds out; the end segments reach beyond the curve. The search starts
+  // from the last segment found, since the output moves little from one call to the next.
   function automatic int segment(input real out);
     while (last > 0 && curve_out[last] > out) last = last - 1;
     while (last < points - 2 && curve_out[last+1] <= out) last = last + 1;
