@@ -31,7 +31,8 @@ vin ins 0 sin({vdd/2} {ain} {fclk/10} 0 0 0)
 .csparam t_down_v={t_down} t_set_v={t_set} t_clear_v={t_clear} t_up_v={t_up} t_end_v={t_end}
 
 .save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(range)
-.tran 2n {t_end}
+* largest step 5 ns, as in the filter benches
+.tran 5n {t_end}
 
 .control
 set num_threads=1
@@ -40,14 +41,16 @@ let bad = 0
 let vag = vddv/2
 let vhi = vddv
 
-* Each action waits for a stop 20 ns after its time. A rate change is due at a clock edge: the old
-* clock is then low for the rest of its half period, and the new pulse starts half a period after
-* the edge, so that the clock stays low across the change.
+* Each action waits for a stop 20 ns after its time. ngspice may end a pause on a time point that
+* did not converge, so a stop anywhere from the action's time to a quarter period after it is taken.
+* A rate change is due at a clock edge: the old clock is then low for the rest of its half period,
+* and the new pulse starts half a period after the edge, so that the clock stays low across it.
 let ta = t_down_v + 20n
 stop when time > $&ta
 run
 let tnow = time[length(time)-1]
-if tnow < ta or tnow > ta + tfast_v/4
+echo "mode_change: stop for t_down at $&tnow s"
+if tnow < t_down_v or tnow > t_down_v + tfast_v/4
   let bad = 1
 end
 let td = t_down_v + tslow_v/2
@@ -61,7 +64,8 @@ let ta = t_set_v + 20n
 stop when time > $&ta
 resume
 let tnow = time[length(time)-1]
-if tnow < ta or tnow > ta + tslow_v/4
+echo "mode_change: stop for t_set at $&tnow s"
+if tnow < t_set_v or tnow > t_set_v + tslow_v/4
   let bad = 1
 end
 alter vrng dc = $&vhi
@@ -71,7 +75,8 @@ let ta = t_clear_v + 20n
 stop when time > $&ta
 resume
 let tnow = time[length(time)-1]
-if tnow < ta or tnow > ta + tslow_v/4
+echo "mode_change: stop for t_clear at $&tnow s"
+if tnow < t_clear_v or tnow > t_clear_v + tslow_v/4
   let bad = 1
 end
 alter vrng dc = 0
@@ -81,7 +86,8 @@ let ta = t_up_v + 20n
 stop when time > $&ta
 resume
 let tnow = time[length(time)-1]
-if tnow < ta or tnow > ta + tslow_v/4
+echo "mode_change: stop for t_up at $&tnow s"
+if tnow < t_up_v or tnow > t_up_v + tslow_v/4
   let bad = 1
 end
 let td = t_up_v + tfast_v/2
@@ -92,11 +98,6 @@ alter @vin[sin] = [ $&vag $&ain_v $&ff $&t_up_v 0 0 ]
 delete all
 resume
 
-let tnow = time[length(time)-1]
-if bad = 1 or tnow < t_end_v - 1n
-  echo "mode_change bench: a stop came at the wrong time or the run ended early"
-  quit 1
-end
 let vin = v(in)
 let vout = v(out)
 let vagnd = v(agnd)
@@ -106,6 +107,12 @@ let vrange = v(range)
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt vin vout vagnd vp1 vp2 vrange
+* the samples are written first, so that a failed run can be read
+let tnow = time[length(time)-1]
+if bad = 1 or tnow < t_end_v - 1n
+  echo "mode_change bench: a stop came at the wrong time or the run ended early"
+  quit 1
+end
 quit 0
 .endc
 .end
