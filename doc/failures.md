@@ -325,3 +325,22 @@ crossed about 180 um of the block channel to the L2 integrator's OTA and buffer.
 Fix: the L2 integrator's top-plate buses (vgl, t43, bol) and their switches sit on the right, behind a
 vss line that keeps them from the bottom-plate buses, and the blocks are mirrored to face the nearer
 buses: vgc and vgl now run 53 and 64 um along the channel.
+
+## Real-number model (`model/`, `truldi/model.py`, `truldi/modelbench.py`)
+
+**Fault 1 cannot be drawn.** With c31 doubled to 6 units, `make layout` stops with "capacitor counts
+do not fit a point-symmetric array". The placement gives the centre unit to the first odd count and
+pairs the others, and the doubled counts leave two odd ones (c34 with 59, c33 with 3), so one is left
+without a partner. Fix, not yet in `layout/resonator_out.tcl`: use the centre only when the number of
+odd counts is odd, and otherwise pair them all. On a copy this drew the product's own counts as
+before (the same extracted capacitors) and drew the fault, whose model bench then read 23.43 dB at
+tt. Until the fix is in, the fault's build fails.
+
+**Impulse response that never died away.** The first model bench stopped at "the impulse response
+has not died away" (3e-3 of its peak after 4096 clocks). The buffers' offset is a constant input, so
+the response carried a DC output. Fix: the response run has no offsets, and the sine run keeps them.
+
+**Curve solver that wandered.** On the OTA's DC curve, Newton's method landed exactly on the root
+(residual 0), and the bracket test then sent it to the middle of its bracket. A sine run took 22 s,
+with about ten steps a solve. Fix: the step is tested before the bracket. Now a run takes 2.5 s and
+the output moves by under 1e-12 V.
