@@ -477,7 +477,8 @@ proc buffer_cell {} {
 
 # ---- unit placement ----
 # Point-symmetric pairs of positions, nearest the centre first (physical distance). Odd counts:
-# the first odd central capacitor takes the centre unit, the other odd ones split pairs.
+# when their number is odd, the first odd central capacitor takes the centre unit (else it stays a
+# dummy); the other odd ones split pairs.
 # The central capacitors then take pairs in turn, each time the one furthest behind its share,
 # so that each spreads evenly from the centre out; Cc takes the next ring; the rest are dummies.
 set pitch_x 4.6
@@ -510,7 +511,7 @@ proc placement {row_pitch} {
         if {[dict get $units $cap] % 2 && $cap ni $odd} {lappend odd $cap}
     }
     set k 0
-    if {$centre ne "" && [llength $odd]} {
+    if {$centre ne "" && [llength $odd] % 2} {
         dict set map $centre [lindex $odd 0]
         dict incr need [lindex $odd 0] -1
         set odd [lrange $odd 1 end]
