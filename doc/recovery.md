@@ -29,8 +29,10 @@ mode.
 build/recovery_tree), schematic (resonator_out as its transistor netlist with its estimated wire
 loads, as it was at that commit), 2026-12-22. The figures below were read from each run's post.log and
 run.log. The runs shared the machine with the CI run of the same night at a lower priority, and
-those marked "not finished" had not ended when this record was written; they are listed in
-`signoff/pending` (recovery).
+the burst runs did not end then. The eight burst rows come from a second run,
+`make recovery RECOVERY="recovery_burst_fast recovery_burst_slow" JOBS=3` on commit 49e8ece
+(resonator_out extracted, 2026-12-22, 06:55 to 09:40 UTC); that tree still had the 2 ns step and the
+sparse solver, which doc/convergence.md shows to give the same figures as the present settings.
 
 | bench | corner | tau_clk | tau_ratio | peak_mv | end_dev_mv | final_mv | OTA outputs, last 100 clocks (V) | recovered |
 |---|---|---|---|---|---|---|---|---|
@@ -42,14 +44,14 @@ those marked "not finished" had not ended when this record was written; they are
 | recovery_rail_slow | ss_cold | 95.6 | 1.05 | 765 | 0.14 | -0.05 | 0.839 to 0.861 | yes |
 | recovery_rail_slow | ss_hot | 100.1 | 1.10 | 750 | 0.16 | 0.54 | 0.849 to 0.863 | yes |
 | recovery_rail_slow | ff_cold | 99.3 | 1.09 | 867 | 0.18 | 1.45 | 0.947 to 0.966 | yes |
-| recovery_burst_fast | tt | not finished | | | | | | |
-| recovery_burst_fast | ss_cold | not finished | | | | | | |
-| recovery_burst_fast | ss_hot | not finished | | | | | | |
-| recovery_burst_fast | ff_cold | not finished | | | | | | |
-| recovery_burst_slow | tt | not finished | | | | | | |
-| recovery_burst_slow | ss_cold | not finished | | | | | | |
-| recovery_burst_slow | ss_hot | not finished | | | | | | |
-| recovery_burst_slow | ff_cold | not finished | | | | | | |
+| recovery_burst_fast | tt | 87.5 | 0.96 | 142 | 1.06 | 0.22 | 0.896 to 0.912 | yes |
+| recovery_burst_fast | ss_cold | 92.0 | 1.01 | 144 | 1.17 | -0.38 | 0.837 to 0.859 | yes |
+| recovery_burst_fast | ss_hot | 88.2 | 0.97 | 143 | 1.09 | -0.10 | 0.845 to 0.860 | yes |
+| recovery_burst_fast | ff_cold | 87.9 | 0.97 | 142 | 1.09 | 0.54 | 0.944 to 0.964 | yes |
+| recovery_burst_slow | tt | 87.3 | 0.96 | 141 | 1.06 | 0.75 | 0.897 to 0.914 | yes |
+| recovery_burst_slow | ss_cold | 88.6 | 0.97 | 141 | 1.05 | -0.04 | 0.838 to 0.860 | yes |
+| recovery_burst_slow | ss_hot | 87.1 | 0.96 | 141 | 1.06 | 0.49 | 0.848 to 0.863 | yes |
+| recovery_burst_slow | ff_cold | 87.7 | 0.96 | 142 | 1.06 | 1.05 | 0.946 to 0.966 | yes |
 
 
 ## What the runs show
@@ -74,5 +76,12 @@ have its schematic), the rail starts end within 0.43 mV:
 | slow | ss_hot | 0.54 | 0.52 | 0.02 |
 | slow | ff_cold | 1.45 | 1.02 | 0.43 |
 
-The burst runs had not finished when this was written (see the table). They stay open in
-`signoff/pending` until `make recovery` has recorded them.
+After a burst of 0.8 V peak the output peaks at 141 to 144 mV and decays with 0.96 to 1.01 times the
+filter's own time constant, at every corner in both modes, and ends within 1.2 mV of its final level
+after 600 clocks. The burst leaves no OTA at a rail.
+
+![recovery from the rails](recovery_rail_fast_tt.png)
+
+The plot is a rail start in fast mode at tt from a later run, `signoff sim closing/recovery.toml
+recovery_rail_fast --corner tt --samples 0` on commit 8e7fe73 (resonator_out extracted, KLU and the
+5 ns step): tau 102.6 clocks (1.13 times the filter's own), ending within 0.15 mV, final level 0.23 mV.
