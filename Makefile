@@ -148,6 +148,32 @@ mode-change:
 	$(PYTHON) -m truldi.settle $(MODE_RUN)/samples.txt --clocks 1640 --plot build/mode_change.png \
 	  --title "mode_change at tt, resonator_out extracted (make mode-change)"
 
+# make curves: the datasheet's model curves. The `response` bench (closing/response.toml) runs the
+# model in both modes at the four corners on the built tree; its response is drawn with the
+# transistor fits of a whole signoff run (FITS, its spec folder) marked, and the THD sine at tt.
+# A few minutes on 4 cores. Plots in build/curves/.
+FITS ?= build/signoff/truldi/spec
+.PHONY: curves
+curves: netlist layout
+	rm -rf build/curves && mkdir -p build/curves
+	set -o pipefail; $(SIGNOFF) sim closing/response.toml response --corner tt,ss_cold,ss_hot,ff_cold \
+	  -j 4 --out build/curves/run | tee build/curves/response.log
+	$(PYTHON) -m truldi.curves response build/curves/run/spec $(FITS) --out build/curves/response_corners.png \
+	  --title "model response, resonator_out extracted (make curves); marks: transistor fits ($(FITS))"
+	$(PYTHON) -m truldi.curves thd build/curves/run/spec/response/tt/fast/model_sine.out \
+	  --out build/curves/thd_tt.png
+
+# make compensation-plot: the fitted responses of `make compensation` and `make
+# compensation-low-gain` on one plot (build/compensation_low_gain.png); both must have run.
+.PHONY: compensation-plot
+compensation-plot:
+	$(PYTHON) -m truldi.curves fits --fclk 4.65e6 --out build/compensation_low_gain.png \
+	  --curve "A about 1800, compensated=build/compensation_on/spec/filter_fast/tt/samples.txt" \
+	  --curve "A about 1800, switches open=build/nocomp/build/run/spec/filter_fast/tt/samples.txt" \
+	  --curve "A about 100, compensated=build/lowgain/on/build/run/spec/filter_fast/tt/samples.txt" \
+	  --curve "A about 100, switches open=build/lowgain/off/build/run/spec/filter_fast/tt/samples.txt" \
+	  --title "filter_fast at tt, schematic (make compensation, make compensation-low-gain)"
+
 # ---- Closing the corners: runs outside CI, recorded in doc/ ----
 # Each takes the cores given by JOBS (default: all). Plain `signoff sim` output goes to build/*.log;
 # truldi.runs turns it into the tables of doc/recovery.md and doc/crossings.md.

@@ -47,6 +47,18 @@ def test_ideal_figures_are_the_design_figures(tmp_path):
     assert f["selectivity_db"] == pytest.approx(32.77, abs=0.01)
 
 
+
+def test_slow_figures_scale_with_the_clock(tmp_path):
+    # One impulse response read at half the clock: every frequency halves, so the rejection is
+    # taken at the centre +-50 kHz and equals the fast mode's at +-100 kHz.
+    h = model.impulse_response(model.ideal(gain=1e9), tmp_path)
+    fast = model.figures(h, design.F_CLK_FAST)
+    slow = model.figures(h, design.F_CLK_SLOW)
+    assert slow["fc_hz"] == pytest.approx(fast["fc_hz"] / 2, rel=1e-7)
+    assert slow["bw_hz"] == pytest.approx(fast["bw_hz"] / 2, rel=1e-6)
+    for key in ("fc_err_pct", "bw_err_pct", "gain_db", "sel_lo_db", "sel_hi_db"):
+        assert slow[key] == pytest.approx(fast[key], abs=1e-4)
+
 @pytest.mark.parametrize("a", [100, 300])
 def test_finite_gain_compensated_as_charge_model(tmp_path, a):
     """Every OTA at A, virtual-ground parasitic CPAR plus the buffer's gate: the model's response

@@ -131,3 +131,16 @@ def test_deck_holds_every_case(tmp_path):
         assert f"ck_{n}=" in deck and f"cvg_{n}=" in deck and f"cl_{n}=" in deck
     assert lines[-2] == f".include {blocks.BODY}"
     assert lines[-1] == ".end"
+
+
+def test_deck_sets_the_range_pin_of_its_mode(tmp_path):
+    caps = design.Caps({k: 1000.0 for k in (1, 2, 3, 4)},
+                       {b: 100.0 for b in design.UNITS.branch}, {"in": 900.0, "out": 800.0})
+    loads_ = blocks.case_loads(caps, {})
+    fast = blocks.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", loads_)
+    fast_lines = fast.read_text().splitlines()
+    slow = blocks.write_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", loads_,
+                             slow=True).read_text().splitlines()
+    assert ".param vrange=0" in fast_lines and ".param vrange={vdd}" not in fast_lines
+    assert ".param vrange={vdd}" in slow and ".param vrange=0" not in slow
+    assert "Vrg rgsrc 0 {vrange}" in blocks.BODY.read_text()

@@ -70,10 +70,13 @@ def case_loads(caps_ff, vg_ff, cin_buf_ff=design.CIN_BUF):
     return found
 
 
-def write_deck(folder, header, netlist, case_load, unit_ff=design.UNIT_FF, corner="corner"):
-    """run.sp in `folder`: title, header and netlist, the loads, the body."""
-    lines = [f"* model_blocks at {corner}: the model's block figures, fast bias",
-             f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+def write_deck(folder, header, netlist, case_load, unit_ff=design.UNIT_FF, corner="corner",
+               slow=False):
+    """run.sp in `folder`: title, header and netlist, the range pin, the loads, the body."""
+    mode = "slow mode, range high" if slow else "fast mode, range low"
+    lines = [f"* model_blocks at {corner}: the model's block figures, {mode}",
+             f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+             ".param vrange={vdd}" if slow else ".param vrange=0"]
     for n, ld in sorted(case_load.items()):
         lines.append(f".param ck_{n}={ld.feedback_ff:.3f}f cvg_{n}={ld.vg_ff:.3f}f "
                      f"cl_{n}={ld.out_ff:.3f}f")
@@ -180,10 +183,12 @@ def curve_gain(curve, at=0.0, span=0.01):
     return 2 * span / (hi - lo)
 
 
-def characterise(folder, header, netlist, caps_ff, vg_ff, corner="corner"):
-    """Write, run and read the block deck. Returns Blocks with its curve."""
+def characterise(folder, header, netlist, caps_ff, vg_ff, corner="corner", slow=False):
+    """Write, run and read the block deck, with the bias in the fast mode or, slow=True, the slow
+    one. Returns Blocks with its curve."""
     folder = Path(folder)
-    deck = write_deck(folder, header, netlist, case_loads(caps_ff, vg_ff), corner=corner)
+    deck = write_deck(folder, header, netlist, case_loads(caps_ff, vg_ff), corner=corner,
+                      slow=slow)
     b = parse(run(folder, deck))
     b.curve = read_curve(folder / CURVE_FILE)
     check_curve(b)

@@ -184,10 +184,11 @@ def figures(h, fclk=design.F_CLK_FAST):
         raise ModelError(f"the impulse response has not died away: {tail / peak:.2e} of its peak "
                          "at the end")
     f0 = fclk / 10
-    span = 160e3 * fclk / design.F_CLK_FAST
-    grid = np.linspace(f0 - span, f0 + span, 1601)
+    scale = fclk / design.F_CLK_FAST
+    grid = np.linspace(f0 - 160e3 * scale, f0 + 160e3 * scale, 1601)
     try:
-        return figures_of(lambda f: np.abs(response(h, f, fclk)), fclk, grid)
+        return figures_of(lambda f: np.abs(response(h, f, fclk)), fclk, grid,
+                          offset_hz=100e3 * scale)
     except ValueError as exc:
         raise ModelError(f"no figures: {exc}") from None
 

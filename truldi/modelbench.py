@@ -1,9 +1,12 @@
-"""The command benches `model` and `agreement` (signoff/truldi.toml), one corner a run.
+"""The command benches `model` and `agreement` (signoff/truldi.toml) and `response`
+(closing/response.toml), one corner a run.
 
     python3 -m truldi.modelbench model
     python3 -m truldi.modelbench agreement
+    python3 -m truldi.modelbench response
 
-Both run in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fast mode (4.65 MHz, range 0).
+All run in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; model and agreement in the fast
+mode (4.65 MHz, range 0), response in both.
 
 model: capacitors from the netlists (truldi.capread: resonator_out as extracted where
 $SIGNOFF_NETLIST holds it, resonator_in from spice/resonator_in.sp), block figures at the corner
@@ -15,6 +18,10 @@ agreement: the same model, and the transistor filter of benches/filter_fast.sp (
 benches/filter.inc, every .include inlined except the levels that $SIGNOFF_NETLIST holds) fitted
 by truldi.fit; fc_diff_pct = 100 (model centre - transistor centre) / transistor centre.
 
+response: the model bench in each mode (the slow one with the bias at range high and a 2.325 MHz
+clock, its rejection at the centre +-50 kHz), with the response on the band written for the
+datasheet's curves (truldi.curves).
+
 Any failed simulation, fit or model run prints the reason and exits 1, with no figure.
 """
 from __future__ import annotations
@@ -24,6 +31,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from truldi import blocks, capread, design, model
 
@@ -53,16 +62,17 @@ def environment():
     return folder, header, netlist, os.environ.get("SIGNOFF_CORNER", "corner")
 
 
-def model_at_corner(folder, header, netlist, corner, log=print):
-    """Capacitors, block figures and the model's linear figures. Returns (Parameters, figures,
-    impulse response)."""
+def model_at_corner(folder, header, netlist, corner, log=print, slow=False):
+    """Capacitors, block figures and the model's linear figures, in the fast mode or, slow=True,
+    the slow one. Returns (Parameters, figures, impulse response)."""
+    fclk = design.F_CLK_SLOW if slow else FCLK
     found = capread.read_filter(netlist, ROOT)
     resonators = {n: r for n, (r, _) in found.items()}
     for n, (r, src) in found.items():
         log(f"model: {n} from {src}")
     caps, vg = capread.filter_caps(resonators, design.UNIT_FF)
-    b = blocks.characterise(folder, header, netlist, caps, vg, corner)
-    p = model.from_blocks(resonators, b, FCLK)
+    b = blocks.characterise(folder, header, netlist, caps, vg, corner, slow=slow)
+    p = model.from_blocks(resonators, b, fclk)
     log(f"model: unit {b.unit_ff:.3f} fF, buffer gain {b.buffer['gain']:.5f}, "
         f"offset {b.buffer['offset_mv']:.3f} mV, cin {b.buffer['cin_ff']:.1f} fF")
     for k in (1, 2, 3, 4):
@@ -70,7 +80,7 @@ def model_at_corner(folder, header, netlist, corner, log=print):
             f"{p.bandwidth[(k, 2)] / 1e6:.1f} MHz (phase 1 / 2), Ck {p.caps.ck[k]:.1f} fF, "
             f"cpar {p.cpar[k]:.1f} fF")
     h = model.impulse_response(p, folder)
-    return p, model.figures(h, FCLK), h
+    return p, model.figures(h, fclk), h
 
 
 def model_bench():
@@ -176,7 +186,32 @@ def agreement_bench():
     print(f"fc_diff_pct = {centre_difference_pct(f['fc_hz'], fc_transistor):.6g}")
 
 
-BENCHES = {"model": model_bench, "agreement": agreement_bench}
+# ---------------------------------------------------------------- both modes, for the datasheet
+RESPONSE_POINTS = 641
+
+
+def response_bench():
+    """The model in each mode: its figures, its response on the band (response_MODE.txt, Hz and
+    dB) and the THD sine (MODE/model_sine.out), for the datasheet's curves."""
+    folder, header, netlist, corner = environment()
+    for mode, slow in (("fast", False), ("slow", True)):
+        fclk = design.F_CLK_SLOW if slow else FCLK
+        sub = folder / mode
+        sub.mkdir(parents=True, exist_ok=True)
+        p, f, h = model_at_corner(sub, header, netlist, corner, slow=slow)
+        span = 160e3 * fclk / FCLK
+        grid = np.linspace(fclk / 10 - span, fclk / 10 + span, RESPONSE_POINTS)
+        db = 20 * np.log10(np.abs(model.response(h, grid, fclk)))
+        (folder / f"response_{mode}.txt").write_text(
+            "".join(f"{x:.3f} {y:.5f}\n" for x, y in zip(grid, db)))
+        gain = abs(model.response(h, [fclk / 10], fclk)[0])
+        thd_dbc, _ = model.centre_thd(p, sub, gain)
+        for name in ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db"):
+            print(f"{name}_{mode} = {f[name]:.6g}")
+        print(f"thd_dbc_{mode} = {thd_dbc:.6g}")
+
+
+BENCHES = {"model": model_bench, "agreement": agreement_bench, "response": response_bench}
 
 
 def main(argv=None) -> int:
