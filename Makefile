@@ -168,10 +168,10 @@ curves: netlist layout
 .PHONY: compensation-plot
 compensation-plot:
 	$(PYTHON) -m truldi.curves fits --fclk 4.65e6 --out build/compensation_low_gain.png \
-	  --curve "A about 1800, compensated=build/compensation_on/spec/filter_fast/tt/samples.txt" \
-	  --curve "A about 1800, switches open=build/nocomp/build/run/spec/filter_fast/tt/samples.txt" \
-	  --curve "A about 100, compensated=build/lowgain/on/build/run/spec/filter_fast/tt/samples.txt" \
-	  --curve "A about 100, switches open=build/lowgain/off/build/run/spec/filter_fast/tt/samples.txt" \
+	  --curve "OTAs as built, compensated=build/compensation_on/spec/filter_fast/tt/samples.txt" \
+	  --curve "OTAs as built, switches open=build/nocomp/build/run/spec/filter_fast/tt/samples.txt" \
+	  --curve "OTAs at a gain of 100, compensated=build/lowgain/on/build/run/spec/filter_fast/tt/samples.txt" \
+	  --curve "OTAs at a gain of 100, switches open=build/lowgain/off/build/run/spec/filter_fast/tt/samples.txt" \
 	  --title "filter_fast at tt, schematic (make compensation, make compensation-low-gain)"
 
 # ---- Closing the corners: runs outside CI, recorded in doc/ ----

@@ -331,10 +331,10 @@ buses: vgc and vgl now run 53 and 64 um along the channel.
 **Fault 1 cannot be drawn.** With c31 doubled to 6 units, `make layout` stops with "capacitor counts
 do not fit a point-symmetric array". The placement gives the centre unit to the first odd count and
 pairs the others, and the doubled counts leave two odd ones (c34 with 59, c33 with 3), so one is left
-without a partner. Fix, not yet in `layout/resonator_out.tcl`: use the centre only when the number of
-odd counts is odd, and otherwise pair them all. On a copy this drew the product's own counts as
-before (the same extracted capacitors) and drew the fault, whose model bench then read 23.43 dB at
-tt. Until the fix is in, the fault's build fails.
+without a partner. Fix (commit 377d1df, `layout/resonator_out.tcl`): the centre goes to an odd count
+only when the number of odd counts is odd, and otherwise they are all paired. The product's own
+counts draw as before (the same extracted capacitors, compared line by line apart from the
+numbering), and the fault draws. Its model bench read 23.43 dB at tt on a copy.
 
 **Impulse response that never died away.** The first model bench stopped at "the impulse response
 has not died away" (3e-3 of its peak after 4096 clocks). The buffers' offset is a constant input, so

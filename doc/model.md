@@ -152,8 +152,8 @@ dB below theirs.
 
 Planted fault 1 (`tests/faults/couplings_doubled.patch`, design review R9) on a copy at tt: the model
 reads rejection_db 23.43 (lower side 27.64, upper side 23.43 dB), so the row fails as it must. That
-copy also carried a change to the layout script's placement, which is not in the product (see
-`doc/failures.md`, "Real-number model").
+copy also carried the change to the layout script's placement that lets the fault draw, which is in
+the product since commit 377d1df (see `doc/failures.md`, "Real-number model").
 
 ## What the model leaves out
 
