@@ -110,6 +110,10 @@ Notes:
 | `make crossings` | each block's bench at the crossings of the ranges, then the filter at the one with the least margin (`doc/crossings.md`) | about 30 minutes |
 | `make bwbudget` | filter_fast at tt on diagnostic copies for the bandwidth error budget (`doc/bandwidth_budget.md`) | about 20 minutes |
 | `make compensation` | filter_fast at tt with and without the compensation (`doc/compensation.md`) | about 15 minutes |
+| `make compensation-low-gain` | filter_fast at tt with every OTA loaded to a gain of about 100, with and without the compensation (`doc/compensation.md`) | about 15 minutes |
+| `make compensation-plot` | the four fitted responses of the two runs above on one plot, `build/compensation_low_gain.png` | seconds |
+| `make mode-change` | the whole filter at tt through a change to the slow mode and back (`doc/mode_change.md`) | about 60 minutes |
+| `make curves` | the model's response in both modes at the four corners with the transistor fits of a signoff run marked, and the THD spectrum (`build/curves/`, the datasheet's curves) | a few minutes |
 
 CI time: `.ci/run` on a clean clone takes an estimated 95 to 105 minutes on this 8-core machine,
 over three times the 30-minute aim (run A was stopped after 69 minutes with 24 of its 32 filter and
@@ -150,12 +154,13 @@ captions name.
 | `xschem/` | leaf cells: `ota`, `buffer`, `bias`, `clkgen`, `tgate` (sizes with their reasons in each) |
 | `spice/` | hand-written levels: `resonator_in`, `resonator_out`, `truldi` |
 | `layout/` | `resonator_out.tcl` (Magic), `extract.tcl` and `ports.py` (the extracted netlist the benches simulate), `plot.py` |
-| `benches/` | ngspice decks: `filter_fast`, `filter_slow` (bodies `filter.inc`, `filter_dut.inc`), `resonator`, `ota_loop` (loads `ota_loads.inc`, generated), `buffer_loop`, `bias_startup`, `clkgen_check`, `tgate_check`, and the recovery decks (body `recovery.inc`) |
-| `truldi/` | Python: `design` (prototype, leapfrog, capacitor counts, charge model, compensation), `scnet` (charge-domain analysis), `fit` (pulse fit), `figures`, `loads`, `recovery`, `runs`, `results`, `plot`, `compare` |
+| `benches/` | ngspice decks: `filter_fast`, `filter_slow` (bodies `filter.inc`, `filter_dut.inc`), `resonator`, `ota_loop` (loads `ota_loads.inc`, generated), `buffer_loop`, `bias_startup`, `clkgen_check`, `tgate_check`, `model_blocks` (the model's block figures), `noise_amps` and `noise_parts` (the noise bench), `mode_change`, and the recovery decks (body `recovery.inc`) |
+| `model/` | the real-number SystemVerilog model: `ota`, `integrator`, `resonator`, `truldi`, and the testbenches `truldi_tb`, `integrator_tb` |
+| `truldi/` | Python: `design` (prototype, leapfrog, capacitor counts, charge model, compensation), `scnet` (charge-domain analysis), `fit` (pulse fit), `figures`, `loads`, `model`, `modelbench`, `blocks` and `capread` (the model and its benches), `noise`, `recovery`, `settle`, `window`, `runs`, `results`, `plot`, `curves`, `compare` |
 | `signoff/` | `truldi.toml` (the whole filter) and `resonator_out.toml` (the drawn resonator), their locked limits copies, `pending` |
-| `closing/` | configurations for the runs outside CI: `recovery.toml`, `crossings.toml` |
+| `closing/` | configurations for the runs outside CI: `recovery.toml`, `crossings.toml`, `mode_change.toml`, `response.toml` |
 | `tests/` | pytest; `cases/` (inputs written here), `faults/` (planted faults) |
-| `doc/` | `design_review.rst` (the review table), `failures.md`, `blocks.md`, `crossings.md`, `recovery.md`, `bandwidth_budget.md`, `convergence.md`, `compensation.md`, plots |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `blocks.md`, `model.md`, `noise.md`, `crossings.md`, `recovery.md`, `mode_change.md`, `bandwidth_budget.md`, `convergence.md`, `compensation.md`, plots |
 
 ## References
 
