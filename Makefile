@@ -153,13 +153,14 @@ mode-change:
 # transistor fits of a whole signoff run (FITS, its spec folder) marked, and the THD sine at tt.
 # A few minutes on 4 cores. Plots in build/curves/.
 FITS ?= build/signoff/truldi/spec
+FITS_RUN ?= $(FITS)
 .PHONY: curves
 curves: netlist layout
 	rm -rf build/curves && mkdir -p build/curves
 	set -o pipefail; $(SIGNOFF) sim closing/response.toml response --corner tt,ss_cold,ss_hot,ff_cold \
 	  -j 4 --out build/curves/run | tee build/curves/response.log
 	$(PYTHON) -m truldi.curves response build/curves/run/spec $(FITS) --out build/curves/response_corners.png \
-	  --title "model response, resonator_out extracted (make curves); marks: transistor fits ($(FITS))"
+	  --title "model response at four corners, resonator_out extracted (make curves); marks: transistor fits ($(FITS_RUN))"
 	$(PYTHON) -m truldi.curves thd build/curves/run/spec/response/tt/fast/model_sine.out \
 	  --out build/curves/thd_tt.png
 

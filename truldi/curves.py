@@ -103,29 +103,36 @@ def _pyplot():
 
 
 def plot_response(spec, fits, out, title=""):
+    """Top: the band; bottom: the passband, where the corners and the marks can be told apart."""
     plt = _pyplot()
-    fig, axes = plt.subplots(1, 2, figsize=(9.6, 4.0), dpi=100)
-    for ax, (mode, fclk) in zip(axes, MODES.items()):
+    fig, axes = plt.subplots(2, 2, figsize=(9.6, 7.0), dpi=100)
+    for col, (mode, fclk) in enumerate(MODES.items()):
         f0 = fclk / 10
+        scale = fclk / design.F_CLK_FAST
         for i, corner in enumerate(CORNERS):
             f, db = read_response(Path(spec) / "response" / corner / f"response_{mode}.txt")
             fr = read_fit(Path(fits) / f"filter_{mode}" / corner / "post.log")
-            colour = f"C{i}"
-            ax.plot((f - f0) / 1e3, db, color=colour, lw=1, label=f"{corner} model")
             lo, hi = edges(fr["fc_hz"], fr["bw_hz"])
-            ax.plot([(fr["fc_hz"] - f0) / 1e3], [fr["gain_db"]], "o", color=colour, ms=4)
-            ax.plot([(lo - f0) / 1e3, (hi - f0) / 1e3], [fr["gain_db"] - 3.01] * 2, "|",
-                    color=colour, ms=10, mew=1.5)
-        offset = 100 * fclk / design.F_CLK_FAST
-        for x in (-offset, offset):
-            ax.axvline(x, color="0.5", lw=0.6, ls=":")
-        ax.axhline(-28, color="C3", lw=0.6, ls="--")
-        ax.set_xlabel(f"frequency - {f0 / 1e3:.1f} kHz (kHz)")
-        ax.set_ylabel("gain (dB)")
-        ax.set_ylim(-45, 3)
-        ax.grid(True, lw=0.3)
-        ax.set_title(f"{mode} mode, clock {fclk / 1e6:.3f} MHz", fontsize=9)
-    axes[0].legend(loc="lower center", fontsize=7)
+            for ax in axes[:, col]:
+                ax.plot((f - f0) / 1e3, db, color=f"C{i}", lw=1, label=f"{corner} model")
+                ax.plot([(fr["fc_hz"] - f0) / 1e3], [fr["gain_db"]], "o", color=f"C{i}", ms=4)
+                ax.plot([(lo - f0) / 1e3, (hi - f0) / 1e3], [fr["gain_db"] - 3.01] * 2, "|",
+                        color=f"C{i}", ms=10, mew=1.5)
+        top, bottom = axes[0, col], axes[1, col]
+        for x in (-100 * scale, 100 * scale):
+            top.axvline(x, color="0.5", lw=0.6, ls=":")
+        top.axhline(-28, color="C3", lw=0.6, ls="--")
+        top.set_ylim(-45, 3)
+        top.set_title(f"{mode} mode, clock {fclk / 1e6:.3f} MHz", fontsize=9)
+        bottom.set_xlim(-25 * scale, 25 * scale)
+        bottom.set_ylim(-4, 1)
+        bottom.set_title("passband. Dots: the transistor fits' centre and gain; bars: their -3 dB "
+                         "edges, drawn 3 dB below that gain", fontsize=7)
+        for ax in (top, bottom):
+            ax.set_xlabel(f"frequency - {f0 / 1e3:.1f} kHz (kHz)")
+            ax.set_ylabel("gain (dB)")
+            ax.grid(True, lw=0.3)
+    axes[0, 0].legend(loc="lower center", fontsize=7)
     if title:
         fig.suptitle(title, fontsize=9)
     fig.tight_layout()
