@@ -80,7 +80,7 @@ signoff: netlist
 pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "== signoff/pending: items not yet met or built"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 
 # ---- Design runs outside CI ----
 # make sim: the whole filter at tt in fast mode (resonator_out extracted, no mismatch), its figures, and a plot of

@@ -1,4 +1,4 @@
-"""README results table: known answers from a small values.csv written here (tests/cases)."""
+"""Results table: known answers from a small values.csv written here (tests/cases)."""
 from pathlib import Path
 
 import pytest
@@ -38,6 +38,12 @@ def test_unmeasured_and_corner_rows(table):
     assert r[8] == "not measured" and r[9] == ""
     p = cells(table, "power_fast")
     assert p[3] == "3.9" and p[4:7] == ["", "", ""]
+
+
+def test_source_names_what_was_simulated(table):
+    assert cells(table, "fc_fast")[8] == results.FILTER
+    assert cells(table, "ota_stability")[8] == "schematic"
+    assert cells(table, "rejection")[8] == "not measured"
 
 
 def test_worst_picks_margin():

@@ -1,4 +1,4 @@
-"""README results table from a whole `signoff run` (generator of the table in README.md).
+"""Results table of the datasheet from a whole `signoff run` (generator of the table in doc/datasheet.md).
 
     python3 -m truldi.results build/signoff/truldi/spec/values.csv "RUN TEXT"
 
@@ -6,8 +6,8 @@ Reads signoff's values.csv (row, where, value, unit, netlist) and the locked lim
 (signoff/truldi.limits.toml); prints one markdown line per row of the specification: its limit, its
 figure at each corner (the worst printed there, against the limit), the statistics over mismatch
 samples where the row has samples, the source of the figures (schematic, extracted layout or
-model) and the run. A row with no figure in the file reads "not measured". A file without the
-header, or a value that is not a number, is an error (exit 1).
+model, from SOURCE) and the run. A row with no figure in the file reads "not measured". A file
+without the header, or a value that is not a number, is an error (exit 1).
 """
 from __future__ import annotations
 
@@ -18,6 +18,18 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+# What each row's bench simulates. signoff labels a figure "schematic" whenever any cell of the run
+# is a netlist, which every whole-filter run has (only resonator_out is drawn).
+FILTER = "extracted resonator_out, the rest schematic"
+SOURCE = {**{r: FILTER for r in ("fc_fast", "fc_slow", "fc_fast_mismatch", "fc_slow_mismatch",
+                                  "bw_fast", "gain_fast", "offset", "power_fast", "power_slow",
+                                  "function_tt", "function")},
+          "rejection": "model, extracted resonator_out's capacitors",
+          "thd": "model, extracted resonator_out's capacitors",
+          "model_agreement": "model against the transistors (extracted resonator_out)",
+          "ota_stability": "schematic", "buffer_stability": "schematic", "bias_startup": "schematic",
+          "dynamic_range": "estimate: .noise of the schematic leaves plus sampled kT/C"}
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -88,7 +100,8 @@ def table(values, specs, run):
             mm = f"{len(samp)} samples: mean {fmt(m)}, sigma {fmt(sd)}, {fmt(min(samp))} to {fmt(max(samp))}"
         else:
             mm = ""
-        src = sorted({n for _, _, _, n in got}) or ["not measured"]
+        src = ([SOURCE[s["name"]]] if s["name"] in SOURCE else sorted({n for _, _, _, n in got})) \
+            if got else ["not measured"]
         tag = " (stretch)" if s.get("stretch") else ""
         lines.append(f"| {s['name']}{tag} | {limit_text(s)} | {s.get('unit', '')} | " + " | ".join(cells)
                      + f" | {mm} | {', '.join(src)} | {run if got else ''} |")

@@ -1,0 +1,273 @@
+# Truldi datasheet
+
+Truldi is a fourth-order switched-capacitor bandpass for the IF of a wearable health-monitor
+receiver, in SKY130 (sky130A, 1.8 V devices). It is centred at one tenth of its clock: 465 kHz with
+a 30 kHz -3 dB bandwidth from a 4.65 MHz clock, or 232.5 kHz and 15 kHz from a 2.325 MHz clock with
+`range` high. The response is that of a doubly terminated 0.1 dB Chebyshev ladder on a second-order
+lowpass prototype, transformed to a bandpass and built as a leapfrog of stray-insensitive lossless
+discrete integrators (LDI) with bilinear terminations. Each of its two resonators carries
+finite-gain compensation (reference "Monolithic IF filter in SC technique", section 3): a unity-gain
+buffer on each integrator's virtual ground, one capacitor Cc and four switches make the resonator's
+pole frequency and Q insensitive to the amplifiers' gain, so that single-stage folded-cascode OTAs
+suffice. The signal path is single-ended, with an analog ground at half the supply.
+
+## Block diagram
+
+```
+ clk ───────► clkgen ── p1 p1b p2 p2b ───────────────────────────────────────┐ (all switches)
+ range ─────► bias ──── vbn vbp vcn vcp (all amplifiers; half current when range = 1)
+                                                                              │
+ in ─(1 k, source)─► resonator_in ── i1 ─────────────► resonator_out ─┬──► out ─ 2 pF (load)
+                     L1, C1, RS      ◄──── v2 ─────     C2, L2, RL     │
+                     2 OTA + 2 buffers + Cc             2 OTA + 2 buffers + Cc (drawn)
+ agnd (vdd/2, from outside) ► every OTA's + input, every reference plate
+```
+
+| block | contents | source |
+|---|---|---|
+| resonator_in | L1 and C1 integrators with the source termination RS: 2 OTAs, 2 buffers, Cc of 248 units, 33 transmission gates, 8 capacitor arrays | `spice/resonator_in.sp` |
+| resonator_out | C2 and L2 integrators with the load termination RL: 2 OTAs, 2 buffers, Cc of 194 units, 28 transmission gates, 7 capacitor arrays; drawn in Magic | `spice/resonator_out.sp`, `layout/resonator_out.tcl` |
+| ota | folded-cascode OTA, nfet_01v8_lvt input pair, about 390 uA (fast) | `xschem/ota.sch` |
+| buffer | diff-pair unity-gain buffer, the compensation amplifier, about 440 uA (fast) | `xschem/buffer.sch` |
+| bias | constant-gm beta multiplier on res_high_po with its start-up; `range` halves every current | `xschem/bias.sch` |
+| clkgen | cross-coupled NOR two-phase generator, non-overlapping p1 and p2 with their complements | `xschem/clkgen.sch` |
+| tgate | transmission gate, every switch of the filter | `xschem/tgate.sch` |
+
+Every capacitor is made of cap_mim_m3_1 units of 3 x 3 um (19.85 fF at tt), 1413 units in all
+(about 28 pF). The integrating capacitors are 173, 128, 136 and 138 units (L1, C1, C2, L2).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| in | input | signal input, referred to agnd; driven through the source's 1 kOhm |
+| out | output | filter output (v2, the C2 integrator's OTA), referred to agnd; valid at the end of phase 1 |
+| clk | input | clock, 4.65 MHz in the fast mode and 2.325 MHz in the slow mode, rail to rail |
+| range | input | mode: low for fast, high for slow; acts on the bias only |
+| agnd | input | analog ground at vdd/2, from outside, for every OTA's non-inverting input and reference plate |
+| vdd | supply | 1.7 to 1.9 V |
+| vss | supply | ground |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.7 | 1.8 | 1.9 | V |
+| temperature | -20 | 27 | 85 | C |
+| clock, fast mode (range low) | | 4.65 | | MHz |
+| clock, slow mode (range high) | | 2.325 | | MHz |
+| clock duty cycle | | 50 | | % |
+| agnd | | vdd/2 | | V |
+| source resistance at in | | 1 | | kOhm |
+| load at out | | 2 | | pF |
+| output amplitude for the dynamic range and THD figures | | 200 | | mV peak |
+
+The figures below hold at the four locked corners: tt (typical devices, 1.8 V, 27 C), ss_cold (slow
+devices, 1.7 V, -20 C, resistors and capacitors high), ss_hot (slow, 1.7 V, 85 C, high) and ff_cold
+(fast, 1.9 V, -20 C, low). The benches drive the clock through 50 Ohm with 1 ns edges, `range`
+through 1 kOhm, and agnd through 10 Ohm with 1 nF to ground.
+
+## Modes and their pairing with the clock
+
+The centre and the bandwidth scale with the clock, since every frequency of a switched-capacitor
+filter is a fraction of it. `range` only halves the bias of every amplifier, which halves the power
+and still lets each OTA settle in the slow mode's longer phase. The pairing is therefore fixed:
+
+| mode | range | clock | centre | -3 dB bandwidth | power limit |
+|---|---|---|---|---|---|
+| fast | low | 4.65 MHz | 465 kHz | 30 kHz | 8 mW |
+| slow | high | 2.325 MHz | 232.5 kHz | 15 kHz | 4 mW |
+
+The other two pairings are not supported. A fast clock with `range` high leaves the OTAs short of
+bandwidth, and a slow clock with `range` low wastes power. A change of mode must pass only through
+the slow clock with `range` low, never through the fast clock with `range` high:
+
+- fast to slow: lower the clock, then set `range`;
+- slow to fast: clear `range`, then raise the clock.
+
+At tt, with resonator_out extracted, a change in this order leaves the output within 1% of its
+amplitude and 1 mV of its mean 37 clocks after the first step of the change to slow and 18 clocks
+after the first step of the change to fast (`make mode-change` on commit 5086a31,
+doc/mode_change.md). Corners and the reverse order were not run.
+
+## No synthesised logic
+
+Truldi has no synthesised logic. The clock comes from outside at each mode's rate, `range` acts on
+the bias alone, and the two-phase generator is a transistor block. The check's logic items therefore
+have nothing to judge: a self-checking bench, a reset test in Icarus, the OpenROAD flow, its slack
+and a logic fault. A divide-by-two that would run both modes from one 4.65 MHz reference is the first
+extension.
+
+## Results
+
+Every row of the specification, at the four locked corners and under mismatch, from run C:
+`.ci/run` on a clean clone of commit 5086a31 with an empty HOME, 2026-12-22 15:43 to 16:23 UTC, on
+this 8-core machine. Both configurations ended SIGNOFF PASS. The table was generated with
+`python3 -m truldi.results` from the run's `build/signoff/truldi/spec/values.csv`. It gives the
+worst figure at each corner against the limit. For the mismatch rows it gives ten fixed-seed samples
+at tt, in which every capacitor unit and every device of the drawn resonator_out draws its own
+mismatch. Whole-filter figures are simulated with resonator_out extracted from its layout
+(capacitance only) and the other blocks as their transistor netlists with estimated wire loads. The
+model's rows read the extracted capacitors and take each block's gain, bandwidth and DC curve from
+block runs at the same corner. signoff itself labels every figure of this configuration "schematic",
+because part of each run is a netlist. A "-" in a corner column of a mismatch row means that the
+row is judged on its samples alone.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
+|---|---|---|---|---|---|---|---|---|---|
+| fc_fast | -1 to 1 | % | -0.0389 | -0.0606 | -0.0462 | -0.0372 |  | extracted resonator_out, the rest schematic | C |
+| fc_slow | -1 to 1 | % | -0.038 | -0.0498 | -0.0427 | -0.0296 |  | extracted resonator_out, the rest schematic | C |
+| fc_fast_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean -0.0392, sigma 0.0163, -0.06 to -0.0123 | extracted resonator_out, the rest schematic | C |
+| fc_slow_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean -0.036, sigma 0.018, -0.0628 to -0.00519 | extracted resonator_out, the rest schematic | C |
+| bw_fast | -8 to 8 | % | -0.497 | -0.821 | -0.385 | -0.717 |  | extracted resonator_out, the rest schematic | C |
+| gain_fast | -1 to 1 | dB | 0.185 | 0.268 | 0.184 | 0.201 |  | extracted resonator_out, the rest schematic | C |
+| offset | -20 to 20 | mV | - | - | - | - | 3sigma of 10 samples, mean -+ 3 sigma: -11.4 to 13.4 | extracted resonator_out, the rest schematic | C |
+| rejection | >= 28 | dB | 32.8 | 32.8 | 32.8 | 32.8 |  | model, extracted resonator_out's capacitors | C |
+| power_fast | <= 8 | mW | 6.11 |  |  |  |  | extracted resonator_out, the rest schematic | C |
+| power_slow | <= 4 | mW | 3.2 |  |  |  |  | extracted resonator_out, the rest schematic | C |
+| model_agreement | -0.5 to 0.5 | % | 0.0297 | 0.0534 | 0.0367 | 0.0269 |  | model against the transistors (extracted resonator_out) | C |
+| function_tt | >= 28 | dB | 33 |  |  |  |  | extracted resonator_out, the rest schematic | C |
+| function | >= 28 | dB | 33 | 33.1 | 33 | 33 |  | extracted resonator_out, the rest schematic | C |
+| ota_stability | >= 60 | deg | 69.5 | 70.4 | 71.6 | 67.8 |  | schematic | C |
+| buffer_stability | >= 60 | deg | 75.9 | 75.1 | 75.6 | 72.5 |  | schematic | C |
+| bias_startup | <= 10 | us | 0.02 | 0.185 | 0.0742 | 0 |  | schematic | C |
+| dynamic_range (stretch) | >= 60 | dB | 46.7 | 49 | 46.9 | 46.5 |  | estimate: .noise of the schematic leaves plus sampled kT/C | C |
+| thd (stretch) | <= -50 | dBc | -96.1 | -102 | -75.8 | -104 |  | model, extracted resonator_out's capacitors | C |
+
+The stretch rows gate nothing. `thd` is met with 25 dB to spare at its worst corner, and
+`dynamic_range` is not met (see "What is not met").
+
+The row `function` is the selectivity of the transistor filter itself (its fitted response at the
+centre +-100 kHz), beside the model's `rejection`. Fault 1 of the design review (both coupling
+capacitors doubled, `tests/faults/couplings_doubled.patch`) was caught in run C: the model read
+rejection 23.43 to 23.44 dB at the four corners. Fault 2 (the bias start-up device's gate tied to
+its source) was caught by `bias_startup` (41 to 140 us).
+
+### The drawn output resonator
+
+`signoff/resonator_out.toml` (kind analog, run C) judges resonator_out alone from its layout. DRC
+passes with no violation (KLayout's deck and Magic's rules), LVS matches 113 devices and 13 ports
+against `spice/resonator_out.sp`, and the planted layout fault (one unit of an integrating capacitor
+left unconnected) is caught by LVS.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+| resonator_fc, resonance error from clock/10, fast mode (%) | -1 to 1 | +0.302 | +0.297 | +0.319 | +0.287 | extracted |
+| area (um2) | | 76,418 | | | | layout |
+| extracted wiring capacitance (fF, total) | | 7,434 | | | | extracted |
+
+### The model in both modes
+
+The rows judge the model in the fast mode. `make curves` (commit 14767d7, 2026-12-22 16:25 UTC)
+runs the same model in both modes at the four corners, with the bias at `range` high and a 2.325 MHz
+clock for the slow mode, where the rejection is taken at the centre +-50 kHz (the same share of the
+clock). Its fast-mode figures equal run C's.
+
+| figure | mode | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| rejection (dB) | fast | 32.80 | 32.80 | 32.80 | 32.80 |
+| rejection (dB) | slow | 32.80 | 32.79 | 32.80 | 32.80 |
+| THD at 200 mV peak (dBc) | fast | -96.1 | -101.8 | -75.8 | -103.6 |
+| THD at 200 mV peak (dBc) | slow | -105.9 | -107.5 | -99.0 | -110.0 |
+| centre error (%) | fast | -0.009 | -0.007 | -0.009 | -0.010 |
+| centre error (%) | slow | -0.008 | -0.007 | -0.008 | -0.010 |
+| bandwidth error (%) | fast | +0.66 | +0.67 | +0.65 | +0.65 |
+| bandwidth error (%) | slow | +0.66 | +0.67 | +0.67 | +0.65 |
+
+The model's THD comes from the OTAs' DC curves alone. Switches, the capacitors' voltage coefficient
+and slewing are not in it, so it bounds the amplifiers' share of the distortion and does not predict
+the transistor filter's. The model's bandwidth reads 1.0 to 1.5% wider than the transistors' (run C), which the
+agreement row does not judge (doc/model.md).
+
+## Curves
+
+![response in both modes at the four corners](response_corners.png)
+
+The model's response in both modes at the four corners (`make curves`, commit 14767d7), with the
+transistor fits of run C marked. Top: the band, with the rejection points (dotted) and a line 28 dB down
+(dashed). Bottom: the passband. The four corners lie within 0.01 dB of each other, so their
+lines overlap. The transistors' bandwidth is 1.0 to 1.5% narrower than the model's.
+
+![THD test](thd_tt.png)
+
+The THD test: the spectrum of the model's output for 200 mV peak at the centre, tt, fast mode, over
+the 1000 clocks analysed (`make curves`, commit 14767d7). At ten samples a period every harmonic
+folds onto 0.2, 0.3, 0.4 or 0.5 of the clock. The third harmonic dominates.
+
+![noise breakdown](noise_breakdown.png)
+
+The noise breakdown in the fast mode at the four corners: sampled kT/C, the OTAs, the buffers and
+the bias, in 30 kHz at the output. It is an estimate from .noise of the schematic leaves plus
+sampled kT/C through the charge model (the `noise` bench on commit a05dd38, doc/noise.md; run C
+printed the same figures).
+
+![compensation at low gain](compensation_low_gain.png)
+
+The compensation where it matters: filter_fast at tt, schematic, with the OTAs as built and loaded
+to a gain of about 100, each with the compensation and with its switches held open (`make
+compensation`, `make compensation-low-gain` and `make compensation-plot` on commit 5086a31,
+doc/compensation.md). At a gain of 100 the compensation keeps the centre within 0.04% and the gain
+within 0.02 dB, against -1.31% and -4.0 dB without it.
+
+![recovery from the rails](recovery_rail_fast_tt.png)
+
+Recovery from the rails: every OTA output starts near a rail, fast mode, tt, resonator_out
+extracted (`make recovery` on commit 8e7fe73, doc/recovery.md). The envelope decays with 1.13 times
+the filter's own time constant and ends within 0.2 mV of the final level.
+
+![layout of resonator_out](resonator_out_layout.png)
+
+The layout of resonator_out (`make layout` and `make layout-plot`): the two OTAs, the two buffers,
+their switches and the common-centroid array of unit capacitors with its ring of dummies.
+
+## Power
+
+| mode | tt | ss_cold | ss_hot | ff_cold | limit at tt |
+|---|---|---|---|---|---|
+| fast (mW) | 6.11 | 4.33 | 5.54 | 6.79 | 8 |
+| slow (mW) | 3.20 | 2.29 | 2.94 | 3.52 | 4 |
+
+Supply power from filter_fast and filter_slow of run C (mean vdd current times vdd, plus the agnd
+source's share, under 1 uW), resonator_out extracted. The specification sets power at tt alone.
+Most of it goes to the eight amplifiers: at tt in the fast mode the four OTAs draw 391 uA each and
+the four buffers 436 uA each (doc/blocks.md, schematic), 3.31 mA or 5.95 mW at 1.8 V.
+
+## Area
+
+Only resonator_out is drawn: 76,418 um2 (run C). resonator_in holds the same amplifiers and 15%
+more capacitor units (756 against 657), so the whole filter will take about 0.17 mm2 with the clock generator and the
+bias. That figure is an estimate, since resonator_in, the clock generator, the bias and the top
+level are not drawn.
+
+## When the output is valid
+
+The output is the C2 integrator's OTA, which transfers in phase 1 and holds in phase 2. Phase 1
+(p1) is high while clk is high. The output must be sampled at the end of phase 1, just before p1
+falls, which follows clk's falling edge by the generator's delay. That is the sample that every
+figure above takes. `python3 -m truldi.window` on the samples of run C's filter benches, with the
+pulse response's 8 to 11 mV peak, reads:
+
+| figure | fast, tt | fast, worst corner | slow, tt | slow, worst corner |
+|---|---|---|---|---|
+| phase 1 (ns) | 103.7 | 102.7 (ss_hot) | 211.3 | 210.2 (ss_hot) |
+| settled within 1% of the peak, after p1 rises (ns) | 24.3 | 39.4 (ss_cold) | 41.0 | 59.6 (ss_cold) |
+| largest departure while p2 is high, after its first 5 ns (% of the peak) | 26.3 | 29.7 (ss_cold) | 28.3 | 38.9 (ss_cold) |
+| largest kick between p1 falling and p1 rising (mV) | 3.7 | 4.7 (ss_cold) | 3.7 | 4.1 (ss_cold) |
+
+In phase 2 Cc's charge reaches the output integrator and the clock edges kick the output by a few
+millivolts, so the output is not valid then. A following stage should sample it in the last third
+of phase 1.
+
+## What is not met
+
+- **dynamic_range** (stretch row, at least 60 dB): 46.5 to 49.0 dB over the four corners (run C),
+  an estimate from .noise plus sampled kT/C. Design review R6 showed before any design work that
+  60 dB does not fit the power row. The sampled kT/C of the built capacitors alone (305 uV at tt)
+  caps the range at 53.3 dB, and reaching 60 dB would take 4.7 times every capacitor and about
+  4.7 times the amplifiers' current, some 29 mW against the 8 mW of the power row (a hand scaling,
+  not run). The folded white noise of the amplifiers adds as much again (doc/noise.md, "The
+  arithmetic of design review R6"). The row stays printed and unmet.
+- The slow mode's noise, the mode change at the corners, and recovery and crossings under mismatch
+  were not run (doc/noise.md, doc/mode_change.md, doc/recovery.md, doc/crossings.md).
+- Only resonator_out is drawn. resonator_in, the clock generator, the bias and the top level are
+  simulated as netlists with estimated wire loads.
