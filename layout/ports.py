@@ -8,14 +8,18 @@ cell by the schematic's order. `ext2spice merge` writes N identical fingers as o
 finger's width with M=N, and ngspice gives such copies one mismatch draw, sized for one finger: the
 device's mismatch would come out sqrt(N) times too large. Each such line is therefore written as the
 schematic writes the device, the whole width with nf=N and the diffusion areas and perimeters of all
-N fingers, so that its mismatch is that of its whole area. Exit 1 when the two port sets differ, a
-header is missing, or a merged line can't be read.
+N fingers, so that its mismatch is that of its whole area. Magic writes the parasitic capacitors in
+an order that changes from one extraction to the next, and ngspice's result moves in its last digits
+with the order of the elements (0.003% of the centre from one CI run to the next). They are
+therefore written sorted by their nodes and numbered again, so that every build simulates the same
+netlist. Exit 1 when the two port sets differ, a header is missing, or a merged line can't be read.
 """
 import re
 import sys
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 FET = re.compile(r"^(X\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__[np]fet\S*) (.*) M=(\d+)\s*$")
+PARASITIC = re.compile(r"^C\d+ (\S+) (\S+) (\S+)\s*$")
 
 
 def header(text, name=None):
@@ -49,6 +53,18 @@ def fingers(line):
     return m.group(1) + " " + " ".join(f"{k}={v}" for k, v in params.items())
 
 
+def sorted_parasitics(lines):
+    """The parasitic capacitor lines in node order, each with its two nodes in order, numbered
+    C0, C1 and so on in their places; every other line stays where it is."""
+    places = [i for i, ln in enumerate(lines) if PARASITIC.match(ln)]
+    caps = sorted((*sorted(PARASITIC.match(lines[i]).group(1, 2)), PARASITIC.match(lines[i]).group(3))
+                  for i in places)
+    out = list(lines)
+    for n, (i, (a, b, value)) in enumerate(zip(places, caps)):
+        out[i] = f"C{n} {a} {b} {value}"
+    return out
+
+
 def main(flat_path, schematic_path, cell):
     flat = open(flat_path).read()
     line, _, ports = header(flat)
@@ -57,7 +73,7 @@ def main(flat_path, schematic_path, cell):
         raise SystemExit(f"ports.py: extracted ports {sorted(ports)} differ from the schematic's {sorted(want)}")
     out = flat.replace(line, f".subckt {cell} {' '.join(want)}", 1)
     out = re.sub(r"^\.ends\b.*$", f".ends {cell}", out, flags=re.M)
-    out = "\n".join(fingers(ln) for ln in out.splitlines()) + "\n"
+    out = "\n".join(sorted_parasitics([fingers(ln) for ln in out.splitlines()])) + "\n"
     sys.stdout.write(out)
 
 

@@ -47,3 +47,14 @@ def test_port_sets_must_agree(tmp_path, capsys):
 def test_garbled_merged_device_fails(tmp_path, capsys):
     with pytest.raises(SystemExit):
         run(tmp_path, capsys, flat=FLAT.replace("w=7 l=0.5 M=12", "w=7x l=0.5 M=12"))
+
+
+def test_parasitics_sorted_whatever_magic_order(tmp_path, capsys):
+    caps = ["C0 b a 2.5f", "C1 a c 0.1f", "C2 a b 0.3f"]
+    one = FLAT.replace(".ends\n", "\n".join(caps) + "\n.ends\n")
+    other = FLAT.replace(".ends\n", "\n".join(caps[::-1]) + "\n.ends\n")
+    out = run(tmp_path, capsys, flat=one)
+    assert out == run(tmp_path, capsys, flat=other)
+    lines = out.splitlines()
+    assert lines[-4:-1] == ["C0 a b 0.3f", "C1 a b 2.5f", "C2 a c 0.1f"]
+    assert [ln for ln in lines if ln.startswith("X3 ")][0].endswith("l=3 w=3")
