@@ -326,6 +326,15 @@ Fix: the L2 integrator's top-plate buses (vgl, t43, bol) and their switches sit 
 vss line that keeps them from the bottom-plate buses, and the blocks are mirrored to face the nearer
 buses: vgc and vgl now run 53 and 64 um along the channel.
 
+**Figures that moved from one CI run to the next.** Two `.ci/run` of the same circuit (commits
+5086a31 and 4a3cb18, 2026-12-22) read fc_fast at tt as -0.0389% and -0.0356%, bw_fast as -0.497%
+and -0.540%, and the other whole-filter figures a few thousandths apart. Their decks were identical
+except for the extracted resonator_out, whose 532 parasitic capacitors Magic had written in another
+order. ngspice's result moves in its last digits with the order of the elements.
+Fix: `layout/ports.py` sorts the parasitic capacitors by their nodes and numbers them again, so that
+two extractions give the same netlist (checked on two builds of commit 01c98c5: different flat
+netlists from Magic, the same simulated netlist, and filter_fast at tt on each wrote byte-identical samples: fc -0.0365%, bw -0.418%, gain +0.191 dB).
+
 ## Real-number model (`model/`, `truldi/model.py`, `truldi/modelbench.py`)
 
 **Fault 1 cannot be drawn.** With c31 doubled to 6 units, `make layout` stops with "capacitor counts
