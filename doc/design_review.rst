@@ -19,7 +19,7 @@ and its state. *Covered* means that every test or run the finding asks for exist
    "R6", "60 dB of dynamic range does not fit in 8 mW (about 52 dB from kT/C)", "serious", "The arithmetic stated; the stretch row planned as printed and unmet", "The ``noise`` bench (``truldi/noise.py``, row dynamic_range, stretch), doc/noise.md: 46.5 to 49.0 dB over the four corners, an estimate from .noise plus sampled kT/C (kT/C alone 305 uV at tt, about 53 dB; the amplifiers' folded white noise is the larger part); printed and unmet, with its analysis in the datasheet", "covered"
    "R7", "``bias_startup`` judged against each current's final value passes a dead start-up; range 1 never shown", "serious", "Each current judged against its design value; the run length printed when a current ends low; both ranges, both ramps", "benches/bias_startup.sp; planted fault 2 (tests/faults/bias_startup_gate_to_source.patch) fails ``spec:bias_startup``", "covered"
    "R8", "Range pin and clock rate are two unrelated inputs", "serious", "The datasheet states the pairing and the order of a change", "``make mode-change`` (doc/mode_change.md): at tt, resonator_out extracted, both changes in the stated order settle within 37 clocks of their first event (amplitude within 1%, mean within 1 mV); doc/datasheet.md, section ""Modes and their pairing with the clock"". Corners and the other order not run", "covered"
-   "R9", "Fault 1 with one coupling capacitor doubled is not caught (28.25 dB)", "serious", "Both coupling capacitors doubled; the design module asserts at most 26 dB", "tests/test_design.py ``test_both_couplings_doubled_are_caught``; the ``[[fault]]`` tests/faults/couplings_doubled.patch in signoff/truldi.toml (fails ``spec:rejection``; caught in run C of doc/datasheet.md with 23.43 to 23.44 dB at the four corners) and tests/test_model.py ``test_doubled_couplings_fail_rejection``", "covered"
+   "R9", "Fault 1 with one coupling capacitor doubled is not caught (28.25 dB)", "serious", "Both coupling capacitors doubled; the design module asserts at most 26 dB", "tests/test_design.py ``test_both_couplings_doubled_are_caught``; the ``[[fault]]`` tests/faults/couplings_doubled.patch in signoff/truldi.toml (fails ``spec:rejection``; caught in run E of doc/datasheet.md with 23.43 to 23.44 dB at the four corners) and tests/test_model.py ``test_doubled_couplings_fail_rejection``", "covered"
    "R10", "Numbers in the plan were off", "serious", "Figures recomputed from \|H(clock/10)\| and the charge model", "tests/test_design.py ``test_loaded_q``, ``test_trimmed_ideal_edges_and_rejection``, ``test_uncompensated_errors_at_a100``", "covered"
    "R11", "The compensation's bound and its stability for every A > 0", "serious", "Exact charge equations with the virtual-ground parasitics; a buffer on each virtual ground (see R13, R14)", "tests/test_design.py ``test_compensated_resonator`` (bound from A = 200; A = 100 and 150 listed misses), ``test_stable_for_every_positive_gain`` (met since the rewiring), ``test_stable_with_any_set_of_saturated_otas``; recovery runs in doc/recovery.md", "covered"
    "R12", "The buffer's settling was judged on a 5 mV input step; the real event, c12's bottom plate swinging 0.3 V, left 63 uV on Cc at ss_cold and +0.46 dB of gain", "serious", "Buffer tail 44 units (0.436 mA at tt), pair W 90 L 0.35; every switch on a buffer output and each of Cc's four switches is two tgates in parallel", "buffer_loop judges the kick at every corner in both modes: 0.93 uV across Cc at the end of the phase at ss_cold fast, settled to 5 uV in 82.9 of 97.5 ns (doc/blocks.md); filter_fast at ss_cold +0.15 dB against +0.13 dB at tt (schematic, before Cc's switches were doubled), +0.31 dB against +0.19 dB with resonator_out extracted (run A of the README), against +0.46 and +0.10 dB in the review", "covered"

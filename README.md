@@ -28,15 +28,15 @@ its extracted netlist.
 ## Results
 
 Every row of the specification is met at the four locked corners and under mismatch, with
-resonator_out extracted from its layout. Run C, `.ci/run` on a clean clone of commit 5086a31 with
+resonator_out extracted from its layout. Run E, `.ci/run` on a clean clone of commit 761758c with
 an empty HOME (2026-12-22), ended SIGNOFF PASS on both configurations and caught every planted
 fault. The stretch row `thd` is met and the stretch row `dynamic_range` is not. The datasheet,
 `doc/datasheet.md`, has each row's figure at each corner with its source and run, the curves, the
 power, the area and what is not met.
 
-| row | limit | worst figure (run C) | source |
+| row | limit | worst figure (run E) | source |
 |---|---|---|---|
-| fc_fast, fc_slow, and under mismatch | -1 to 1% | -0.063% (slow, mismatch sample) | transistors, resonator_out extracted |
+| fc_fast, fc_slow, and under mismatch | -1 to 1% | -0.061% (slow, mismatch sample) | transistors, resonator_out extracted |
 | bw_fast | -8 to 8% | -0.82% (ss_cold) | transistors, resonator_out extracted |
 | gain_fast | -1 to 1 dB | +0.27 dB (ss_cold) | transistors, resonator_out extracted |
 | offset, mean -+ 3 sigma | -20 to 20 mV | -11.4 to +13.4 mV (10 samples) | transistors, resonator_out extracted |
@@ -48,7 +48,7 @@ power, the area and what is not met.
 
 ![filter_fast at tt](doc/filter_fast_tt.png)
 
-The fitted fourth-order response of the filter (filter_fast, tt, run C, resonator_out extracted;
+The fitted fourth-order response of the filter (filter_fast, tt, run E, resonator_out extracted;
 `python3 -m truldi.plot` on the run's samples) beside the charge model of the same capacitor counts with ideal amplifiers
 (truldi.design); the dotted lines mark clock/10 +- 100 kHz. `doc/filter_slow_tt.png` is the same for
 the slow mode. The compensation at a gain of 100, the model's response at every corner and the
@@ -62,7 +62,7 @@ slack and a logic fault) have nothing to judge.
 
 | target | what | time on this machine |
 |---|---|---|
-| `make test` | the check that CI runs (`.ci/run` calls it): Python packages, netlists, layout, pytest, `signoff run` on each configuration in `signoff/`, then `signoff/pending` | about 40 minutes on 8 cores (see below) |
+| `make test` | the check that CI runs (`.ci/run` calls it): Python packages, netlists, layout, pytest, `signoff run` on each configuration in `signoff/`, then `signoff/pending` | about 30 minutes on 8 cores (see below) |
 | `make sim` | filter_fast at tt (drawn resonator_out) and a plot of its fitted response beside the charge model's, `build/filter_fast_tt.png` | 7 to 15 minutes |
 | `make layout` | resonator_out drawn by `layout/resonator_out.tcl` into `build/layout`, with the extracted netlist that the benches simulate | under a minute |
 | `make layout-plot` | `doc/resonator_out_layout.png` from the built GDS | seconds |
@@ -75,13 +75,13 @@ slack and a logic fault) have nothing to judge.
 | `make mode-change` | the whole filter at tt through a change to the slow mode and back (`doc/mode_change.md`) | about 40 minutes |
 | `make curves` | the model's response in both modes at the four corners with the transistor fits of a signoff run marked, and the THD spectrum (`build/curves/`, the datasheet's curves) | a few minutes |
 
-CI time: run C took 40 minutes on this 8-core machine (245 minutes of CPU), while up to five other
-ngspice runs shared the machine. CI's own run of the same commit, when it landed, took 81 minutes
-(4879 s). The aim is 30 minutes. Most of the time goes to 32 runs of the whole filter (four corners
-and ten mismatch samples in each mode, and the agreement bench's four), 7 to 13 minutes each,
-since the drawn resonator_out is simulated as extracted (89 transistor instances, 783 capacitor
-units that each draw their own mismatch, and 532 parasitic capacitors). On a 2-core machine the
-same CPU time needs at least 123 minutes, over CI's 120-minute limit; that has not been run.
+CI time: run E took 30 minutes on this 8-core machine with nothing else running (220 minutes of
+CPU). The aim is 30 minutes. Most of the time goes to 32 runs of the whole filter (four corners and
+ten mismatch samples in each mode, and the agreement bench's four), about 7 minutes of one core
+each, since the drawn resonator_out is simulated as extracted (89 transistor instances, 783
+capacitor units that each draw their own mismatch, and 532 parasitic capacitors). On a 2-core
+machine the same CPU time needs at least 110 minutes, close to CI's 120-minute limit; that has not
+been run.
 
 Tools the project needs: `signoff` (the machine's sign-off command, installed with the machine),
 ngspice, xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib

@@ -100,8 +100,8 @@ extension.
 
 ## Results
 
-Every row of the specification, at the four locked corners and under mismatch, from run C:
-`.ci/run` on a clean clone of commit 5086a31 with an empty HOME, 2026-12-22 15:43 to 16:23 UTC, on
+Every row of the specification, at the four locked corners and under mismatch, from run E:
+`.ci/run` on a clean clone of commit 761758c with an empty HOME, 2026-12-22 17:27 to 17:57 UTC, on
 this 8-core machine. Both configurations ended SIGNOFF PASS. The table was generated with
 `python3 -m truldi.results` from the run's `build/signoff/truldi/spec/values.csv`. It gives the
 worst figure at each corner against the limit. For the mismatch rows it gives ten fixed-seed samples
@@ -111,48 +111,50 @@ mismatch. Whole-filter figures are simulated with resonator_out extracted from i
 model's rows read the extracted capacitors and take each block's gain, bandwidth and DC curve from
 block runs at the same corner. signoff itself labels every figure of this configuration "schematic",
 because part of each run is a netlist. A "-" in a corner column of a mismatch row means that the
-row is judged on its samples alone.
+row is judged on its samples alone. Every build simulates the same netlist and every mismatch sample
+has a fixed seed, so a rerun should give the same figures. Two builds gave byte-identical samples of
+filter_fast at tt (doc/failures.md, "Figures that moved from one CI run to the next").
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_fast | -1 to 1 | % | -0.0389 | -0.0606 | -0.0462 | -0.0372 |  | extracted resonator_out, the rest schematic | C |
-| fc_slow | -1 to 1 | % | -0.038 | -0.0498 | -0.0427 | -0.0296 |  | extracted resonator_out, the rest schematic | C |
-| fc_fast_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean -0.0392, sigma 0.0163, -0.06 to -0.0123 | extracted resonator_out, the rest schematic | C |
-| fc_slow_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean -0.036, sigma 0.018, -0.0628 to -0.00519 | extracted resonator_out, the rest schematic | C |
-| bw_fast | -8 to 8 | % | -0.497 | -0.821 | -0.385 | -0.717 |  | extracted resonator_out, the rest schematic | C |
-| gain_fast | -1 to 1 | dB | 0.185 | 0.268 | 0.184 | 0.201 |  | extracted resonator_out, the rest schematic | C |
-| offset | -20 to 20 | mV | - | - | - | - | 3sigma of 10 samples, mean -+ 3 sigma: -11.4 to 13.4 | extracted resonator_out, the rest schematic | C |
-| rejection | >= 28 | dB | 32.8 | 32.8 | 32.8 | 32.8 |  | model, extracted resonator_out's capacitors | C |
-| power_fast | <= 8 | mW | 6.11 |  |  |  |  | extracted resonator_out, the rest schematic | C |
-| power_slow | <= 4 | mW | 3.2 |  |  |  |  | extracted resonator_out, the rest schematic | C |
-| model_agreement | -0.5 to 0.5 | % | 0.0297 | 0.0534 | 0.0367 | 0.0269 |  | model against the transistors (extracted resonator_out) | C |
-| function_tt | >= 28 | dB | 33 |  |  |  |  | extracted resonator_out, the rest schematic | C |
-| function | >= 28 | dB | 33 | 33.1 | 33 | 33 |  | extracted resonator_out, the rest schematic | C |
-| ota_stability | >= 60 | deg | 69.5 | 70.4 | 71.6 | 67.8 |  | schematic | C |
-| buffer_stability | >= 60 | deg | 75.9 | 75.1 | 75.6 | 72.5 |  | schematic | C |
-| bias_startup | <= 10 | us | 0.02 | 0.185 | 0.0742 | 0 |  | schematic | C |
-| dynamic_range (stretch) | >= 60 | dB | 46.7 | 49 | 46.9 | 46.5 |  | estimate: .noise of the schematic leaves plus sampled kT/C | C |
-| thd (stretch) | <= -50 | dBc | -96.1 | -102 | -75.8 | -104 |  | model, extracted resonator_out's capacitors | C |
+| fc_fast | -1 to 1 | % | -0.0365 | -0.0606 | -0.0464 | -0.0367 |  | extracted resonator_out, the rest schematic | E |
+| fc_slow | -1 to 1 | % | -0.0373 | -0.0498 | -0.0427 | -0.0282 |  | extracted resonator_out, the rest schematic | E |
+| fc_fast_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean -0.0381, sigma 0.0156, -0.0574 to -0.0121 | extracted resonator_out, the rest schematic | E |
+| fc_slow_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean -0.0363, sigma 0.0172, -0.061 to -0.0099 | extracted resonator_out, the rest schematic | E |
+| bw_fast | -8 to 8 | % | -0.418 | -0.821 | -0.442 | -0.752 |  | extracted resonator_out, the rest schematic | E |
+| gain_fast | -1 to 1 | dB | 0.191 | 0.268 | 0.188 | 0.21 |  | extracted resonator_out, the rest schematic | E |
+| offset | -20 to 20 | mV | - | - | - | - | 3sigma of 10 samples, mean -+ 3 sigma: -11.4 to 13.4 | extracted resonator_out, the rest schematic | E |
+| rejection | >= 28 | dB | 32.8 | 32.8 | 32.8 | 32.8 |  | model, extracted resonator_out's capacitors | E |
+| power_fast | <= 8 | mW | 6.11 |  |  |  |  | extracted resonator_out, the rest schematic | E |
+| power_slow | <= 4 | mW | 3.2 |  |  |  |  | extracted resonator_out, the rest schematic | E |
+| model_agreement | -0.5 to 0.5 | % | 0.0273 | 0.0534 | 0.037 | 0.0264 |  | model against the transistors (extracted resonator_out) | E |
+| function_tt | >= 28 | dB | 33 |  |  |  |  | extracted resonator_out, the rest schematic | E |
+| function | >= 28 | dB | 33 | 33.1 | 33 | 33 |  | extracted resonator_out, the rest schematic | E |
+| ota_stability | >= 60 | deg | 69.5 | 70.4 | 71.6 | 67.8 |  | schematic | E |
+| buffer_stability | >= 60 | deg | 75.9 | 75.1 | 75.6 | 72.5 |  | schematic | E |
+| bias_startup | <= 10 | us | 0.02 | 0.185 | 0.0742 | 0 |  | schematic | E |
+| dynamic_range (stretch) | >= 60 | dB | 46.7 | 49 | 46.9 | 46.5 |  | estimate: .noise of the schematic leaves plus sampled kT/C | E |
+| thd (stretch) | <= -50 | dBc | -96.1 | -102 | -75.8 | -104 |  | model, extracted resonator_out's capacitors | E |
 
 The stretch rows gate nothing. `thd` is met with 25 dB to spare at its worst corner, and
 `dynamic_range` is not met (see "What is not met").
 
 The row `function` is the selectivity of the transistor filter itself (its fitted response at the
 centre +-100 kHz), beside the model's `rejection`. Fault 1 of the design review (both coupling
-capacitors doubled, `tests/faults/couplings_doubled.patch`) was caught in run C: the model read
+capacitors doubled, `tests/faults/couplings_doubled.patch`) was caught in run E: the model read
 rejection 23.43 to 23.44 dB at the four corners. Fault 2 (the bias start-up device's gate tied to
 its source) was caught by `bias_startup` (41 to 140 us).
 
 ### The drawn output resonator
 
-`signoff/resonator_out.toml` (kind analog, run C) judges resonator_out alone from its layout. DRC
+`signoff/resonator_out.toml` (kind analog, run E) judges resonator_out alone from its layout. DRC
 passes with no violation (KLayout's deck and Magic's rules), LVS matches 113 devices and 13 ports
 against `spice/resonator_out.sp`, and the planted layout fault (one unit of an integrating capacitor
 left unconnected) is caught by LVS.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| resonator_fc, resonance error from clock/10, fast mode (%) | -1 to 1 | +0.302 | +0.297 | +0.319 | +0.287 | extracted |
+| resonator_fc, resonance error from clock/10, fast mode (%) | -1 to 1 | +0.302 | +0.297 | +0.319 | +0.280 | extracted |
 | area (um2) | | 76,418 | | | | layout |
 | extracted wiring capacitance (fF, total) | | 7,434 | | | | extracted |
 
@@ -161,7 +163,7 @@ left unconnected) is caught by LVS.
 The rows judge the model in the fast mode. `make curves` (commit 14767d7, 2026-12-22 16:25 UTC)
 runs the same model in both modes at the four corners, with the bias at `range` high and a 2.325 MHz
 clock for the slow mode, where the rejection is taken at the centre +-50 kHz (the same share of the
-clock). Its fast-mode figures equal run C's.
+clock). Its fast-mode figures equal run E's.
 
 | figure | mode | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -176,15 +178,15 @@ clock). Its fast-mode figures equal run C's.
 
 The model's THD comes from the OTAs' DC curves alone. Switches, the capacitors' voltage coefficient
 and slewing are not in it, so it bounds the amplifiers' share of the distortion and does not predict
-the transistor filter's. The model's bandwidth reads 1.0 to 1.5% wider than the transistors' (run C), which the
-agreement row does not judge (doc/model.md).
+the transistor filter's. The model's bandwidth reads 1.0 to 1.5% wider than the transistors'
+(run E), which the agreement row does not judge (doc/model.md).
 
 ## Curves
 
 ![response in both modes at the four corners](response_corners.png)
 
 The model's response in both modes at the four corners (`make curves`, commit 14767d7), with the
-transistor fits of run C marked. Top: the band, with the rejection points (dotted) and a line 28 dB down
+transistor fits of run E marked. Top: the band, with the rejection points (dotted) and a line 28 dB down
 (dashed). Bottom: the passband. The four corners lie within 0.01 dB of each other, so their
 lines overlap. The transistors' bandwidth is 1.0 to 1.5% narrower than the model's.
 
@@ -198,7 +200,7 @@ folds onto 0.2, 0.3, 0.4 or 0.5 of the clock. The third harmonic dominates.
 
 The noise breakdown in the fast mode at the four corners: sampled kT/C, the OTAs, the buffers and
 the bias, in 30 kHz at the output. It is an estimate from .noise of the schematic leaves plus
-sampled kT/C through the charge model (the `noise` bench on commit a05dd38, doc/noise.md; run C
+sampled kT/C through the charge model (the `noise` bench on commit a05dd38, doc/noise.md; run E
 printed the same figures).
 
 ![compensation at low gain](compensation_low_gain.png)
@@ -227,14 +229,14 @@ their switches and the common-centroid array of unit capacitors with its ring of
 | fast (mW) | 6.11 | 4.33 | 5.54 | 6.79 | 8 |
 | slow (mW) | 3.20 | 2.29 | 2.94 | 3.52 | 4 |
 
-Supply power from filter_fast and filter_slow of run C (mean vdd current times vdd, plus the agnd
+Supply power from filter_fast and filter_slow of run E (mean vdd current times vdd, plus the agnd
 source's share, under 1 uW), resonator_out extracted. The specification sets power at tt alone.
 Most of it goes to the eight amplifiers: at tt in the fast mode the four OTAs draw 391 uA each and
 the four buffers 436 uA each (doc/blocks.md, schematic), 3.31 mA or 5.95 mW at 1.8 V.
 
 ## Area
 
-Only resonator_out is drawn: 76,418 um2 (run C). resonator_in holds the same amplifiers and 15%
+Only resonator_out is drawn: 76,418 um2 (run E). resonator_in holds the same amplifiers and 15%
 more capacitor units (756 against 657), so the whole filter will take about 0.17 mm2 with the clock generator and the
 bias. That figure is an estimate, since resonator_in, the clock generator, the bias and the top
 level are not drawn.
@@ -244,14 +246,14 @@ level are not drawn.
 The output is the C2 integrator's OTA, which transfers in phase 1 and holds in phase 2. Phase 1
 (p1) is high while clk is high. The output must be sampled at the end of phase 1, just before p1
 falls, which follows clk's falling edge by the generator's delay. That is the sample that every
-figure above takes. `python3 -m truldi.window` on the samples of run C's filter benches, with the
+figure above takes. `python3 -m truldi.window` on the samples of run E's filter benches, with the
 pulse response's 8 to 11 mV peak, reads:
 
 | figure | fast, tt | fast, worst corner | slow, tt | slow, worst corner |
 |---|---|---|---|---|
 | phase 1 (ns) | 103.7 | 102.7 (ss_hot) | 211.3 | 210.2 (ss_hot) |
-| settled within 1% of the peak, after p1 rises (ns) | 24.3 | 39.4 (ss_cold) | 41.0 | 59.6 (ss_cold) |
-| largest departure while p2 is high, after its first 5 ns (% of the peak) | 26.3 | 29.7 (ss_cold) | 28.3 | 38.9 (ss_cold) |
+| settled within 1% of the peak, after p1 rises (ns) | 21.3 | 39.4 (ss_cold) | 41.0 | 59.6 (ss_cold) |
+| largest departure while p2 is high, after its first 5 ns (% of the peak) | 26.4 | 29.7 (ss_cold) | 28.3 | 38.9 (ss_cold) |
 | largest kick between p1 falling and p1 rising (mV) | 3.7 | 4.7 (ss_cold) | 3.7 | 4.1 (ss_cold) |
 
 In phase 2 Cc's charge reaches the output integrator and the clock edges kick the output by a few
@@ -260,7 +262,7 @@ of phase 1.
 
 ## What is not met
 
-- **dynamic_range** (stretch row, at least 60 dB): 46.5 to 49.0 dB over the four corners (run C),
+- **dynamic_range** (stretch row, at least 60 dB): 46.5 to 49.0 dB over the four corners (run E),
   an estimate from .noise plus sampled kT/C. Design review R6 showed before any design work that
   60 dB does not fit the power row. The sampled kT/C of the built capacitors alone (305 uV at tt)
   caps the range at 53.3 dB, and reaching 60 dB would take 4.7 times every capacitor and about

@@ -146,8 +146,8 @@ transistor figures come from filter_fast's fit in that run.
 | transistor centre (Hz) | 464826.2 | 464710.1 | 464776.8 | 464845.6 |
 | transistor fc_err_pct / bw_err_pct / gain_db | -0.037 / -0.59 / +0.20 | -0.062 / -0.89 / +0.28 | -0.048 / -0.57 / +0.22 | -0.033 / -0.30 / +0.21 |
 
-Run C of the datasheet (`.ci/run` on commit 5086a31, whose filter benches use KLU and a 5 ns step)
-read the same rejection and THD, and fc_diff_pct +0.030, +0.053, +0.037 and +0.027% (tt, ss_cold,
+Run E of the datasheet (`.ci/run` on commit 761758c, whose filter benches use KLU and a 5 ns step)
+read the same rejection and THD, and fc_diff_pct +0.027, +0.053, +0.037 and +0.026% (tt, ss_cold,
 ss_hot, ff_cold).
 
 The model's bandwidth error (+0.65%) is about 1 to 1.6% above the transistors'. That difference is
