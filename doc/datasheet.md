@@ -187,7 +187,7 @@ the transistor filter's. The model's bandwidth reads 1.0 to 1.5% wider than the 
 
 The model's response in both modes at the four corners (`make curves`, commit 14767d7), with the
 transistor fits of run E marked. Top: the band, with the rejection points (dotted) and a line 28 dB down
-(dashed). Bottom: the passband. The four corners lie within 0.01 dB of each other, so their
+(dashed). Bottom: the passband. The four corners lie within 0.015 dB of each other, so their
 lines overlap. The transistors' bandwidth is 1.0 to 1.5% narrower than the model's.
 
 ![THD test](thd_tt.png)
@@ -237,9 +237,9 @@ the four buffers 436 uA each (doc/blocks.md, schematic), 3.31 mA or 5.95 mW at 1
 ## Area
 
 Only resonator_out is drawn: 76,418 um2 (run E). resonator_in holds the same amplifiers and 15%
-more capacitor units (756 against 657), so the whole filter will take about 0.17 mm2 with the clock generator and the
-bias. That figure is an estimate, since resonator_in, the clock generator, the bias and the top
-level are not drawn.
+more capacitor units (756 against 657), so the whole filter will take about 0.17 mm2 with the
+clock generator and the bias. That figure is an estimate, since resonator_in, the clock generator,
+the bias and the top level are not drawn.
 
 ## When the output is valid
 
@@ -267,7 +267,7 @@ of phase 1.
   60 dB does not fit the power row. The sampled kT/C of the built capacitors alone (305 uV at tt)
   caps the range at 53.3 dB, and reaching 60 dB would take 4.7 times every capacitor and about
   4.7 times the amplifiers' current, some 29 mW against the 8 mW of the power row (a hand scaling,
-  not run). The folded white noise of the amplifiers adds as much again (doc/noise.md, "The
+  not run). The folded white noise of the amplifiers adds more than that again (doc/noise.md, "The
   arithmetic of design review R6"). The row stays printed and unmet.
 - The slow mode's noise, the mode change at the corners, and recovery and crossings under mismatch
   were not run (doc/noise.md, doc/mode_change.md, doc/recovery.md, doc/crossings.md).
