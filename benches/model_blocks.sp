@@ -1,7 +1,8 @@
 * model_blocks: the block figures that the real-number model takes at one corner and one mode
 * Included by the deck that truldi.blocks writes into the run folder, after $SIGNOFF_HEADER,
-* $SIGNOFF_NETLIST, vrange (0 for the fast mode, vdd for the slow) and one .param line a case: ck_N, cvg_N and cl_N, the feedback, virtual-ground
-* and output load of integrator k in phase p (case N = 2 (k - 1) + p), and cl_buf.
+* $SIGNOFF_NETLIST, vrange (0 for the fast mode, vdd for the slow) and one .param line a case:
+* ck_N, cvg_N and cl_N, the feedback, virtual-ground and output load of integrator k in phase p
+* (case N = 2 (k - 1) + p), and cl_buf.
 * Printed, one line each (truldi.blocks reads them):
 *   ota N a0_db A ugb_hz B cin_ff C   open-loop gain at 100 Hz and unity-gain frequency of
 *                                     -v(o)/v(g) with the case's load, and the gate admittance of
