@@ -46,6 +46,18 @@ def test_source_names_what_was_simulated(table):
     assert cells(table, "rejection")[8] == "not measured"
 
 
+def test_source_without_the_layout_is_signoffs_label():
+    text = results.table(results.read_values(CASE), results.limits(), "run X", extracted=False)
+    assert cells(text, "fc_fast")[8] == "schematic"
+    assert cells(text, "ota_stability")[8] == "schematic"
+
+
+def test_configuration_draws_resonator_out(tmp_path):
+    assert results.drawn()
+    (tmp_path / "c.toml").write_text('[[cell]]\nname = "resonator_out"\n')
+    assert not results.drawn(tmp_path / "c.toml")
+
+
 def test_worst_picks_margin():
     lo = {"min": -1.0, "max": 1.0}
     assert results.worst(lo, [0.5, -0.9]) == -0.9

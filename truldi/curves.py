@@ -154,7 +154,9 @@ def plot_thd(path, out, title=""):
     return thd_dbc
 
 
-def plot_fits(curves, fclk, out, title=""):
+def plot_fits(curves, fclk, out, title="", marks_hz=()):
+    """The fitted responses beside the charge model with ideal amplifiers, with dotted lines at the
+    offsets marks_hz from clock/10. An empty title gives the first curve's figures."""
     plt = _pyplot()
     f0 = fclk / 10
     span = 150e3 * fclk / design.F_CLK_FAST
@@ -163,6 +165,7 @@ def plot_fits(curves, fclk, out, title=""):
     net = design.build_net(design.UNITS, comp=False)
     ax.plot((f - f0) / 1e3, 20 * np.log10(np.abs(design.response(net, f, fclk))), "--",
             color="0.5", label="charge model, ideal amplifiers")
+    found = []
     for label, samples in curves:
         try:
             u, y = fit.sample(fit.read_samples(samples), fclk, "p1", "p1")
@@ -170,18 +173,25 @@ def plot_fits(curves, fclk, out, title=""):
             b, a, *_ = fit.fit_model(u, y)
         except fit.FitError as exc:
             raise CurveError(f"{samples}: {exc}") from None
+        found.append(res)
         ax.plot((f - f0) / 1e3, 20 * np.log10(mag(b, a, f, fclk)), lw=1,
                 label=f"{label}: fc {res['fc_err_pct']:+.2f}%, bw {res['bw_err_pct']:+.1f}%, "
                       f"gain {res['gain_db']:+.2f} dB")
+    for x in marks_hz:
+        ax.axvline(x / 1e3, color="C3", lw=0.6, ls=":")
     ax.axhline(-3, color="0.7", lw=0.6)
     ax.set_xlabel(f"frequency - {f0 / 1e3:.1f} kHz (kHz)")
     ax.set_ylabel("gain (dB)")
     ax.set_ylim(-45, 3)
     ax.grid(True, lw=0.3)
     ax.legend(loc="lower center", fontsize=7)
-    ax.set_title(title, fontsize=9)
+    first = found[0]
+    ax.set_title(title or f"fc {first['fc_err_pct']:+.3f}%, bw {first['bw_err_pct']:+.2f}%, "
+                 f"gain {first['gain_db']:+.2f} dB, selectivity {first['selectivity_db']:.1f} dB",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
+    return found
 
 
 def main(argv=None) -> int:

@@ -1,4 +1,4 @@
-"""Results table of the datasheet from a whole `signoff run` (generator of the table in doc/datasheet.md).
+"""Results table of the datasheet from a whole `signoff run` (its generator, doc/datasheet.md).
 
     python3 -m truldi.results build/signoff/truldi/spec/values.csv "RUN TEXT"
 
@@ -6,8 +6,9 @@ Reads signoff's values.csv (row, where, value, unit, netlist) and the locked lim
 (signoff/truldi.limits.toml); prints one markdown line per row of the specification: its limit, its
 figure at each corner (the worst printed there, against the limit), the statistics over mismatch
 samples where the row has samples, the source of the figures (schematic, extracted layout or
-model, from SOURCE) and the run. A row with no figure in the file reads "not measured". A file
-without the header, or a value that is not a number, is an error (exit 1).
+model, from SOURCE when signoff/truldi.toml simulates resonator_out from its layout) and the run.
+A row with no figure in the file reads "not measured". A file without the header, or a value that
+is not a number, is an error (exit 1).
 """
 from __future__ import annotations
 
@@ -80,7 +81,15 @@ def fmt(v):
     return f"{v:.3g}" if abs(v) < 1000 else f"{v:.0f}"
 
 
-def table(values, specs, run):
+def drawn(config=ROOT / "signoff" / "truldi.toml"):
+    """True when the configuration simulates resonator_out from its layout."""
+    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return any(c.get("name") == "resonator_out" and c.get("layout") for c in cells)
+
+
+def table(values, specs, run, extracted=True):
+    """The markdown table. With extracted=False (resonator_out not drawn in the configuration)
+    no row is said to come from the extracted layout, and signoff's own label stands."""
     head = "| row | limit | unit | " + " | ".join(CORNERS) + " | mismatch (tt) | source | run |"
     lines = [head, "|" + "---|" * (len(CORNERS) + 6)]
     for s in specs:
@@ -100,8 +109,13 @@ def table(values, specs, run):
             mm = f"{len(samp)} samples: mean {fmt(m)}, sigma {fmt(sd)}, {fmt(min(samp))} to {fmt(max(samp))}"
         else:
             mm = ""
-        src = ([SOURCE[s["name"]]] if s["name"] in SOURCE else sorted({n for _, _, _, n in got})) \
-            if got else ["not measured"]
+        known = SOURCE.get(s["name"], "")
+        if not got:
+            src = ["not measured"]
+        elif known and (extracted or "extracted" not in known):
+            src = [known]
+        else:
+            src = sorted({n for _, _, _, n in got})
         tag = " (stretch)" if s.get("stretch") else ""
         lines.append(f"| {s['name']}{tag} | {limit_text(s)} | {s.get('unit', '')} | " + " | ".join(cells)
                      + f" | {mm} | {', '.join(src)} | {run if got else ''} |")
@@ -114,7 +128,7 @@ def main(argv=None) -> int:
         print("usage: python3 -m truldi.results VALUES_CSV RUN_TEXT")
         return 1
     try:
-        sys.stdout.write(table(read_values(argv[0]), limits(), argv[1]))
+        sys.stdout.write(table(read_values(argv[0]), limits(), argv[1], drawn()))
     except ResultsError as exc:
         print(f"results error: {exc}")
         return 1
