@@ -33,8 +33,9 @@ suffice. The signal path is single-ended, with an analog ground at half the supp
 | clkgen | cross-coupled NOR two-phase generator, non-overlapping p1 and p2 with their complements | `xschem/clkgen.sch` |
 | tgate | transmission gate, every switch of the filter | `xschem/tgate.sch` |
 
-Every capacitor is made of cap_mim_m3_1 units of 3 x 3 um (19.85 fF at tt), 1413 units in all
-(about 28 pF). The integrating capacitors are 173, 128, 136 and 138 units (L1, C1, C2, L2).
+Every capacitor is made of cap_mim_m3_1 units of 3 x 3 um (19.85 fF at tt, simulated by the model
+bench of run E), 1413 units in all (about 28 pF). The integrating capacitors are 173, 128, 136 and 138 units (L1, C1, C2, L2).
+The amplifiers' currents in the table are those of doc/blocks.md (schematic, tt).
 
 ## Pins
 

@@ -353,3 +353,14 @@ the response carried a DC output. Fix: the response run has no offsets, and the 
 (residual 0), and the bracket test then sent it to the middle of its bracket. A sine run took 22 s,
 with about ten steps a solve. Fix: the step is tested before the bracket. Now a run takes 2.5 s and
 the output moves by under 1e-12 V.
+
+## Output window (`truldi/window.py`)
+
+**A window that read the clock's kicks as the signal.** The first version judged the output against
+0.1% of the pulse response's 9 mV peak, about 9 uV, and took the departure over the whole of
+phase 2. It read a phase-1 settling time equal to the whole phase at ss_hot and a 40% departure in
+phase 2. Both came from the kicks of a few millivolts that each clock edge puts on the output for
+about a nanosecond, not from the filter's settling.
+Fix: the settling is judged at 1% of the peak, the departure in phase 2 is taken from 5 ns after
+p2 rises until p2 falls, and the kicks are given on their own in millivolts (spike_mv).
+
