@@ -114,7 +114,9 @@ block runs at the same corner. signoff itself labels every figure of this config
 because part of each run is a netlist. A "-" in a corner column of a mismatch row means that the
 row is judged on its samples alone. Every build simulates the same netlist and every mismatch sample
 has a fixed seed, so a rerun should give the same figures. Two builds gave byte-identical samples of
-filter_fast at tt (doc/failures.md, "Figures that moved from one CI run to the next").
+filter_fast at tt (doc/failures.md, "Figures that moved from one CI run to the next"), and a
+further `.ci/run` on a clean clone of commit c839cbd (2026-12-22 18:15 to 18:45 UTC) gave every
+figure of this table and of resonator_out's exactly as run E did.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
 |---|---|---|---|---|---|---|---|---|---|
