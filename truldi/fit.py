@@ -20,6 +20,17 @@ hold the bench's clock count (--clocks, default 400): its in-phase edges and its
 within CLOCK_SLACK clocks of it, so that a file cut short, or a run of another length, fails
 (design review R16).
 
+Through the prefilter (design review R17). The whole filter's benches also write vins, the
+prefilter's output at the input branch (header `time vin vins vout vagnd vp1 vp2`). u[n] is then
+vins sampled as above, so B/A is the switched-capacitor filter from its sampled input, of order 4.
+The pulse at the pin reaches the sampler spread over many clocks, so fitting out against the
+sampled pin would carry the pulse's own spectrum (sinc(0.1), -0.14 dB at fc) and the prefilter's
+droop into B/A and break its order. The chain's response for a tone at the pin is instead
+|H(f)| = |B/A(f)| |P(f)|, with the prefilter's |P(f)| from the same run (`prefilter_gain`): the
+transform of the samples of vins over that of the continuous pulse at vin. fc, bw, gain and
+selectivity are the chain's; sc_gain_db (B/A alone at its own centre) and prefilter_gain_db (|P| at
+the chain's centre) are printed beside them. The phase and polarity stay those of B/A, the design's.
+
 Model (`fit_arx`, `fit_model`). Equation-error (ARX) form of order M (4 or 2) with a constant and
 a drift:
     e[n] = y[n] + a1 y[n-1] + .. + aM y[n-M] - (b0 u[n] + .. + bM u[n-M]) - c - s n/N,   n = M .. N-1,
@@ -86,9 +97,13 @@ import sys
 import numpy as np
 from scipy.signal import lfilter
 
-from truldi.figures import figures
+from truldi.figures import figures, figures_of, mag
 
 COLUMNS = ("time", "vin", "vout", "vagnd", "vp1", "vp2")
+COLUMNS_PREFILTER = ("time", "vin", "vins", "vout", "vagnd", "vp1", "vp2")
+PULSE_FLOOR = 1e-4    # of the input pulse's peak: the edge of the window that its transform spans
+BAND = (0.05, 0.15)   # of the clock: the grid that the chain's figures search (the band and the selectivity points)
+BAND_POINTS = 1 << 14
 GUARD = 0.5e-9        # s: samples are taken this long before a falling edge
 ORDER = 4
 ORDERS = (4, 2)       # whole filter, one resonator
@@ -120,25 +135,26 @@ def read_samples(path: str) -> dict:
         raise FitError(f"{path} is empty")
     names = tuple(nm[2:-1] if nm.lower().startswith("v(") and nm.endswith(")") else nm
                   for nm in lines[0].lower().split())
-    if names != COLUMNS:
-        raise FitError(f"header {lines[0].strip()!r} is not {' '.join(COLUMNS)!r}")
+    if names not in (COLUMNS, COLUMNS_PREFILTER):
+        raise FitError(f"header {lines[0].strip()!r} is neither {' '.join(COLUMNS)!r} nor "
+                       f"{' '.join(COLUMNS_PREFILTER)!r}")
     rows = []
     for k, ln in enumerate(lines[1:], start=2):
         fields = ln.split()
-        if len(fields) != len(COLUMNS):
-            raise FitError(f"line {k}: {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(names):
+            raise FitError(f"line {k}: {len(fields)} fields, expected {len(names)}")
         try:
             rows.append([float(x) for x in fields])
         except ValueError as exc:
             raise FitError(f"line {k}: not a number ({exc})") from exc
-    data = np.array(rows, dtype=float).reshape(-1, len(COLUMNS))
+    data = np.array(rows, dtype=float).reshape(-1, len(names))
     if not np.all(np.isfinite(data)):
         raise FitError("non-finite entry")
     if data.shape[0] < 2:
         raise FitError(f"{data.shape[0]} data rows")
     if np.any(np.diff(data[:, 0]) < 0):
         raise FitError("time is not increasing")
-    return {nm: data[:, i] for i, nm in enumerate(COLUMNS)}
+    return {nm: data[:, i] for i, nm in enumerate(names)}
 
 
 def falling_edges(t: np.ndarray, v: np.ndarray) -> np.ndarray:
@@ -153,7 +169,14 @@ def falling_edges(t: np.ndarray, v: np.ndarray) -> np.ndarray:
 
 def sample(d: dict, fclk: float, in_phase: str, out_phase: str, clocks: int | None = None):
     """Sampled input u[n] and output y[n], both relative to vagnd (V); FitError on a bad clock or,
-    with `clocks` given, on a run that does not hold that many clocks."""
+    with `clocks` given, on a run that does not hold that many clocks. With a vins column the input
+    is the prefilter's output, which the input branch samples."""
+    _, u, y = sample_at(d, fclk, in_phase, out_phase, clocks)
+    return u, y
+
+
+def sample_at(d: dict, fclk: float, in_phase: str, out_phase: str, clocks: int | None = None):
+    """As `sample`, with the input's sample times first: (ts, u, y)."""
     t = d["time"]
     te = falling_edges(t, d["v" + in_phase])
     to = falling_edges(t, d["v" + out_phase])
@@ -179,11 +202,43 @@ def sample(d: dict, fclk: float, in_phase: str, out_phase: str, clocks: int | No
         raise FitError("an out-phase edge is missing within a clock of an in-phase edge")
     if te.size and te[0] - GUARD < t[0]:
         te, so = te[1:], so[1:]
-    u = np.interp(te - GUARD, t, d["vin"] - d["vagnd"])
+    u = np.interp(te - GUARD, t, d["vins" if "vins" in d else "vin"] - d["vagnd"])
     y = np.interp(so - GUARD, t, d["vout"] - d["vagnd"])
     if u.size < MIN_SAMPLES:
         raise FitError(f"{u.size} samples, fewer than {MIN_SAMPLES}")
-    return u, y
+    return te - GUARD, u, y
+
+
+def prefilter_gain(t: np.ndarray, vin: np.ndarray, ts: np.ndarray, u: np.ndarray):
+    """|H(f)| of the continuous-time path from the pin `in` to the sampled input, from one run
+    (design review R17): |H(f)| = T |U(f)| / |V(f)|, where U(f) = sum_n (u[n] - median u) exp(-j w ts[n])
+    is the transform of the samples, V(f) the integral of (vin - median vin) exp(-j w t) dt over the
+    input pulse (the span where it exceeds PULSE_FLOOR of its peak, one point more on each side,
+    trapezoids on the simulator's points), and T the mean sample spacing. The images of U at f -+ k/T
+    are left out: the pulse's own spectrum and the prefilter put them some 70 dB down at fc.
+    Returns a vectorised function of f (Hz); FitError for no pulse or no input at fc."""
+    dv = vin - np.median(vin)
+    peak = float(np.max(np.abs(dv)))
+    if not peak > 0:
+        raise FitError("no input pulse at in")
+    big = np.nonzero(np.abs(dv) > PULSE_FLOOR * peak)[0]
+    w = slice(max(big[0] - 1, 0), min(big[-1] + 2, t.size))
+    tw, dw = t[w], dv[w]
+    du = u - np.median(u)
+    period = float(np.mean(np.diff(ts)))
+
+    def hmag(f):
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        out = np.empty(f.size)
+        for k in range(0, f.size, 2048):
+            fk = f[k:k + 2048, None]
+            num = np.abs(np.exp(-2j * np.pi * fk * ts) @ du)
+            den = np.abs(np.trapezoid(dw * np.exp(-2j * np.pi * fk * tw), tw, axis=1))
+            if np.any(den < 1e-9 * peak * period):
+                raise FitError("the input pulse has no content at a frequency of the band")
+            out[k:k + 2048] = period * num / den
+        return out
+    return hmag
 
 
 def fit_arx(u: np.ndarray, y: np.ndarray, a_pre=None, order: int = ORDER):
@@ -270,9 +325,11 @@ def pole_figures(a, fclk: float) -> dict:
 
 
 def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0,
-            order: int = ORDER) -> dict:
+            order: int = ORDER, prefilter=None) -> dict:
     """All figures from the sampled input and output (V, relative to vagnd); see the module doc.
 
+    prefilter: |H(f)| of the path from the pin to the sampled input u (`prefilter_gain`), or None;
+    with it the order-4 figures are those of the chain, prefilter and fitted B/A together.
     Raises FitError for a stuck output, an unstable model or (order 2) no complex pole pair.
     The residual is returned, not judged.
     """
@@ -295,6 +352,11 @@ def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0,
         return out
     try:
         f = figures(b, a, fclk)
+        if prefilter is not None:
+            out["sc_gain_db"] = f["gain_db"]
+            grid = np.linspace(BAND[0] * fclk, BAND[1] * fclk, BAND_POINTS + 1)
+            f = figures_of(lambda x: mag(b, a, x, fclk) * prefilter(x), fclk, grid)
+            out["prefilter_gain_db"] = float(20 * np.log10(prefilter(f["fc_hz"])[0]))
     except ValueError as exc:
         raise FitError(f"fitted model: {exc}") from exc
     out.update({k: f[k] for k in ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db",
@@ -319,7 +381,8 @@ def design_pole_hz(res: str, fclk: float) -> float:
 
 
 PRINT_ORDER = {4: ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db", "offset_mv",
-                   "fit_residual_pct", "fc_hz", "bw_hz", "polarity", "phase_deg"),
+                   "fit_residual_pct", "fc_hz", "bw_hz", "polarity", "phase_deg", "sc_gain_db",
+                   "prefilter_gain_db"),
                2: ("fc_err_pct", "pole_err_pct", "q_pole", "offset_mv", "fit_residual_pct", "fc_hz")}
 
 
@@ -347,8 +410,12 @@ def main(argv=None) -> int:
             if not os.environ.get("SIGNOFF_DIR"):
                 raise FitError("no FILE given and SIGNOFF_DIR is not set")
             path = os.path.join(os.environ["SIGNOFF_DIR"], "samples.txt")
-        u, y = sample(read_samples(path), args.fclk, args.in_phase, args.out_phase, args.clocks)
-        res = analyse(u, y, args.fclk, args.phase_deg, args.order)
+        d = read_samples(path)
+        ts, u, y = sample_at(d, args.fclk, args.in_phase, args.out_phase, args.clocks)
+        pre = prefilter_gain(d["time"], d["vin"], ts, u) if "vins" in d else None
+        if pre is not None and args.order != 4:
+            raise FitError("a vins column needs --order 4: the prefilter is the whole filter's")
+        res = analyse(u, y, args.fclk, args.phase_deg, args.order, pre)
         if res["fit_residual_pct"] > MAX_RESIDUAL_PCT:
             print(f"fit_residual_pct = {res['fit_residual_pct']:.6g}")
             raise FitError(f"residual over {MAX_RESIDUAL_PCT}% of the peak: no figures")
