@@ -98,7 +98,7 @@ pending:
 SIM_DIR := build/signoff/truldi.sim.filter_fast/spec/filter_fast/tt
 sim: deps netlist layout-top
 	@echo "== make sim: $(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0"
-	@echo "   the whole filter at transistor level, 400 clocks: 7 to 15 minutes of one core, silent while it runs;"
+	@echo "   the whole filter at transistor level, 300 clocks: 5 to 11 minutes of one core, silent while it runs;"
 	@echo "   then its figures, and its plot in build/filter_fast_tt.png"
 	$(SIGNOFF) sim signoff/truldi.toml filter_fast --corner tt --samples 0
 	$(PYTHON) -m truldi.plot $(SIM_DIR)/samples.txt --fclk 4.65e6 --out build/filter_fast_tt.png \

@@ -1,7 +1,7 @@
 * filter.inc: the body of the whole-filter benches filter_fast and filter_slow (Truldi at transistor level).
 * The including deck sets fclk (4.65 MHz or 2.325 MHz) and rng (0 or 1, the range pin).
 * A one-clock pulse of 0.5 V above agnd enters through 1 kOhm after 16 clocks; the output drives 2 pF;
-* 400 clocks. The post script (truldi.fit) reads samples.txt: input and output at the end of phase 1,
+* 300 clocks (doc/convergence.md: the figures of 400-clock runs cut at 300 move by 0.02 dB and 0.14% at most). The post script (truldi.fit) reads samples.txt: input and output at the end of phase 1,
 * where the input capacitor samples and the output integrator settles, and fits a fourth-order
 * z-domain model (equation-error form). power_mw: mean supply power over the last 300 clocks, plus the
 * agnd source's share: its mean current, sourced or sunk, times vdd, as an on-chip agnd buffer would draw it.
@@ -19,7 +19,7 @@ vin ins 0 pwl(0 {vdd/2} {16.25*tclk} {vdd/2} {16.25*tclk+1n} {vdd/2+0.5} {17.25*
 
 .save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(vdd) i(vdd) i(vag)
 * largest step 5 ns: within the convergence test's bounds of 2 ns, a sixth fewer time points
-.tran 5n {400*tclk}
+.tran 5n {300*tclk}
 
 .control
 set num_threads=1
@@ -37,7 +37,7 @@ let vp2 = v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
 wrdata samples.txt vin vout vagnd vp1 vp2
-* power: mean supply current over the last 300 of the 400 clocks, times the mean supply voltage
+* power: mean supply current over the last 225 of the 300 clocks, times the mean supply voltage
 let tend = time[length(time)-1]
 let tfrom = tend/4
 * a failed meas keeps the old value: start each from a value that fails the check below

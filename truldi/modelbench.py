@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FCLK = design.F_CLK_FAST
 FILTER_DECK = ROOT / "benches" / "filter_fast.sp"
 FIT = [sys.executable, "-m", "truldi.fit", "--fclk", repr(FCLK), "--in-phase", "p1",
-       "--out-phase", "p1"]
+       "--out-phase", "p1", "--clocks", "300"]      # benches/filter.inc's run length
 FILTER_MINUTES = 80
 
 

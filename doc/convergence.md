@@ -154,3 +154,24 @@ stayed within 0.015% of B on every figure. The first `signoff sim` run of that d
 step read fc 0.0198%, bw 2.264% and gain -0.085 dB, within a tenth of the limits of all of the
 above but further from them than A, its rerun with plain ngspice; the cause of that difference
 was not looked for.
+
+## Whole-filter benches: 300 clocks
+
+The filter benches filter_fast and filter_slow ran 400 clocks. The pulse response decays with the
+envelope's time constant of about 85 clocks, so after 300 clocks it is some 3% of its peak and the
+fit has long since pinned the poles. We checked this on the 32 whole-filter runs of the CI run of
+commit 6c121fb (both modes, four corners and ten mismatch samples each, the whole core extracted):
+each run's samples.txt was cut at 300 clocks and fitted again with `--clocks 300`, against the fit
+of the whole 400 clocks. The largest changes over the 32 runs were:
+
+| figure | largest change | margin of the nearest run to its limit |
+|---|---|---|
+| fc_err_pct | 0.0038% | 0.93% |
+| bw_err_pct | 0.14% | 6.4% |
+| gain_db | 0.019 dB | 0.45 dB |
+| selectivity_db | 0.046 dB | 4.6 dB |
+| offset_mv | 0.0013 mV | 10.8 mV (3 sigma) |
+
+These are of the size of the fit's own scatter (truldi/fit.py, "Noise"), so both benches now run
+300 clocks, and power is averaged over the last 225. A whole-filter run costs a quarter less, which
+pays for the prefilter in every run (architecture, "Beyond the specification", section 2).
