@@ -11,13 +11,21 @@
 .option num_threads=1 klu
 .option reltol=1e-4 abstol=1e-12 vntol=1e-7
 
-vdd vdd 0 {vdd}
+* the system designer's runs outside CI set these (doc/system.md): supply ripple, the agnd source,
+* the clock's duty cycle (its high share)
+.param vripple = 0
+.param fripple = 465e3
+.param ragnd = 10
+.param cagnd = 1n
+.param duty = 0.5
+
+vdd vdd 0 sin({vdd} {vripple} {fripple})
 * analog ground at half the supply through a real source impedance, decoupled
 vag agns 0 {vdd/2}
-rag agns agnd 10
-cag agnd 0 1n
+rag agns agnd {ragnd}
+cag agnd 0 {cagnd}
 * clock: 1 ns edges through 50 Ohm, low at t = 0
-vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+vclk clks 0 pulse(0 {vdd} {tclk*(1-duty)} 1n 1n {tclk*duty-1n} {tclk})
 rclk clks clk 50
 * range through 1 kOhm
 vrng rngs 0 {rng*vdd}

@@ -1,11 +1,13 @@
-* filter_tone: the whole filter driven by a 100 mV tone at ftone, for the cross-check of the pulse fit
-* (closing/tones.toml). rng 0 with fclk 4.65 MHz; 700 clocks; samples as filter.inc writes them.
+* filter_tone: the whole filter driven by a tone of atone (default 100 mV) at ftone, for the cross-check of
+* the pulse fit and the largest input (closing/system.toml). rng 0 with fclk 4.65 MHz; 700 clocks;
+* samples as filter.inc writes them.
 .param fclk = 4.65e6
 .param rng = 0
 .param ftone = 465e3
+.param atone = 0.1
 .include filter_dut.inc
 
-vin ins 0 sin({vdd/2} 0.1 {ftone})
+vin ins 0 sin({vdd/2} {atone} {ftone})
 
 .ic v(xdut.xrin.vgl)={vdd/2} v(xdut.xrin.vgc)={vdd/2} v(xdut.xrout.vgl)={vdd/2} v(xdut.xrout.vgc)={vdd/2}
 .ic v(xdut.i1)={vdd/2} v(xdut.xrin.c1o)={vdd/2} v(out)={vdd/2} v(xdut.xrout.l2o)={vdd/2}

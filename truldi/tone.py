@@ -2,20 +2,26 @@
 
     python3 -m truldi.tone [FILE] --fclk HZ [--ftone HZ] [--clocks N] [--last M]
 
-The tone defaults to $SIGNOFF_FTONE, which signoff sets from the bench's ftone parameter.
+The tone defaults to $SIGNOFF_FTONE, which signoff sets from the bench's ftone parameter
+(--ftone-param names another, e.g. fripple).
 
 The input at the pin and the output are sampled just before each fall of p1, as truldi.fit samples
 them. A sine at the tone's frequency and a constant, y[n] = A cos(w n) + B sin(w n) + C with
 w = 2 pi ftone / fclk, is fitted in least squares to the last M samples (default 250) of each, so
-the amplitude is sqrt(A^2 + B^2) whether or not the record holds whole periods. Printed:
+the amplitude is sqrt(A^2 + B^2) whether or not the record holds whole periods. A tone above half
+the clock is fitted at the frequency onto which sampling folds it (a supply tone at fclk - fc
+reaches the samples at fc). Printed:
 tone_gain_db = 20 log10 of the output's amplitude over the input's, tone_phase_deg (output less
-input, in (-180, 180]) and tone_residual_pct (rms of the output's fit error over its amplitude).
+input, in (-180, 180]), tone_residual_pct (rms of the output's fit error over its amplitude), the
+peaks in_peak_mv and out_peak_mv, and with --harmonics N the output's thd_pct and thd_dbc over
+harmonics 2..N, each fitted where it folds (one folding onto DC, half the clock or the tone is an error).
 A missing or garbled file, a run not of the bench's length, a tone at or above half the clock, or
 a residual over 1% prints no figure and exits 1.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import sys
 
@@ -37,19 +43,41 @@ def sine_fit(x: np.ndarray, w: float):
     return float(np.hypot(a, b)), float(np.arctan2(-b, a)), float(np.sqrt(np.mean((x - m @ coef) ** 2)))
 
 
-def tone_gain(vin: np.ndarray, vout: np.ndarray, fclk: float, ftone: float, last: int = LAST) -> dict:
-    if not 0 < ftone < fclk / 2:
-        raise FitError(f"tone {ftone:g} Hz is not between 0 and half the clock")
+def folded(f: float, fclk: float) -> float:
+    """The frequency in [0, fclk/2] onto which sampling at fclk folds f."""
+    r = math.fmod(abs(f), fclk)
+    return min(r, fclk - r)
+
+
+def tone_gain(vin: np.ndarray, vout: np.ndarray, fclk: float, ftone: float, last: int = LAST,
+              harmonics: int = 0) -> dict:
+    """Gain and phase of the tone from vin to vout; with harmonics = N >= 2 also the output's THD
+    over harmonics 2..N (each at the frequency onto which it folds)."""
+    fa = folded(ftone, fclk)
+    if not (ftone > 0 and 1e-6 * fclk < fa < fclk / 2 * (1 - 1e-6)):
+        raise FitError(f"tone {ftone:g} Hz folds onto {fa:g} Hz, DC or half the clock")
     if vin.size < last or vout.size < last:
         raise FitError(f"{min(vin.size, vout.size)} samples, fewer than the {last} fitted")
-    w = 2 * np.pi * ftone / fclk
+    w = 2 * np.pi * fa / fclk
     ain, pin, _ = sine_fit(vin[-last:], w)
     aout, pout, rout = sine_fit(vout[-last:], w)
     if not ain > 0 or not aout > 0:
         raise FitError("no tone at the input or the output")
     phase = (np.degrees(pout - pin) + 180.0) % 360.0 - 180.0
-    return {"tone_gain_db": 20 * np.log10(aout / ain), "tone_phase_deg": float(phase if phase != -180 else 180),
-            "tone_residual_pct": 100 * rout / aout}
+    out = {"tone_gain_db": 20 * np.log10(aout / ain), "tone_phase_deg": float(phase if phase != -180 else 180),
+           "tone_residual_pct": 100 * rout / aout, "in_peak_mv": 1e3 * ain, "out_peak_mv": 1e3 * aout}
+    if harmonics:
+        if harmonics < 2:
+            raise FitError("THD needs harmonics 2 or more")
+        power = 0.0
+        for k in range(2, harmonics + 1):
+            fk = folded(k * ftone, fclk)
+            if fk < 1e-6 * fclk or fk > fclk / 2 * (1 - 1e-6) or abs(fk - fa) < fclk / last:
+                raise FitError(f"harmonic {k} folds onto {fk:g} Hz: DC, half the clock or the tone")
+            power += sine_fit(vout[-last:], 2 * np.pi * fk / fclk)[0] ** 2
+        out["thd_pct"] = 100 * math.sqrt(power) / aout
+        out["thd_dbc"] = 20 * math.log10(max(math.sqrt(power), 1e-30) / aout)
+    return out
 
 
 def main(argv=None) -> int:
@@ -57,9 +85,14 @@ def main(argv=None) -> int:
     p.add_argument("file", nargs="?")
     p.add_argument("--fclk", type=float, required=True)
     p.add_argument("--ftone", type=float, default=None,
-                   help="the tone, Hz (default: $SIGNOFF_FTONE, the bench's ftone parameter)")
+                   help="the tone, Hz (default: the bench's parameter named by --ftone-param)")
+    p.add_argument("--ftone-param", default="ftone",
+                   help="the bench parameter that holds the tone, read from $SIGNOFF_<NAME> "
+                        "(default ftone)")
     p.add_argument("--clocks", type=int, default=CLOCKS)
     p.add_argument("--last", type=int, default=LAST)
+    p.add_argument("--harmonics", type=int, default=0,
+                   help="also the output's THD over harmonics 2..N (thd_pct, thd_dbc)")
     args = p.parse_args(argv)
     try:
         path = args.file
@@ -69,14 +102,16 @@ def main(argv=None) -> int:
             path = os.path.join(os.environ["SIGNOFF_DIR"], "samples.txt")
         ftone = args.ftone
         if ftone is None:
+            names = [f"SIGNOFF_{args.ftone_param.upper()}", f"SIGNOFF_{args.ftone_param}"]
+            text = next((os.environ[n] for n in names if n in os.environ), None)
             try:
-                ftone = float(os.environ["SIGNOFF_FTONE"])
-            except (KeyError, ValueError) as exc:
-                raise FitError(f"no --ftone and no numeric SIGNOFF_FTONE ({exc})") from exc
+                ftone = float(text)
+            except (TypeError, ValueError):
+                raise FitError(f"no --ftone and no number in ${names[0]} ({text!r})") from None
         d = read_samples(path)
         d.pop("vins", None)
         _, u, y = sample_at(d, args.fclk, "p1", "p1", args.clocks)
-        res = tone_gain(u, y, args.fclk, ftone, args.last)
+        res = tone_gain(u, y, args.fclk, ftone, args.last, args.harmonics)
         if res["tone_residual_pct"] > MAX_RESIDUAL_PCT:
             raise FitError(f"residual {res['tone_residual_pct']:.3g}% over {MAX_RESIDUAL_PCT}%")
     except FitError as exc:
