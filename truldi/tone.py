@@ -12,9 +12,11 @@ the amplitude is sqrt(A^2 + B^2) whether or not the record holds whole periods. 
 the clock is fitted at the frequency onto which sampling folds it (a supply tone at fclk - fc
 reaches the samples at fc). Printed:
 tone_gain_db = 20 log10 of the output's amplitude over the input's, tone_phase_deg (output less
-input, in (-180, 180]), tone_residual_pct (rms of the output's fit error over its amplitude), the
+input, in (-180, 180]), tone_residual_pct (rms of the output's fit error over the input's amplitude,
+since far from the centre the output is small beside the filter's own decaying start), the
 peaks in_peak_mv and out_peak_mv, and with --harmonics N the output's thd_pct and thd_dbc over
-harmonics 2..N, each fitted where it folds (one folding onto DC, half the clock or the tone is an error).
+harmonics 2..N, each fitted with the tone where it folds (one folding onto DC, half the clock, the
+tone or another harmonic is an error).
 A missing or garbled file, a run not of the bench's length, a tone at or above half the clock, or
 a residual over 1% prints no figure and exits 1.
 """
@@ -34,13 +36,14 @@ LAST = 250
 MAX_RESIDUAL_PCT = 1.0
 
 
-def sine_fit(x: np.ndarray, w: float):
-    """(amplitude, phase in rad, residual rms) of x[n] ~ amp cos(w n + phase) + C."""
+def sine_fit(x: np.ndarray, ws):
+    """Least-squares fit of x[n] ~ sum_i amp_i cos(w_i n + phase_i) + C for the angular frequencies
+    ws (rad a sample), jointly: ([amp_i], [phase_i], rms residual)."""
     n = np.arange(x.size)
-    m = np.column_stack([np.cos(w * n), np.sin(w * n), np.ones(x.size)])
+    m = np.column_stack([f(w * n) for w in ws for f in (np.cos, np.sin)] + [np.ones(x.size)])
     coef = np.linalg.lstsq(m, x, rcond=None)[0]
-    a, b = coef[0], coef[1]
-    return float(np.hypot(a, b)), float(np.arctan2(-b, a)), float(np.sqrt(np.mean((x - m @ coef) ** 2)))
+    a, b = coef[0:-1:2], coef[1:-1:2]
+    return np.hypot(a, b), np.arctan2(-b, a), float(np.sqrt(np.mean((x - m @ coef) ** 2)))
 
 
 def folded(f: float, fclk: float) -> float:
@@ -52,31 +55,35 @@ def folded(f: float, fclk: float) -> float:
 def tone_gain(vin: np.ndarray, vout: np.ndarray, fclk: float, ftone: float, last: int = LAST,
               harmonics: int = 0) -> dict:
     """Gain and phase of the tone from vin to vout; with harmonics = N >= 2 also the output's THD
-    over harmonics 2..N (each at the frequency onto which it folds)."""
+    over harmonics 2..N, each at the frequency onto which it folds and fitted with the tone."""
     fa = folded(ftone, fclk)
     if not (ftone > 0 and 1e-6 * fclk < fa < fclk / 2 * (1 - 1e-6)):
         raise FitError(f"tone {ftone:g} Hz folds onto {fa:g} Hz, DC or half the clock")
     if vin.size < last or vout.size < last:
         raise FitError(f"{min(vin.size, vout.size)} samples, fewer than the {last} fitted")
-    w = 2 * np.pi * fa / fclk
-    ain, pin, _ = sine_fit(vin[-last:], w)
-    aout, pout, rout = sine_fit(vout[-last:], w)
-    if not ain > 0 or not aout > 0:
+    if harmonics == 1 or harmonics < 0:
+        raise FitError("THD needs harmonics 2 or more")
+    ws = [2 * np.pi * fa / fclk]
+    for k in range(2, harmonics + 1):
+        fk = folded(k * ftone, fclk)
+        if fk < 1e-6 * fclk or fk > fclk / 2 * (1 - 1e-6) or min(abs(fk - 0.5 * w * fclk / np.pi)
+                                                                   for w in ws) < fclk / last:
+            raise FitError(f"harmonic {k} folds onto {fk:g} Hz: DC, half the clock, the tone or "
+                           f"another harmonic")
+        ws.append(2 * np.pi * fk / fclk)
+    ain, pin, _ = sine_fit(vin[-last:], ws[:1])
+    aout, pout, rout = sine_fit(vout[-last:], ws)
+    if not ain[0] > 0 or not aout[0] > 0:
         raise FitError("no tone at the input or the output")
-    phase = (np.degrees(pout - pin) + 180.0) % 360.0 - 180.0
-    out = {"tone_gain_db": 20 * np.log10(aout / ain), "tone_phase_deg": float(phase if phase != -180 else 180),
-           "tone_residual_pct": 100 * rout / aout, "in_peak_mv": 1e3 * ain, "out_peak_mv": 1e3 * aout}
+    phase = (np.degrees(pout[0] - pin[0]) + 180.0) % 360.0 - 180.0
+    out = {"tone_gain_db": float(20 * np.log10(aout[0] / ain[0])),
+           "tone_phase_deg": float(phase if phase != -180 else 180),
+           "tone_residual_pct": 100 * rout / float(ain[0]),
+           "in_peak_mv": 1e3 * float(ain[0]), "out_peak_mv": 1e3 * float(aout[0])}
     if harmonics:
-        if harmonics < 2:
-            raise FitError("THD needs harmonics 2 or more")
-        power = 0.0
-        for k in range(2, harmonics + 1):
-            fk = folded(k * ftone, fclk)
-            if fk < 1e-6 * fclk or fk > fclk / 2 * (1 - 1e-6) or abs(fk - fa) < fclk / last:
-                raise FitError(f"harmonic {k} folds onto {fk:g} Hz: DC, half the clock or the tone")
-            power += sine_fit(vout[-last:], 2 * np.pi * fk / fclk)[0] ** 2
-        out["thd_pct"] = 100 * math.sqrt(power) / aout
-        out["thd_dbc"] = 20 * math.log10(max(math.sqrt(power), 1e-30) / aout)
+        h = float(np.sqrt(np.sum(aout[1:] ** 2)))
+        out["thd_pct"] = 100 * h / float(aout[0])
+        out["thd_dbc"] = 20 * math.log10(max(h, 1e-30) / float(aout[0]))
     return out
 
 
