@@ -155,3 +155,24 @@ def test_misnamed_column_fails(tmp_path):
               header=("time", "vin", "vinx", "vout", "vagnd", "vp1", "vp2"))
     rc, figs, out = run_cli(tmp_path)
     assert rc != 0 and not figs, out
+
+
+def test_group_delay_known_answer():
+    """A pure delay of 3 samples has 3 clocks of group delay and no spread; the chain's delay adds
+    the lowpass's own at fc."""
+    b, a = np.array([0, 0, 0, 1.0]), np.array([1.0])
+    r = fit.group_delay(b, a, FCLK, 465e3, 450e3, 480e3)
+    assert r["delay_us"] == pytest.approx(3e6 / FCLK, rel=1e-9)
+    assert r["delay_spread_us"] == pytest.approx(0.0, abs=1e-9)
+    lp = lambda f: freqs(*LP, worN=2 * np.pi * np.atleast_1d(f))[1]          # noqa: E731
+    w = 2 * np.pi * 465e3
+    d = 1e-3 * w
+    tau_lp = -(np.angle(freqs(*LP, worN=[w + d])[1]) - np.angle(freqs(*LP, worN=[w - d])[1]))[0] / (2 * d)
+    r = fit.group_delay(b, a, FCLK, 465e3, 450e3, 480e3, lp)
+    assert r["delay_us"] == pytest.approx(1e6 * (3 / FCLK + tau_lp), rel=1e-4)
+    assert r["delay_spread_us"] > 0
+
+
+def test_chain_delay_printed(chain):
+    figs, _, _ = chain
+    assert figs["delay_us"] > 0 and figs["delay_spread_us"] > 0

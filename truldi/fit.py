@@ -30,6 +30,8 @@ droop into B/A and break its order. The chain's response for a tone at the pin i
 transform of the samples of vins over that of the continuous pulse at vin. fc, bw, gain and
 selectivity are the chain's; sc_gain_db (B/A alone at its own centre) and prefilter_gain_db (|P| at
 the chain's centre) are printed beside them. The phase and polarity stay those of B/A, the design's.
+The group delay (`group_delay`: delay_us at the centre, delay_spread_us over the -3 dB band) is the
+chain's, from the pin to the output's sample.
 
 Model (`fit_arx`, `fit_model`). Equation-error (ARX) form of order M (4 or 2) with a constant and
 a drift:
@@ -210,13 +212,21 @@ def sample_at(d: dict, fclk: float, in_phase: str, out_phase: str, clocks: int |
 
 
 def prefilter_gain(t: np.ndarray, vin: np.ndarray, ts: np.ndarray, u: np.ndarray):
-    """|H(f)| of the continuous-time path from the pin `in` to the sampled input, from one run
-    (design review R17): |H(f)| = T |U(f)| / |V(f)|, where U(f) = sum_n (u[n] - median u) exp(-j w ts[n])
+    """|P(f)|, the magnitude of `prefilter_response`."""
+    response = prefilter_response(t, vin, ts, u)
+    return lambda f: np.abs(response(f))
+
+
+def prefilter_response(t: np.ndarray, vin: np.ndarray, ts: np.ndarray, u: np.ndarray):
+    """P(f) of the continuous-time path from the pin `in` to the sampled input, from one run
+    (design review R17): P(f) = T U(f) / V(f), where U(f) = sum_n (u[n] - median u) exp(-j w ts[n])
     is the transform of the samples, V(f) the integral of (vin - median vin) exp(-j w t) dt over the
     input pulse (the span where it exceeds PULSE_FLOOR of its peak, one point more on each side,
-    trapezoids on the simulator's points), and T the mean sample spacing. The images of U at f -+ k/T
-    are left out: the pulse's own spectrum and the prefilter put them some 70 dB down at fc.
-    Returns a vectorised function of f (Hz); FitError for no pulse or no input at fc."""
+    trapezoids on the simulator's points), and T the mean sample spacing. Both transforms take the
+    run's own time origin, so the phase of P is the delay from the pin to the sampling instant. The
+    images of U at f -+ k/T are left out: the pulse's own spectrum and the prefilter put them some
+    70 dB down at fc. Returns a vectorised complex function of f (Hz); FitError for no pulse or no
+    input at a frequency asked for."""
     dv = vin - np.median(vin)
     peak = float(np.max(np.abs(dv)))
     if not peak > 0:
@@ -229,12 +239,12 @@ def prefilter_gain(t: np.ndarray, vin: np.ndarray, ts: np.ndarray, u: np.ndarray
 
     def hmag(f):
         f = np.atleast_1d(np.asarray(f, dtype=float))
-        out = np.empty(f.size)
+        out = np.empty(f.size, dtype=complex)
         for k in range(0, f.size, 2048):
             fk = f[k:k + 2048, None]
-            num = np.abs(np.exp(-2j * np.pi * fk * ts) @ du)
-            den = np.abs(np.trapezoid(dw * np.exp(-2j * np.pi * fk * tw), tw, axis=1))
-            if np.any(den < 1e-9 * peak * period):
+            num = np.exp(-2j * np.pi * fk * ts) @ du
+            den = np.trapezoid(dw * np.exp(-2j * np.pi * fk * tw), tw, axis=1)
+            if np.any(np.abs(den) < 1e-9 * peak * period):
                 raise FitError("the input pulse has no content at a frequency of the band")
             out[k:k + 2048] = period * num / den
         return out
@@ -328,7 +338,7 @@ def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0,
             order: int = ORDER, prefilter=None) -> dict:
     """All figures from the sampled input and output (V, relative to vagnd); see the module doc.
 
-    prefilter: |H(f)| of the path from the pin to the sampled input u (`prefilter_gain`), or None;
+    prefilter: P(f) of the path from the pin to the sampled input u (`prefilter_response`), or None;
     with it the order-4 figures are those of the chain, prefilter and fitted B/A together.
     Raises FitError for a stuck output, an unstable model or (order 2) no complex pole pair.
     The residual is returned, not judged.
@@ -355,17 +365,39 @@ def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0,
         if prefilter is not None:
             out["sc_gain_db"] = f["gain_db"]
             grid = np.linspace(BAND[0] * fclk, BAND[1] * fclk, BAND_POINTS + 1)
-            f = figures_of(lambda x: mag(b, a, x, fclk) * prefilter(x), fclk, grid)
-            out["prefilter_gain_db"] = float(20 * np.log10(prefilter(f["fc_hz"])[0]))
+            f = figures_of(lambda x: mag(b, a, x, fclk) * np.abs(prefilter(x)), fclk, grid)
+            out["prefilter_gain_db"] = float(20 * np.log10(np.abs(prefilter(f["fc_hz"])[0])))
     except ValueError as exc:
         raise FitError(f"fitted model: {exc}") from exc
     out.update({k: f[k] for k in ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db",
                                   "fc_hz", "bw_hz")})
+    out.update(group_delay(b, a, fclk, f["fc_hz"], f["f_lo_hz"], f["f_hi_hz"], prefilter))
     zi = np.exp(-2j * np.pi * f["fc_hz"] / fclk)
     hc = np.polyval(b[::-1], zi) / np.polyval(a[::-1], zi)
     out["phase_deg"] = float(np.degrees(np.angle(hc)))
     out["polarity"] = 1 if np.cos(np.radians(out["phase_deg"] - phase_deg)) > 0 else -1
     return out
+
+
+DELAY_POINTS = 401
+
+
+def group_delay(b, a, fclk: float, fc: float, f_lo: float, f_hi: float, prefilter=None) -> dict:
+    """Group delay -d(phase)/d(omega) of B/A (times P, with a prefilter) from the input's sample to
+    the output's, by central differences of the unwrapped phase on DELAY_POINTS points across the
+    -3 dB band: delay_us at the centre fc, delay_spread_us its largest less its least over the band."""
+    f = np.linspace(f_lo, f_hi, DELAY_POINTS)
+    h = lambda x: (np.polyval(b[::-1], np.exp(-2j * np.pi * x / fclk))            # noqa: E731
+                   / np.polyval(a[::-1], np.exp(-2j * np.pi * x / fclk))
+                   * (prefilter(x) if prefilter is not None else 1.0))
+    step = (f_hi - f_lo) / (DELAY_POINTS - 1) / 4
+    phase = lambda x: np.unwrap(np.angle(h(np.concatenate([x - step, x + step]))).reshape(2, -1),  # noqa: E731
+                                axis=0)
+    grid = phase(f)
+    tau = -(grid[1] - grid[0]) / (2 * np.pi * 2 * step)
+    at = phase(np.array([fc]))
+    centre = float(-(at[1] - at[0])[0] / (2 * np.pi * 2 * step))
+    return {"delay_us": 1e6 * centre, "delay_spread_us": 1e6 * float(np.max(tau) - np.min(tau))}
 
 
 def design_pole_hz(res: str, fclk: float) -> float:
@@ -382,7 +414,7 @@ def design_pole_hz(res: str, fclk: float) -> float:
 
 PRINT_ORDER = {4: ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db", "offset_mv",
                    "fit_residual_pct", "fc_hz", "bw_hz", "polarity", "phase_deg", "sc_gain_db",
-                   "prefilter_gain_db"),
+                   "prefilter_gain_db", "delay_us", "delay_spread_us"),
                2: ("fc_err_pct", "pole_err_pct", "q_pole", "offset_mv", "fit_residual_pct", "fc_hz")}
 
 
@@ -412,7 +444,7 @@ def main(argv=None) -> int:
             path = os.path.join(os.environ["SIGNOFF_DIR"], "samples.txt")
         d = read_samples(path)
         ts, u, y = sample_at(d, args.fclk, args.in_phase, args.out_phase, args.clocks)
-        pre = prefilter_gain(d["time"], d["vin"], ts, u) if "vins" in d else None
+        pre = prefilter_response(d["time"], d["vin"], ts, u) if "vins" in d else None
         if pre is not None and args.order != 4:
             raise FitError("a vins column needs --order 4: the prefilter is the whole filter's")
         res = analyse(u, y, args.fclk, args.phase_deg, args.order, pre)
