@@ -3,7 +3,7 @@
 
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := ota buffer bias clkgen tgate
+LEAVES := ota buffer bias clkgen tgate aaf_amp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 PYTHON ?= python3
 # numpy's BLAS on one thread in every Python step, signoff's post scripts and commands included: the
