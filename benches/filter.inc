@@ -17,7 +17,7 @@ vin ins 0 pwl(0 {vdd/2} {16.25*tclk} {vdd/2} {16.25*tclk+1n} {vdd/2+0.5} {17.25*
 .ic v(xdut.i1)={vdd/2} v(xdut.xrin.c1o)={vdd/2} v(out)={vdd/2} v(xdut.xrout.l2o)={vdd/2}
 .ic v(xdut.xrin.bol)={vdd/2} v(xdut.xrout.bol)={vdd/2} v(xdut.xrin.boc)={vdd/2} v(xdut.xrout.boc)={vdd/2}
 
-.save v(in) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(vdd) i(vdd) i(vag)
+.save v(in) v(xdut.ins) v(out) v(agnd) v(xdut.p1) v(xdut.p2) v(vdd) i(vdd) i(vag)
 * largest step 5 ns: within the convergence test's bounds of 2 ns, a sixth fewer time points
 .tran 5n {300*tclk}
 
@@ -30,13 +30,14 @@ if $#plots < 2
   quit 1
 end
 let vin = v(in)
+let vins = v(xdut.ins)
 let vout = v(out)
 let vagnd = v(agnd)
 let vp1 = v(xdut.p1)
 let vp2 = v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
-wrdata samples.txt vin vout vagnd vp1 vp2
+wrdata samples.txt vin vins vout vagnd vp1 vp2
 * power: mean supply current over the last 225 of the 300 clocks, times the mean supply voltage
 let tend = time[length(time)-1]
 let tfrom = tend/4

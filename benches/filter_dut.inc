@@ -2,6 +2,7 @@
 * shared by the filter benches (filter.inc) and the recovery benches (recovery.inc). The including deck
 * sets fclk and rng and drives the node ins (the input source; it reaches in through 1 kOhm).
 .param tclk = {1/fclk}
+.include ../spice/aaf.sp
 .include ../spice/resonator_in.sp
 .include ../spice/resonator_out.sp
 .include ../spice/truldi.sp
