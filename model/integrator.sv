@@ -1,3 +1,4 @@
+`timescale 1ns / 1fs
 // One LDI integrator: its capacitor Ck, its virtual-ground node and its OTA, settled once a phase.
 module integrator;
   localparam real PI = 3.141592653589793;

@@ -1,3 +1,4 @@
+`timescale 1ns / 1fs
 // Testbench of one integrator's phase: settle once from a start, print out and vg.
 //   +ck +cpar +t_usable +gain +bw1 +bw2 +phase +c_node +c_feedback +c_loop +q +start
 //   +curve=FILE (optional, lines "out vd")

@@ -1,3 +1,4 @@
+`timescale 1ns / 1fs
 // Integrator OTA: the differential input that holds a given output, linear or from its DC curve.
 module ota;
   localparam int MAX_POINTS = 2048;

@@ -1,3 +1,4 @@
+`timescale 1ns / 1fs
 // One compensated resonator: the L and C integrators, a buffer on each virtual ground, and Cc.
 // The C integrator transfers in phase 1 and the L integrator in phase 2. Every input capacitor's
 // top plate rests on its integrator's buffer while that integrator holds; Cc samples the L

@@ -1,15 +1,19 @@
 """The real-number model (model/*.sv) run from Python: its parameters, Icarus, and its figures.
 
-Parameters are written as "name value" lines (capacitors in fF, gains, unity-gain frequencies in
-Hz, the usable phase time in s, the buffer's offset in V) and the OTA's DC curve as "out vd" lines;
-model/truldi_tb.sv reads them. The model runs in one of two ways:
+Parameters are written as "name value" lines (capacitors in fF, resistors in Ohm, gains, unity-gain
+frequencies in Hz, the usable phase time in s, the buffer's offset in V) and the OTA's DC curve as
+"out vd" lines; model/truldi.sv reads them. The model runs in one of three ways:
 
 - impulse: a unit input sample at clock 0, linear OTAs (vd = out / A). The model is then linear and
   time-invariant from clock to clock, so the DFT of its impulse response is its frequency response
   at any frequency, and the sweep of the band is taken from it (`figures`, truldi.figures
   definitions, on the same band as truldi.design.filter_figures);
 - sine: a sine at a ratio of the clock, with each OTA on its DC curve; THD from the coherent DFT
-  of the settled output (`thd`).
+  of the settled output (`thd`);
+- tone: a tone at the pins, through the prefilter, with clk and range driven as a user would
+  (`tone_run`; alias rejection and the sweep in truldi.alias).
+
+The first two drive the input branch one clock at a time and leave the prefilter out.
 """
 from __future__ import annotations
 
@@ -20,12 +24,12 @@ from pathlib import Path
 
 import numpy as np
 
-from truldi import design
+from truldi import aaf, design
 from truldi.figures import figures_of
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "model" / f for f in ("ota.sv", "integrator.sv", "resonator.sv", "truldi.sv",
-                                         "truldi_tb.sv")]
+SOURCES = [ROOT / "model" / f for f in ("ota.sv", "integrator.sv", "resonator.sv", "leapfrog.sv",
+                                         "aaf.sv", "truldi.sv", "truldi_tb.sv")]
 TOP = "truldi_tb"
 NON_OVERLAP_S = 10e-9           # phase time lost to non-overlap and edges (truldi.design)
 IMPULSE_CLOCKS = 4096
@@ -38,8 +42,50 @@ SINE_RECORD = 1000              # clocks analysed, a whole number of periods
 LEAKAGE_LIMIT = 1e-6            # power outside DC, the fundamental and its harmonics, relative
 
 
+PREFILTER_STEPS = 64            # Runge-Kutta steps a clock (tests/test_alias.py: converged)
+# The prefilter's amplifier until its own block run gives it: a follower with one pole, at 20 MHz in
+# the fast mode (the middle of the 10 to 40 MHz closed-loop bandwidth that the noise budget allows)
+# and half that in the slow mode, where its bias current halves.
+AMP_FT_FAST_HZ = 20e6
+AMP_FT_SLOW_HZ = 10e6
+
+
 class ModelError(Exception):
     """The model gives no figures."""
+
+
+def prefilter_values():
+    """{section: (R1, R2, C1, C2)} in Ohm and F, fast mode, from the prefilter's design module."""
+    return {k: (aaf.R_OHM, aaf.R_OHM) + aaf.ideal_caps(k) for k in aaf.SECTIONS}
+
+
+@dataclass
+class Prefilter:
+    """The prefilter as the model takes it: nominal values of the fast mode (prefilter_values), the
+    corner's scales of every resistor and capacitor, the source's resistance, the amplifier's
+    unity-gain frequency in each mode (0: an ideal follower), the steps a clock, and on = False
+    for a filter without it."""
+    values: dict = field(default_factory=prefilter_values)
+    r_scale: float = 1.0
+    c_scale: float = 1.0
+    r_source: float = aaf.R_SOURCE
+    ft_fast: float = 0.0
+    ft_slow: float = 0.0
+    steps: int = PREFILTER_STEPS
+    on: bool = True
+
+    def lines(self) -> list:
+        if set(self.values) != set(aaf.SECTIONS):
+            raise ModelError("the prefilter's sections are not those of truldi.aaf")
+        rows = [("aaf_on", 1.0 if self.on else 0.0), ("aaf_steps", float(self.steps)),
+                ("aaf_r_source", self.r_source), ("aaf_r_scale", self.r_scale),
+                ("aaf_c_scale", self.c_scale), ("aaf_ft_fast", self.ft_fast),
+                ("aaf_ft_slow", self.ft_slow)]
+        for k in aaf.SECTIONS:
+            r1, r2, c1, c2 = self.values[k]
+            rows += [(f"aaf_r1_{k}", r1), (f"aaf_r2_{k}", r2), (f"aaf_c1_{k}", c1 * 1e15),
+                     (f"aaf_c2_{k}", c2 * 1e15)]
+        return rows
 
 
 @dataclass
@@ -55,6 +101,7 @@ class Parameters:
     buffer_gain: float = 1.0
     buffer_offset: float = 0.0
     curve: np.ndarray = field(default=None, repr=False)
+    prefilter: Prefilter = field(default_factory=Prefilter)
 
 
 def usable_time(fclk):
@@ -100,6 +147,7 @@ def parameter_lines(p: Parameters) -> list:
                  (f"bw_{k}_1", p.bandwidth[(k, 1)]), (f"bw_{k}_2", p.bandwidth[(k, 2)])]
     rows += [(f"c_{d}_{s}", v) for (d, s), v in c.branch.items()]
     rows += [(f"cc_{r}", v) for r, v in c.cc.items()]
+    rows += p.prefilter.lines()
     for name, v in rows:
         if not math.isfinite(v):
             raise ModelError(f"parameter {name} is {v}")
@@ -107,6 +155,7 @@ def parameter_lines(p: Parameters) -> list:
 
 
 def compile_model(folder) -> Path:
+    Path(folder).mkdir(parents=True, exist_ok=True)
     vvp = Path(folder) / "truldi.vvp"
     try:
         p = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(vvp), *map(str, SOURCES)],
@@ -118,25 +167,34 @@ def compile_model(folder) -> Path:
     return vvp
 
 
-def run(p: Parameters, folder, mode, clocks, amplitude, ratio=None, use_curve=False, tag=None):
-    """v2 per clock (V less agnd) from one run of the model in `folder`."""
+def run(p: Parameters, folder, mode, clocks, amplitude=None, ratio=None, use_curve=False, tag=None,
+        tone=None, vvp=None):
+    """v2 per clock (V less agnd) from one run of the model in `folder`; in the tone mode, with
+    tone = ([(freq_hz, amplitude_v), ...], fclk_hz, range), an array of (ins, out) rows. vvp: a
+    model compiled before."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tag = tag or mode
     params = folder / f"model_{tag}.par"
     params.write_text("\n".join(parameter_lines(p)) + "\n")
     out = folder / f"model_{tag}.out"
-    args = [f"+params={params}", f"+out={out}", f"+mode={mode}", f"+clocks={clocks}",
-            f"+amplitude={float(amplitude):.17g}"]
+    args = [f"+params={params}", f"+out={out}", f"+mode={mode}", f"+clocks={clocks}"]
+    if amplitude is not None:
+        args.append(f"+amplitude={float(amplitude):.17g}")
     if ratio is not None:
         args.append(f"+ratio={float(ratio):.17g}")
+    if tone is not None:
+        tones, fclk, rng = tone
+        path = folder / f"model_{tag}.tones"
+        path.write_text("".join(f"{float(f):.17g} {float(a):.17g}\n" for f, a in tones))
+        args += [f"+tones={path}", f"+fclk={float(fclk):.17g}", f"+range={int(rng)}"]
     if use_curve:
         if p.curve is None:
             raise ModelError("no OTA curve")
         curve = folder / f"model_{tag}.curve"
         curve.write_text("".join(f"{o:.12g} {v:.12g}\n" for o, v in p.curve))
         args.append(f"+curve={curve}")
-    vvp = compile_model(folder)
+    vvp = vvp or compile_model(folder)
     if out.exists():
         out.unlink()
     try:
@@ -149,7 +207,34 @@ def run(p: Parameters, folder, mode, clocks, amplitude, ratio=None, use_curve=Fa
     (folder / f"model_{tag}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or "FATAL" in r.stdout + r.stderr:
         raise ModelError(f"the model stopped: {(r.stdout + r.stderr).strip()[-500:]}")
+    if tone is not None:
+        return read_rows(out, clocks, 2)
     return read_output(out, clocks)
+
+
+def tone_run(p: Parameters, folder, tones, fclk, rng, clocks, tag="tone", vvp=None):
+    """Tones [(freq_hz, amplitude_v), ...] at the pins, clk at fclk and range rng: (ins, out) after
+    each falling edge of clk, clocks of each (V less agnd)."""
+    rows = run(p, folder, "tone", clocks, tag=tag, tone=(tones, fclk, rng), vvp=vvp)
+    return rows[:, 0], rows[:, 1]
+
+
+def read_rows(path, clocks, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no model output {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            raise ModelError(f"{path}: a value is not a number") from None
+        if len(rows[-1]) != columns:
+            raise ModelError(f"{path}: a line of {len(rows[-1])} values, not {columns}")
+    y = np.array(rows, dtype=float).reshape(-1, columns)
+    if len(y) != clocks or not np.all(np.isfinite(y)):
+        raise ModelError(f"{path}: {len(y)} finite lines, not {clocks}")
+    return y
 
 
 def read_output(path, clocks):
@@ -236,3 +321,34 @@ def centre_thd(p: Parameters, folder, gain_at_centre):
     amplitude = SINE_PEAK_V / gain_at_centre
     y = run(p, folder, "sine", SINE_SETTLE + SINE_RECORD, amplitude, SINE_RATIO, use_curve=True)
     return thd(y[SINE_SETTLE:])
+
+
+def main(argv=None) -> int:
+    """python3 -m truldi.model params FILE [--slow] [--ideal-amplifier]: the parameter file of
+    the ideal design (its capacitor counts, ideal OTAs and buffers, settling complete) with the
+    prefilter at nominal values, for model/truldi.sv's PARAMS."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m truldi.model")
+    sub = ap.add_subparsers(dest="what", required=True)
+    pa = sub.add_parser("params")
+    pa.add_argument("file")
+    pa.add_argument("--slow", action="store_true", help="the slow mode's phase time")
+    pa.add_argument("--ideal-amplifier", action="store_true",
+                    help="the prefilter's amplifiers ideal instead of one pole")
+    args = ap.parse_args(argv)
+    p = ideal(gain=1e9, fclk=design.F_CLK_SLOW if args.slow else design.F_CLK_FAST)
+    if not args.ideal_amplifier:
+        p.prefilter = Prefilter(ft_fast=AMP_FT_FAST_HZ, ft_slow=AMP_FT_SLOW_HZ)
+    try:
+        path = Path(args.file)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(parameter_lines(p)) + "\n")
+    except (ModelError, OSError) as exc:
+        print(f"model: {exc}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
