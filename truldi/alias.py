@@ -38,8 +38,8 @@ from truldi import aaf, design, model
 ROOT = Path(__file__).resolve().parents[1]
 SCALES_BODY = ROOT / "benches" / "aaf_scales.sp"
 
-IMAGE_SETTLE = 40           # clocks before the record: the slowest mode of the prefilter (ss_hot)
-                            # decays by e^-13 in them
+IMAGE_SETTLE = 64           # clocks before the record: the slowest mode of the prefilter (ss_hot,
+                            # 2.9 clocks) decays by e^-22 in them, to 1e-5 of the weakest image
 IMAGE_RECORD = 40           # four periods of fc
 SWEEP_SETTLE = 40
 SWEEP_RECORD = 200          # clocks of a sweep run; its tones sit on bins of 1 / 200 of the clock
@@ -93,12 +93,13 @@ def image_tones(fclk):
 
 # ---------------------------------------------------------------- alias rejection
 def alias_gains(p: model.Parameters, folder, fclk, rng, vvp=None, settle=IMAGE_SETTLE,
-                record=IMAGE_RECORD) -> dict:
-    """{f: gain at ins} for a unit tone at fc and at each image, one run each."""
+                record=IMAGE_RECORD, tones=None) -> dict:
+    """{f: gain at ins} for a unit tone at fc and at each image (or at each of `tones`), one run
+    each."""
     folder = Path(folder)
     vvp = vvp or model.compile_model(folder)
     gains = {}
-    for f in image_tones(fclk):
+    for f in tones or image_tones(fclk):
         ins, _ = model.tone_run(p, folder, [(f, 1.0)], fclk, rng, settle + record,
                                 tag=f"alias_{'slow' if rng else 'fast'}_{f:.0f}", vvp=vvp)
         gains[f] = float(tone_amplitudes(ins[settle:], [f / fclk])[0])

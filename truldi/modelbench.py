@@ -287,8 +287,9 @@ def aliasing_bench():
         p.prefilter = pre
         rows = alias.sweep(p, sub, fclk, rng, h)
         alias.write_sweep(folder / f"sweep_{mode}.txt", rows)
-        print(f"aliasing: {mode}, {len(rows)} tones from {rows[0, 0] / 1e3:.2f} kHz to "
+        print(f"aliasing: {mode}, tones from {rows[0, 0] / 1e3:.2f} kHz to "
               f"{rows[-1, 0] / 1e6:.4f} MHz in sweep_{mode}.txt")
+        print(f"sweep_tones_{mode} = {len(rows)}")
 
 
 def bench_entry(name, config=CONFIG) -> dict:
