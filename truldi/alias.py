@@ -363,7 +363,7 @@ def plot(run_folder, out, marks_csv=None, caption=""):
     if caption:
         fig.text(0.01, 0.005, caption, fontsize=6.5, va="bottom", wrap=True)
     fig.tight_layout(rect=(0, 0.05, 1, 1))
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=80)
     plt.close(fig)
 
 

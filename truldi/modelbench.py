@@ -305,11 +305,11 @@ def bench_entry(name, config=CONFIG) -> dict:
     return found[0]
 
 
-def transistor_alias(folder, header, netlist, name=AAF_BENCH):
+def transistor_alias(folder, header, netlist, name=AAF_BENCH, config=CONFIG):
     """aaf_alias_db of the transistor prefilter's bench at this corner: its deck inlined behind the
     header and netlist, run in `folder` (its printout in run.log, as signoff leaves it for a post
     script), then its post script with SIGNOFF_DIR set."""
-    entry = bench_entry(name)
+    entry = bench_entry(name, config)
     deck = ROOT / entry["deck"]
     provided = defined_subckts(netlist)
     lines = inline(deck, provided)

@@ -9,14 +9,57 @@ ground. The `model` bench uses it for the rejection row and the THD stretch row,
 transistor run cannot give the skirts or a clean spectrum, and the `agreement` bench holds it
 against the transistor filter's centre frequency.
 
+Ahead of the switched-capacitor part sits the anti-aliasing prefilter of the architecture (two
+unity-gain Sallen-Key sections, `truldi.aaf`), a continuous-time section stepped within each clock.
+The top module has the transistor filter's pins, so that a system designer can drop it into a
+testbench, and the `aaf` bench reads the model's alias rejection from it.
+
 | file | block |
 |---|---|
 | `model/ota.sv` | OTA: the input it needs for an output, linear (`out / A`) or from its DC curve |
 | `model/integrator.sv` | one integrator: Ck, its virtual-ground node, its OTA, settled once a phase |
 | `model/resonator.sv` | one resonator: L and C integrators, a buffer on each virtual ground, Cc |
-| `model/truldi.sv` | the filter: resonator_in and resonator_out, coupled through i1 and v2 |
-| `model/truldi_tb.sv` | testbench: parameters from a file, impulse or sine in, v2 out per clock |
+| `model/leapfrog.sv` | the switched-capacitor filter: resonator_in and resonator_out, coupled through i1 and v2 |
+| `model/aaf.sv` | the prefilter: two Sallen-Key sections, stepped in continuous time |
+| `model/truldi.sv` | the top: pins, prefilter, switched-capacitor filter, parameter file |
+| `model/truldi_tb.sv` | testbench: parameters from a file; impulse or sine into the input branch, v2 out per clock; or tones at the pins, ins and out per clock |
 | `model/integrator_tb.sv` | testbench of one integrator's phase (settling and curve tests) |
+| `examples/truldi_tone.sv` | a system testbench: a tone at the pins, the gain at out |
+
+## Ports
+
+| port | type | description |
+|---|---|---|
+| in | `input real` | source voltage less agnd, behind the source's resistance (1 kOhm, `aaf_r_source`) |
+| out | `output real` | v2 less agnd at the end of the last phase 1, changing at each falling edge of clk |
+| clk | `input logic` | the filter's clock; high is phase 1 |
+| range | `input logic` | high for the slow mode: the prefilter's capacitors doubled |
+
+| parameter | description |
+|---|---|
+| PARAMS | file of `name value` lines, read at time 0 (`python3 -m truldi.model params FILE [--slow]` writes the ideal design's) |
+| CURVE | optional file of `out vd` lines, the OTA's DC curve, used by every OTA |
+
+At each falling edge of clk, which ends phase 1, the model takes the prefilter's output as the input
+branch's sample, runs one clock of the switched-capacitor filter and sets out to v2. This is the
+order of the transistor filter, whose input capacitor samples at the end of phase 1 and whose
+output is valid in the last third of phase 1. The model starts at rest at the first falling edge of
+clk, and ignores in before it. A `range` that is neither 0 nor 1 at a clock edge stops the run. The
+switched-capacitor part has the same capacitor ratios in both modes. Its OTA figures and phase time
+are those of the mode its parameter file was written for, so a run in the slow mode takes a file
+written with `--slow` (or from a slow-mode bench). A `pd` pin will join the list once the
+power-down is built.
+
+```systemverilog
+truldi #(.PARAMS("build/truldi_fast.par")) filter(.in(in), .out(out), .clk(clk), .range(range));
+```
+
+Icarus 13.0 takes `real` ports directly with `-g2012` (`input real`, `output real`), so no
+`$realtobits` or `wire real` is needed. It cannot pass a `string`-typed parameter on to an
+instance ("Unable to bind variable"), so PARAMS and CURVE are untyped parameters holding a string.
+The example testbench is built with the model's sources and run with `vvp` (the commands are in its
+first lines). Its tone changes every nanosecond. The model reads `in` at 128 points a clock, so a
+driver should change it at least that often.
 
 ## How it works
 
@@ -68,6 +111,53 @@ Two runs give the figures:
   the power in those bins over the fundamental's. Power anywhere else over 1e-6 of the fundamental's
   fails the run (not settled or not coherent).
 
+## The prefilter
+
+Each section is a unity-gain Sallen-Key lowpass (`truldi.aaf`): R1 from the input to a middle node,
+R2 from there to the amplifier's input, C1 from the middle node to the section's output and C2 from
+the amplifier's input to agnd. The model's states are the voltage v1 across C1 (middle node less
+output), y across C2 and the output o. With the middle node x = v1 + o,
+
+    i1 = (u - x) / R1,   i2 = (x - y) / R2
+    C1 dv1/dt = i1 - i2,   C2 dy/dt = i2,   do/dt = wt (y - o)
+
+where u is the source voltage for section a and a's output for section b. Section a's R1 takes the
+source's 1 kOhm (`truldi.aaf.R_SOURCE`) in series. Every resistor is its nominal value times the
+corner's r_scale, every capacitor its nominal value times c_scale, and twice that with `range` high.
+The nominal values are those of `truldi.aaf` (`truldi.model.prefilter_values`). The equations give
+
+    H(s) = K / (1 + s (R1 + R2) C2 + s R1 C1 (1 - K) + s^2 R1 R2 C1 C2),   K = 1 / (1 + s / wt)
+
+per section (`truldi.alias.prefilter_response`), which is `truldi.aaf.response` when wt is infinite.
+
+The amplifier is a follower with one pole at its unity-gain frequency wt. This matters at the
+images. With followers of 20 MHz the nominal rejection is 56.17 dB against 54.12 dB with ideal
+ones, and the gain at fc rises by 0.335 dB, because the follower's phase lag raises each section's
+Q. Until the prefilter's amplifier has a block run of its own, the model takes 20 MHz in the fast
+mode (the middle of the 10 to 40 MHz closed-loop bandwidth that the noise budget allows) and 10 MHz
+in the slow mode, where its bias current halves (`truldi.model.AMP_FT_FAST_HZ`, `AMP_FT_SLOW_HZ`).
+An output resistance is left out. A scratch nodal analysis of the two sections (not kept in the
+project), with 20 MHz followers and 1 pF at ins, moved the rejection by 0.3 dB with a 1 kOhm output
+resistance and by 0.7 dB with 3 kOhm.
+
+The state is carried by a fourth-order Runge-Kutta step, 64 steps a clock (`aaf_steps`). The step
+reads in at its start, middle and end, so the model reads in at 128 points a clock, on a grid timed
+from the falling edge and the last clock's period. At each falling edge it steps from the last one
+to now, taking in between its samples linearly (the grid's points exactly, when the clock has kept
+its period) and held after the last one. Samples are read after every other change at their
+instant (`#0`), so a driver that changes in at the same instant is seen. A follower whose pole
+would make the step unstable (wt h over 2.5) stops the run.
+
+The corner's scales come from one ngspice run through `$SIGNOFF_HEADER` (`benches/aaf_scales.sp`,
+written by `truldi.alias.corner_scales`). It simulates a res_high_po strip at DC and a cap_mim_m3_1
+unit at 1 MHz, and takes each against its nominal value, aaf.R_OHM and design.UNIT_FF. `truldi.aaf`
+gives no drawn sizes yet, so the run takes every capacitor as an array of the resonators' 3 x 3 um
+unit and every resistor as one strip of 1.41 um whose length gives aaf.R_OHM at 325 Ohm/sq. At tt
+that strip reads 0.2% above its nominal value, mostly from its head resistance. The scales depend on
+the drawn sizes, the capacitor's most. By the kit's model at ff_cold, the MIM's edge bias puts a
+3 x 3 um unit 16.3% below nominal and a 20 x 20 um plate 11.8%. When `truldi.aaf` gives its drawn sizes and values, the scale run and
+`prefilter_values` take them.
+
 ## What it reads
 
 | parameter | source |
@@ -104,6 +194,19 @@ Each is about 0.1% of the branch it parallels.
 | `test_curve_solution_known_answer` | the curve's solution satisfies the charge equation on the table |
 | `test_bent_curve_distorts` | a cubic curve gives a third harmonic and no second, and a square term gives the second |
 
+| `test_nominal_rejection_is_the_design_figure` | ideal followers, nominal R and C, both modes: 54.12 dB, the design module's figure within 0.001 dB, every tone within 0.001 dB of `truldi.aaf.response` |
+| `test_ff_cold_rejection` | R and C at 0.877: 45.03 dB |
+| `test_each_scale_reaches_its_own_elements` | r_scale 0.8 and c_scale 0.8 each alone, which differ by 0.04 dB at 4.185 MHz since the source is not scaled |
+| `test_range_doubles_the_capacitors` | range high at the fast clock follows the response with every capacitor doubled |
+| `test_amplifier_pole_known_answer` | followers of 20 MHz: 56.17 dB, +0.335 dB at fc, each tone within 0.002 dB of `prefilter_response` |
+| `test_out_is_the_switched_capacitor_part_on_ins` | through the pins, out is the impulse response applied to ins one clock late, to 1e-9 |
+| `test_halving_the_step` | 32 and 128 steps against 64: fc and the worst image within 2e-4 dB, 9.765 MHz within 0.005 dB |
+| `test_many_tones_at_once_give_each_tone_alone` | superposition in a sweep run, within 1e-4 dB |
+| `test_example_testbench` | the example reads 0.415 dB at 465 kHz, the prefilter's gain times the switched-capacitor part's |
+
+`tests/test_alias.py` also holds the readers (the scale run's printout, the transistors' figure,
+the sweep file, the plot's marks) and inputs that must fail: prefilter parameters out of range or
+not whole, a garbled or empty tone file, a floating `range`, and a step too long for the follower.
 `tests/test_model_measure.py`, `test_model_capread.py`, `test_model_blocks.py` and
 `test_model_bench.py` test the measurements: the figures from an impulse response against
 `truldi.figures` for bands moved either way, THD of known tones, capacitor reading of the flat form
@@ -159,12 +262,80 @@ reads rejection_db 23.43 (lower side 27.64, upper side 23.43 dB), so the row fai
 copy also carried the change to the layout script's placement that lets the fault draw, which is in
 the product since commit 377d1df (see `doc/failures.md`, "Real-number model").
 
+## Alias rejection
+
+The alias rejection is the gain at fc over the gain at the worst image k fclk -+ fc (k = 1, 2),
+taken at ins, the input branch's sample at the end of phase 1, as the architecture defines it for the
+transistors. Each tone runs alone for 104 clocks. The gain is a least-squares fit of a sine at the
+tone's frequency over the last 40, after 64 clocks in which the slowest prefilter (ss_hot) settles.
+Every image lands on fc, so the switched-capacitor part gives it its gain at fc and the figure at out
+is the same. The `aaf` bench prints it in both modes (`aaf_model_db_fast`, `aaf_model_db_slow`).
+
+These figures come from the model, from `signoff sim signoff/truldi.toml aaf --corner
+tt,ss_cold,ss_hot,ff_cold -j 1 --out build/run_aaf` on commit 3181780. The ideal-follower line comes
+from `python3 -m truldi.alias rejection --ft-fast 0 --ft-slow 0` at the scales of that run. The
+scales are those of the provisional sizes above.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| r_scale | 1.00196 | 1.10794 | 1.16971 | 0.84258 |
+| c_scale | 0.99975 | 1.18297 | 1.18297 | 0.83692 |
+| alias rejection, 20 / 10 MHz followers (dB), both modes | 56.23 | 65.09 | 66.78 | 44.52 |
+| alias rejection, ideal followers (dB) | 54.18 | 63.32 | 65.08 | 42.02 |
+| gain at fc at ins, 20 MHz followers (dB) | +0.335 | +0.169 | +0.037 | +0.268 |
+| worst image at ins (dB), at fclk - fc | -55.89 | -64.92 | -66.74 | -44.25 |
+
+Both modes read the same figures, since the slow mode halves every frequency, the followers'
+included. The bench took 8 CPU-seconds a corner for both modes, the scale run 0.2 s of it.
+
+At ff_cold the product of the scales is 0.705, below the 0.77 that the architecture estimated
+(design review R18, 0.877 each). The resistor falls further with its temperature coefficient at
+-20 C, and the 3 x 3 um unit with the MIM's edge bias. The ideal
+prefilter then keeps 42.0 dB, 2 dB above the architecture's 40 dB. Its gain at fc at ss_hot lies
+0.31 dB below tt with ideal followers, against the +-0.3 dB budget. Both figures move with the
+prefilter's drawn capacitor sizes.
+
+## Aliasing sweep
+
+![Aliasing sweep](aliasing.png)
+
+The plot shows the gain from a tone at in to out at the tone's aliased frequency, relative to the
+gain at fc, from near DC to twice the clock in each mode. It comes from the model at tt, from
+`signoff sim closing/aliasing.toml aliasing --corner tt --out build/run_aliasing` on commit
+3181780 (resonators extracted, the model bench's block figures in each mode, 20 / 10 MHz followers),
+plotted with `python3 -m truldi.alias plot build/run_aliasing/spec/aliasing/tt --out
+doc/aliasing.png` (generated, with its generator in `truldi/alias.py`). It has no transistor points,
+since the transistor prefilter has no run yet. The plot takes them as `--marks` from a CSV of
+`mode,freq_hz,rel_db` rows, or from a sign-off run's `spec/values.csv` (rows `aaf_alias_fast` and
+`aaf_alias_slow`, marked at fclk - fc).
+
+Without the prefilter every image reaches out as fc does. With it, fclk - fc is about 56 dB down
+and fclk + fc about 63 dB. Each sweep run holds 99 tones of one half-clock zone on the bins of a
+200-clock record, so that no two share an aliased frequency, and the model is linear, so each
+tone's gain is the one it has alone. The gain at ins is read after 40 clocks of settling and
+multiplied by the switched-capacitor part's response at the aliased frequency, from the same
+model's impulse response. That gives 396 tones a mode, 23.25 kHz apart in the fast mode, in 25
+CPU-seconds a mode. The bench's block runs take the rest of its 2.5 minutes.
+
+## Agreement with the transistors
+
+The `aaf_agreement` bench (`python3 -m truldi.modelbench aaf_agreement`) takes the transistor
+prefilter's bench `aaf_alias` from `signoff/truldi.toml`. It inlines that deck's includes behind the
+corner's header and netlist, runs it, writes its printout to `run.log` in the run folder as signoff
+does, and runs its post script there. It then reads `aaf_alias_db` and the model's fast-mode alias
+rejection at the same corner, and prints `aaf_model_diff_db`, the model less the transistors. The
+deck does not exist yet, so the bench is not in any configuration and no row judges it.
+
 ## What the model leaves out
 
 - Slewing and the OTA's second pole. Settling is one exponential from the last phase's output.
 - The buffers' own settling. Their outputs are taken as settled at the end of each phase, so the kick
   of design review R12 is not modelled.
-- Switch resistance, charge injection and clock feedthrough, and the 1 kOhm source in front of the
-  input capacitor.
+- Switch resistance, charge injection and clock feedthrough. The 1 kOhm source is in the prefilter,
+  not in front of the input capacitor. With the prefilter off (`aaf_on 0`) in reaches the input
+  branch as it is.
+- The prefilter's amplifier beyond one pole (its output resistance, slewing, offset and noise), the
+  kick of the input branch's capacitor on ins and the amplifier's recovery from it within phase 1,
+  the range switches' resistance, and the prefilter's own distortion.
 - Couplings between signal nodes and virtual grounds, which are taken to agnd (see above).
 - Mismatch. The model runs at the corners only.
