@@ -88,7 +88,8 @@ def test_centre_difference_known_answer():
         modelbench.centre_difference_pct(465000.0, 0.0)
 
 
-@pytest.mark.parametrize("bench", ["model", "agreement", "aaf", "aliasing", "aaf_agreement"])
+@pytest.mark.parametrize("bench", ["model", "agreement", "aaf", "aliasing", "aaf_agreement",
+                                   "aaf_agreement_slow"])
 def test_bench_without_signoff_fails(bench):
     env = {"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT)}
     p = subprocess.run([sys.executable, "-m", "truldi.modelbench", bench], cwd=ROOT, env=env,
@@ -151,6 +152,25 @@ def test_transistor_alias_fails(tmp_path):
         modelbench.transistor_alias(run, header, netlist, name="aaf_alias_slow", config=config)
     with pytest.raises(BenchError, match="cannot read"):
         modelbench.bench_entry("aaf_alias", tmp_path / "none.toml")
+
+
+def test_set_range():
+    lines = ["* deck", ".param rng=0", ".param fclk={4.65e6/(1+rng)}"]
+    assert modelbench.set_range(lines, 0) == lines
+    assert modelbench.set_range(lines, 1) == ["* deck", ".param rng=1", lines[2]]
+    for bad in (lines[:1], lines + [".PARAM rng = 0"]):
+        with pytest.raises(BenchError, match="rng=0"):
+            modelbench.set_range(bad, 1)
+
+
+def test_transistor_alias_slow_mode_reaches_deck_and_post(tmp_path):
+    post = 'python3 -c "import os; print(\\"aaf_alias_db = \\" + os.environ[\\"SIGNOFF_RNG\\"])"'
+    run, header, netlist, config = fake_aaf(tmp_path, 'echo "rng $&rng"\n', post=post)
+    deck = tmp_path / "aaf_alias.sp"
+    deck.write_text(deck.read_text().replace("r1 a 0 1k", ".param rng=0\n.csparam rng={rng}\nr1 a 0 1k"))
+    assert modelbench.transistor_alias(run, header, netlist, config=config, rng=1) == 1.0
+    assert "rng 1" in (run / "run.log").read_text()
+    assert modelbench.transistor_alias(run, header, netlist, config=config, rng=0) == 0.0
 
 
 def test_aaf_alias_deck_not_there_yet():

@@ -7,6 +7,7 @@
     python3 -m truldi.modelbench aaf
     python3 -m truldi.modelbench aliasing
     python3 -m truldi.modelbench aaf_agreement
+    python3 -m truldi.modelbench aaf_agreement_slow
 
 All run in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; model and agreement in the fast
 mode (4.65 MHz, range 0), response in both.
@@ -37,7 +38,8 @@ near DC to twice the clock (truldi.alias.sweep), written to sweep_MODE.txt for t
 aaf_agreement: the transistor prefilter's bench aaf_alias of signoff/truldi.toml (its deck, with
 every .include inlined, run here through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then its post
 script) at this corner, and the model's alias rejection in the fast mode at the same corner:
-aaf_model_diff_db = model less transistors.
+aaf_model_diff_db = model less transistors. aaf_agreement_slow: the same in the slow mode, the
+deck's `.param rng=0` set to 1, aaf_model_diff_db_slow.
 
 Any failed simulation, fit or model run prints the reason and exits 1, with no figure.
 """
@@ -305,14 +307,25 @@ def bench_entry(name, config=CONFIG) -> dict:
     return found[0]
 
 
-def transistor_alias(folder, header, netlist, name=AAF_BENCH, config=CONFIG):
-    """aaf_alias_db of the transistor prefilter's bench at this corner: its deck inlined behind the
-    header and netlist, run in `folder` (its printout in run.log, as signoff leaves it for a post
-    script), then its post script with SIGNOFF_DIR set."""
+def set_range(lines, rng):
+    """The deck's lines in the mode rng: its one `.param rng=0` line set to rng (the project's
+    decks take the mode as rng, as benches/filter.inc does)."""
+    if not rng:
+        return lines
+    found = [i for i, ln in enumerate(lines) if re.fullmatch(r"\s*\.param\s+rng\s*=\s*0\s*", ln, re.I)]
+    if len(found) != 1:
+        raise BenchError(f"the deck has {len(found)} lines .param rng=0 to set the slow mode")
+    return lines[:found[0]] + [f".param rng={int(rng)}"] + lines[found[0] + 1:]
+
+
+def transistor_alias(folder, header, netlist, name=AAF_BENCH, config=CONFIG, rng=0):
+    """aaf_alias_db of the transistor prefilter's bench at this corner in the mode rng: its deck
+    inlined behind the header and netlist, run in `folder` (its printout in run.log, as signoff
+    leaves it for a post script), then its post script with SIGNOFF_DIR and SIGNOFF_RNG set."""
     entry = bench_entry(name, config)
     deck = ROOT / entry["deck"]
     provided = defined_subckts(netlist)
-    lines = inline(deck, provided)
+    lines = set_range(inline(deck, provided), rng)
     if "truldi" in provided:
         lines = flat_probes(lines)
     if not lines or lines[0].startswith("."):
@@ -332,7 +345,7 @@ def transistor_alias(folder, header, netlist, name=AAF_BENCH, config=CONFIG):
     if p.returncode != 0:
         raise BenchError(f"{name} failed, ngspice exit {p.returncode} (see {folder}/run.log)")
     if entry.get("post"):
-        env = {**os.environ, "SIGNOFF_DIR": str(Path(folder).resolve())}
+        env = {**os.environ, "SIGNOFF_DIR": str(Path(folder).resolve()), "SIGNOFF_RNG": str(int(rng))}
         q = subprocess.run(entry["post"], shell=True, cwd=ROOT, env=env, capture_output=True,
                            text=True, timeout=600)
         (Path(folder) / "post.log").write_text(q.stdout + q.stderr)
@@ -342,18 +355,21 @@ def transistor_alias(folder, header, netlist, name=AAF_BENCH, config=CONFIG):
     return alias.transistor_figure(printed, "aaf_alias_db")
 
 
-def aaf_agreement_bench():
+def aaf_agreement_bench(slow=False):
     folder, header, netlist, corner = environment()
+    bench_entry(AAF_BENCH)
     pre = prefilter_at_corner(folder, header, corner)
-    mode, fclk, rng = MODES[0]
+    mode, fclk, rng = MODES[1 if slow else 0]
     model_db = model_rejection(folder, pre, mode, fclk, rng)
-    transistor_db = transistor_alias(folder, header, netlist)
-    print(f"aaf_agreement: model {model_db:.3f} dB, transistors {transistor_db:.3f} dB")
-    print(f"aaf_model_diff_db = {alias.model_difference_db(model_db, transistor_db):.6g}")
+    transistor_db = transistor_alias(folder, header, netlist, rng=rng)
+    print(f"aaf_agreement: {mode} mode, model {model_db:.3f} dB, transistors {transistor_db:.3f} dB")
+    suffix = "_slow" if slow else ""
+    print(f"aaf_model_diff_db{suffix} = {alias.model_difference_db(model_db, transistor_db):.6g}")
 
 
 BENCHES = {"model": model_bench, "agreement": agreement_bench, "response": response_bench,
-           "aaf": aaf_bench, "aliasing": aliasing_bench, "aaf_agreement": aaf_agreement_bench}
+           "aaf": aaf_bench, "aliasing": aliasing_bench, "aaf_agreement": aaf_agreement_bench,
+           "aaf_agreement_slow": lambda: aaf_agreement_bench(slow=True)}
 
 
 def main(argv=None) -> int:

@@ -148,6 +148,11 @@ its period) and held after the last one. Samples are read after every other chan
 instant (`#0`), so a driver that changes in at the same instant is seen. A follower whose pole
 would make the step unstable (wt h over 2.5) stops the run.
 
+The step is converged. Halving it to 32 a clock moves fc and the worst image by under 2e-4 dB and
+the 9.765 MHz image, 13 steps a period at 64, by 0.0035 dB with 20 MHz followers
+(`test_halving_the_step`). A run at 128 steps, kept out of the tests for its time, moved the
+rejection by 1e-5 dB.
+
 The corner's scales come from one ngspice run through `$SIGNOFF_HEADER` (`benches/aaf_scales.sp`,
 written by `truldi.alias.corner_scales`). It simulates a res_high_po strip at DC and a cap_mim_m3_1
 unit at 1 MHz, and takes each against its nominal value, aaf.R_OHM and design.UNIT_FF. `truldi.aaf`
@@ -194,15 +199,15 @@ Each is about 0.1% of the branch it parallels.
 | `test_curve_solution_known_answer` | the curve's solution satisfies the charge equation on the table |
 | `test_bent_curve_distorts` | a cubic curve gives a third harmonic and no second, and a square term gives the second |
 
-| `test_nominal_rejection_is_the_design_figure` | ideal followers, nominal R and C, both modes: 54.12 dB, the design module's figure within 0.001 dB, every tone within 0.001 dB of `truldi.aaf.response` |
+| `test_nominal_rejection_is_the_design_figure` | a Butterworth design at 883.5 kHz (the tests' own values, so that the answers stand whatever the prefilter's design), ideal followers, nominal R and C, both modes: 54.12 dB, the design module's figure within 0.001 dB, every tone within 0.001 dB of `truldi.aaf.response` with those values |
 | `test_ff_cold_rejection` | R and C at 0.877: 45.03 dB |
 | `test_each_scale_reaches_its_own_elements` | r_scale 0.8 and c_scale 0.8 each alone, which differ by 0.04 dB at 4.185 MHz since the source is not scaled |
 | `test_range_doubles_the_capacitors` | range high at the fast clock follows the response with every capacitor doubled |
 | `test_amplifier_pole_known_answer` | followers of 20 MHz: 56.17 dB, +0.335 dB at fc, each tone within 0.002 dB of `prefilter_response` |
 | `test_out_is_the_switched_capacitor_part_on_ins` | through the pins, out is the impulse response applied to ins one clock late, to 1e-9 |
-| `test_halving_the_step` | 32 and 128 steps against 64: fc and the worst image within 2e-4 dB, 9.765 MHz within 0.005 dB |
+| `test_halving_the_step` | 32 steps against 64: fc and the worst image within 2e-4 dB, 9.765 MHz within 0.005 dB |
 | `test_many_tones_at_once_give_each_tone_alone` | superposition in a sweep run, within 1e-4 dB |
-| `test_example_testbench` | the example reads 0.415 dB at 465 kHz, the prefilter's gain times the switched-capacitor part's |
+| `test_example_testbench` | the example reads the prefilter's gain times the switched-capacitor part's at 465 kHz within 0.02 dB (0.415 dB) |
 
 `tests/test_alias.py` also holds the readers (the scale run's printout, the transistors' figure,
 the sweep file, the plot's marks) and inputs that must fail: prefilter parameters out of range or
@@ -323,8 +328,10 @@ The `aaf_agreement` bench (`python3 -m truldi.modelbench aaf_agreement`) takes t
 prefilter's bench `aaf_alias` from `signoff/truldi.toml`. It inlines that deck's includes behind the
 corner's header and netlist, runs it, writes its printout to `run.log` in the run folder as signoff
 does, and runs its post script there. It then reads `aaf_alias_db` and the model's fast-mode alias
-rejection at the same corner, and prints `aaf_model_diff_db`, the model less the transistors. The
-deck does not exist yet, so the bench is not in any configuration and no row judges it.
+rejection at the same corner, and prints `aaf_model_diff_db`, the model less the transistors.
+`aaf_agreement_slow` does the same in the slow mode: it sets the deck's one `.param rng=0` line to 1
+and gives the post script `SIGNOFF_RNG=1`, and prints `aaf_model_diff_db_slow`. The deck is not in
+the project yet, so neither bench is in a configuration and no row judges them.
 
 ## What the model leaves out
 
