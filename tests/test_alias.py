@@ -144,6 +144,13 @@ def test_out_is_the_switched_capacitor_part_on_ins(tmp_path, vvp):
     assert not np.allclose(out, np.convolve(h[1:], ins)[:len(ins)], rtol=1e-3, atol=1e-6)
 
 
+def test_without_the_prefilter_in_reaches_the_input_branch(tmp_path, vvp):
+    """aaf_on 0: ins is the tone itself at each falling edge, a unit amplitude at any image."""
+    p = with_prefilter(on=False)
+    ins, _ = model.tone_run(p, tmp_path, [(4.185e6, 1.0)], FAST, 0, 30, vvp=vvp)
+    assert alias.tone_amplitudes(ins, [0.9])[0] == pytest.approx(1.0, abs=1e-9)
+
+
 # ---------------------------------------------------------------- convergence
 @pytest.fixture(scope="module")
 def at_64_steps(tmp_path_factory, vvp):

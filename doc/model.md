@@ -159,9 +159,9 @@ unit at 1 MHz, and takes each against its nominal value, aaf.R_OHM and design.UN
 gives no drawn sizes yet, so the run takes every capacitor as an array of the resonators' 3 x 3 um
 unit and every resistor as one strip of 1.41 um whose length gives aaf.R_OHM at 325 Ohm/sq. At tt
 that strip reads 0.2% above its nominal value, mostly from its head resistance. The scales depend on
-the drawn sizes, the capacitor's most. By the kit's model at ff_cold, the MIM's edge bias puts a
-3 x 3 um unit 16.3% below nominal and a 20 x 20 um plate 11.8%. When `truldi.aaf` gives its drawn sizes and values, the scale run and
-`prefilter_values` take them.
+the drawn sizes, the capacitor's most. By the kit's model at ff_cold, the MIM's edge bias puts a 3 x
+3 um unit 16.3% below nominal and a 20 x 20 um plate 11.8%. When `truldi.aaf` gives its drawn sizes
+and values, the scale run and `prefilter_values` take them.
 
 ## What it reads
 
@@ -294,11 +294,10 @@ Both modes read the same figures, since the slow mode halves every frequency, th
 included. The bench took 8 CPU-seconds a corner for both modes, the scale run 0.2 s of it.
 
 At ff_cold the product of the scales is 0.705, below the 0.77 that the architecture estimated
-(design review R18, 0.877 each). The resistor falls further with its temperature coefficient at
--20 C, and the 3 x 3 um unit with the MIM's edge bias. The ideal
-prefilter then keeps 42.0 dB, 2 dB above the architecture's 40 dB. Its gain at fc at ss_hot lies
-0.31 dB below tt with ideal followers, against the +-0.3 dB budget. Both figures move with the
-prefilter's drawn capacitor sizes.
+(design review R18, 0.877 each). The resistor falls further with its temperature coefficient at -20
+C, and the 3 x 3 um unit with the MIM's edge bias. The ideal prefilter then keeps 42.0 dB, 2 dB
+above the architecture's 40 dB. Its gain at fc at ss_hot lies 0.31 dB below tt with ideal followers,
+against the +-0.3 dB budget. Both figures move with the prefilter's drawn capacitor sizes.
 
 ## Aliasing sweep
 
