@@ -145,7 +145,8 @@ reads in at its start, middle and end, so the model reads in at 128 points a clo
 from the falling edge and the last clock's period. At each falling edge it steps from the last one
 to now, taking in between its samples linearly (the grid's points exactly, when the clock has kept
 its period) and held after the last one. Samples are read after every other change at their
-instant (`#0`), so a driver that changes in at the same instant is seen. A follower whose pole
+instant (`#0`), so a driver that changes in at the same instant is seen. The first clock after the model
+starts knows no period yet, so it takes in linearly between its two edges. A follower whose pole
 would make the step unstable (wt h over 2.5) stops the run.
 
 The step is converged. Halving it to 32 a clock moves fc and the worst image by under 2e-4 dB and
