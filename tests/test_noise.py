@@ -226,3 +226,39 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
     assert noise.main([]) == 1
     assert "dr_db" not in capsys.readouterr().out
+
+
+def _flat(top_hz, level=1e-16):
+    f = np.logspace(3, np.log10(top_hz), 400)
+    return noise.Spectrum(f, np.full(f.size, level))
+
+
+def test_prefilter_folding_of_a_flat_density():
+    """A flat density up to 10 fclk folds 2 x 10 + 1 copies (k = -10..10 at the centre) onto the band,
+    through |H_in| = 2; the in-band term is 1/21 of the sum."""
+    fclk = design.F_CLK_FAST
+    freqs = noise.band(fclk)
+    y = _flat(10 * fclk + fclk / 5)
+    psd, needed, inband = noise.prefilter_psd(y, np.full(freqs.size, 2.0), freqs, fclk)
+    assert psd == pytest.approx(np.full(freqs.size, 4 * 21e-16), rel=1e-6)
+    assert inband == pytest.approx(1 / 21, rel=1e-6)
+    assert needed == 10
+
+
+def test_prefilter_folding_finds_a_late_bump_either_side():
+    """A density with a bump at the alias of k = +7 or of k = -7 is summed past it, whichever side."""
+    fclk = design.F_CLK_FAST
+    freqs = noise.band(fclk)
+    for centre in (7 * fclk + fclk / 10, 7 * fclk - fclk / 10):
+        f = np.unique(np.concatenate([np.logspace(3, 10, 400), centre + np.linspace(-60e3, 60e3, 121)]))
+        d = np.where(np.abs(f - centre) <= 50e3, 1e-14, 1e-18)
+        _, needed, _ = noise.prefilter_psd(noise.Spectrum(f, d), np.ones(freqs.size), freqs, fclk)
+        assert needed == 7
+
+
+def test_prefilter_folding_of_nothing_fails():
+    fclk = design.F_CLK_FAST
+    freqs = noise.band(fclk)
+    f = np.logspace(3, 10, 100)
+    with pytest.raises(noise.NoiseError):
+        noise.prefilter_psd(noise.Spectrum(f, np.zeros(f.size)), np.ones(freqs.size), freqs, fclk)

@@ -49,6 +49,10 @@ from truldi import design, loads
 ROOT = Path(__file__).resolve().parents[1]
 PARTS_DECK = ROOT / "benches" / "noise_parts.sp"
 AMPS_DECK = ROOT / "benches" / "noise_amps.sp"
+AAF_DECK = ROOT / "benches" / "noise_aaf.sp"
+AAF_LEVEL = ROOT / "spice" / "aaf.sp"
+AAF_TERM_SHARE = 0.01     # the aliases are summed past the last band whose term exceeds this share
+AAF_BUDGET_PCT = 10.0     # the prefilter's share of the output noise power (architecture, section 2)
 
 BOLTZMANN = 1.380649e-23
 SIGNAL_PEAK_V = 0.2
@@ -60,7 +64,7 @@ OP_WINDOW_V = 0.05        # every case's output within this of agnd at its opera
 BIAS_EXCESS = 0.05        # quiet copy may read this share of power above the other (see estimate)
 OTA_CASES = tuple(f"{design.NAMES[k].lower()}_{p}" for p in (1, 2) for k in (1, 2, 3, 4))
 BUFFER_PHASE = {"bufl_in": 1, "bufl_out": 1, "bufc_in": 2, "bufc_out": 2}   # noise_amps.sp's wiring
-GROUPS = ("ktc", "ota", "buffer", "bias")
+GROUPS = ("ktc", "ota", "buffer", "bias", "aaf")
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa")
 
@@ -492,6 +496,25 @@ def estimate(folder: Path, net, ktc_units, unit_ff, temp_k, fclk=design.F_CLK_FA
     return psd, freqs, report
 
 
+def prefilter_psd(y: Spectrum, h_in, freqs, fclk, top_hz=SWEEP_TOP_HZ):
+    """The prefilter's output density on the band and the alias count it took (design review R21).
+
+    The input branch samples ins once a clock, so every band k fclk +- f folds onto f:
+    S(f) = |H_in(f)|^2 sum_k Y(|f + k fclk|), over every k with an alias below the sweep's top.
+    The terms are taken in order of |k|; `needed` is the least K such that every term past it adds
+    under AAF_TERM_SHARE of the sum (the terms of k and -k together)."""
+    k, grid = alias_grid(freqs, fclk, top_hz)
+    dens = y.at(grid)
+    terms = {}
+    for j, kk in enumerate(k):
+        terms[abs(int(kk))] = terms.get(abs(int(kk)), 0.0) + float(np.trapezoid(dens[:, j], freqs))
+    total = sum(terms.values())
+    if not total > 1e-30:
+        raise NoiseError("the prefilter's sampled noise is zero (under 1e-30 V^2 in the band)")
+    needed = max((kk for kk, t in terms.items() if t > AAF_TERM_SHARE * total), default=0)
+    return np.abs(h_in) ** 2 * dens.sum(axis=1), needed, terms[0] / total
+
+
 def write_breakdown(path: Path, psd, freqs, corner):
     total = sum(p for _, p in psd.values())
     power = rms(total, freqs) ** 2
@@ -533,6 +556,16 @@ def bench() -> int:
     net, ktc_units = noise_net()
     psd, freqs, report = estimate(folder, net, ktc_units, unit_ff, temp_k, fclk)
     centre = fclk / 10
+
+    # the prefilter at ins, folded by the input branch's sampling
+    drawn = ".subckt aaf " in Path(env["NETLIST"]).read_text().lower()
+    run_ngspice(AAF_DECK, folder, "noise_aaf", includes + ([] if drawn else [str(AAF_LEVEL)]))
+    out_aaf, _ = read_noise(folder / "aaf.raw")
+    aaf_psd, needed, inband = prefilter_psd(out_aaf, design.response(plain, freqs, fclk), freqs, fclk)
+    psd["aaf"] = ("aaf", aaf_psd)
+    print(f"noise: aaf (estimate): {math.sqrt(float(out_aaf.at(centre))) * 1e9:.2f} nV/rtHz at ins at "
+          f"the centre, aliases summed to {SWEEP_TOP_HZ:.0e} Hz, every band past k = {needed} under "
+          f"{100 * AAF_TERM_SHARE:g}% of the sum, the band itself {100 * inband:.1f}% of it")
     for case, (inp, y, gain2) in report.items():
         white, corner = white_and_corner(inp)
         fold = float(y.aliases(np.array([centre]), fclk)[0] / y.at(centre))
@@ -551,6 +584,10 @@ def bench() -> int:
         raise NoiseError("a noise figure is zero or not finite")
     for g, v in figures.items():
         print(f"noise_{g}_uv = {v * 1e6:.2f}")
+    share = 100 * (figures["aaf"] / total) ** 2
+    print(f"noise_aaf_share_pct = {share:.3f}")
+    if share > AAF_BUDGET_PCT:
+        print(f"noise: the prefilter's share {share:.2f}% is over its {AAF_BUDGET_PCT:g}% budget")
     print(f"noise_total_uv = {total * 1e6:.2f}")
     print(f"bias_r1_pct = {r1_pct:.3f}")
     print(f"dr_db = {20 * math.log10(SIGNAL_PEAK_V / math.sqrt(2) / total):.2f}")
