@@ -231,6 +231,31 @@ crossings-filter: netlist layout-top
 	$(PYTHON) -m truldi.runs build/crossings_filter.log --benches filter_fast,filter_slow \
 	  --corners $(CROSSING) > build/crossings_filter.md
 
+# make system: the system designer's runs of the whole filter on the extracted core, outside CI
+# (closing/system.toml, doc/system.md), each into build/system/NAME: the fit's cross-check with tones
+# at tt and ss_cold, the largest input, supply rejection at the centre and at the clock's image, the
+# agnd source and the clock's duty cycle. About 150 CPU-minutes; JOBS runs at once.
+SYSTEM_RUNS := tones thd psrr agnd duty
+.PHONY: system $(SYSTEM_RUNS:%=system-%)
+system: $(SYSTEM_RUNS:%=system-%)
+system-tones: netlist layout-top
+	$(SIGNOFF) sim closing/system.toml tone --corner tt,ss_cold --at ftone=365e3,465e3,565e3 \
+	  -j $(JOBS) --out build/system/tones > build/system_tones.log 2>&1
+system-thd: netlist layout-top
+	$(SIGNOFF) sim closing/system.toml tone --corner tt --at ftone=465e3 --at atone=0.2,0.3,0.4,0.5 \
+	  -j $(JOBS) --out build/system/thd > build/system_thd.log 2>&1
+system-psrr: netlist layout-top
+	$(SIGNOFF) sim closing/system.toml psrr --corner tt --at fripple=465e3,4.185e6 \
+	  -j $(JOBS) --out build/system/psrr > build/system_psrr.log 2>&1
+system-agnd: netlist layout-top
+	$(SIGNOFF) sim closing/system.toml filter_fast --corner tt --samples 0 --at ragnd=100,1000 \
+	  -j $(JOBS) --out build/system/agnd > build/system_agnd.log 2>&1
+	$(SIGNOFF) sim closing/system.toml filter_fast --corner tt --samples 0 --at cagnd=100p \
+	  -j $(JOBS) --out build/system/agnd_c > build/system_agnd_c.log 2>&1
+system-duty: netlist layout-top
+	$(SIGNOFF) sim closing/system.toml filter_fast --corner tt,ss_hot --samples 0 --at duty=0.4,0.6 \
+	  -j $(JOBS) --out build/system/duty > build/system_duty.log 2>&1
+
 # make bwbudget: filter_fast at tt as built and on copies made by the diagnostic patches
 # tests/cases/bw_*.patch, all at once, about 15 minutes (the quarter-rate runs about 20). Each copy is
 # the committed tree (git archive HEAD) with its own netlists; its output goes to build/bw/NAME.log
