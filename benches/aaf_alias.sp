@@ -6,9 +6,10 @@
 * nodes vgl and bol held at agnd by ideal sources.
 * Five transients, one a tone, each of equal amplitude: fc, fclk - fc, fclk + fc, 2 fclk - fc, 2 fclk + fc.
 * Each tone rises under a raised-cosine envelope over its first six clocks, so that it excites the
-* prefilter's poles little. The tone at fc runs 35 clocks (nfc) and each image 20 (nimg); the post script
-* (truldi.aafbench) fits the last 20 and 10 samples. trtol = 20 takes a third fewer time points than the
-* default and moves the figures by under 0.03 dB (doc/aaf.md).
+* prefilter's poles little. The tone at fc runs 45 clocks (nfc) and each image 24 (nimg); the post script
+* (truldi.aafbench) fits the last 20 and 10 samples, which lie within 0.005 dB and 0.1 dB of the same
+* fits on longer runs at tt, ss_cold and ff_cold (doc/aaf.md). trtol = 20 takes a third fewer time points
+* than the default and moves the figures by under 0.03 dB (doc/aaf.md).
 * The post script reads aaf_toneI.txt (I = 0 to 4 in that order): time, v(in) and v(ins) less agnd, the
 * input capacitor's voltage (bottom plate less top plate), p1, p2 and the prefilter's own supply current.
 .param rng=0
@@ -16,8 +17,8 @@
 .param tclk={1/fclk}
 .param ftone={fclk/10}
 .param amp=0.1
-.param nfc=35
-.param nimg=20
+.param nfc=45
+.param nimg=24
 .param nramp=6
 .param tramp={nramp*tclk}
 .csparam rng={rng} nfc={nfc} nimg={nimg}

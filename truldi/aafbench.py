@@ -18,8 +18,8 @@ image (doc/aaf.md gives the windows' errors).
 
 Fit (`fit_tone`): a sine at fc plus a constant, in least squares, to the samples. Every image lands on
 fc once sampled, so the same fit serves every tone. The tone's own amplitude at `in` is a sine at the
-tone's frequency plus a constant, fitted to v(in) resampled uniformly (SUBSAMPLES points a period of
-the tone) over the same window. The gain of a tone is the ratio of the two amplitudes.
+tone's frequency plus a constant, fitted to v(in) over the same window at the simulator's own time
+points, each weighted by the time it stands for. The gain of a tone is the ratio of the two amplitudes.
 
 Figures:
 - aaf_alias_db = 20 log10(gain of tone 0 / gain of the worst image), and aaf_alias_toneI_db for
@@ -27,9 +27,10 @@ Figures:
 - aaf_gain_db = 20 log10(gain of tone 0) less truldi.aaf.GAIN_TT_DB[rng], the value of the named tt
   run, so the figure is the spread from tt; aaf_gain_fc_db is the gain itself;
 - aaf_settle_pct = 100 (|A| / |A_ref| - 1) for tone 0, where A is the fitted amplitude of the
-  sampled input at the end of phase 1 and A_ref that of v(ins) sampled GUARD before each falling edge
-  of p2 in the same window, at the end of phase 2, when ins has had a whole phase to recover from the input switch's
-  kick at the start of phase 1. It tells how far ins is from its settled value when phase 1 ends;
+  sampled input at the end of phase 1 and A_ref that of v(ins) sampled GUARD before each falling
+  edge of p2 in the same window, at the end of phase 2, when ins has had a whole phase to recover
+  from the input switch's kick at the start of phase 1. It tells how far ins is from its settled
+  value when phase 1 ends;
 - aaf_current_ua: the mean current of the prefilter's supply over the fit window of tone 0, in uA.
 
 No figure is printed, and the exit status is 1, for: a missing, unreadable or garbled file (header,
@@ -55,10 +56,10 @@ COLUMNS = ("time", "vin", "vins", "vcs", "vp1", "vp2", "iaaf")
 TONES = 5
 F_CLK = {0: aaf.F_CLK_FAST, 1: aaf.F_CLK_FAST / 2}
 GUARD = 0.5e-9          # s: samples are taken this long before a falling edge
-CLOCKS = (35, 20, 20, 20, 20)   # the bench's run length a tone
+CLOCKS = (45, 24, 24, 24, 24)   # the bench's run length a tone
 CLOCK_SLACK = 2         # clocks of the run that may give no sample
 FIT_CLOCKS = (20, 10, 10, 10, 10)   # samples fitted: two periods of fc, then one
-SUBSAMPLES = 32         # points a period of the tone for the fit of v(in)
+MIN_POINTS = 50         # simulator time points in the window of the fit of v(in)
 PERIOD_TOL = 2e-3       # mean clock period against 1/fclk
 SPACING_TOL = 0.05      # each edge spacing against the mean period
 MIN_TONE_V = 10e-3      # a tone's amplitude at `in`
@@ -159,10 +160,18 @@ def fit_tone(t: np.ndarray, y: np.ndarray, f: float) -> complex:
 
 
 def fit_continuous(t: np.ndarray, v: np.ndarray, f: float, t0: float, t1: float) -> complex:
-    """Phasor of v at frequency f over [t0, t1], from v resampled uniformly."""
-    n = max(int(math.ceil((t1 - t0) * f * SUBSAMPLES)), 8)
-    tu = np.linspace(t0, t1, n)
-    return fit_tone(tu, np.interp(tu, t, v), f)
+    """Phasor of v at frequency f over [t0, t1]: the fit of `fit_tone` on the simulator's own time
+    points, each weighted by its share of the window's time (no interpolation)."""
+    sel = (t >= t0) & (t <= t1)
+    ts, vs = t[sel], v[sel]
+    if ts.size < MIN_POINTS:
+        raise BenchError(f"{ts.size} time points in the window, fewer than {MIN_POINTS}")
+    dt = np.gradient(ts)
+    w = np.sqrt(dt / np.sum(dt))
+    wt = 2 * math.pi * f
+    m = np.column_stack([np.cos(wt * ts), np.sin(wt * ts), np.ones_like(ts)]) * w[:, None]
+    (a, b, _), *_ = np.linalg.lstsq(m, vs * w, rcond=None)
+    return complex(a, -b)
 
 
 def analyse_tone(d: dict, i: int, rng: int | None) -> dict:
