@@ -102,17 +102,17 @@ DRAWN = {
 HOLD_UNITS = 50                # the hold capacitor at ins, five times the 10 sampled units
 SAMPLED_UNITS = 10             # resonator_in's input capacitor c1in
 
-# Sections of the transistor prefilter at tt, schematic, from its AC response from `in` (the run of
-# doc/aaf.md): {rng: {section: (f0 in Hz of the fast-mode scale, Q, DC gain)}}. The slow mode's f0 is
+# Sections of the transistor prefilter at tt, schematic, from its AC response from `in` (aaf_response,
+# run A of doc/aaf.md): {rng: {section: (f0 in Hz of the fast-mode scale, Q, DC gain)}}. The slow mode's f0 is
 # given at the fast mode's scale (twice the real one).
 REALISED = {
     0: {"a": (873.9e3, 1.8213, 0.9986), "b": (675.5e3, 0.5836, 0.9990)},
     1: {"a": (915.1e3, 1.8719, 0.9983), "b": (692.4e3, 0.5985, 0.9987)},
 }
 
-# The prefilter's gain at fc from `in` to the sampled input, at tt, in each mode (the aaf_alias run
-# of doc/aaf.md); aaf_gain_db is the spread from it.
-GAIN_TT_DB = {0: -0.0374, 1: 0.0638}
+# The prefilter's gain at fc from `in` to the sampled input, at tt, in each mode (aaf_alias at tt on
+# commit e0d98f1, run B of doc/aaf.md); aaf_gain_db is the spread from it.
+GAIN_TT_DB = {0: -0.0318, 1: 0.0728}
 
 
 def segment_ohm(length_um: float) -> float:
