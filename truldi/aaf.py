@@ -103,8 +103,8 @@ HOLD_UNITS = 50                # the hold capacitor at ins, five times the 10 sa
 SAMPLED_UNITS = 10             # resonator_in's input capacitor c1in
 
 # Sections of the transistor prefilter at tt, schematic, from its AC response from `in` (aaf_response,
-# run A of doc/aaf.md): {rng: {section: (f0 in Hz of the fast-mode scale, Q, DC gain)}}. The slow mode's f0 is
-# given at the fast mode's scale (twice the real one).
+# run C of doc/aaf.md): {rng: {section: (f0 in Hz, Q, DC gain)}}. The slow mode's f0 is given at the
+# fast mode's scale (twice the real one).
 REALISED = {
     0: {"a": (873.9e3, 1.8213, 0.9986), "b": (675.5e3, 0.5836, 0.9990)},
     1: {"a": (915.1e3, 1.8719, 0.9983), "b": (692.4e3, 0.5985, 0.9987)},

@@ -533,3 +533,45 @@ reference (0.1% settling in the usable phase) asks 38.0 MHz of the C1 OTA in its
 commit a6d25fb). The filter rows still hold at every corner (filter_fast at ss_cold: gain +0.57 dB
 against the 1 dB limit, the largest of the corners), so the budget is a design margin, not a row; it
 stands in `signoff/pending` until the OTA is resized, which would redraw both resonators.
+
+## Anti-aliasing prefilter (`spice/aaf.sp`, `xschem/aaf_amp.sch`)
+
+**A Butterworth response at 1.9 fc left no room in the gain budget.** With the kit's res_high_po
+and 3 x 3 um MIM units, RC is 1.37 of nominal at ss_hot and 0.71 at ff_cold (`signoff sim` of one
+resistor and one unit), and the ideal fourth-order Butterworth response at 1.9 fc moved its gain at
+fc by -0.28 dB from tt to ss_hot against +-0.3 dB.
+Cause: the unit's edge moves its capacitance by +18% and -16%; the plan's 0.76 to 1.32 took the
+MIM's area figure alone.
+Fix: a Chebyshev response with 0.02 dB of ripple to 1.45 fc, flat within its ripple over the
+spread (ideal: 0.02 dB of spread, the image 45.8 dB down at ff_cold).
+
+**The follower latched at a rail.** The first amplifier, wired as a follower, found its operating
+point with the output at 0 V or at vdd.
+Cause: the inputs were swapped, the diode side of the mirror on the non-inverting input.
+Fix: the non-inverting input on the pair's device at the first stage's output (M2).
+
+**The sections came out far from the design.** With C1 cut by a one-pole estimate of the
+follower's term (s^2 R1 C1 / wT), section a came out at 832 kHz with Q 1.62 against 894 kHz and
+1.82 (aaf_response's AC run at tt).
+Cause: the resistors' own capacitance and the wire loads on the amplifier's input and the middle
+node, and an amplifier whose excess phase lowers Q rather than raising it as the one-pole estimate
+does.
+Fix: R and C1 of each section set from the transistor prefilter's AC response at tt, section by
+section (R for f0, C1 for Q), in three passes.
+
+**The pole order of the design module was swapped.** `aaf_response` read section a 26.5% above the
+design's f0 with the right Q.
+Cause: `chebyshev_sections` gave the name a to the pole pair of lower Q.
+Fix: a takes the pole pair nearest the axis; tests/test_aaf.py checks both sections' f0 and Q.
+
+**The gain at ss_cold read 0.05 dB high.** aaf_alias with a 35-clock tone at fc gave +0.131 dB at
+ss_cold against +0.078 dB from the same fit on a 50-clock run.
+Cause: at ss_cold the poles sit 25% lower and decay more slowly; the tone had not settled in the
+fitted samples.
+Fix: the tone at fc runs 45 clocks and each image 24; the fits then lie within 0.005 dB and 0.1 dB
+of the longer runs' (doc/aaf.md).
+
+**The tone's amplitude at `in` read 0.01 to 0.016 dB low at the images.** The post script fitted
+v(in) after linear interpolation onto a uniform grid, which loses amplitude between the
+simulator's points (40 a period of the tone).
+Fix: the fit takes the simulator's own points, each weighted by the time it stands for.

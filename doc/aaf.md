@@ -1,0 +1,191 @@
+# Anti-aliasing prefilter
+
+The prefilter `aaf` (spice/aaf.sp) is a fourth-order continuous-time lowpass between the filter's
+input `in` and the input branch of resonator_in. A switched-capacitor filter samples its input
+once a clock, so a tone at k fclk +- fc lands on the passband with the passband's gain; the
+prefilter attenuates those images before the input capacitor samples them. It is two unity-gain
+Sallen-Key sections in cascade, each with its own two-stage amplifier (`xschem/aaf_amp.sch`), and
+its response is a Chebyshev lowpass with 0.02 dB of ripple up to 1.45 fc (674 kHz in the fast
+mode, 337 kHz in the slow mode) and its -3 dB point near 2.0 fc. The design values and the
+response live in `truldi/aaf.py`. Every figure on this page comes from the schematic (xschem leaf
+cells netlisted by `make netlist`, the hand-written spice/aaf.sp with estimated wire loads, ngspice,
+the kit's corner models); the bias block and the clock generator in the benches are signoff's
+extractions of their drawn layouts.
+
+| port | direction | description |
+|---|---|---|
+| in | input | the filter's input, through the source's 1 kOhm |
+| ins | output | drives resonator_in's input branch (10 units switched onto it in phase 1) |
+| range | input | high for the slow mode: every capacitor doubles |
+| agnd | supply | analog ground (vdd/2), the reference of the C2 capacitors |
+| vbn | input | from `bias`: the amplifiers' tails and output sinks mirror it, so their current halves with range |
+| vdd, vss | supply | |
+
+## Why Chebyshev
+
+The locked corners move resistors and capacitors together. With res_high_po and 3 x 3 um MIM
+units the kit puts RC at 1.37 of nominal at ss_hot and at 0.71 at ff_cold (`signoff sim` of one
+resistor and one unit at each corner): the unit's edge moves its capacitance by +18% and -16%,
+more than the plan's estimate of 0.76 to 1.32. A fourth-order Butterworth response at 1.9 fc then
+moves its gain at fc by -0.28 dB from tt to ss_hot, against the budget of +-0.3 dB, and leaves the
+image fclk - fc 42.1 dB down at ff_cold. A Chebyshev response stays within its ripple over the
+whole spread. With 0.02 dB of ripple to 1.45 fc its ideal gain at fc moves by 0.02 dB and the image
+is 45.8 dB down at ff_cold (tests/test_aaf.py checks both responses). The cost is a first section
+with Q 1.82 instead of 1.31, which asks more of the amplifier (below).
+
+## Sections and values
+
+With R1 = R2 = R, a unity-gain section has Q = sqrt(C1/C2)/2 and f0 = 1/(2 pi R sqrt(C1 C2)).
+
+| section | design f0 (fast) | design Q | R1 = R2 | C1 | C2 | copies (slow) |
+|---|---|---|---|---|---|---|
+| a (first) | 893.7 kHz | 1.822 | 4 segments of W 0.69 L 42.89 um, 82.9 kOhm | 370 units, 7.34 pF | 25 units, 0.50 pF | 370 and 25 units |
+| b (drives ins) | 690.8 kHz | 0.583 | 4 segments of W 0.69 L 48.87 um, 94.2 kOhm | 141 units, 2.80 pF | 100 units, 1.98 pF | 141 and 100 units |
+
+Hold capacitor on ins: 50 units (0.99 pF), five times the 10 sampled units. Resistances are at tt.
+
+C2 of each section is within a unit of its ideal value at 100 kOhm. R and C1 were then set on the
+transistor prefilter at tt from its AC response, by fitting a pair of poles to each section
+(`aaf_response`, below) and scaling R for f0 and C1 for Q until both matched. At the first values (C1 cut by a one-pole
+estimate of the amplifier's term, 294 units) section a came out at 832 kHz with Q 1.62. The unity-gain follower's finite gain adds
+s^2 R1 C1 / wT to the section's denominator, and the resistors' own capacitance and the estimated
+wire loads add to C2 and to the middle node. Together they put the realised f0 13% (section a) and
+6% (section b) under that of the drawn values with ideal amplifiers. The fixed parasitics weigh half
+as much against the doubled capacitors of the slow mode, so the slow mode comes out higher (section
+a by 2.4% in f0 and 2.7% in Q). The fast mode was therefore set 2.2% low in f0 with Q on the design,
+which splits the difference in f0 between the modes.
+
+The slow mode switches in an equal copy of each capacitor. The copy of C2 hangs from the amplifier's
+input and reaches agnd through one nfet_01v8_lvt (W 6, gate on range), which is fully on at agnd
+(0.37 kOhm measured for W 20 at ss_cold, so about 1.2 kOhm for W 6) against R2's 83 to 94 kOhm. The copy of C1 hangs from
+the section's output, with its bottom plate there, and reaches the middle node through a tgate
+(the project's cell, range and its complement), because the middle node swings with the signal: an
+nfet_01v8_lvt of W 20 alone measured 2.5 kOhm at agnd + 0.1 V and 45 kOhm at agnd + 0.2 V at ss_cold. The tgate's
+1.1 to 1.2 kOhm against 7.3 pF puts a zero near 20 MHz, far above the slow cutoff. In the fast mode
+each copy's free plate floats on its switch.
+
+## Amplifier
+
+`aaf_amp` is a two-stage Miller amplifier with a class-A output, wired as a unity-gain follower in
+each section: an nfet_01v8_lvt pair (W 28, L 0.5, 10 uA each in weak inversion) on a pfet_01v8_lvt
+mirror, a 20 uA tail of two vbn units, a pfet_01v8_lvt common-source output stage with a 50 uA sink
+of five vbn units, and a 60-unit MIM Miller capacitor in series with a 5.2 kOhm res_high_po zero
+resistor. The reasons for each size are in the schematic. The sinks are plain mirrors of the bias
+block's unit (W 2, L 1), so the current is 10 and 5 uA a unit in the two modes. Because the pair's gm
+follows the bias block's resistor and Cc is a MIM unit, the amplifier's bandwidth follows 1/(R C)
+roughly, and its share of each section's f0 and Q moves little over the corners; section a's Q
+still rises by 1.7% at ss_cold and ss_hot (`aaf_response`, run C), which is most of the gain spread
+in the results.
+
+The prefilter holds 22 transistors: 7 in each amplifier, 2 in each of the two tgates, the 2 nfet
+switches and the 2 of range's inverter. That is two over the aim of 20, because the C1 copies need
+tgates and a complement of range.
+
+## Benches
+
+| bench | what it does | row |
+|---|---|---|
+| `aaf_alias` | the prefilter through 1 kOhm, the drawn bias and clock generator, resonator_in's input branch (c1in and its five switches, the top plate's rest nodes on agnd). Five transients, one a tone: fc, fclk - fc, fclk + fc, 2 fclk - fc, 2 fclk + fc, each of 0.1 V, rising under a six-clock raised cosine. The fc tone runs 45 clocks, each image 24. `truldi.aafbench` samples the input capacitor 0.5 ns before each fall of p1, fits a sine at fc plus a constant to the last 20 (fc) or 10 (images) samples, and divides by the tone's amplitude at `in` | aaf_alias, aaf_gain, aaf_current |
+| `aaf_loop` | Middlebrook double injection at each amplifier's output (the section's `drv` port against its `out` node), which opens both of the section's loops; section b with the hold capacitor and the input branch in phase 1 and in phase 2 | aaf_stability |
+| `aaf_response` | AC response of each section from `in`; `truldi.aafresponse` fits a pair of poles to each | none |
+
+`aaf_gain_db` is the gain at fc from `in` to the sampled input less its value at tt in the same
+mode, which `truldi.aaf.GAIN_TT_DB` records from run B: commit e0d98f1 in build/tree_B,
+`signoff sim signoff/truldi.toml aaf_alias --corner tt --at rng=0,1 -j 2 --out build/runB_tt`,
+-0.0318 dB fast and +0.0728 dB slow. `truldi.aaf.REALISED` holds the sections of run C at tt. `aaf_settle_pct` compares the sampled input at the end of phase
+1 with ins at the end of phase 2, half a clock earlier, when ins has recovered from the input
+switch's kick; it reads how far ins is from its settled value when the sample is taken.
+
+## Results
+
+Run C is commit d94c842, copied with `git archive` into build/tree_C with the built layouts of
+bias and clkgen, and run there:
+
+    signoff sim signoff/truldi.toml aaf_alias --corner tt,ss_cold,ss_hot,ff_cold --at rng=0,1 -j 2 --out build/runC_alias
+    signoff sim signoff/truldi.toml aaf_loop --corner tt,ss_cold,ss_hot,ff_cold --at rng=0,1 -j 2 --out build/runC_loop
+    signoff sim signoff/truldi.toml aaf_response --corner tt,ss_cold,ss_hot,ff_cold --at rng=0,1 -j 2 --out build/runC_response
+    signoff sim closing/crossings.toml aaf_alias aaf_loop --corner ss_cold_typrc,ff_hot_lowv,ss_lowrc_hot,ff_highrc_cold --at rng=0,1 -j 2 --out build/runC_cross
+
+Schematic, run C, the four locked corners:
+
+| figure | limit | mode | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| alias rejection, worst image (dB) | >= 40 | fast | 60.32 | 68.91 | 68.65 | 47.61 |
+| | | slow | 59.38 | 69.42 | 69.45 | 46.27 |
+| gain at fc against tt (dB) | -0.3 to +0.3 | fast | 0.000 | +0.111 | +0.119 | -0.009 |
+| | | slow | 0.000 | +0.058 | +0.067 | -0.017 |
+| gain at fc from in (dB) | | fast | -0.032 | +0.079 | +0.087 | -0.041 |
+| | | slow | +0.073 | +0.131 | +0.139 | +0.056 |
+| phase margin, least (deg) | >= 60 | fast | 86.2 | 91.1 | 89.2 | 82.7 |
+| | | slow | 74.3 | 78.2 | 77.2 | 71.4 |
+| phase margin, section a (deg) | | fast / slow | 109.3 / 94.3 | 113.9 / 98.0 | 112.7 / 97.2 | 104.7 / 91.0 |
+| supply current (uA) | <= 300, fast at tt | fast | 143.8 | 108.2 | 136.6 | 154.6 |
+| | | slow | 74.7 | 56.8 | 71.4 | 80.0 |
+| sampled input against settled ins (%) | within 0.3 | fast | -0.002 | -0.061 | -0.033 | +0.004 |
+| | | slow | -0.003 | -0.057 | -0.043 | +0.002 |
+
+The worst image is fclk - fc at tt and ff_cold, where the prefilter's own rejection sets it, and
+2 fclk - fc at ss_cold and ss_hot, where the lowpass has fallen further at fclk - fc and what passes
+at 8.8 MHz sets it (not analysed further). Section b's phase margin is the least of each run; it is lowest in
+the slow mode, where the output stage has half its gm against the same hold capacitor.
+
+Sections fitted by `aaf_response` (run C), f0 in kHz at each mode's own scale and Q:
+
+| section | mode | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| a | fast | 873.9, 1.821 | 674.8, 1.852 | 640.8, 1.852 | 1220.7, 1.794 |
+| a | slow | 457.6, 1.872 | 351.2, 1.881 | 333.3, 1.886 | 644.2, 1.858 |
+| b | fast | 675.5, 0.584 | 521.0, 0.589 | 493.9, 0.589 | 947.3, 0.579 |
+| b | slow | 346.2, 0.599 | 266.0, 0.601 | 252.0, 0.602 | 487.8, 0.596 |
+
+Crossings of closing/crossings.toml (doc/crossings.md), schematic, run C:
+
+| figure | mode | ss_cold_typrc | ff_hot_lowv | ss_lowrc_hot | ff_highrc_cold |
+|---|---|---|---|---|---|
+| alias rejection (dB) | fast / slow | 59.03 / 58.03 | 62.60 / 61.95 | 48.31 / 46.97 | 70.33 / 69.82 |
+| gain at fc against tt (dB) | fast / slow | +0.019 / -0.003 | +0.021 / +0.011 | +0.012 / -0.029 | +0.099 / +0.094 |
+| phase margin, least (deg) | fast / slow | 88.7 / 76.5 | 83.7 / 73.4 | 83.7 / 72.6 | 88.5 / 75.8 |
+| supply current (uA) | fast / slow | 129.3 / 67.8 | 150.2 / 77.7 | 213.0 / 111.2 | 103.3 / 53.6 |
+
+Every row is met at every locked corner and crossing in both modes. The gain's spread follows the
+high resistor and capacitor corners (ss_cold, ss_hot, ff_highrc_cold), where section a's Q is
+highest.
+
+## How the benches were checked
+
+Settling of the tones. With the fc tone run for 50 clocks and each image for 30 (scratch copies of
+the aaf_alias deck of commit 1eb2616 with `--at nfc=50 --at nimg=30`, at tt, ss_cold and ff_cold in
+both modes), fits of 20 samples ending at clock 30 to 50 gave the fc gain at ss_cold settling by
+clock 42 (0.080 dB at clock 42, 0.079 dB at 50), and at tt by clock 40. The first cut's 35 clocks
+read it 0.053 dB high at ss_cold, so the fc tone runs 45 clocks. The images' fits of 10 samples ending
+at clock 24 lie within 0.1 dB of those ending at clock 30 at all three corners.
+
+Time step. The deck sets trtol = 20. The same deck with the default trtol (7) at tt and ff_cold in
+both modes moved the alias rejection by 0.03 dB at most (60.187 against 60.160 dB at tt fast) and the
+gain at fc by 0.0003 dB. At tt in both modes trtol = 20 took about 30% fewer time points and 20% less
+CPU time.
+
+The sampler's kick. The input switch takes ins down by 13.6% of its signal at the start of phase 1
+at tt, 12.9% at ss_hot (median over the last 20 clocks of the fc tone in a rerun of aaf_alias at tt
+and ss_hot on commit 1eb2616). At the end of phase 1 the sampled input is within 0.061% of the
+settled ins at every corner, against 0.3% (`aaf_settle_pct` above).
+
+## CPU time
+
+| run | runs | CPU seconds (user + system) |
+|---|---|---|
+| aaf_alias, four corners, both modes (run C) | 8 | 245.1, 30.6 a run |
+| aaf_loop, four corners, both modes (run C) | 8 | 7.2 |
+| aaf_response, four corners, both modes (run C, no row, not in CI) | 8 | 8.8 |
+
+Times are `/usr/bin/time` around each `signoff sim`, two runs at once. The rows add aaf_alias and
+aaf_loop to CI at the four corners in both modes: about 252 CPU-seconds (4.2 CPU-minutes).
+
+## Not done
+
+- The prefilter is not yet in spice/truldi.sp, the model, the noise bench or the layout, so the
+  whole-filter rows, the model's agreement, the folded noise of design review R21 and the gain
+  measurement of R17 are not run with it.
+- The wire loads are estimates until the block is drawn, and the input branch in the benches is
+  resonator_in's schematic switches with ideal rest nodes, not its extraction.
+- No mismatch run: the rows above are at the corners and crossings alone.
