@@ -181,11 +181,22 @@ settled ins at every corner, against 0.3% (`aaf_settle_pct` above).
 Times are `/usr/bin/time` around each `signoff sim`, two runs at once. The rows add aaf_alias and
 aaf_loop to CI at the four corners in both modes: about 252 CPU-seconds (4.2 CPU-minutes).
 
+The prefilter also lengthens every whole-filter run once it sits in spice/truldi.sp. To estimate by
+how much, filter_fast ran at tt (`signoff sim signoff/truldi.toml filter_fast --corner tt --samples
+0`, the whole core extracted) on two copies of commit d94c842 at once: one as committed, and one
+whose benches/filter_dut.inc put the prefilter between rin and the filter's `in` (a scratch wiring,
+with the prefilter's vbn taken from the core's bias line). With the prefilter the run took 337.4
+CPU-seconds against 318.9 (+5.8%), with the same number of time points (110 960 against 110 982) and
+0.26 mW more power. At that share the 32 whole-filter runs of CI (about 200 CPU-minutes) grow by
+about 12 CPU-minutes, so with the prefilter's own benches its share comes to about 16 CPU-minutes,
+over the budget of 10. This is an estimate from one pair of runs on a shared machine.
+
 ## Not done
 
 - The prefilter is not yet in spice/truldi.sp, the model, the noise bench or the layout, so the
   whole-filter rows, the model's agreement, the folded noise of design review R21 and the gain
   measurement of R17 are not run with it.
+- Its share of CI's CPU time is estimated at about 16 CPU-minutes against 10 (above).
 - The wire loads are estimates until the block is drawn, and the input branch in the benches is
   resonator_in's schematic switches with ideal rest nodes, not its extraction.
 - No mismatch run: the rows above are at the corners and crossings alone.
