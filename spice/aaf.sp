@@ -6,7 +6,7 @@
 * Wire loads are estimates until the block is drawn: 4% of each capacitor plus 10 fF on its bottom-plate
 * node, 20 fF on each middle node, 15 fF on each amplifier input, 10 fF on each copy's switch node.
 
-* ---- section a: Q 1.822 at 893.7 kHz (fast) ----
+* ---- section a: designed for Q 1.822 at 893.7 kHz (fast), set 2.2% low in f0 at tt ----
 .subckt aaf_section_a in out drv agnd range rangeb vbn vdd vss
 * R1 and R2: a matched pair, four segments each
 xr1_1 in r1_1 vss sky130_fd_pr__res_high_po W=0.69 L=42.89 mult=1 m=1
@@ -37,7 +37,7 @@ cw_s1 s1 vss 10f
 cw_s2 s2 vss 30f
 .ends aaf_section_a
 
-* ---- section b: Q 0.583 at 690.8 kHz (fast); drives ins with the hold capacitor ----
+* ---- section b: designed for Q 0.583 at 690.8 kHz (fast), set 2.2% low; drives ins and the hold capacitor ----
 .subckt aaf_section_b in out drv agnd range rangeb vbn vdd vss
 * R1 and R2: a matched pair, four segments each
 xr1_1 in r1_1 vss sky130_fd_pr__res_high_po W=0.69 L=48.87 mult=1 m=1
