@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from scipy.signal import bilinear
 
-from truldi.figures import figures, mag
+from truldi.figures import figures, mag, passband_ripple
 
 FCLK = 4.65e6
 
@@ -140,3 +140,59 @@ def test_unstable():
         figures([1.0], [1, -2 * r * np.cos(w0), r * r], FCLK)
     with pytest.raises(ValueError, match="unstable"):
         figures([1.0], [1, -2 * np.cos(w0), 1.0], FCLK)  # on the unit circle
+
+
+# ---------------------------------------------------------------- passband ripple
+def cheby_bp(ripple_db):
+    from scipy.signal import cheby1
+    return cheby1(2, ripple_db, [FCLK / 10 - 7.7e3, FCLK / 10 + 7.7e3], "bandpass", fs=FCLK)
+
+
+BAND = np.linspace(FCLK / 10 - 150e3, FCLK / 10 + 150e3, 3001)
+
+
+@pytest.mark.parametrize("ripple_db", [0.1, 0.5])
+def test_ripple_of_a_chebyshev_bandpass(ripple_db):
+    """scipy's equiripple bandpass: the ripple it was designed for, both peaks at 0 dB."""
+    b, a = cheby_bp(ripple_db)
+    r = passband_ripple(lambda f: mag(b, a, f, FCLK), FCLK, BAND)
+    assert r["ripple_db"] == pytest.approx(ripple_db, abs=1e-5)
+    assert r["peaks_db"] == pytest.approx([0.0, 0.0], abs=1e-6)
+    assert r["peaks_hz"][0] < r["valley_hz"] < r["peaks_hz"][1]
+
+
+def quartic(c_db, tilt_db, width=10e3):
+    """|H| in dB = -c x^4 + 2c x^2 - c + t x with x = (f - fclk/10) / width: peaks near x = +-1 and a
+    valley near 0, found exactly as the roots of the derivative."""
+    def hmag(f):
+        x = (np.asarray(f, dtype=float) - FCLK / 10) / width
+        return 10 ** ((-c_db * (x * x - 1) ** 2 + tilt_db * x) / 20)
+    level = lambda x: -c_db * (x * x - 1) ** 2 + tilt_db * x  # noqa: E731
+    roots = np.sort(np.roots([-4 * c_db, 0, 4 * c_db, tilt_db]).real)
+    return hmag, [level(roots[0]), level(roots[2])], level(roots[1])
+
+
+@pytest.mark.parametrize("tilt_db", [0.05, -0.05])
+def test_ripple_takes_the_higher_peak_on_either_side(tilt_db):
+    hmag, peaks, valley = quartic(0.2, tilt_db)
+    r = passband_ripple(hmag, FCLK, BAND)
+    assert r["peaks_db"] == pytest.approx(peaks, abs=1e-7)
+    assert r["valley_db"] == pytest.approx(valley, abs=1e-7)
+    assert r["ripple_db"] == pytest.approx(max(peaks) - valley, abs=1e-7)
+    assert r["ripple_db"] == pytest.approx(0.2523, abs=1e-3)
+
+
+def test_ripple_needs_two_peaks():
+    """A Butterworth bandpass is maximally flat: one peak, no ripple to measure."""
+    from scipy.signal import butter
+    b, a = butter(2, [450e3, 480e3], "bandpass", fs=FCLK)
+    with pytest.raises(ValueError, match="1 peak"):
+        passband_ripple(lambda f: mag(b, a, f, FCLK), FCLK, BAND)
+
+
+def test_ripple_needs_a_passband():
+    """A response that only falls across the band has no peak and no -3 dB edge below it."""
+    with pytest.raises(ValueError):
+        passband_ripple(lambda f: np.exp(-np.asarray(f, dtype=float) / 1e5), FCLK, BAND)
+    with pytest.raises(ValueError):
+        passband_ripple(lambda f: np.zeros(np.size(f)), FCLK, BAND)

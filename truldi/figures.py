@@ -16,13 +16,22 @@ Definitions (architecture, "Definitions"):
 
 ValueError is raised for an unstable H (a pole with |p| >= 1), for no peak inside (0, fclk/2) (the
 grid maximum at 0 or fclk/2), and for no -3 dB edge on either side of the peak.
+
+Passband ripple (passband_ripple, the project's own figure): the largest minus the smallest gain in dB
+between the lowest and the highest peak inside the -3 dB band, the peaks being the local maxima of
+|H|. Two neighbouring maxima with less than MIN_DIP_DB of dip between them count as one peak (the
+higher), so that the rounding error on a maximally flat top reads as no ripple. For an equiripple
+response this is the ripple of its ripple band, since |H| falls monotonically outside the outer peaks.
+A passband with fewer than two peaks has no ripple to measure and raises ValueError.
 """
 from __future__ import annotations
 
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
-__all__ = ["figures", "figures_of", "mag"]
+__all__ = ["figures", "figures_of", "mag", "passband_ripple"]
+
+MIN_DIP_DB = 1e-3
 
 
 def mag(b: np.ndarray, a: np.ndarray, f, fclk: float):
@@ -96,4 +105,43 @@ def figures_of(hmag, fclk: float, grid, offset_hz: float = 100e3) -> dict:
         "selectivity_db": float(min(sel_lo, sel_hi)),
         "fc_err_pct": 100.0 * (fc / f0 - 1.0),
         "bw_err_pct": 100.0 * (bw / (fclk / 155.0) - 1.0),
+    }
+
+
+def passband_ripple(hmag, fclk: float, grid, n: int = 4001) -> dict:
+    """Passband ripple of a magnitude function hmag(f) (see the module docstring), with the -3 dB band
+    found by figures_of on `grid`. The band is sampled at n points; each peak and the lowest point
+    between the outer peaks are refined by a bounded search between their grid neighbours.
+
+    Returns ripple_db, the peaks as peaks_hz and peaks_db, and valley_hz and valley_db (20 log10 |H|)."""
+    edges = figures_of(hmag, fclk, grid)
+    f = np.linspace(edges["f_lo_hz"], edges["f_hi_hz"], n)
+    db = 20 * np.log10(np.asarray(hmag(f), dtype=float))
+    if not np.all(np.isfinite(db)):
+        raise ValueError("|H| is not finite and positive across the passband")
+    tops = []
+    for i in np.nonzero((db[1:-1] >= db[:-2]) & (db[1:-1] > db[2:]))[0] + 1:
+        if tops and min(db[tops[-1]], db[i]) - db[tops[-1]:i + 1].min() < MIN_DIP_DB:
+            if db[i] > db[tops[-1]]:
+                tops[-1] = i
+            continue
+        tops.append(int(i))
+    if len(tops) < 2:
+        raise ValueError(f"{len(tops)} peak(s) in the passband: no ripple to measure")
+
+    def level(x):
+        return float(20 * np.log10(np.asarray(hmag(np.atleast_1d(x)), dtype=float)[0]))
+
+    def refine(i, sign):
+        r = minimize_scalar(lambda x: -sign * level(x), bounds=(f[i - 1], f[i + 1]), method="bounded",
+                            options={"xatol": 1e-9 * fclk})
+        return (float(r.x), sign * -float(r.fun)) if sign * -r.fun >= sign * db[i] else (float(f[i]), float(db[i]))
+
+    peaks = [refine(i, +1) for i in tops]
+    low = tops[0] + int(np.argmin(db[tops[0]:tops[-1] + 1]))
+    valley = refine(low, -1) if tops[0] < low < tops[-1] else (float(f[low]), float(db[low]))
+    return {
+        "ripple_db": max(p[1] for p in peaks) - valley[1],
+        "peaks_hz": [p[0] for p in peaks], "peaks_db": [p[1] for p in peaks],
+        "valley_hz": valley[0], "valley_db": valley[1],
     }
