@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from truldi import design as d
+from truldi.figures import passband_ripple
 from truldi.scnet import SCNet
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,10 +89,17 @@ def trimmed():
     return d.trimmed_design()
 
 
+@pytest.fixture(scope="module")
+def uncorrected():
+    """The ratios that the drawn counts were rounded from: no pre-distortion of the terminations."""
+    return d.trimmed_design(corrected=False)
+
+
 def test_trimmed_ideal_edges_and_rejection(trimmed):
     """Ideal charge model: -3 dB edges at the nominal frequencies, 0 dB at the centre. Rejection
     from |H(clock/10)|: the design review quotes 36.4 / 32.3 dB (R10); the trimmed charge model gives
-    36.7 / 32.6 dB, within 0.4 dB of those, and at least 4 dB over the 28 dB row on either side."""
+    36.4 / 32.3 dB with its terminations pre-distorted (36.7 / 32.6 dB without), and at least 4 dB
+    over the 28 dB row on either side."""
     f = d.filter_figures(trimmed, comp=False)
     assert abs(f["fc_err_pct"]) < 1e-3 and abs(f["bw_err_pct"]) < 1e-2
     assert abs(f["gain_db"]) < 0.01
@@ -118,12 +126,12 @@ def test_units_meet_rounding_budgets():
     assert min(cks) >= 2.5 and max(cks) <= 3.5          # pF
 
 
-def test_units_follow_the_ratios(trimmed):
-    """Each count is its ratio times its integrator's scale, within half a unit and 3% of the ratio
-    (catches a count typed into the wrong branch or a factor of 2)."""
+def test_units_follow_the_ratios(uncorrected):
+    """Each drawn count is its ratio times its integrator's scale, within half a unit (catches a
+    count typed into the wrong branch or a factor of 2)."""
     for (dst, src), u in d.UNITS.branch.items():
-        scale = d.UNITS.ck[dst] / trimmed.ck[dst]
-        want = trimmed.branch[(dst, src)] * scale
+        scale = d.UNITS.ck[dst] / uncorrected.ck[dst]
+        want = uncorrected.branch[(dst, src)] * scale
         assert abs(u - want) <= 0.5 + 1e-9, (dst, src, u, want)
 
 
@@ -309,3 +317,149 @@ def test_required_bandwidth_within_eight_clocks():
 
 def test_design_phase_near_zero():
     assert abs(d.centre_phase_deg()) < 2.0
+
+
+# ---------------------------------------------------------------- passband ripple and the next counts
+NEXT = d.UNITS_NEXT
+TABLES = pytest.mark.parametrize("caps", [d.UNITS, NEXT], ids=["drawn", "next"])
+
+
+@TABLES
+def test_ldi_equations_are_the_charge_model(caps):
+    f = np.linspace(430e3, 500e3, 15)
+    net = d.build_net(caps, comp=False)
+    ldi = d.ldi_magnitudes(d.count_rows([caps]), f)[0]
+    for k in (1, 2, 3, 4):
+        assert np.abs(d.response(net, f, d.F_CLK_FAST, node=f"out{k}")) == pytest.approx(ldi[:, k - 1], rel=1e-4)
+    with pytest.raises(ValueError):
+        d.ldi_magnitudes(d.count_rows([caps]), f, termination="lossy")
+
+
+@TABLES
+def test_grid_figures_agree_with_the_charge_model(caps):
+    g = d.grid_figures(d.count_rows([caps]))
+    f = d.filter_figures(caps, comp=False)
+    assert g["fc_err_pct"][0] == pytest.approx(f["fc_err_pct"], abs=1e-3)
+    assert g["bw_err_pct"][0] == pytest.approx(f["bw_err_pct"], abs=1e-2)
+    assert g["gain_db"][0] == pytest.approx(f["gain_db"], abs=1e-3)
+    assert g["ripple_db"][0] == pytest.approx(d.filter_ripple(caps, comp=False)["ripple_db"], abs=1e-3)
+
+
+def test_charge_model_ripple_known_answers(uncorrected, trimmed):
+    """The drawn counts ripple by 0.376 dB (peaks +0.359 and +0.455 dB over +0.079 dB), the ratios they
+    were rounded from by 0.188 dB, the ratios with pre-distorted terminations by 0.111 dB and the next
+    counts by 0.076 dB (doc/ripple.md)."""
+    r = d.filter_ripple(d.UNITS, comp=False)
+    assert r["ripple_db"] == pytest.approx(0.3757, abs=1e-3)
+    assert r["peaks_db"] == pytest.approx([0.3593, 0.4547], abs=1e-3)
+    assert r["valley_db"] == pytest.approx(0.0790, abs=1e-3)
+    assert d.filter_ripple(uncorrected, comp=False)["ripple_db"] == pytest.approx(0.1885, abs=1e-3)
+    assert d.filter_ripple(trimmed, comp=False)["ripple_db"] == pytest.approx(0.1107, abs=1e-3)
+    assert d.filter_ripple(NEXT, comp=False)["ripple_db"] == pytest.approx(0.0756, abs=1e-3)
+
+
+def test_ideal_terminations_give_the_prototype_ripple(uncorrected):
+    """With the bilinear term's cosine taken out of both terminations the ratios are the prototype
+    read at the LDI frequency: 0.1 dB, equal peaks."""
+    rows = d.count_rows([uncorrected])
+    r = passband_ripple(lambda f: d.ldi_magnitudes(rows, f, termination="ideal")[0, :, 2], d.F_CLK_FAST,
+                        np.linspace(305e3, 625e3, 1601))
+    assert r["ripple_db"] == pytest.approx(0.1, abs=1e-4)
+    assert r["peaks_db"][0] == pytest.approx(r["peaks_db"][1], abs=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the drawn counts ripple by 0.376 dB, 0.276 dB "
+                   "from the prototype's 0.1 dB against a budget of 0.1 dB; UNITS_NEXT meets it once "
+                   "spice/resonator_*.sp and layout/resonators.tcl hold those counts")
+def test_drawn_counts_meet_the_ripple_budget():
+    assert d.rounding_score(d.UNITS) <= 1.0
+
+
+def test_next_counts_design_figures():
+    """Charge model with ideal amplifiers: centre +0.0013%, bandwidth -0.38%, gain +0.083 dB (the
+    term nearest its budget), ripple 0.076 dB, selectivity 32.06 dB; each resonator's resonance
+    -0.26% and +0.23% from clock/10; the slow mode the same."""
+    f = d.filter_figures(NEXT, comp=False)
+    assert f["fc_err_pct"] == pytest.approx(0.0013, abs=2e-3)
+    assert f["bw_err_pct"] == pytest.approx(-0.379, abs=0.01)
+    assert f["gain_db"] == pytest.approx(0.0825, abs=2e-3)
+    assert f["selectivity_db"] == pytest.approx(32.06, abs=0.05)
+    assert d.rounding_score(NEXT) == pytest.approx(0.825, abs=0.02)
+    assert 100 * (d.resonator_pole(NEXT, "in")[0] - 1) == pytest.approx(-0.259, abs=0.01)
+    assert 100 * (d.resonator_pole(NEXT, "out")[0] - 1) == pytest.approx(0.233, abs=0.01)
+    slow = d.filter_figures(NEXT, fclk=d.F_CLK_SLOW, comp=False)
+    for key in ("fc_err_pct", "bw_err_pct", "gain_db"):
+        assert slow[key] == pytest.approx(f[key], abs=1e-4)
+    assert d.filter_ripple(NEXT, fclk=d.F_CLK_SLOW, comp=False)["ripple_db"] == pytest.approx(0.0756, abs=1e-3)
+
+
+def test_next_counts_fit_the_drawn_arrays():
+    totals = d.resonator_totals(d.count_rows([NEXT]), {k: np.array([v]) for k, v in NEXT.cc.items()})
+    assert totals["in"][0] == 766 and totals["out"][0] == 686
+    assert all(totals[res][0] <= d.ARRAY_UNITS[res] for res in d.RESONATORS)
+    assert min(list(NEXT.branch.values()) + list(NEXT.cc.values())) >= d.MIN_UNITS
+    assert all(126 <= c <= 176 for c in NEXT.ck.values())
+    swing = d.grid_figures(d.count_rows([NEXT]))["swing"][0, [0, 1, 3]]
+    assert np.all((swing >= d.SWING_BAND[0]) & (swing <= d.SWING_BAND[1]))
+
+
+def test_next_counts_follow_the_ratios(trimmed):
+    """Each count lies within 1.5 units of its pre-distorted ratio times its integrator's scale: the
+    search moves a count by a unit or two, never by a factor."""
+    for (dst, src), u in NEXT.branch.items():
+        want = trimmed.branch[(dst, src)] * NEXT.ck[dst] / trimmed.ck[dst]
+        assert abs(u - want) <= 1.5, (dst, src, u, want)
+
+
+def test_next_counts_are_where_the_search_settles():
+    """No change of one or two counts by one unit lowers the search's score, and each Cc is the
+    compensation search's on the drawn wiring."""
+    x = d.count_rows([NEXT])[0]
+    y, score = d.descend(x)
+    assert np.array_equal(y, x)
+    assert score == pytest.approx(0.8266, abs=2e-3)
+    cpar = d.cpar_of(NEXT)
+    for res in d.RESONATORS:
+        assert d.best_cc(NEXT, res, cpar=cpar)[0] == NEXT.cc[res]
+
+
+def test_search_score_counts_each_broken_bound():
+    """A count under MIN_UNITS, a Ck over its range and a resonator over its array each add to the
+    score."""
+    x = d.count_rows([NEXT])[0]
+    base = d.search_score(x[None])[0]
+    assert base < 1.0
+    for i, value in ((7, 2), (0, 180), (2, 176)):
+        y = x.copy()
+        y[i] = value
+        assert d.search_score(y[None])[0] > 10, (i, value)
+
+
+@pytest.mark.parametrize("res,a", [("in", 200), ("out", 200), ("in", 1000), ("out", 1000), ("in", 1e5), ("out", 1e5)])
+def test_next_counts_compensated(res, a):
+    """The compensation on the next counts, with the drawn wiring over their Ck: f0 within 0.1% and
+    Q within 1% from A = 200, as on the drawn counts."""
+    df0, dq = d.resonator_errors(NEXT, res, a, cpar=d.cpar_of(NEXT))
+    assert abs(df0) < 0.1 and abs(dq) < 1.0, (df0, dq)
+
+
+def test_next_counts_stable_fault_caught_and_amplifier_need():
+    """Every gain from 0.1 up and every set of saturated OTAs keeps the poles inside the unit circle;
+    both couplings doubled give 23.4 dB of selectivity (one alone 28.3 dB), so fault 1 is still
+    caught; the C1 OTA's need in its hold phase is 37.8 MHz (38.0 MHz on the drawn counts)."""
+    cpar = d.cpar_of(NEXT)
+    for a in np.logspace(-1, 7, 17):
+        assert np.abs(d.build_net(NEXT, gain=all_gain(a), cpar=cpar).poles()).max() < 1.0, a
+    for r in range(1, 5):
+        for sat in itertools.combinations((1, 2, 3, 4), r):
+            g = {k: (1e-2 if k in sat else 285) for k in (1, 2, 3, 4)}
+            assert np.abs(d.build_net(NEXT, gain=g, cpar=cpar).poles()).max() <= 1.0 + 1e-6, sat
+    both, one = dict(NEXT.branch), dict(NEXT.branch)
+    both[(1, 3)] *= 2
+    both[(3, 1)] *= 2
+    one[(1, 3)] *= 2
+    sel = lambda br: d.filter_figures(d.Caps(NEXT.ck, br, NEXT.cc), gain=all_gain(300), cpar=cpar)["selectivity_db"]  # noqa: E731
+    assert sel(both) == pytest.approx(23.40, abs=0.05)
+    assert sel(one) == pytest.approx(28.29, abs=0.05)
+    req = d.required_bandwidth(NEXT, cpar=cpar)
+    assert max(v[2] for v in req.values()) == pytest.approx(37.84e6, rel=2e-3)

@@ -7,11 +7,16 @@ section 2.1 and Table I, Fig. 7c for the bilinear terminations):
 * lowpass to bandpass at fclk/10, prewarped through the LDI map s <-> fclk (z^1/2 - z^-1/2),
   i.e. Omega = 2 fclk sin(pi f / fclk); the edges handed to the prototype are then trimmed so that
   the exact charge model has its -3 dB edges at the nominal frequencies;
+* each termination pre-distorted for its bilinear form (below), so that the charge model ripples by
+  0.11 dB rather than 0.19 dB (doc/ripple.md);
 * four integrators, each an OTA with integrating capacitor Ck:
     I1 = L1 current (out i1), I2 = C1 voltage, I3 = C2 voltage (out v2 = filter output),
     I4 = L2 current; I1 and I4 transfer in phase 2, I2 and I3 in phase 1;
 * a bilinear termination -(G/2)(v[n] + v[n-1]) is an inverting own-output branch G on an
-  integrating capacitor reduced by G/2: the same charge equation, and stray-insensitive;
+  integrating capacitor reduced by G/2: the same charge equation, and stray-insensitive. In the LDI
+  frame it is the conductance G cos(pi f / fclk), 4.9% low at fclk/10, which raises the ripple; each
+  termination is therefore given G / cos(pi / 10), exact at the centre. What is left is the cosine's
+  slope across the band, a tilt of 0.02 dB between the peaks;
 * the state of I4 is negated, so that both resonators have the same form: the L integrator takes
   the C integrator's output through an inverting branch, the C integrator takes the L integrator's
   output through a non-inverting one.
@@ -33,25 +38,28 @@ not cancel (design review R13), and with one C-integrator OTA saturated it had a
 node (cin) and no set of saturated OTAs leaves a pole outside the unit circle (tests/test_design.py).
 The residual error falls as 1/A: f0 within 0.1% and Q within 1% from A = 200 (doc/failures.md).
 
-Every figure here comes from the exact charge equations of truldi.scnet.
+Every figure here comes from the exact charge equations of truldi.scnet. The rounding search ranks
+its candidates with the same equations written in the LDI frame (ldi_magnitudes).
 """
 from __future__ import annotations
 
 import itertools
 import math
+import warnings
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import optimize
 
 from truldi import parasitics
-from truldi.figures import figures_of
+from truldi.figures import MIN_DIP_DB, figures_of, passband_ripple
 from truldi.scnet import SCNet
 
 F_CLK_FAST = 4.65e6
 F_CLK_SLOW = 2.325e6
 BW_RATIO = 155.0          # nominal -3 dB bandwidth = fclk / 155 (30 kHz at 4.65 MHz)
 RIPPLE_DB = 0.1
+RIPPLE_BUDGET_DB = 0.1     # the charge model's ripple within 0.1 dB of the prototype's
 SWING = 1.5               # internal peak over output at the centre: agnd +-0.3 V for 200 mV peak
 UNIT_FF = 19.85           # cap_mim_m3_1, 3 x 3 um drawn: 2 fF/um^2 x (3.15 um)^2 (kit model)
 MIN_UNITS = 3             # smallest capacitor (design review R2)
@@ -145,9 +153,14 @@ class Caps:
         return r
 
 
-def _caps_from(X, alpha, gl):
-    coef = {(1, "in"): 1.0, (1, 2): 1.0, (1, 3): 1.0, (1, 1): 1.0, (2, 1): 1.0,
-            (3, 1): 1.0, (3, 4): 1.0, (3, 3): 1.0 / gl, (4, 3): 1.0}
+def bilinear_correction(on=True):
+    """Factor on each termination that undoes the bilinear form's cos(pi f / fclk) at fclk/10."""
+    return 1.0 / math.cos(math.pi / 10) if on else 1.0
+
+
+def _caps_from(X, alpha, gl, term=1.0):
+    coef = {(1, "in"): 1.0, (1, 2): 1.0, (1, 3): 1.0, (1, 1): term, (2, 1): 1.0,
+            (3, 1): 1.0, (3, 4): 1.0, (3, 3): term / gl, (4, 3): 1.0}
     br = {}
     for (d, s), c in coef.items():
         br[(d, s)] = c * alpha[d] / (alpha[s] * X[d])
@@ -155,10 +168,12 @@ def _caps_from(X, alpha, gl):
     return Caps(ck, br)
 
 
-def ideal_design(fclk=F_CLK_FAST, f_edges=None, swing=SWING, cc=None):
+def ideal_design(fclk=F_CLK_FAST, f_edges=None, swing=SWING, cc=None, corrected=True):
     """Capacitor ratios from the prewarped prototype, scaled so that the output has 0 dB at the
-    centre and each internal integrator output peaks at `swing` times the output at the centre."""
+    centre and each internal integrator output peaks at `swing` times the output at the centre.
+    corrected: the terminations pre-distorted for their bilinear form (bilinear_correction)."""
     f_edges = f_edges or nominal_edges(fclk)
+    term = bilinear_correction(corrected)
     e = bandpass_elements(fclk, f_edges)
     X = {1: e["L1"] * fclk, 2: e["C1"] * fclk, 3: e["C2"] * fclk, 4: e["L2"] * fclk}
     alpha = {1: 1.0, 2: 1.0, 3: 1.0, 4: 1.0, "in": 1.0}
@@ -166,14 +181,14 @@ def ideal_design(fclk=F_CLK_FAST, f_edges=None, swing=SWING, cc=None):
     bw = f_edges[1] - f_edges[0]
     grid = np.linspace(fc - 4 * bw, fc + 4 * bw, 801)
     for _ in range(4):
-        caps = _caps_from(X, alpha, e["RL"])
+        caps = _caps_from(X, alpha, e["RL"], term)
         net = build_net(caps, comp=False)
         hc = abs(response(net, [fc], fclk)[0])
         alpha["in"] *= hc
         for k in (1, 2, 4):
             hk = np.abs(response(net, grid, fclk, node=f"out{k}")).max()
             alpha[k] *= swing * hc / hk
-    caps = _caps_from(X, alpha, e["RL"])
+    caps = _caps_from(X, alpha, e["RL"], term)
     caps.cc = dict(cc) if cc else {"in": 1.9, "out": 1.36}
     return caps
 
@@ -247,6 +262,93 @@ def filter_figures(caps, fclk=F_CLK_FAST, **kw):
     return figures_of(lambda f: np.abs(response(net, f, fclk)), fclk, grid)
 
 
+def filter_ripple(caps, fclk=F_CLK_FAST, **kw):
+    """Passband ripple of the charge model (truldi.figures.passband_ripple), on filter_figures' grid."""
+    net = build_net(caps, **kw)
+    f0 = fclk / 10
+    grid = np.linspace(f0 - 160e3 * fclk / F_CLK_FAST, f0 + 160e3 * fclk / F_CLK_FAST, 1601)
+    return passband_ripple(lambda f: np.abs(response(net, f, fclk)), fclk, grid)
+
+
+# ---------------------------------------------------------------- the LDI equations, many sets at once
+BRANCHES = ((1, "in"), (1, 2), (1, 3), (1, 1), (2, 1), (3, 1), (3, 4), (3, 3), (4, 3))
+
+
+def count_rows(caps_list):
+    """Capacitor sets as rows: Ck1 to Ck4, then the branches in the order of BRANCHES."""
+    return np.array([[c.ck[k] for k in (1, 2, 3, 4)] + [c.branch[b] for b in BRANCHES]
+                     for c in caps_list], dtype=float)
+
+
+def ldi_magnitudes(rows, freqs, fclk=F_CLK_FAST, termination="bilinear"):
+    """|out_k / in| (shape: sets, frequencies, integrators) from the leapfrog's charge equations
+    written in the LDI frame, (z^1/2 - z^-1/2) Ck v_k = sum of branches, with each termination as
+    G (z^1/2 + z^-1/2) / 2 (termination "bilinear"). With ideal amplifiers and no compensation this is
+    the charge model (tests/test_design.py), solved for many sets in one call, for the rounding search.
+    termination "ideal" puts G alone in its place, which no switched-capacitor branch realises: the
+    filter is then the prototype read at Omega = 2 fclk sin(pi f / fclk)."""
+    if termination not in ("bilinear", "ideal"):
+        raise ValueError(f"termination {termination!r}: bilinear or ideal")
+    rows = np.atleast_2d(np.asarray(rows, dtype=float))
+    zh = np.exp(1j * np.pi * np.asarray(freqs, dtype=float) / fclk)
+    lossless = zh - 1 / zh
+    term = (zh + 1 / zh) / 2 if termination == "bilinear" else np.ones_like(zh)
+    br = {b: rows[:, 4 + i] for i, b in enumerate(BRANCHES)}
+    ck = rows[:, :4].copy()
+    for k in (1, 3):
+        ck[:, k - 1] += br[(k, k)] / 2
+    a = np.zeros((rows.shape[0], zh.size, 4, 4), dtype=complex)
+    b = np.zeros((rows.shape[0], zh.size, 4, 1), dtype=complex)
+    for k in range(4):
+        a[:, :, k, k] = lossless
+    for (d, s) in BRANCHES:
+        g = (branch_sign(d, s) * br[(d, s)] / ck[:, d - 1])[:, None]
+        if s == "in":
+            b[:, :, d - 1, 0] += g
+        elif s == d:
+            a[:, :, d - 1, d - 1] -= g * term
+        else:
+            a[:, :, d - 1, s - 1] -= g
+    return np.abs(np.linalg.solve(a, b)[..., 0])
+
+
+def grid_figures(rows, fclk=F_CLK_FAST):
+    """The rounding search's figures of many sets at once from ldi_magnitudes on fixed grids: centre
+    and bandwidth errors (%), gain at the centre (dB), ripple (dB, nan without two peaks) and each
+    integrator's peak over the output at the centre (the swing, as ideal_design sets it). The -3 dB
+    edges and the gain are interpolated linearly in dB on a 100 Hz grid (at 4.65 MHz), the peaks and
+    the valley read on it (as passband_ripple, unrefined); filter_figures and filter_ripple refine them."""
+    f0, scale = fclk / 10, fclk / F_CLK_FAST
+    f = f0 + scale * np.linspace(-24e3, 24e3, 481)
+    db = 20 * np.log10(ldi_magnitudes(rows, f, fclk)[:, :, 2])
+    n = np.arange(db.shape[0])
+    top = np.argmax(db, axis=1)
+    level = db[n, top] - 10 * math.log10(2)
+    under = db < level[:, None]
+    idx = np.arange(f.size)[None, :]
+    lo_side, hi_side = under & (idx < top[:, None]), under & (idx > top[:, None])
+    ok = lo_side.any(1) & hi_side.any(1)
+    i = np.clip(f.size - 1 - np.argmax(lo_side[:, ::-1], axis=1), 0, f.size - 2)
+    j = np.clip(np.argmax(hi_side, axis=1), 1, f.size - 1)
+    f_lo = f[i] + (level - db[n, i]) / (db[n, i + 1] - db[n, i]) * (f[i + 1] - f[i])
+    f_hi = f[j - 1] + (level - db[n, j - 1]) / (db[n, j] - db[n, j - 1]) * (f[j] - f[j - 1])
+    fc = np.sqrt(f_lo * f_hi)
+    gain = np.array([np.interp(fc[m], f, db[m]) for m in n])
+    ripple = np.full(db.shape[0], np.nan)
+    tops = (db[:, 1:-1] >= db[:, :-2]) & (db[:, 1:-1] > db[:, 2:])
+    for m in n[ok]:
+        t = np.nonzero(tops[m])[0] + 1
+        t = t[(t > i[m]) & (t < j[m])]
+        if t.size >= 2 and db[m, t].min() - db[m, t[0]:t[-1] + 1].min() >= MIN_DIP_DB:
+            ripple[m] = db[m, t].max() - db[m, t[0]:t[-1] + 1].min()
+    wide = f0 + scale * np.linspace(-120e3, 120e3, 241)
+    nodes = ldi_magnitudes(rows, wide, fclk)
+    swing = nodes.max(axis=1) / nodes[:, 120, 2][:, None]
+    nan = np.where(ok, 0.0, np.nan)
+    return {"fc_err_pct": 100 * (fc / f0 - 1) + nan, "bw_err_pct": 100 * ((f_hi - f_lo) / (fclk / BW_RATIO) - 1) + nan,
+            "gain_db": gain + nan, "ripple_db": ripple, "swing": swing}
+
+
 # ---------------------------------------------------------------- resonators alone
 def resonator_caps(caps, res):
     kl, kc = RESONATORS[res]
@@ -290,36 +392,21 @@ def compensation_score(caps, res, gains=(100, 300, 1000, 10000), **kw):
 
 
 # ---------------------------------------------------------------- trimming and rounding
-def trimmed_design(fclk=F_CLK_FAST, swing=SWING):
+def trimmed_design(fclk=F_CLK_FAST, swing=SWING, corrected=True):
     """Ratios whose charge model has its -3 dB edges at the nominal frequencies and 0 dB at the centre."""
     fl, fu = nominal_edges(fclk)
 
     def err(x):
-        caps = ideal_design(fclk, (fl * (1 + x[0]), fu * (1 + x[1])), swing)
+        caps = ideal_design(fclk, (fl * (1 + x[0]), fu * (1 + x[1])), swing, corrected=corrected)
         f = filter_figures(caps, fclk, comp=False)
         return [f["f_lo_hz"] / fl - 1, f["f_hi_hz"] / fu - 1]
 
-    sol = optimize.fsolve(err, [0.0, 0.0], xtol=1e-12)
-    return ideal_design(fclk, (fl * (1 + sol[0]), fu * (1 + sol[1])), swing)
-
-
-def round_caps(ratios: Caps, scales: dict, cc_units: dict):
-    """Integer unit counts for per-integrator scales (units of each Ck)."""
-    ck = {k: int(round(scales[k] * ratios.ck[k])) for k in ratios.ck}
-    br = {b: int(round(scales[b[0]] * v)) for b, v in ratios.branch.items()}
-    return Caps(ck, br, dict(cc_units))
-
-
-def _scale_candidates(ratios, k, lo=126, hi=180, keep=4):
-    vals = [ratios.ck[k]] + [v for b, v in ratios.branch.items() if b[0] == k]
-    smin = max(lo, MIN_UNITS / min(vals) * 0.999)
-    cands = []
-    for s in np.arange(math.ceil(smin), hi + 1):
-        err = sum(((round(s * v) - s * v) / (s * v)) ** 2 for v in vals)
-        if min(round(s * v) for v in vals) >= MIN_UNITS:
-            cands.append((err, int(s)))
-    cands.sort()
-    return [s for _, s in cands[:keep]]
+    # The edges land within 1e-12 after a few steps; fsolve's warning that it then stops making
+    # progress is expected.
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        sol = optimize.fsolve(err, [0.0, 0.0], xtol=1e-12)
+    return ideal_design(fclk, (fl * (1 + sol[0]), fu * (1 + sol[1])), swing, corrected=corrected)
 
 
 def best_cc(caps, res, **kw):
@@ -336,51 +423,178 @@ def best_cc(caps, res, **kw):
 
 def rounding_score(caps, fclk=F_CLK_FAST):
     """Largest rounding error over its budget (design review R2): centre 0.05%, bandwidth 1%,
-    gain 0.1 dB, from the charge model with ideal amplifiers."""
+    gain 0.1 dB, and the ripple within RIPPLE_BUDGET_DB of the prototype's, from the charge model
+    with ideal amplifiers."""
     f = filter_figures(caps, fclk, comp=False)
-    return max(abs(f["fc_err_pct"]) / 0.05, abs(f["bw_err_pct"]) / 1.0, abs(f["gain_db"]) / 0.1)
+    ripple = filter_ripple(caps, fclk, comp=False)["ripple_db"]
+    return max(abs(f["fc_err_pct"]) / 0.05, abs(f["bw_err_pct"]) / 1.0, abs(f["gain_db"]) / 0.1,
+               abs(ripple - RIPPLE_DB) / RIPPLE_BUDGET_DB)
 
 
-def unit_design(fclk=F_CLK_FAST, lo=126, hi=176, sweeps=3):
-    """Integer counts: a scale (units of Ck) per integrator, Ck between `lo` and `hi` units (2.5 to
-    3.5 pF) and no capacitor under MIN_UNITS, found by coordinate search on rounding_score (design
-    review R2); then each Cc for the compensation (with the drawn virtual-ground parasitics CPAR)."""
-    r = trimmed_design(fclk)
+def _budget_errors(fig):
+    return np.stack([fig["fc_err_pct"] / 0.05, fig["bw_err_pct"] / 1.0, fig["gain_db"] / 0.1,
+                     (fig["ripple_db"] - RIPPLE_DB) / RIPPLE_BUDGET_DB], axis=1)
 
-    def build(scales):
-        return round_caps(r, scales, {res: r.cc[res] * scales[RESONATORS[res][1]] for res in RESONATORS})
 
-    ranges = {}
-    for k in (1, 2, 3, 4):
-        vals = [v for b, v in r.branch.items() if b[0] == k]
-        smin = max(lo, math.ceil((MIN_UNITS - 0.5) / min(vals)))
-        ranges[k] = range(smin, hi + 1)
-    scales = {k: _scale_candidates(r, k, lo, hi, keep=1)[0] for k in (1, 2, 3, 4)}
-    best = rounding_score(build(scales))
-    for _ in range(sweeps):
-        for k in (1, 2, 3, 4):
-            for s in ranges[k]:
-                trial = {**scales, k: s}
-                sc = rounding_score(build(trial))
-                if sc < best:
-                    best, scales = sc, trial
-    caps = build(scales)
+def resonator_totals(rows, cc):
+    """Units in each resonator's array for count rows, with Cc given per row as {res: array}."""
+    out = {}
+    for res, ks in RESONATORS.items():
+        own = [i for i, b in enumerate(BRANCHES) if b[0] in ks]
+        out[res] = rows[:, [k - 1 for k in ks]].sum(1) + rows[:, [4 + i for i in own]].sum(1) + cc[res]
+    return out
+
+
+def _cc_estimate(rows):
+    return {res: np.round(CC_SHARE[res] * rows[:, 4 + BRANCHES.index((kc, kl))])
+            for res, (kl, kc) in RESONATORS.items()}
+
+
+def search_score(rows, fclk=F_CLK_FAST, lo=126, hi=176):
+    """The rounding search's score of count rows: the largest of rounding_score's terms (from
+    grid_figures), plus a thousandth of their sum of squares to rank ties, plus 10 and more for each
+    bound broken: a count under MIN_UNITS, a Ck outside lo to hi, a resonator over its array less
+    CC_MARGIN (Cc estimated by CC_SHARE), an integrator's swing outside SWING_BAND."""
+    fig = grid_figures(rows, fclk)
+    err = _budget_errors(fig)
+    score = np.abs(err).max(1) + 1e-3 * (err ** 2).sum(1)
+    score = np.where(np.isnan(score), 1e3, score)
+    over = sum(np.maximum(0, t - ARRAY_UNITS[res] + CC_MARGIN)
+               for res, t in resonator_totals(rows, _cc_estimate(rows)).items())
+    swing = fig["swing"][:, [0, 1, 3]]
+    broken = (np.maximum(0, MIN_UNITS - rows).sum(1) + np.maximum(0, lo - rows[:, :4]).sum(1)
+              + np.maximum(0, rows[:, :4] - hi).sum(1) + over
+              + 10 * (np.maximum(0, swing - SWING_BAND[1]) + np.maximum(0, SWING_BAND[0] - swing)).sum(1))
+    return score + np.where(broken > 0, 10 + broken, 0.0)
+
+
+def _end_sets(r, lo, hi, t_tol=0.12, k_tol=0.025):
+    """Integrator 1's and 3's own counts (Ck, termination, coupling) whose termination lies within
+    t_tol of its ratio and whose loop coupling c13 c31 within k_tol."""
+    def side(k, coupling):
+        t = r.branch[(k, k)] / (r.ck[k] + r.branch[(k, k)] / 2)
+        c = r.branch[coupling] / (r.ck[k] + r.branch[(k, k)] / 2)
+        sets = []
+        for ck in range(lo, hi + 1):
+            for ct in range(MIN_UNITS, 3 * MIN_UNITS):
+                eff = ck + ct / 2
+                if abs(ct / eff / t - 1) <= t_tol:
+                    for cx in range(MIN_UNITS, int(2 * c * eff) + 2):
+                        sets.append((ck, ct, cx, eff, cx / eff / c))
+        return sets
+    return [(a, b) for a in side(1, (1, 3)) for b in side(3, (3, 1)) if abs(a[4] * b[4] - 1) <= k_tol]
+
+
+def ranked_starts(r, fclk=F_CLK_FAST, lo=126, hi=176, detune=np.linspace(-0.01, 0.01, 9)):
+    """The rounding search's first step: for each end set (_end_sets), the resonators' counts
+    continuous and each resonator detuned over `detune` (a share of its loop gain), the input count
+    and detuning of the least score. Returns (score, count row) pairs, best first."""
+    ref = UNITS.ck
+    ranked = []
+    for (ck1, c11, c13, e1, _), (ck3, c33, c31, e3, _) in _end_sets(r, lo, hi):
+        d_in, d_out = (m.ravel() for m in np.meshgrid(detune, detune, indexing="ij"))
+        n = d_in.size
+        rows = np.column_stack([np.full(n, ck1), np.full(n, ref[2]), np.full(n, ck3), np.full(n, ref[4]),
+                                np.full(n, r.branch[(1, "in")] * e1), r.branch[(1, 2)] * e1 * (1 + d_in),
+                                np.full(n, c13), np.full(n, c11), np.full(n, r.branch[(2, 1)] * ref[2]),
+                                np.full(n, c31), r.branch[(3, 4)] * e3 * (1 + d_out), np.full(n, c33),
+                                np.full(n, r.branch[(4, 3)] * ref[4])]).astype(float)
+        fig = grid_figures(rows, fclk)
+        inside = (fig["swing"][:, 0] >= SWING_BAND[0]) & (fig["swing"][:, 0] <= SWING_BAND[1])
+        for res, total in resonator_totals(rows, _cc_estimate(rows)).items():
+            inside &= total <= ARRAY_UNITS[res] - CC_MARGIN
+        want = rows[:, 4] * 10 ** (-fig["gain_db"] / 20)
+        for c1in in range(max(MIN_UNITS, int(np.nanmin(want, initial=1e9))), int(np.nanmax(want, initial=0)) + 2):
+            trial = dict(fig, gain_db=fig["gain_db"] + 20 * np.log10(c1in / rows[:, 4]))
+            score = np.abs(_budget_errors(trial)).max(1)
+            score = np.where(np.isnan(score) | ~inside, np.inf, score)
+            m = int(np.argmin(score))
+            if np.isfinite(score[m]):
+                x = rows[m].copy()
+                x[4] = c1in
+                ranked.append((float(score[m]), tuple(int(v) for v in np.round(x))))
+    return sorted(ranked)
+
+
+def descend(x, fclk=F_CLK_FAST, lo=126, hi=176):
+    """Steepest descent of search_score over every change of one or two counts by one unit."""
+    x = np.asarray(x, dtype=float)
+    steps = [s * np.eye(x.size)[i] for i in range(x.size) for s in (-1, 1)]
+    steps += [a + b for i, j in itertools.combinations(range(x.size), 2)
+              for a in (steps[2 * i], steps[2 * i + 1]) for b in (steps[2 * j], steps[2 * j + 1])]
+    steps = np.array(steps)
+    score = search_score(x[None], fclk, lo, hi)[0]
+    while True:
+        trial = x + steps
+        s = search_score(trial, fclk, lo, hi)
+        m = int(np.argmin(s))
+        if s[m] >= score - 1e-12:
+            return x, float(score)
+        x, score = trial[m], s[m]
+
+
+def unit_design(fclk=F_CLK_FAST, lo=126, hi=176, starts=24):
+    """Integer counts with every capacitor of at least MIN_UNITS, each Ck between `lo` and `hi` units
+    (2.5 to 3.5 pF), each resonator within its drawn array and each integrator's swing within
+    SWING_BAND, that minimise search_score (rounding_score's budgets, the ripple among them).
+
+    The counts that set the ripple are the smallest: the terminations (3 to 5 units), the couplings
+    and the input. So the search ranks every end set of integrator 1 and 3 first (ranked_starts),
+    then rounds the resonators of the best `starts` of them and descends (descend). Each Cc is then
+    searched for the compensation with the drawn virtual-ground wiring (cpar_of)."""
+    found = {}
+    for _, x in ranked_starts(trimmed_design(fclk), fclk, lo, hi)[:starts]:
+        x, score = descend(x, fclk, lo, hi)
+        found[tuple(int(v) for v in x)] = score
+    best = min(found, key=found.get)
+    if found[best] >= 10:
+        raise ValueError(f"no count set within the bounds (best score {found[best]:.3g})")
+
+    caps = Caps(dict(zip((1, 2, 3, 4), best[:4])), dict(zip(BRANCHES, best[4:])), {})
+    caps.cc = {res: round(CC_SHARE[res] * caps.branch[RESONATORS[res][::-1]]) for res in RESONATORS}
+    cpar = cpar_of(caps)
     for res in RESONATORS:
-        caps.cc[res] = best_cc(caps, res, cpar=CPAR)[0]
+        caps.cc[res] = best_cc(caps, res, cpar=cpar)[0]
+    rows = count_rows([caps])
+    for res, total in resonator_totals(rows, {k: np.array([v]) for k, v in caps.cc.items()}).items():
+        if total[0] > ARRAY_UNITS[res]:
+            raise ValueError(f"resonator_{res} needs {total[0]:.0f} units, its array holds {ARRAY_UNITS[res]}")
     return caps
 
 
-# Integer counts of the product (units of UNIT_FF), written out by unit_design() and kept here so
-# that the netlists, the tests and the model read one table. tests/test_design.py checks that
-# unit_design() still returns them and that spice/resonator_*.sp hold them.
+# Integer counts as drawn (units of UNIT_FF), kept here so that the netlists, the tests and the model
+# read one table; tests/test_design.py checks that spice/resonator_*.sp hold them. They came from the
+# earlier rounding search, before the terminations were pre-distorted and the ripple entered the
+# score: their charge model ripples by 0.38 dB.
 UNITS = Caps(ck={1: 173, 2: 128, 3: 136, 4: 138},
              branch={(1, "in"): 10, (1, 2): 110, (1, 3): 6, (1, 1): 4, (2, 1): 77,
                      (3, 1): 3, (3, 4): 59, (3, 3): 3, (4, 3): 124},
              cc={"in": 266, "out": 207})
 
-# Each virtual ground's parasitic over its Ck: the extracted wiring, switch junctions and top-plate
-# tracks (truldi.parasitics, design review R24) and the OTA's gate; the buffer's gate is CIN_BUF.
-CPAR = {k: (parasitics.VG_FF[k] + OTA_CIN_FF) / (UNITS.ck[k] * UNIT_FF) for k in UNITS.ck}
+# Counts of unit_design() for the next drawing of both resonators (ripple 0.10 dB, doc/ripple.md).
+# UNITS stays the drawn table until spice/resonator_*.sp and layout/resonators.tcl hold these.
+UNITS_NEXT = Caps(ck={1: 166, 2: 129, 3: 143, 4: 137},
+                  branch={(1, "in"): 11, (1, 2): 107, (1, 3): 6, (1, 1): 4, (2, 1): 77,
+                          (3, 1): 3, (3, 4): 61, (3, 3): 4, (4, 3): 125},
+                  cc={"in": 266, "out": 213})
+
+ARRAY_UNITS = {"in": 19 * 41, "out": 17 * 41}   # active units of each drawn array
+SWING_BAND = (0.8 * SWING, 1.2 * SWING)         # the drawn counts reach 1.78
+# Cc over the branch by which its C integrator reads the L integrator, whose charge error it
+# cancels (3.45 and 3.51 for the drawn counts): the estimate that the rounding search uses before
+# each Cc is searched again, with CC_MARGIN units kept free for the difference.
+CC_SHARE = {res: UNITS.cc[res] / UNITS.branch[(kc, kl)] for res, (kl, kc) in RESONATORS.items()}
+CC_MARGIN = 6
+
+
+def cpar_of(caps):
+    """Each virtual ground's parasitic over its Ck: the extracted wiring, switch junctions and
+    top-plate tracks (truldi.parasitics, design review R24) and the OTA's gate; the buffer's gate is
+    CIN_BUF."""
+    return {k: (parasitics.VG_FF[k] + OTA_CIN_FF) / (caps.ck[k] * UNIT_FF) for k in caps.ck}
+
+
+CPAR = cpar_of(UNITS)
 
 
 def centre_phase_deg(caps=UNITS, fclk=F_CLK_FAST):
