@@ -1,0 +1,115 @@
+"""Passband ripple of the charge model and its causes, the figures of doc/ripple.md.
+
+    python3 -m truldi.ripple
+
+Prints one markdown line per case: the ripple (truldi.figures.passband_ripple), its peaks and its
+valley, then the share of each cause. Every case is the charge model (truldi.design.build_net) with
+ideal amplifiers and no compensation unless its label says otherwise. The ideal terminations are
+the LDI equations (truldi.design.ldi_magnitudes), since no switched-capacitor branch realises them.
+"""
+from __future__ import annotations
+
+import sys
+
+import numpy as np
+
+from truldi import design
+from truldi.figures import passband_ripple
+
+GRID = np.linspace(design.F_CLK_FAST / 10 - 160e3, design.F_CLK_FAST / 10 + 160e3, 1601)
+
+
+def _ideal_terminations(caps):
+    rows = design.count_rows([caps])
+    return passband_ripple(lambda f: design.ldi_magnitudes(rows, f, termination="ideal")[0, :, 2],
+                           design.F_CLK_FAST, GRID)
+
+
+def _with_cc(ratios):
+    # Cc in units of its C integrator's Ck, as on the drawn counts
+    cc = {res: design.UNITS.cc[res] / design.UNITS.ck[kc] * ratios.ck[kc]
+          for res, (_, kc) in design.RESONATORS.items()}
+    return design.Caps(ratios.ck, ratios.branch, cc)
+
+
+def cases():
+    """{key: (label, passband_ripple's dict, or the reason there is none)}."""
+    drawn_from = design.trimmed_design(corrected=False)
+    corrected = design.trimmed_design()
+    gain = lambda a: {k: a for k in (1, 2, 3, 4)}  # noqa: E731
+    runs = {
+        "ratios": ("ratios of the drawn counts (trimmed, terminations as synthesised)",
+                   lambda: design.filter_ripple(drawn_from, comp=False)),
+        "untrimmed": ("the same ratios before the edge trimming",
+                      lambda: design.filter_ripple(design.ideal_design(corrected=False), comp=False)),
+        "ideal_terms": ("the same ratios, terminations ideal (LDI equations)",
+                        lambda: _ideal_terminations(drawn_from)),
+        "corrected": ("terminations pre-distorted by 1/cos(pi/10), trimmed (the synthesis now)",
+                      lambda: design.filter_ripple(corrected, comp=False)),
+        "comp_cpar": ("ratios of the drawn counts with the compensation and CPAR, ideal gain",
+                      lambda: design.filter_ripple(_with_cc(drawn_from), cpar=design.CPAR)),
+        "comp_a300": ("the same at an OTA gain of 300",
+                      lambda: design.filter_ripple(_with_cc(drawn_from), gain=gain(300), cpar=design.CPAR)),
+        "comp_a300_buffer": ("the same with the buffer's gain 0.9968 (buffer_loop, ss_hot)",
+                             lambda: design.filter_ripple(_with_cc(drawn_from), gain=gain(300), cpar=design.CPAR,
+                                                          buf_gain=0.9968)),
+        "no_comp_a1000": ("ratios of the drawn counts, no compensation, gain 1000",
+                          lambda: design.filter_ripple(drawn_from, gain=gain(1000), cpar=design.CPAR, comp=False)),
+        "no_comp_a300": ("the same at a gain of 300",
+                         lambda: design.filter_ripple(drawn_from, gain=gain(300), cpar=design.CPAR, comp=False)),
+        "drawn": ("drawn counts (UNITS)", lambda: design.filter_ripple(design.UNITS, comp=False)),
+        "drawn_ideal_terms": ("drawn counts, terminations ideal (LDI equations)",
+                              lambda: _ideal_terminations(design.UNITS)),
+        "drawn_a300": ("drawn counts with the compensation and CPAR, gain 300",
+                       lambda: design.filter_ripple(design.UNITS, gain=gain(300), cpar=design.CPAR)),
+        "next": ("next counts (UNITS_NEXT)", lambda: design.filter_ripple(design.UNITS_NEXT, comp=False)),
+        "next_a300": ("next counts with the compensation and their CPAR, gain 300",
+                      lambda: design.filter_ripple(design.UNITS_NEXT, gain=gain(300),
+                                                   cpar=design.cpar_of(design.UNITS_NEXT))),
+        "next_a100": ("the same at a gain of 100",
+                      lambda: design.filter_ripple(design.UNITS_NEXT, gain=gain(100),
+                                                   cpar=design.cpar_of(design.UNITS_NEXT))),
+    }
+    out = {}
+    for key, (label, run) in runs.items():
+        try:
+            out[key] = (label, run())
+        except ValueError as e:
+            out[key] = (label, str(e))
+    return out
+
+
+def shares(c):
+    """Each cause's share of the ratios' ripple over the prototype's 0.1 dB, and the rounding's (dB)."""
+    r = {k: v[1]["ripple_db"] for k, v in c.items() if isinstance(v[1], dict)}
+    return {
+        "excess of the ratios over 0.1 dB": r["ratios"] - design.RIPPLE_DB,
+        "bilinear terminations, their value at the centre": r["ratios"] - r["corrected"],
+        "bilinear terminations, their slope across the band": r["corrected"] - design.RIPPLE_DB,
+        "LDI mapping with its prewarping": r["ideal_terms"] - design.RIPPLE_DB,
+        "edge trimming": r["ratios"] - r["untrimmed"],
+        "compensation network and CPAR, ideal gain": r["comp_cpar"] - r["ratios"],
+        "rounding to the drawn counts": r["drawn"] - r["ratios"],
+    }
+
+
+def lines(c):
+    out = ["| case | ripple (dB) | peaks (dB) | valley (dB) |", "|---|---|---|---|"]
+    for label, r in c.values():
+        if isinstance(r, dict):
+            peaks = ", ".join(f"{p:+.3f}" for p in r["peaks_db"])
+            out.append(f"| {label} | {r['ripple_db']:.4f} | {peaks} | {r['valley_db']:+.3f} |")
+        else:
+            out.append(f"| {label} | none: {r} | | |")
+    out += ["", "| cause | share (dB) |", "|---|---|"]
+    out += [f"| {name} | {value:+.4f} |" for name, value in shares(c).items()]
+    return out
+
+
+def main() -> int:
+    print("\n".join(lines(cases())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
