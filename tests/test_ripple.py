@@ -2,7 +2,7 @@
 a case says otherwise)."""
 import pytest
 
-from truldi import ripple
+from truldi import design, ripple
 
 KNOWN = {"ratios": 0.1885, "untrimmed": 0.1884, "ideal_terms": 0.1000, "corrected": 0.1107,
          "comp_cpar": 0.1885, "comp_a300": 0.1883, "comp_a300_buffer": 0.1860, "no_comp_a1000": 0.1091,
@@ -45,3 +45,21 @@ def test_lines_give_every_case(cases):
         assert f"| {label} |" in text, label
     assert "| drawn counts (UNITS) | 0.3757 | +0.359, +0.455 | +0.079 |" in text
     assert "| next counts (UNITS_NEXT) | 0.0756 | +0.157, +0.115 | +0.081 |" in text
+
+
+def test_design_figures_of_both_tables():
+    """The drawn counts against the next: the ripple falls from 0.376 to 0.076 dB, the selectivity
+    from 32.77 to 32.06 dB, the bandwidth error from +0.79% to -0.38%; the gain stays near +0.08 dB."""
+    drawn = ripple.design_figures(design.UNITS, design.CPAR)
+    next_ = ripple.design_figures(design.UNITS_NEXT, design.cpar_of(design.UNITS_NEXT))
+    assert drawn.keys() == next_.keys()
+    for key, a, b in (("ripple, ideal amplifiers (dB)", 0.3757, 0.0756),
+                      ("selectivity at +-100 kHz (dB)", 32.77, 32.06),
+                      ("-3 dB bandwidth error (%)", 0.787, -0.379),
+                      ("gain at the centre (dB)", 0.0804, 0.0825),
+                      ("resonator_in, resonance from clock/10 (%)", -0.536, -0.259),
+                      ("whole filter at a gain of 200, bandwidth error (%)", 0.001, -1.246),
+                      ("selectivity with both couplings doubled, gain 300 (dB)", 23.57, 23.40)):
+        assert drawn[key] == pytest.approx(a, abs=5e-3), key
+        assert next_[key] == pytest.approx(b, abs=5e-3), key
+    assert len(ripple.comparison_lines()) == 2 + len(drawn)

@@ -3,7 +3,8 @@
     python3 -m truldi.ripple
 
 Prints one markdown line per case: the ripple (truldi.figures.passband_ripple), its peaks and its
-valley, then the share of each cause. Every case is the charge model (truldi.design.build_net) with
+valley, then the share of each cause, then the rows' design figures of the drawn and the next counts
+side by side (design_figures). Every case is the charge model (truldi.design.build_net) with
 ideal amplifiers and no compensation unless its label says otherwise. The ideal terminations are
 the LDI equations (truldi.design.ldi_magnitudes), since no switched-capacitor branch realises them.
 """
@@ -93,6 +94,41 @@ def shares(c):
     }
 
 
+def design_figures(caps, cpar):
+    """The rows' design figures of one count table, charge model: {label: value}."""
+    gain = lambda a: {k: a for k in (1, 2, 3, 4)}  # noqa: E731
+    f = design.filter_figures(caps, comp=False)
+    low = design.filter_figures(caps, gain=gain(200), cpar=cpar)
+    out = {
+        "ripple, ideal amplifiers (dB)": design.filter_ripple(caps, comp=False)["ripple_db"],
+        "centre error (%)": f["fc_err_pct"],
+        "-3 dB bandwidth error (%)": f["bw_err_pct"],
+        "gain at the centre (dB)": f["gain_db"],
+        "selectivity at +-100 kHz (dB)": f["selectivity_db"],
+    }
+    for res in design.RESONATORS:
+        out[f"resonator_{res}, resonance from clock/10 (%)"] = 100 * (design.resonator_pole(caps, res)[0] - 1)
+    out.update({
+        "whole filter at a gain of 200, centre error (%)": low["fc_err_pct"],
+        "whole filter at a gain of 200, bandwidth error (%)": low["bw_err_pct"],
+        "whole filter at a gain of 200, gain (dB)": low["gain_db"],
+    })
+    for res in design.RESONATORS:
+        df0, dq = design.resonator_errors(caps, res, 200, cpar=cpar)
+        out[f"resonator_{res} at a gain of 200, f0 error (%)"] = df0
+        out[f"resonator_{res} at a gain of 200, Q error (%)"] = dq
+    need = design.required_bandwidth(caps, cpar=cpar)
+    out["largest OTA bandwidth need (MHz)"] = max(v[2] for v in need.values()) / 1e6
+    out["L2 OTA's offset to the output, gain 300"] = design.offset_gains(caps, gain=gain(300), cpar=cpar)["ota_L2"]
+    swing = design.grid_figures(design.count_rows([caps]))["swing"][0, [0, 1, 3]]
+    out["largest internal swing over the output at the centre"] = float(swing.max())
+    for name, doubled in (("both couplings doubled", ((1, 3), (3, 1))), ("c13 doubled", ((1, 3),))):
+        br = {b: v * (2 if b in doubled else 1) for b, v in caps.branch.items()}
+        out[f"selectivity with {name}, gain 300 (dB)"] = design.filter_figures(
+            design.Caps(caps.ck, br, caps.cc), gain=gain(300), cpar=cpar)["selectivity_db"]
+    return out
+
+
 def lines(c):
     out = ["| case | ripple (dB) | peaks (dB) | valley (dB) |", "|---|---|---|---|"]
     for label, r in c.values():
@@ -106,8 +142,16 @@ def lines(c):
     return out
 
 
+def comparison_lines():
+    drawn = design_figures(design.UNITS, design.CPAR)
+    next_ = design_figures(design.UNITS_NEXT, design.cpar_of(design.UNITS_NEXT))
+    out = ["| figure (charge model) | drawn counts | next counts |", "|---|---|---|"]
+    out += [f"| {label} | {drawn[label]:.4g} | {next_[label]:.4g} |" for label in drawn]
+    return out
+
+
 def main() -> int:
-    print("\n".join(lines(cases())))
+    print("\n".join(lines(cases()) + [""] + comparison_lines()))
     return 0
 
 
