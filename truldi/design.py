@@ -14,7 +14,7 @@ section 2.1 and Table I, Fig. 7c for the bilinear terminations):
     I4 = L2 current; I1 and I4 transfer in phase 2, I2 and I3 in phase 1;
 * a bilinear termination -(G/2)(v[n] + v[n-1]) is an inverting own-output branch G on an
   integrating capacitor reduced by G/2: the same charge equation, and stray-insensitive. In the LDI
-  frame it is the conductance G cos(pi f / fclk), 4.9% low at fclk/10, which raises the ripple; each
+  frame it acts as G cos(pi f / fclk), 4.9% short at fclk/10, which raises the ripple; each
   termination is therefore given G / cos(pi / 10), exact at the centre. What is left is the cosine's
   slope across the band, a tilt of 0.02 dB between the peaks;
 * the state of I4 is negated, so that both resonators have the same form: the L integrator takes

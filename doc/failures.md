@@ -222,6 +222,20 @@ residual error falls as 1/A: f0 within 0.1% and Q within 1% from A = 200, not fr
 A = 100, f0 -0.16% and Q +1.6%; tests/test_design.py lists those cases as misses). The OTA's
 lowest open-loop gain over the corners is about 285 (ota_loop, ss_hot).
 
+## Passband ripple (`truldi/design.py`)
+
+**Ripple of 0.38 dB from a 0.1 dB ladder.** The charge model of the drawn counts ripples by
+0.376 dB (peaks +0.359 and +0.455 dB over +0.079 dB), and that of the ratios they were rounded from
+by 0.188 dB (`python3 -m truldi.ripple`, charge model with ideal amplifiers).
+Cause: in the frame of the LDI integrators each bilinear termination acts as its prototype value
+times cos(pi f / fclk), 4.9% short at fclk/10 (0.078 dB of the excess, and its slope across the band
+0.011 dB). The rounding search then scored the centre, the bandwidth and the gain only, while the
+terminations and couplings of 3 to 6 units that set the ripple landed up to 7.8% off their ratios
+(0.187 dB more).
+Fix: each termination pre-distorted by 1/cos(pi/10) (ratios 0.111 dB), and the ripple in the
+rounding score. The search's counts ripple by 0.076 dB within the drawn arrays (doc/ripple.md). They
+are kept as `UNITS_NEXT` and are not drawn yet, so the built filter still has the 0.376 dB counts.
+
 ## Whole filter (`benches/filter.inc`, `spice/`)
 
 **Gain +1.75 dB at ss_hot and a runaway Q at ss_cold with the first buffer.** filter_fast (schematic)
