@@ -330,7 +330,8 @@ def test_ldi_equations_are_the_charge_model(caps):
     net = d.build_net(caps, comp=False)
     ldi = d.ldi_magnitudes(d.count_rows([caps]), f)[0]
     for k in (1, 2, 3, 4):
-        assert np.abs(d.response(net, f, d.F_CLK_FAST, node=f"out{k}")) == pytest.approx(ldi[:, k - 1], rel=1e-4)
+        charge = np.abs(d.response(net, f, d.F_CLK_FAST, node=f"out{k}"))
+        assert charge == pytest.approx(ldi[:, k - 1], rel=1e-4)
     with pytest.raises(ValueError):
         d.ldi_magnitudes(d.count_rows([caps]), f, termination="lossy")
 
@@ -390,7 +391,8 @@ def test_next_counts_design_figures():
     slow = d.filter_figures(NEXT, fclk=d.F_CLK_SLOW, comp=False)
     for key in ("fc_err_pct", "bw_err_pct", "gain_db"):
         assert slow[key] == pytest.approx(f[key], abs=1e-4)
-    assert d.filter_ripple(NEXT, fclk=d.F_CLK_SLOW, comp=False)["ripple_db"] == pytest.approx(0.0756, abs=1e-3)
+    slow_ripple = d.filter_ripple(NEXT, fclk=d.F_CLK_SLOW, comp=False)["ripple_db"]
+    assert slow_ripple == pytest.approx(0.0756, abs=1e-3)
 
 
 def test_next_counts_fit_the_drawn_arrays():
@@ -435,7 +437,8 @@ def test_search_score_counts_each_broken_bound():
         assert d.search_score(y[None])[0] > 10, (i, value)
 
 
-@pytest.mark.parametrize("res,a", [("in", 200), ("out", 200), ("in", 1000), ("out", 1000), ("in", 1e5), ("out", 1e5)])
+@pytest.mark.parametrize("res,a", [("in", 200), ("out", 200), ("in", 1000), ("out", 1000),
+                                   ("in", 1e5), ("out", 1e5)])
 def test_next_counts_compensated(res, a):
     """The compensation on the next counts, with the drawn wiring over their Ck: f0 within 0.1% and
     Q within 1% from A = 200, as on the drawn counts."""
@@ -458,8 +461,8 @@ def test_next_counts_stable_fault_caught_and_amplifier_need():
     both[(1, 3)] *= 2
     both[(3, 1)] *= 2
     one[(1, 3)] *= 2
-    sel = lambda br: d.filter_figures(d.Caps(NEXT.ck, br, NEXT.cc), gain=all_gain(300), cpar=cpar)["selectivity_db"]  # noqa: E731
-    assert sel(both) == pytest.approx(23.40, abs=0.05)
-    assert sel(one) == pytest.approx(28.29, abs=0.05)
+    for br, want in ((both, 23.40), (one, 28.29)):
+        f = d.filter_figures(d.Caps(NEXT.ck, br, NEXT.cc), gain=all_gain(300), cpar=cpar)
+        assert f["selectivity_db"] == pytest.approx(want, abs=0.05)
     req = d.required_bandwidth(NEXT, cpar=cpar)
     assert max(v[2] for v in req.values()) == pytest.approx(37.84e6, rel=2e-3)

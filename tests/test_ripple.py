@@ -34,7 +34,8 @@ def test_shares(cases):
     assert s["excess of the ratios over 0.1 dB"] == pytest.approx(0.0885, abs=5e-4)
     assert s["bilinear terminations, their value at the centre"] == pytest.approx(0.0777, abs=5e-4)
     assert s["bilinear terminations, their slope across the band"] == pytest.approx(0.0107, abs=5e-4)
-    for key in ("LDI mapping with its prewarping", "edge trimming", "compensation network and CPAR, ideal gain"):
+    for key in ("LDI mapping with its prewarping", "edge trimming",
+                "compensation network and CPAR, ideal gain"):
         assert abs(s[key]) < 1e-4, key
     assert s["rounding to the drawn counts"] == pytest.approx(0.1872, abs=5e-4)
 

@@ -345,7 +345,8 @@ def grid_figures(rows, fclk=F_CLK_FAST):
     nodes = ldi_magnitudes(rows, wide, fclk)
     swing = nodes.max(axis=1) / nodes[:, 120, 2][:, None]
     nan = np.where(ok, 0.0, np.nan)
-    return {"fc_err_pct": 100 * (fc / f0 - 1) + nan, "bw_err_pct": 100 * ((f_hi - f_lo) / (fclk / BW_RATIO) - 1) + nan,
+    return {"fc_err_pct": 100 * (fc / f0 - 1) + nan,
+            "bw_err_pct": 100 * ((f_hi - f_lo) / (fclk / BW_RATIO) - 1) + nan,
             "gain_db": gain + nan, "ripple_db": ripple, "swing": swing}
 
 
@@ -504,7 +505,8 @@ def ranked_starts(r, fclk=F_CLK_FAST, lo=126, hi=176, detune=np.linspace(-0.01, 
         for res, total in resonator_totals(rows, _cc_estimate(rows)).items():
             inside &= total <= ARRAY_UNITS[res] - CC_MARGIN
         want = rows[:, 4] * 10 ** (-fig["gain_db"] / 20)
-        for c1in in range(max(MIN_UNITS, int(np.nanmin(want, initial=1e9))), int(np.nanmax(want, initial=0)) + 2):
+        inputs = range(max(MIN_UNITS, int(np.nanmin(want, initial=1e9))), int(np.nanmax(want, initial=0)) + 2)
+        for c1in in inputs:
             trial = dict(fig, gain_db=fig["gain_db"] + 20 * np.log10(c1in / rows[:, 4]))
             score = np.abs(_budget_errors(trial)).max(1)
             score = np.where(np.isnan(score) | ~inside, np.inf, score)
@@ -558,7 +560,8 @@ def unit_design(fclk=F_CLK_FAST, lo=126, hi=176, starts=24):
     rows = count_rows([caps])
     for res, total in resonator_totals(rows, {k: np.array([v]) for k, v in caps.cc.items()}).items():
         if total[0] > ARRAY_UNITS[res]:
-            raise ValueError(f"resonator_{res} needs {total[0]:.0f} units, its array holds {ARRAY_UNITS[res]}")
+            raise ValueError(f"resonator_{res} needs {total[0]:.0f} units, "
+                             f"its array holds {ARRAY_UNITS[res]}")
     return caps
 
 

@@ -135,7 +135,8 @@ def passband_ripple(hmag, fclk: float, grid, n: int = 4001) -> dict:
     def refine(i, sign):
         r = minimize_scalar(lambda x: -sign * level(x), bounds=(f[i - 1], f[i + 1]), method="bounded",
                             options={"xatol": 1e-9 * fclk})
-        return (float(r.x), sign * -float(r.fun)) if sign * -r.fun >= sign * db[i] else (float(f[i]), float(db[i]))
+        x, y = float(r.x), level(r.x)
+        return (x, y) if sign * y >= sign * db[i] else (float(f[i]), float(db[i]))
 
     peaks = [refine(i, +1) for i in tops]
     low = tops[0] + int(np.argmin(db[tops[0]:tops[-1] + 1]))

@@ -52,12 +52,14 @@ def cases():
         "comp_a300": ("the same at an OTA gain of 300",
                       lambda: design.filter_ripple(_with_cc(drawn_from), gain=gain(300), cpar=design.CPAR)),
         "comp_a300_buffer": ("the same with the buffer's gain 0.9968 (buffer_loop, ss_hot)",
-                             lambda: design.filter_ripple(_with_cc(drawn_from), gain=gain(300), cpar=design.CPAR,
-                                                          buf_gain=0.9968)),
+                             lambda: design.filter_ripple(_with_cc(drawn_from), gain=gain(300),
+                                                          cpar=design.CPAR, buf_gain=0.9968)),
         "no_comp_a1000": ("ratios of the drawn counts, no compensation, gain 1000",
-                          lambda: design.filter_ripple(drawn_from, gain=gain(1000), cpar=design.CPAR, comp=False)),
+                          lambda: design.filter_ripple(drawn_from, gain=gain(1000), cpar=design.CPAR,
+                                                       comp=False)),
         "no_comp_a300": ("the same at a gain of 300",
-                         lambda: design.filter_ripple(drawn_from, gain=gain(300), cpar=design.CPAR, comp=False)),
+                         lambda: design.filter_ripple(drawn_from, gain=gain(300), cpar=design.CPAR,
+                                                      comp=False)),
         "drawn": ("drawn counts (UNITS)", lambda: design.filter_ripple(design.UNITS, comp=False)),
         "drawn_ideal_terms": ("drawn counts, terminations ideal (LDI equations)",
                               lambda: _ideal_terminations(design.UNITS)),
@@ -119,7 +121,8 @@ def design_figures(caps, cpar):
         out[f"resonator_{res} at a gain of 200, Q error (%)"] = dq
     need = design.required_bandwidth(caps, cpar=cpar)
     out["largest OTA bandwidth need (MHz)"] = max(v[2] for v in need.values()) / 1e6
-    out["L2 OTA's offset to the output, gain 300"] = design.offset_gains(caps, gain=gain(300), cpar=cpar)["ota_L2"]
+    offsets = design.offset_gains(caps, gain=gain(300), cpar=cpar)
+    out["L2 OTA's offset to the output, gain 300"] = offsets["ota_L2"]
     swing = design.grid_figures(design.count_rows([caps]))["swing"][0, [0, 1, 3]]
     out["largest internal swing over the output at the centre"] = float(swing.max())
     for name, doubled in (("both couplings doubled", ((1, 3), (3, 1))), ("c13 doubled", ((1, 3),))):
