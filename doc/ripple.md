@@ -22,7 +22,7 @@ rather than return a figure.
 
 Every figure below is the charge model of the design module (`truldi.design`, the exact charge
 equations of `truldi.scnet`) with ideal amplifiers (gain 1e7) and without the compensation, unless
-the case says otherwise. They were printed by `python3 -m truldi.ripple` on commit 20de717. The
+the case says otherwise. They were printed by `python3 -m truldi.ripple` on commit 7c8b518. The
 ideal terminations are the same equations written in the LDI frame with the termination's cosine
 taken out (`truldi.design.ldi_magnitudes`), since no switched-capacitor branch realises them. Gains
 are relative to the input, and the centre gain is near 0 dB in every case.
@@ -98,8 +98,8 @@ more, each Ck between 126 and 176 units, each resonator's units within its drawn
 output at the centre (the drawn counts reach 1.78). It then searches each Cc for the compensation on
 the drawn virtual-ground wiring. The search ranks its candidates on the LDI equations, which agree
 with the charge model to 1e-4 with ideal amplifiers (`tests/test_design.py`). The figures below are
-from the charge model itself. `unit_design()` returns the next counts in 96 s on one core (run on
-commit 3573915).
+from the charge model itself. `unit_design()` returns the next counts in 90 s on one core (run on
+commit 7c8b518).
 
 The counts that change, in units of 3 x 3 um (the netlists' `mult` and the tables of
 `layout/resonators.tcl`):
@@ -122,7 +122,7 @@ units of its 779 (774 today) and resonator_out 686 of its 697 (670 today), 1452 
 integrating capacitors still add up to 575 units, so the core's area does not change.
 
 The rows' design figures of both tables come from the same run of `python3 -m truldi.ripple`
-(commit 20de717), the charge model of each table with its own virtual-ground parasitics (the drawn
+(commit 7c8b518), the charge model of each table with its own virtual-ground parasitics (the drawn
 wiring over its Ck). The last rows are the planted fault 1 of the design review.
 
 | figure (charge model) | drawn counts | next counts | row |
