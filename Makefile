@@ -313,7 +313,7 @@ parasitics-check: layout
 # signoff/clkgen.toml, signoff/truldi.toml), so no netlist is built here. Each run fails on Magic's
 # exit code, on a missing GDS, and on an error or a warning in its log that layout/magic_warnings.txt
 # does not accept (layout/magic_log.py).
-BLOCKS := bias clkgen
+BLOCKS := bias clkgen aaf
 .PHONY: layout-blocks
 
 layout-blocks: pdk-root

@@ -3,8 +3,8 @@
 * truldi.aaf.DRAWN (tests/test_aaf.py checks that they agree). Each section's amplifier output is a port
 * of its own (drv) beside the section's output node (out), so that a bench can open the loop there; the
 * prefilter joins the two.
-* Wire loads are estimates until the block is drawn: 4% of each capacitor plus 10 fF on its bottom-plate
-* node, 20 fF on each middle node, 15 fF on each amplifier input, 10 fF on each copy's switch node.
+* The block is drawn (layout/aaf.tcl): its wires come from the extraction, so this netlist carries no
+* estimated wire loads; it is the LVS reference of the layout.
 
 * ---- section a: Q 1.822 at 893.7 kHz (fast) ----
 .subckt aaf_section_a in out drv agnd range rangeb vbn vdd vss
@@ -29,12 +29,6 @@ xs2 s2 range agnd vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.7
 + nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1 m=1
 * follower
 xamp inp out drv vbn vdd vss aaf_amp
-* estimated wire loads
-cw_mid mid vss 20f
-cw_inp inp vss 15f
-cw_out out vss 478f
-cw_s1 s1 vss 10f
-cw_s2 s2 vss 30f
 .ends aaf_section_a
 
 * ---- section b: Q 0.583 at 690.8 kHz (fast); drives ins with the hold capacitor ----
@@ -61,12 +55,6 @@ xs2 s2 range agnd vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.7
 xch out vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=50 m=50
 * follower
 xamp inp out drv vbn vdd vss aaf_amp
-* estimated wire loads
-cw_mid mid vss 20f
-cw_inp inp vss 15f
-cw_out out vss 221f
-cw_s1 s1 vss 10f
-cw_s2 s2 vss 89f
 .ends aaf_section_b
 
 .subckt aaf in ins range agnd vbn vdd vss
