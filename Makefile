@@ -348,7 +348,7 @@ layout-top: layout
 	$(PYTHON) layout/magic_log.py build/top/extract.log
 	test -s build/top/truldi_flat.spice || { echo "Magic wrote no extracted netlist of truldi: see build/top/extract.log"; exit 1; }
 	$(PYTHON) layout/ports.py build/top/truldi_flat.spice spice/truldi.sp truldi > build/top/truldi.ports.spice
-	perl -pe 's/\b((?:xrin|xrout|xclk|xbias)\.\S*)/(my $$t=$$1) =~ tr|.|_|; $$t/ge' \
+	perl -pe 's/\b((?:xrin|xrout|xclk|xbias|xaaf)\.\S*)/(my $$t=$$1) =~ tr|.|_|; $$t/ge' \
 	  build/top/truldi.ports.spice > build/top/truldi.ext.spice
 	$(PYTHON) layout/junctions.py build/top/truldi_flat.ext build/top/truldi.ports.spice > build/top/junctions.txt || \
 	  { cat build/top/junctions.txt; exit 1; }

@@ -5,7 +5,7 @@ crashbackups stop
 drc off
 gds read truldi.gds
 load truldi
-foreach instance {xrin xrout xclk xbias} {
+foreach instance {xrin xrout xclk xbias xaaf} {
     select cell $instance
     delete
 }

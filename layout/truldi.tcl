@@ -1,11 +1,11 @@
-# truldi drawn in Magic (sky130A): the four drawn blocks placed and joined by straight tracks.
+# truldi drawn in Magic (sky130A): the five drawn blocks placed and joined by straight tracks.
 # Run in build/top by `make layout-top`, after `make layout` and `make layout-blocks`.
 
 source [file join [file dirname [info script]] draw.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # ---- blocks ----
-# bias and clkgen each carry kit device cells of their own, and one name stands for two different
+# bias, clkgen and aaf each carry kit device cells of their own, and one name stands for two different
 # devices in them, so their subcells are renamed after the block before the next file is read.
 # The two resonators share their subcells (ota, buffer, tgate, unit and the kit's devices), which
 # are the same in both files: the second copy is not read.
@@ -19,7 +19,7 @@ proc prefix {cell name} {
         if {![string match ${name}_* $child]} {cellname rename $child ${name}_$child}
     }
 }
-foreach block {bias clkgen} {
+foreach block {bias clkgen aaf} {
     gds read [file join $root build blocks $block.gds]
     prefix $block $block
 }
@@ -30,7 +30,8 @@ foreach block {resonator_in resonator_out} {gds read [file join $root build layo
 # resonator_out stands on resonator_in, left edges aligned, with the phase channel between them.
 # clkgen, turned by 180 degrees, fills resonator_out's lower right corner with its pins facing the
 # channel; bias, mirrored, fills resonator_in's lower left corner, its pins facing up. Supplies,
-# bias lines and agnd run up the left column, i1 and v2 up the right one.
+# bias lines and agnd run up the left column, i1 and v2 up the right one. The prefilter stands under
+# the core, left edges aligned, its supply pins under the left column.
 set channel {241.0 0.9}
 set out_y 373.14
 set out_x -0.8
@@ -38,6 +39,9 @@ set clk_x 214.72
 set clk_y [expr {$out_y - 17 - 78.615}]
 set bias_x -15.96
 set bias_y -23.1
+set aaf_x -42.97
+set aaf_top -162.0
+set aaf_y [expr {$aaf_top - 136.85}]
 
 load truldi -silent
 box values 0 0 0 0
@@ -50,6 +54,8 @@ getcell clkgen 180 child 0 0 parent [um $clk_x] [um $clk_y]
 identify xclk
 getcell bias h child 0 0 parent [um $bias_x] [um $bias_y]
 identify xbias
+getcell aaf child 0 0 parent [um $aaf_x] [um $aaf_y]
+identify xaaf
 
 proc level {k} {
     global channel
@@ -207,11 +213,10 @@ via 3 $line(vss) $strap_vss
 hwire metal4 $strap_vss $left $line(vss)
 hwire metal3 $strap_vdd $left $line(vdd)
 
-# ---- right column: i1 and v2 between vss shields; in and out on the right edge ----
+# ---- right column: i1 and v2 between vss shields; out on the right edge ----
 set r_edge 221.07
 set out_right [expr {$out_x + 219.47}]
 array set rline {sh1 221.87 i1 222.67 sh2 223.47 v2 224.27}
-set right [expr {$rline(v2) + 0.2}]
 foreach {net y_in y_out} {i1 -11.1 -12.7 v2 -12.7 -11.1} {
     set y2 [expr {$out_y + $y_out}]
     hwire metal2 $y_in [expr {$r_edge - 0.2}] $rline($net)
@@ -225,10 +230,42 @@ foreach net {sh1 sh2} {
     via 3 $rline($net) [level 0]
 }
 hwire metal4 [level 0] $riser(vss) $rline(sh2)
-hwire metal2 -13.5 [expr {$r_edge - 0.2}] $right
+
+# ---- the prefilter: its column from the left one, ins up to resonator_in's input ----
+# Each line drops on metal4 from the foot of its line in the left column, over bias, onto its pin on
+# aaf's top edge; range leaves its metal2 track to bias. The shields drop with them.
+set aaf_pins {agnd 0.2 range 3.4 vbn 6.6 vdd 8.6 vss 10.2 sh1 1.0 sh2 5.8 sh3 7.4}
+set foot [list agnd $start(agnd) vbn $start(vbn) vdd $start(vdd) vss $start(vss) \
+    sh1 -16.2 sh2 -16.2 sh3 -16.2]
+set pin_y [expr {$aaf_top - 0.3}]
+# agnd's vias sit 10 nm right of its line, so that their metal3 stays inside the left edge.
+foreach {net dx} $aaf_pins {
+    set x [expr {$aaf_x + $dx}]
+    set vx [expr {max($x, $left + 0.21)}]
+    set w [expr {$net in {vdd vss} ? 1.2 : 0.4}]
+    if {$net eq "range"} {
+        set y0 -21.6
+        stackvia 2 4 $x $y0
+    } else {
+        set y0 [expr {[dict get $foot $net] + 0.3}]
+        via 3 $vx $y0
+    }
+    vwire metal4 $x [expr {$pin_y - 0.2}] [expr {$y0 + 0.2}] $w
+    via 3 $vx $pin_y
+}
+set ins_x [expr {$aaf_x + 257.45}]
+set ins_rise 221.87
+set jog_y [expr {$aaf_top + 1.0}]
+vwire metal3 $ins_x [expr {$aaf_top - 0.2}] [expr {$jog_y + 0.2}]
+via 2 $ins_x $jog_y
+hwire metal2 $jog_y [expr {$ins_x - 0.2}] [expr {$ins_rise + 0.2}]
+via 2 $ins_rise $jog_y
+vwire metal3 $ins_rise [expr {$jog_y - 0.2}] -13.3
+via 2 $ins_rise -13.5
+hwire metal2 -13.5 [expr {$r_edge - 0.2}] [expr {$ins_rise + 0.2}]
 
 # ---- top-level pins on the core's edges ----
-pin in metal2 [expr {$right - 0.2}] -13.5
+pin in metal3 [expr {$aaf_x + 69.665}] [expr {$aaf_y - 46.995}]
 pin out metal3 $rline(v2) 100.0
 pin clk metal4 [expr {$left + 0.2}] $clk_exit
 pin agnd metal3 $line(agnd) 100.0
@@ -243,6 +280,7 @@ proc name {net layer x y} {
 foreach net {p1 p1b p2 p2b} {name $net metal4 $col($net) [expr {[level 6] + 20}]}
 foreach net {vbn vbp vcn vcp} {name $net metal3 $line($net) 100.0}
 name i1 metal3 $rline(i1) 100.0
+name ins metal3 $ins_rise -50.0
 
 save truldi
 gds write truldi.gds
