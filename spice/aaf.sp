@@ -6,7 +6,7 @@
 * The block is drawn (layout/aaf.tcl): its wires come from the extraction, so this netlist carries no
 * estimated wire loads; it is the LVS reference of the layout.
 
-* ---- section a: Q 1.822 at 893.7 kHz (fast) ----
+* ---- section a: designed for Q 1.822 at 893.7 kHz (fast), set 2.2% low in f0 at tt ----
 .subckt aaf_section_a in out drv agnd range rangeb vbn vdd vss
 * R1 and R2: a matched pair, four segments each
 xr1_1 in r1_1 vss sky130_fd_pr__res_high_po W=0.69 L=42.89 mult=1 m=1
@@ -31,7 +31,7 @@ xs2 s2 range agnd vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.7
 xamp inp out drv vbn vdd vss aaf_amp
 .ends aaf_section_a
 
-* ---- section b: Q 0.583 at 690.8 kHz (fast); drives ins with the hold capacitor ----
+* ---- section b: designed for Q 0.583 at 690.8 kHz (fast), set 2.2% low; drives ins and the hold capacitor ----
 .subckt aaf_section_b in out drv agnd range rangeb vbn vdd vss
 * R1 and R2: a matched pair, four segments each
 xr1_1 in r1_1 vss sky130_fd_pr__res_high_po W=0.69 L=48.87 mult=1 m=1
