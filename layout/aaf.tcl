@@ -29,10 +29,10 @@ set switch_sizes {
 
 # ---- unit capacitor arrays ----
 # Each row's bottom plates are one metal3 strip, led out to the right under the bottom-plate buses
-# (metal4). Each top plate climbs on metal4 to one of two tracks, the row's own above it or below
-# it, and the tracks run out to the left onto the top-plate buses (metal3); the hold capacitor's
-# tracks end on the output bus on the right instead. A dummy's top plate is tied to its own strip.
-# Rows sit 1.34 um of unrelated metal3 from the next row's capm (capm.11), columns 0.85 um apart.
+# (metal4). Each top plate drops on metal4 to its row's track in the channel below, and the tracks
+# run out to the left onto the top-plate buses (metal3); the hold capacitor's tracks end on the
+# output bus on the right instead. A dummy's top plate is tied to its own strip. Rows sit 1.34 um of
+# unrelated metal3 from the next row's capm (capm.11), columns 0.85 um apart.
 set pitch_x 3.85
 set pitch_y 4.55
 set track 1.895
@@ -57,7 +57,7 @@ proc group_pairs {rows cols} {
     global pitch_x pitch_y
     set r0 [tcl::mathfunc::min {*}$rows]
     set r1 [tcl::mathfunc::max {*}$rows]
-    set rc [expr {([tcl::mathfunc::min {*}$rows] + [tcl::mathfunc::max {*}$rows]) / 2.0}]
+    set rc [expr {($r0 + $r1) / 2.0}]
     set cc [expr {($cols + 1) / 2.0}]
     set all {}
     foreach r $rows {
@@ -84,75 +84,39 @@ proc group_pairs {rows cols} {
     return $pairs
 }
 
-# The rows of a section's array, bottom to top: a dummy row, Cc, the lower half of C1 and its
-# copy, C2 and its copy interleaved, the upper half, the hold capacitor, a dummy row. Units of
-# a group take the positions nearest its centre, pair by pair, each pair to the capacitor
-# furthest behind its share; the rest are dummies. Returns {bottom-plate nets} {map} {exits}.
+# The rows of a section's array, bottom to top: a dummy row, Cc, the rows of C1's copy, of C1, of C2
+# and of its copy in ABBA order, of C1, of C1's copy, the hold capacitor, a dummy row. C1 and its
+# copy each take half their rows on either side of the middle, so both share the middle as their
+# centroid. Each row holds one capacitor, and the copy's rows lie beyond C1's, so that the copy's
+# plates and tracks, which float in the fast mode, meet C1's at two rows only. In its rows a
+# capacitor takes the positions nearest their centre; the rest are dummies. Returns the capacitor
+# of each row and the capacitor at each row,column ("" a dummy).
 proc plan {caps cols} {
-    set counts {}
-    foreach {name top bottom units} $caps {dict set counts $name [list $top $bottom $units]}
-    set groups {}
-    foreach {name top bottom units} $caps {
-        if {$units == 0} continue
-        dict lappend groups $bottom $name
+    foreach {name top bottom units} $caps {set rows($name) [expr {($units + $cols - 1) / $cols}]}
+    foreach name {c1 c1s} {
+        if {$rows($name) % 2} {error "$name takes $rows($name) rows, which do not split into two halves"}
     }
-    dict for {bottom names} $groups {
-        set n 0
-        foreach name $names {incr n [lindex [dict get $counts $name] 2]}
-        set need($bottom) [expr {($n + $cols - 1) / $cols}]
-    }
-    set order [list vss]
-    foreach b {z} {if {[info exists need($b)]} {lappend order {*}[lrepeat $need($b) $b]}}
-    set low [expr {$need(out) / 2}]
-    lappend order {*}[lrepeat $low out]
+    set split [concat [lrepeat [expr {$rows(c1) / 2}] c1] [lrepeat [expr {$rows(c1s) / 2}] c1s]]
     set middle {}
-    set k [expr {max($need(agnd), $need(s2))}]
-    for {set i 0} {$i < $k} {incr i} {
-        set pattern [expr {$i % 2 ? {s2 agnd} : {agnd s2}}]
-        foreach b $pattern {
-            if {[llength [lsearch -all $middle $b]] < $need($b)} {lappend middle $b}
+    for {set i 0} {[llength $middle] < $rows(c2) + $rows(c2s)} {incr i} {
+        foreach name [expr {$i % 2 ? {c2s c2} : {c2 c2s}}] {
+            if {[llength [lsearch -all $middle $name]] < $rows($name)} {lappend middle $name}
         }
     }
-    lappend order {*}$middle {*}[lrepeat [expr {$need(out) - $low}] out]
-    if {[info exists need(vss)]} {lappend order {*}[lrepeat $need(vss) vss]}
-    lappend order vss
+    set order [list "" {*}[lrepeat $rows(cc) cc] {*}[lreverse $split] {*}$middle {*}$split \
+        {*}[lrepeat $rows(hold) hold] ""]
 
     set map [dict create]
     for {set r 0} {$r < [llength $order]} {incr r} {
         for {set c 0} {$c <= $cols + 1} {incr c} {dict set map $r,$c ""}
     }
-    dict for {bottom names} $groups {
-        set rows [lsearch -all $order $bottom]
-        if {$bottom eq "vss"} {set rows [lrange $rows 1 end-1]}
-        set total 0
-        foreach name $names {
-            set left($name) [lindex [dict get $counts $name] 2]
-            set given($name) 0
-            incr total $left($name)
-        }
+    foreach {name top bottom units} $caps {
+        if {$units == 0} continue
         set n 0
-        foreach pair [group_pairs $rows $cols] {
-            if {$n >= $total} break
-            # the whole pair to one capacitor where one has two units left, else split
-            set size [llength $pair]
-            foreach part [list [list $pair] [lmap p $pair {list $p}]] {
-                set done 0
-                foreach group $part {
-                    set size [llength $group]
-                    set best ""
-                    foreach name $names {
-                        if {$left($name) < $size} continue
-                        set lag [expr {double([lindex [dict get $counts $name] 2]) * ($n + $size) / $total - $given($name)}]
-                        if {$best eq "" || $lag > $most} {set best $name; set most $lag}
-                    }
-                    if {$best eq ""} continue
-                    foreach p $group {dict set map $p $best}
-                    incr left($best) -$size
-                    incr given($best) $size
-                    incr n $size
-                    incr done
-                }
-                if {$done} break
+        foreach pair [group_pairs [lsearch -all $order $name] $cols] {
+            foreach p $pair {
+                if {$n < $units} {dict set map $p $name}
+                incr n
             }
         }
     }
@@ -163,7 +127,6 @@ proc plan {caps cols} {
 # left {net x}, right {net x}, width, height.
 proc array_draw {caps cols order map {right_tops {}}} {
     global pitch_x pitch_y track row0
-    set tops {}
     foreach {name top bottom units} $caps {dict set plates $name [list $top $bottom]}
     set last [expr {($cols + 1) * $pitch_x}]
     set rows [llength $order]
@@ -173,8 +136,10 @@ proc array_draw {caps cols order map {right_tops {}}} {
     foreach {name top bottom units} $caps {
         if {$units > 0 && $top ni $left_nets && $top ni $right_tops} {lappend left_nets $top}
     }
+    set bottoms {vss}
+    foreach {name top bottom units} $caps {if {$units > 0} {lappend bottoms $bottom}}
     set right_nets {}
-    foreach b {out z vss agnd s2} {if {$b in $order} {lappend right_nets $b}}
+    foreach b {out z vss agnd s2} {if {$b in $bottoms} {lappend right_nets $b}}
     set k 0
     foreach net $left_nets {dict set lx $net [expr {-3.1 - 0.8 * $k}]; incr k}
     set k 0
@@ -183,51 +148,39 @@ proc array_draw {caps cols order map {right_tops {}}} {
 
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$row0 + $r * $pitch_y}]
-        set bottom [lindex $order $r]
+        set cap [lindex $order $r]
+        set bottom [expr {$cap eq "" ? "vss" : [lindex [dict get $plates $cap] 1]}]
         rect metal3 -1.7 [expr {$y - 1.7}] $strip_end [expr {$y + 1.7}]
         via 3 [dict get $rx $bottom] $y
         dict lappend reach_right $bottom $y
 
-        # the row's top nets: the first up, the second down
-        set nets {}
-        for {set c 0} {$c <= $cols + 1} {incr c} {
-            set cap [dict get $map $r,$c]
-            if {$cap ne ""} {
-                set net [lindex [dict get $plates $cap] 0]
-                if {$net ni $nets} {lappend nets $net}
-            }
-        }
-        if {[llength $nets] > 2} {error "row $r: more than two top-plate nets: $nets"}
-        set used {}
+        # units, each top plate down to the row's track below it; dummies tied to the strip
+        set xs {}
         for {set c 0} {$c <= $cols + 1} {incr c} {
             set x [expr {$c * $pitch_x}]
             getcell aaf_unit child 0 0 parent [um $x] [um $y]
-            set cap [dict get $map $r,$c]
-            if {$cap eq ""} {
+            if {[dict get $map $r,$c] eq ""} {
                 rect metal4 [expr {$x + 1.2}] [expr {$y - 0.3}] [expr {$x + 2.09}] [expr {$y + 0.3}]
                 via 3 [expr {$x + 1.925}] $y
                 continue
             }
-            set net [lindex [dict get $plates $cap] 0]
-            set s [expr {$net eq [lindex $nets 0] ? 1 : -1}]
-            rect metal4 [expr {$x - 0.5}] [expr {$y + $s * 1.2}] [expr {$x + 0.5}] [expr {$y + $s * ($track + 0.17)}]
-            dict lappend used $s $x
+            rect metal4 [expr {$x - 0.5}] [expr {$y - 1.2}] [expr {$x + 0.5}] [expr {$y - $track - 0.17}]
+            lappend xs $x
         }
-        dict for {s xs} $used {
-            set net [lindex $nets [expr {$s > 0 ? 0 : 1}]]
-            set ty [expr {$y + $s * $track}]
-            if {$net in $right_tops} {
-                set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-                set x2 [expr {[dict get $rx $net] + 0.2}]
-                dict lappend reach_right $net $ty
-            } else {
-                set x1 [expr {[dict get $lx $net] - 0.2}]
-                set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-                via 3 [dict get $lx $net] $ty
-                dict lappend reach_left $net $ty
-            }
-            hwire metal4 $ty $x1 $x2 0.34
+        if {![llength $xs]} continue
+        set net [lindex [dict get $plates $cap] 0]
+        set ty [expr {$y - $track}]
+        if {$net in $right_tops} {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+            set x2 [expr {[dict get $rx $net] + 0.2}]
+            dict lappend reach_right $net $ty
+        } else {
+            set x1 [expr {[dict get $lx $net] - 0.2}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+            via 3 [dict get $lx $net] $ty
+            dict lappend reach_left $net $ty
         }
+        hwire metal4 $ty $x1 $x2 0.34
     }
 
     # buses down to the cell's foot
@@ -237,7 +190,7 @@ proc array_draw {caps cols order map {right_tops {}}} {
     dict for {net ys} $reach_right {
         vwire metal4 [dict get $rx $net] 0 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     }
-    return [dict create left $lx right $rx width [expr {$strip_end}] \
+    return [dict create left $lx right $rx width $strip_end \
         height [expr {$row0 + ($rows - 1) * $pitch_y + 1.7}]]
 }
 
@@ -307,32 +260,41 @@ proc device {table key} {
     list [dict get $d type] [dict get $d fw] [dict get $d l]
 }
 
+# M1's gate is the amplifier's output: the follower's feedback is drawn inside the cell.
 proc amp_cell {} {
     global amp_sizes
-    lassign [device $amp_sizes pair] ptype pfw pl
-    lassign [pair d1 d2 tail [dict get $amp_sizes pair nf] out inp] cols gates
+    foreach d {mirror output pair tail sink} {set nf($d) [dict get $amp_sizes $d nf]}
+    # M3 and M4 share their source column when single-fingered
+    if {$nf(mirror) == 1} {
+        set mirror [list {d1 vdd d2} {d1 d1}]
+    } else {
+        set mirror [pair d1 d2 vdd $nf(mirror) d1 d1]
+    }
     set rows [list \
-        [list {*}[device $amp_sizes mirror] {d1 vdd d2} {d1 d1} vdd 0.8] \
-        [list {*}[device $amp_sizes output] {vdd out vdd out vdd} [repeat d2 4] vdd 0.8] \
-        [list $ptype $pfw $pl $cols $gates vss 2.5] \
-        [list {*}[device $amp_sizes tail] {vss tail vss} [repeat vbn 2] vss 0.8] \
-        [list {*}[device $amp_sizes sink] [alternate out vss 5] [repeat vbn 5] vss 0.8] \
+        [list {*}[device $amp_sizes mirror] {*}$mirror vdd 0.8] \
+        [list {*}[device $amp_sizes output] [alternate vdd out $nf(output)] [repeat d2 $nf(output)] vdd 0.8] \
+        [list {*}[device $amp_sizes pair] {*}[pair d1 d2 tail $nf(pair) out inp] vss 2.5] \
+        [list {*}[device $amp_sizes tail] [alternate vss tail $nf(tail)] [repeat vbn $nf(tail)] vss 0.8] \
+        [list {*}[device $amp_sizes sink] [alternate out vss $nf(sink)] [repeat vbn $nf(sink)] vss 0.8] \
     ]
     stack_cell aaf_amplifier $rows {d1 tail vbn out d2 inp} {inp d2 out vbn vdd vss}
 }
 
 proc tgate_cell {} {
     global switch_sizes
+    set np [dict get $switch_sizes p nf]
+    set nn [dict get $switch_sizes n nf]
     set rows [list \
-        [list {*}[device $switch_sizes p] {s1 mid s1} {rangeb rangeb} vdd 0.8] \
-        [list {*}[device $switch_sizes n] {s1 mid s1} {range range} vss 2.5] \
+        [list {*}[device $switch_sizes p] [alternate s1 mid $np] [repeat rangeb $np] vdd 0.8] \
+        [list {*}[device $switch_sizes n] [alternate s1 mid $nn] [repeat range $nn] vss 2.5] \
     ]
     stack_cell aaf_tgate $rows {rangeb range mid s1} {rangeb range mid s1 vdd vss}
 }
 
 proc switch_cell {} {
     global switch_sizes
-    set rows [list [list {*}[device $switch_sizes n] {agnd s2 agnd} {range range} vss 0.8]]
+    set nf [dict get $switch_sizes n nf]
+    set rows [list [list {*}[device $switch_sizes n] [alternate agnd s2 $nf] [repeat range $nf] vss 0.8]]
     stack_cell aaf_switch $rows {range agnd s2} {range agnd s2 vss}
 }
 

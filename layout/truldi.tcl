@@ -265,7 +265,10 @@ via 2 $ins_rise -13.5
 hwire metal2 -13.5 [expr {$r_edge - 0.2}] [expr {$ins_rise + 0.2}]
 
 # ---- top-level pins on the core's edges ----
-pin in metal3 [expr {$aaf_x + 69.665}] [expr {$aaf_y - 46.995}]
+set in_x [expr {$aaf_x + 69.665}]
+set in_y [expr {$aaf_y - 46.995}]
+vwire metal3 $in_x [expr {$in_y - 0.3}] [expr {$in_y + 0.5}]
+pin in metal3 $in_x $in_y
 pin out metal3 $rline(v2) 100.0
 pin clk metal4 [expr {$left + 0.2}] $clk_exit
 pin agnd metal3 $line(agnd) 100.0
