@@ -110,9 +110,10 @@ REALISED = {
     1: {"a": (915.1e3, 1.8719, 0.9983), "b": (692.4e3, 0.5985, 0.9987)},
 }
 
-# The prefilter's gain at fc from `in` to the sampled input, at tt, in each mode (aaf_alias at tt on
-# commit e0d98f1, run B of doc/aaf.md); aaf_gain_db is the spread from it.
-GAIN_TT_DB = {0: -0.0318, 1: 0.0728}
+# The prefilter's gain at fc from `in` to the sampled input, at tt, in each mode: the drawn prefilter,
+# extracted (aaf_alias at tt on commit d5537a9, doc/aaf.md, "Layout"); aaf_gain_db is the spread
+# from it. The schematic read -0.0318 and +0.0728 dB (run B of doc/aaf.md).
+GAIN_TT_DB = {0: -0.0624, 1: 0.0074}
 
 
 def segment_ohm(length_um: float) -> float:

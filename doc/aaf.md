@@ -7,7 +7,7 @@ prefilter attenuates those images before the input capacitor samples them. It is
 Sallen-Key sections in cascade, each with its own two-stage amplifier (`xschem/aaf_amp.sch`), and
 its response is a Chebyshev lowpass with 0.02 dB of ripple up to 1.45 fc (674 kHz in the fast
 mode, 337 kHz in the slow mode) and its -3 dB point near 2.0 fc. The design values and the
-response live in `truldi/aaf.py`. Every figure on this page comes from the schematic (xschem leaf
+response live in `truldi/aaf.py`. Every figure above the section "Layout" comes from the schematic (xschem leaf
 cells netlisted by `make netlist`, the hand-written spice/aaf.sp with estimated wire loads, ngspice,
 the kit's corner models); the bias block and the clock generator in the benches are signoff's
 extractions of their drawn layouts.
@@ -90,9 +90,10 @@ tgates and a complement of range.
 | `aaf_response` | AC response of each section from `in`; `truldi.aafresponse` fits a pair of poles to each | none |
 
 `aaf_gain_db` is the gain at fc from `in` to the sampled input less its value at tt in the same
-mode, which `truldi.aaf.GAIN_TT_DB` records from run B: commit e0d98f1 in build/tree_B,
-`signoff sim signoff/truldi.toml aaf_alias --corner tt --at rng=0,1 -j 2 --out build/runB_tt`,
--0.0318 dB fast and +0.0728 dB slow. `truldi.aaf.REALISED` holds the sections of run C at tt. `aaf_settle_pct` compares the sampled input at the end of phase
+mode. Run B (commit e0d98f1 in build/tree_B,
+`signoff sim signoff/truldi.toml aaf_alias --corner tt --at rng=0,1 -j 2 --out build/runB_tt`)
+read -0.0318 dB fast and +0.0728 dB slow on the schematic; since the block is drawn,
+`truldi.aaf.GAIN_TT_DB` holds the drawn prefilter's values (section "Layout"). `truldi.aaf.REALISED` holds the sections of run C at tt. `aaf_settle_pct` compares the sampled input at the end of phase
 1 with ins at the end of phase 2, half a clock earlier, when ins has recovered from the input
 switch's kick; it reads how far ins is from its settled value when the sample is taken.
 
@@ -200,3 +201,108 @@ over the budget of 10. This is an estimate from one pair of runs on a shared mac
 - The wire loads are estimates until the block is drawn, and the input branch in the benches is
   resonator_in's schematic switches with ideal rest nodes, not its extraction.
 - No mismatch run: the rows above are at the corners and crossings alone.
+
+## Layout
+
+The prefilter is drawn by `layout/aaf.tcl` (`make layout-blocks`, build/blocks/aaf.gds) from the
+counts and lengths of `truldi.aaf.DRAWN` (commit 4cbc70e of the prefilter), which stand in one table
+at the top of the script. It measures 257.65 x 184.15 um, 0.0474 mm2, and stands under the core in
+the top level (doc/top.md).
+
+Each section's capacitors are 3 x 3 um units in one array, a on the left (33 x 30 units) and b on the
+right (26 x 30). Every row holds one capacitor, its bottom plates one metal3 strip that runs out to
+the right under the bottom-plate buses (out, z, vss, agnd, s2, on metal4), and every top plate drops
+on metal4 to the row's track, which runs out to the left onto the top-plate buses (d2, inp, mid, s1,
+on metal3). So mid, inp and the copies' free plates leave on the left, and the outputs and the other
+bottom plates on the right. The hold capacitor's tracks end on the output bus instead. From the
+bottom up the rows are a dummy row, the amplifier's Cc, C1's copy, C1, C2 and its copy (one row each
+in section a, five each in ABBA order in section b), C1 and C1's copy again, the hold capacitor in
+section b and a dummy row. C1 and its copy each take half their rows on either side of C2, so all
+four share the array's middle as their centroid, and the copy's rows lie beyond C1's, where its
+plates and tracks meet C1's at two rows only (the copy floats in the fast mode, so a coupling
+between the two adds to C1). Each row ends in a dummy unit at both sides, and a capacitor's unused
+positions, the farthest from its centre, are dummies too; a dummy's top plate is tied to its own
+strip.
+
+R1 and R2 of a section are ten res_high_po bodies (W 0.69 um) in one guard ring, D A B B A A B B A D,
+turned on their side under the array, so that both resistors share one centroid and the dummies
+shield the ends. Each amplifier is one stack of the kit's devices with the schematic's widths and
+finger counts: M3 and M4 sharing their source, M6, the input pair in ABBA order with a dummy finger
+at each end, M5 and M7. Rz is one res_high_po body beside it, and Cc sits in the array. The tgate of
+C1's copy stands under the top-plate buses and the switch of C2's copy under the bottom-plate buses,
+each spine straight under its bus; the range inverter stands in section a's band. A channel of
+metal2 levels between the arrays and the devices carries, from the top, each amplifier's d2, the
+inputs and outputs, z, mid, the link from section a to section b, and then the rails, vbn and agnd
+each between vss rails. The supplies, vbn, agnd and range come down a column on the left edge from
+their pins on the top edge, ins leaves at the top right and in through the bottom edge. The block
+has no clock line, and the top level's phase bundle passes nowhere near it.
+
+| pin | edge | layer |
+|---|---|---|
+| agnd, range, vbn, vdd, vss | top, left end (the column of the top level's left column) | metal3 |
+| ins | top, right end | metal3 |
+| in | bottom | metal3 |
+
+### Checks
+
+`signoff run signoff/aaf.toml` (commit d5537a9) passes DRC in the kit's KLayout deck and in Magic's
+rules, and LVS against spice/aaf.sp with the aaf_amp and tgate leaves (the drawn bias and clkgen of
+its bench pass too). The antenna check (`python3 layout/rules.py`, in `make layout-rules`) finds no
+violation, and Magic's log of the drawing is clean against layout/magic_warnings.txt. In the top
+level's extraction the prefilter adds 8 accepted warnings, its dummy fingers and dummy resistor
+bodies whose two ends are one node.
+
+Signoff's extraction puts these loads on the nodes that matter (fF, capacitance only):
+
+| node | section a | section b | estimate before drawing |
+|---|---|---|---|
+| mid to vss and vdd | 22.8 | 11.3 | 20 |
+| mid to the copy's plate s1 | 24.3 | 21.6 | |
+| mid to inp (across R2) | 19.4 | 18.3 | |
+| inp to vss and vdd | 11.3 | 18.3 | 15 |
+| inp to the amplifier's d2 | 9.4 | 10.3 | |
+| output to vss (a, ins) | 229.1 | 189.1 | 478, 221 |
+| s1 to vss and vdd | 35.7 | 13.3 | 10 |
+| s2 to vss and vdd | 11.2 | 37.6 | 30, 89 |
+
+Besides these, Magic extracts 1.29 fF between each unit's own plates (the top plate's metal4 edge to
+its strip), the same in every capacitor, so it scales them all by about 1.065 and leaves the ratios
+alone.
+
+### Results on the drawn prefilter
+
+aaf_alias on the drawn prefilter, extracted by signoff, with the drawn bias and clkgen
+(`signoff sim signoff/truldi.toml aaf_alias --corner tt --at rng=0,1` and then the other three
+corners, commit d5537a9). The spread from tt is against the drawn prefilter's own gain at tt, which
+`truldi.aaf.GAIN_TT_DB` now holds.
+
+| figure | limit | mode | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| alias rejection, worst image (dB) | >= 40 | fast | 64.31 | 69.50 | 69.57 | 51.40 |
+| | | slow | 62.60 | 69.38 | 68.83 | 49.64 |
+| gain at fc from in (dB) | | fast | -0.062 | +0.039 | +0.002 | -0.065 |
+| | | slow | +0.007 | +0.054 | +0.038 | +0.012 |
+| gain at fc against tt (dB) | -0.3 to +0.3 | fast | 0.000 | +0.101 | +0.064 | -0.003 |
+| | | slow | 0.000 | +0.046 | +0.031 | +0.005 |
+| supply current (uA) | <= 300 fast at tt | fast | 144.4 | 106.4 | 135.1 | 158.2 |
+| | | slow | 74.9 | 55.5 | 70.2 | 82.2 |
+
+Against the schematic (run C) the drawn prefilter rejects the images 2 to 5 dB more and its gain at
+fc at tt is 0.03 dB lower fast and 0.07 dB lower slow. The units' own fringe alone scales every
+capacitor by about 1.065 and so lowers every pole by about 6%, which raises the rejection. The
+sections of the drawn block were not fitted, because aaf_response opens the sections, which have no
+layout of their own.
+
+`signoff run signoff/aaf.toml` ends SIGNOFF PASS: its row aaf_alias_drawn (at least 40 dB, both
+modes, the same bench on the same extraction) reads 49.64 dB at worst (ff_cold, slow). The run took
+7.7 CPU-minutes (7 min 36 s user, 4 s system, one job at a time), most of it the eight aaf_alias
+runs. In the top level, `signoff run signoff/core.toml` passes with the prefilter placed
+(doc/top.md, "Checks").
+
+### Not done on the layout
+
+- aaf_loop and aaf_response open or probe the sections (aaf_section_a and aaf_section_b), which
+  have no layout of their own, so they still simulate the schematic sections, which now carry no
+  wire loads; `truldi.aaf.REALISED`, which the model takes, is the schematic's with the old
+  estimates (run C).
+- No mismatch run on the drawn prefilter.

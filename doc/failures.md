@@ -575,3 +575,36 @@ of the longer runs' (doc/aaf.md).
 v(in) after linear interpolation onto a uniform grid, which loses amplitude between the
 simulator's points (40 a period of the tone).
 Fix: the fit takes the simulator's own points, each weighted by the time it stands for.
+
+## Drawn prefilter (`layout/aaf.tcl`)
+
+**Gate contacts that Magic could not cut.** The first build wrote its GDS with "CIF error ... layer
+VIA1: no room for contacts in area" in the tgate, the switches and the inverter, and their gate
+contacts were missing from the GDS.
+Cause: the finger widths of the script's table were integers, and Tcl's `$fw / 2` divides integers
+to an integer, so the drawing procedures put the straps and gate vias half a micron off and two
+vias overlapped.
+Fix: the table gives every finger width as a float (4.0, not 4).
+
+**The hold capacitor left floating.** LVS found three groups of units on floating top plates and
+ins one capacitor short.
+Cause: the hold capacitor's tracks end on the output bus on the right, but the bus ran only up to
+the last row whose bottom plates it takes, below the hold rows.
+Fix: a bus runs up to every track that ends on it.
+
+**Wide metal3 beside the next array.** Magic's DRC found met3.3d and met3.2 between the strips of
+section a's array and section b's top-plate buses, and between section b's strips and the ins riser.
+Cause: a row's strip is 3.4 um wide, so the kit asks 0.8 um from it to unrelated metal3, not 0.3.
+Fix: section b's array starts 1 um further right, and the ins riser keeps 1 um from the strips.
+
+**C1's copy coupled to C1.** aaf_alias on the first drawing read the gain at fc at tt +0.155 dB in
+the fast mode (the schematic -0.032 dB), and its spread from that reached +0.150 dB at ss_cold; from
+the schematic's value it would have read +0.337 dB there, against +-0.3 dB. The extraction put
+457 fF between mid and s1 in section a and 110 fF in section b.
+Cause: the arrays set C1 and its copy in a checkerboard, each row's units reaching a track above and
+one below it, so that every channel carried a track of mid beside one of s1. In the fast mode s1
+floats on its open tgate, so that coupling, in series with the copy, adds to C1 (6% in section a)
+and raises the section's Q.
+Fix: one capacitor a row, each row's plates on the track under it, C1's rows next to the middle and
+the copy's beyond them on both sides (both keep the middle as their centroid): 24 fF and 22 fF. The
+gain at fc at tt then reads -0.062 dB fast and +0.007 dB slow (doc/aaf.md, "Layout").

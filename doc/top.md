@@ -1,12 +1,22 @@
 # Top level layout
 
 The core's top level, `truldi`, is drawn by `layout/truldi.tcl` (`make layout-top`). It reads the
-built layouts of both resonators, bias and clkgen, places them and joins them with straight tracks.
-resonator_out stands on resonator_in with their left edges aligned. clkgen, turned by 180 degrees,
-sits in the empty lower right corner of resonator_out with its pins facing down, and bias, mirrored,
-in the lower left corner of resonator_in with its pins facing up. The whole core measures
-267.4 um by 739.2 um, 0.1977 mm2 (bounding box, `signoff run signoff/core.toml`, figure
-truldi.area_um2 = 1.977e5 um2).
+built layouts of both resonators, bias, clkgen and the prefilter aaf, places them and joins them with
+straight tracks. resonator_out stands on resonator_in with their left edges aligned. clkgen, turned
+by 180 degrees, sits in the empty lower right corner of resonator_out with its pins facing down, and
+bias, mirrored, in the lower left corner of resonator_in with its pins facing up. The prefilter
+stands under the core, its left edge on the core's, 2.1 um below bias.
+
+| part | size (um) | area (mm2) |
+|---|---|---|
+| core without the prefilter (blocks and tracks above it) | 267.4 x 739.2 | 0.1977 |
+| prefilter (aaf's own cell) | 257.65 x 184.15 | 0.0474 |
+| whole layout | 267.4 x 925.5 | 0.2475 |
+
+The core's figure is the bounding box of every block and track above the prefilter, read from the
+built GDS with KLayout (commit d5537a9); it is the same box as before the prefilter was placed. The
+prefilter's is aaf.area_um2 = 47445 um2 of `signoff run signoff/aaf.toml`, and the whole layout's
+truldi.area_um2 = 2.4751e5 um2 of `signoff run signoff/core.toml` (below).
 
 ![the drawn core](truldi_layout.png)
 
@@ -29,11 +39,21 @@ output. Top-plate and virtual-ground nets stay inside the resonators.
 clk's metal4 runs about 380 um, which would charge clkgen's input gates beyond the kit's antenna
 ratio, so it joins clkgen through a short metal5 bridge beside the pins.
 
+The prefilter takes agnd, range, vbn, vdd and vss from the left column. Each drops on metal4 from
+the foot of its line (range from its metal2 track to bias) straight down over bias onto its pin on
+aaf's top edge, in the column's order, and the vss shields on either side of vbn and between agnd
+and range drop with them. Inside aaf the same column carries them down its left edge to a channel of
+rails under the two arrays, each bias line between vss rails. ins leaves aaf's top edge at its right
+end, runs right on metal2 in the gap under the core and rises on metal3 beside resonator_in's right
+edge to the input track that the in pin had before. No phase line runs near the prefilter: the
+bundle stays between the resonators and in the left column above bias. `in` is on aaf's bottom edge,
+the bottom of the whole layout.
+
 ## Pins
 
 | pin | edge | layer |
 |---|---|---|
-| in | right | metal2 |
+| in | bottom (aaf's edge) | metal3 |
 | out (v2) | right | metal3 |
 | clk | left | metal4 |
 | range | left | metal2 |
@@ -43,13 +63,15 @@ ratio, so it joins clkgen through a short metal5 bridge beside the pins.
 
 ## Checks
 
-`signoff run signoff/core.toml` (commit 82545e7's layout) passes DRC in the kit's KLayout deck and
-in Magic's rules, LVS against `spice/truldi.sp` with its leaves, and its one row. That row is the
-non-overlap of p1 and p2 on the whole extracted core, with every switch gate and the drawn bundle as
-load, on the tenth clock after a start at agnd (`benches/core.sp`, fast mode). It reads 4.94 to 4.95
-ns at tt, 6.17 to 6.19 ns at ss_cold, 6.39 to 6.41 ns at ss_hot and 3.77 to 3.79 ns at ff_cold,
-against 2 to 8 ns. The run took 2.2 CPU-minutes. The antenna check (`python3 layout/rules.py`, in
-`make layout-rules`) finds no violation.
+`signoff run signoff/core.toml` (commit d5537a9's layout, the prefilter placed) passes DRC in the
+kit's KLayout deck and in Magic's rules, LVS against `spice/truldi.sp` with spice/aaf.sp and its
+other levels and leaves, and its one row. That row is the non-overlap of p1 and p2 on the whole
+extracted core, with every switch gate and the drawn bundle as load, on the tenth clock after a
+start at agnd (`benches/core.sp`, fast mode). It reads 4.94 to 4.96 ns at tt, 6.17 to 6.19 ns at
+ss_cold, 6.39 to 6.41 ns at ss_hot and 3.77 to 3.79 ns at ff_cold, against 2 to 8 ns, as before the
+prefilter was placed. The run took 2.2 CPU-minutes (2 min 11 s user, 2 s system, two jobs). The
+antenna check (`python3 layout/rules.py`, in `make layout-rules`) finds no violation in the top or in
+any block.
 
 The bundle's own wiring, the top level's tracks extracted without the blocks
 (`layout/top_wiring.tcl`), gives these capacitances in fF:
