@@ -296,8 +296,9 @@ layout of their own.
 `signoff run signoff/aaf.toml` ends SIGNOFF PASS: its row aaf_alias_drawn (at least 40 dB, both
 modes, the same bench on the same extraction) reads 49.64 dB at worst (ff_cold, slow). The run took
 7.7 CPU-minutes (7 min 36 s user, 4 s system, one job at a time), most of it the eight aaf_alias
-runs. In the top level, `signoff run signoff/core.toml` passes with the prefilter placed
-(doc/top.md, "Checks").
+runs. In the top level, `signoff run signoff/core.toml` passes with the prefilter placed, and
+filter_fast at tt on the whole extracted core meets its rows with the prefilter in the chain; its
+prefilter_gain_db reads -0.065 dB at fc, against -0.062 dB from aaf_alias (doc/top.md).
 
 ### Not done on the layout
 
