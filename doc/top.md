@@ -118,6 +118,6 @@ mode, no mismatch, 300 clocks): fc_err_pct +0.021%, bw_err_pct +1.15%, gain +0.0
 32.67 dB, 6.35 mW and 0.42 mV of offset, every figure inside its row. The chain's gain splits into
 the prefilter's -0.065 dB at fc (prefilter_gain_db, against -0.062 dB from aaf_alias on the same
 extraction) and the switched-capacitor filter's +0.107 dB. The run took 321.5 CPU-seconds (5 min
-19 s user, 3 s system) for 83 211 time points, with another simulation running beside it; no run
-without the prefilter was made on the same machine state to compare. Neither filter_slow nor the
+19 s user, 3 s system) for 83 211 time points on a machine shared with other runs; no run without
+the prefilter was made beside it to compare. Neither filter_slow nor the
 other corners ran on this layout.
