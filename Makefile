@@ -307,10 +307,11 @@ layout-rules: layout layout-top
 parasitics-check: layout
 	$(PYTHON) -m truldi.extracted --check $(RESONATORS:%=build/layout/%.ext.spice)
 
-# ---- Drawn blocks: bias and clkgen ----
-# make layout-blocks: layout/bias.tcl and layout/clkgen.tcl (Magic, batch) draw each block into
-# build/blocks and write its GDS. signoff extracts the simulated netlists itself (signoff/bias.toml,
-# signoff/clkgen.toml, signoff/truldi.toml), so no netlist is built here. Each run fails on Magic's
+# ---- Drawn blocks: bias, clkgen and the prefilter aaf ----
+# make layout-blocks: layout/bias.tcl, layout/clkgen.tcl and layout/aaf.tcl (Magic, batch) draw each
+# block into build/blocks and write its GDS. signoff extracts the simulated netlists itself
+# (signoff/bias.toml, signoff/clkgen.toml, signoff/aaf.toml, signoff/truldi.toml), so no netlist is
+# built here. Each run fails on Magic's
 # exit code, on a missing GDS, and on an error or a warning in its log that layout/magic_warnings.txt
 # does not accept (layout/magic_log.py).
 BLOCKS := bias clkgen aaf
@@ -359,7 +360,8 @@ signoff: layout-top
 layout-top-plot: layout-top
 	$(PYTHON_EXE) layout/plot.py build/top/truldi.gds doc/truldi_layout.png
 
-# make layout-blocks-plot: doc/bias_layout.png and doc/clkgen_layout.png from the built GDS.
+# make layout-blocks-plot: doc/bias_layout.png, doc/clkgen_layout.png and doc/aaf_layout.png from the
+# built GDS.
 .PHONY: layout-blocks-plot
 layout-blocks-plot: layout-blocks
 	for b in $(BLOCKS); do $(PYTHON_EXE) layout/plot.py build/blocks/$$b.gds doc/$${b}_layout.png || exit 1; done
