@@ -63,7 +63,7 @@ def test_xschem_netlist_wires_the_blocks_as_truldi_sp(netlist):
     assert differences(netlist, (ROOT / "spice" / "truldi.sp").read_text()) == []
     ports, found = elements(netlist)
     assert ports == ["in", "out", "clk", "range", "agnd", "vdd", "vss"]
-    assert found["xrin"] == (("in", "out", "i1", "agnd", "p1", "p1b", "p2", "p2b", "vbn", "vbp", "vcn",
+    assert found["xrin"] == (("ins", "out", "i1", "agnd", "p1", "p1b", "p2", "p2b", "vbn", "vbp", "vcn",
                               "vcp", "vdd", "vss"), "resonator_in")
     assert found["xbias"] == (("range", "vbn", "vbp", "vcn", "vcp", "vdd", "vss"), "bias")
     assert not any(name.startswith("c") for name in found)

@@ -23,7 +23,7 @@ HEADER = "v {xschem version=3.4.5 file_version=1.2}"
 NOTE = "written by xschem/make_top.py from spice/truldi.sp"
 PIN_SYMBOLS = {"ipin": "in", "opin": "out", "iopin": "inout"}
 # pins of the SPICE blocks that leave them; the rest enter, and supplies are both
-OUTPUTS = {"resonator_in": {"i1"}, "resonator_out": {"v2"}, "truldi": {"out"}}
+OUTPUTS = {"aaf": {"ins"}, "resonator_in": {"i1"}, "resonator_out": {"v2"}, "truldi": {"out"}}
 SUPPLIES = {"vdd", "vss"}
 PITCH = 20
 
