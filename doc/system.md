@@ -1,0 +1,63 @@
+# Using Truldi in a receiver
+
+These runs answer what a system designer asks of the filter beyond its rows: the clock's duty
+cycle, the analog ground's source, supply rejection, the largest input and the response to twice
+the clock. They run outside CI (`make system`, closing/system.toml), one bench at a time through
+`signoff sim`, on the extracted core. The agnd, duty-cycle and supply runs below were made on the
+core before the prefilter was placed (commit d08500e, whole core extracted, 300-clock benches);
+the prefilter does not take part in either the clock or agnd's loading beyond its own 0.5 pF of C2
+to agnd, and its own supply path is given separately.
+
+## Clock duty cycle
+
+`filter_fast` ran with the clock high for a share D of each period (`--at duty=...`, every row
+judged by `signoff sim`). The gain at the centre rises as D grows, because phase 2, in which the L
+integrators transfer, shortens; it is the row that limits D.
+
+| D | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| 0.35 | | +0.19 dB | |
+| 0.40 | +0.10 dB | +0.21 dB | +0.08 dB |
+| 0.45 | | +0.35 dB | +0.16 dB |
+| 0.50 (every CI run) | +0.09 dB | +0.55 dB | +0.23 dB |
+| 0.525 | | +0.75 dB | |
+| 0.55 | | +1.04 dB (gain_fast missed) | +0.51 dB |
+| 0.60 | +0.12 dB | | +1.04 dB (gain_fast missed) |
+
+Every other row holds in every one of these runs (fc within 0.17%, bandwidth within 2.1%,
+selectivity at least 32.6 dB). The clock must therefore be high for 35% to 52.5% of its period at
+the worst corner (ss_cold). The 50% figures are those of run F in the datasheet.
+Runs: build/system/duty, duty2 and duty3 of commit d08500e (ss_hot at 0.35 and ff_cold were not run).
+
+## The analog ground's source
+
+Every CI run drives agnd from an ideal vdd/2 through 10 Ohm with 1 nF to ground. The switches
+dump signal-dependent charge into agnd, so its impedance at the clock and at the centre becomes
+part of the filter.
+
+| agnd source | gain | bandwidth error | fc error |
+|---|---|---|---|
+| 10 Ohm, 1 nF (the benches) | +0.09 dB | +1.1% | +0.03% |
+| 100 Ohm, 1 nF | +0.03 dB | +2.1% | +0.04% |
+| 1 kOhm, 1 nF | +0.45 dB | -0.66% | +0.16% |
+| 10 Ohm, 100 pF | +0.06 dB | +1.1% | +0.03% |
+
+At tt all of these meet every row, but 1 kOhm moves the gain by 0.36 dB, which would leave ss_cold
+(+0.55 dB today) close to its limit. The agnd source must be at most 100 Ohm at the centre
+frequency, decoupled by at least 100 pF at the pin. Its mean current is under 0.1 uA.
+Runs: build/system/agnd and agnd_c of commit d08500e, tt.
+
+## Supply rejection
+
+A 10 mV ripple on vdd with the input at agnd (benches/filter_psrr.sp, 700 clocks, the last 250
+samples fitted, `truldi.tone`):
+
+| ripple | output | rejection |
+|---|---|---|
+| 465 kHz, the centre | 10.4 mV at 465 kHz | -0.35 dB (the ripple passes at full amplitude) |
+| 4.185 MHz, the clock's image | 0.51 mV at 465 kHz | 25.9 dB |
+
+The filter is single-ended and its amplifiers reject the supply weakly, so a ripple at the centre
+reaches the output as if it were signal. The supply must be clean in the band: at the centre, a
+ripple at vdd gives the same output as the same ripple at `in`.
+Runs: build/system/psrr of commit d08500e, tt, the core without the prefilter.
