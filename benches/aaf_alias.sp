@@ -1,7 +1,7 @@
 * aaf_alias: the prefilter ahead of resonator_in's input branch, a tone at fc and at each image k fclk -+ fc
 *
 * The prefilter (spice/aaf.sp) is fed through the source's 1 kOhm, biased by the drawn bias block and its
-* input branch is clocked by the drawn clkgen, as in the filter. The branch is resonator_in's (c1in, 10
+* input branch is clocked by the drawn clkgen, as in the filter. The branch is resonator_in's (c1in, 11
 * units, and its switches, the doubled top-plate switch xs1in_b2 included), with the top plate's rest
 * nodes vgl and bol held at agnd by ideal sources.
 * Five transients, one a tone, each of equal amplitude: fc, fclk - fc, fclk + fc, 2 fclk - fc, 2 fclk + fc.
@@ -54,7 +54,7 @@ xdut in ins range agnd vbn vdda 0 aaf
 * input branch of resonator_in
 vvgl vgl agnd 0
 vbol bol agnd 0
-xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
+xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=11 m=11
 xs1in_a t1in vgl p2 p2b vdd 0 tgate
 xs1in_b t1in bol p1 p1b vdd 0 tgate
 xs1in_b2 t1in bol p1 p1b vdd 0 tgate

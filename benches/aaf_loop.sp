@@ -42,7 +42,7 @@ vp2 p2 0 0
 vp2b p2b 0 {vdd}
 vvgl vgl agnd 0
 vbol bol agnd 0
-xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
+xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=11 m=11
 xs1in_a t1in vgl p2 p2b vdd 0 tgate
 xs1in_b t1in bol p1 p1b vdd 0 tgate
 xs1in_b2 t1in bol p1 p1b vdd 0 tgate

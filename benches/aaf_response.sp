@@ -1,6 +1,6 @@
 * aaf_response: AC response of each prefilter section from `in`, fast or slow mode (rng)
 * The prefilter (spice/aaf.sp) as in aaf_alias, fed through the source's 1 kOhm, biased by the drawn bias
-* block, with the hold capacitor and no sampler (the branch's mean load, 10 units at fclk, is 1 MOhm). The
+* block, with the hold capacitor and no sampler (the branch's mean load, 11 units at fclk, is about 1 MOhm). The
 * post script (truldi.aafresponse) reads aaf_sections.txt: frequency, v(a)/v(in) and v(ins)/v(a), each
 * as its real and imaginary parts, and fits a pair of poles to each section. This bench has no row: it
 * gives the fitted sections that truldi.aaf.REALISED records.

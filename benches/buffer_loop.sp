@@ -5,14 +5,14 @@
 * A switch on the buffer output, and each of Cc's four, is two tgates in parallel, as in the resonators;
 * the others are one.
 *   p1:   bufl of resonator_in in phase 1: Cc (266 units, top plate) and the resting top plates of the
-*         L1 input capacitors (130 units), bottom plates on agnd;
+*         L1 input capacitors (128 units), bottom plates on agnd;
 *   p2:   bufc of resonator_in in phase 2: Cc's bottom plate in series with the C1 virtual ground
-*         (Ck2 2.54 pF and strays, taken as 5 pF to agnd) and the resting top plate of c21 (77 units);
+*         (Ck2 2.56 pF and strays, taken as 5 pF to agnd) and the resting top plate of c21 (77 units);
 *   open: the p1 switches held open, so out sees only its own capacitance and the switches'.
 *   kick: design review R12. The clock generator runs one phase 2, then holds phase 1 for about 1 us.
-*         In phase 2 c12 (110 units) samples c1o = agnd +- 0.3 V and Cc sits on agnd; in phase 1 both
+*         In phase 2 c12 (107 units) samples c1o = agnd +- 0.3 V and Cc sits on agnd; in phase 1 both
 *         top plates land on the buffer output while c12's bottom plate swings to agnd and Cc's goes to
-*         agnd, each through its own switches, with the 20 other resting units; wire loads as in
+*         agnd, each through its own switches, with the 21 other resting units; wire loads as in
 *         resonator_in. kf is timed at 4.65 MHz (fast), ks at 2.325 MHz (slow), each for both signs.
 *         Cc is judged by the voltage across it, the charge that phase 2 delivers.
 * Figures, for range 0 then range 1:
@@ -57,7 +57,7 @@ xsa2_p1 a_p1 o_p1 vdd 0 vdd 0 tgate
 xca_p1 a_p1 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=266 m=266
 xsb_p1 b_p1 o_p1 vdd 0 vdd 0 tgate
 xsb2_p1 b_p1 o_p1 vdd 0 vdd 0 tgate
-xcb_p1 b_p1 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=130 m=130
+xcb_p1 b_p1 agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=128 m=128
 
 * p2: phase-2 load
 xbias_p2 range vbn_p2 vbp_p2 vcn_p2 vcp_p2 vdd 0 bias
@@ -84,7 +84,7 @@ xsa2_op a_op o_op 0 vdd vdd 0 tgate
 xca_op a_op agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=266 m=266
 xsb_op b_op o_op 0 vdd vdd 0 tgate
 xsb2_op b_op o_op 0 vdd vdd 0 tgate
-xcb_op b_op agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=130 m=130
+xcb_op b_op agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=128 m=128
 
 * kick: one clock generator a mode; the clock rises after one half period (phase 2) and stays high
 Vck_f ck_f 0 pulse(0 {vdd} {thalf_f} 1n 1n 2u 4u)
@@ -105,7 +105,7 @@ cp2b_s p2b_s 0 0.4p
 Rin agnd in {rin}
 xbuf in out vbn vdd vss buffer
 * c12: top plate on the virtual ground (agnd) in phase 2, on out in phase 1; bottom plate on c1o, then agnd
-xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=110 m=110
+xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=107 m=107
 xs12_a t12 agnd p2 p2b vdd vss tgate
 xs12_b t12 out p1 p1b vdd vss tgate
 xs12_b2 t12 out p1 p1b vdd vss tgate
@@ -121,8 +121,8 @@ xscc_c bcc agnd p1 p1b vdd vss tgate
 xscc_c2 bcc agnd p1 p1b vdd vss tgate
 xscc_d bcc agnd p2 p2b vdd vss tgate
 xscc_d2 bcc agnd p2 p2b vdd vss tgate
-* c1in, c13, c11: 20 units resting, bottom plates on agnd
-xcr tr agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=20 m=20
+* c1in, c13, c11: 21 units resting, bottom plates on agnd
+xcr tr agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=21 m=21
 xsr_a tr agnd p2 p2b vdd vss tgate
 xsr_b tr out p1 p1b vdd vss tgate
 xsr_b2 tr out p1 p1b vdd vss tgate

@@ -1,6 +1,6 @@
 * mode_change: the whole Truldi filter at transistor level through a change to slow mode and back (design review R8)
 * Sequence, in clocks of the rate in force:
-*   600 fast clocks, while the tone builds up (the filter's time constant is about 91 clocks, and the
+*   600 fast clocks, while the tone builds up (the filter's time constant is about 80 clocks, and the
 *   charge model leaves 0.1% of ringing at clock 550);
 *   to slow: the clock is lowered to 2.325 MHz at a clock edge, range is set 20 clocks later;
 *   510 slow clocks from the clock change, then to fast: range is cleared, the clock is raised 20

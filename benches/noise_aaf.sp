@@ -9,11 +9,11 @@ Vag agnd 0 {vdd/2}
 Rrg range 0 10k noisy=0
 xbias range vbn vbp vcn vcp vdd 0 bias
 
-* source at agnd through 1 kOhm; the input branch's 10 units hang on ins as in phase 1
+* source at agnd through 1 kOhm; the input branch's 11 units hang on ins as in phase 1
 Vsrc src agnd dc 0 ac 1
 Rsrc src in 1k noisy=0
 xaaf in ins range agnd vbn vdd 0 aaf
-xcin ins agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
+xcin ins agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=11 m=11
 
 .control
 set num_threads=1

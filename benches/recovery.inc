@@ -1,5 +1,5 @@
 * recovery.inc: the body of the recovery benches (design review R14), Truldi at transistor level over
-* nclk clocks: 800 from the rails, about nine of the filter's time constants (91 clocks), and 600 after
+* nclk clocks: 800 from the rails, about ten of the filter's time constants (80 clocks), and 600 after
 * the burst, whose peak is a fifth of a rail start's. The including deck sets fclk, rng, start and nclk:
 *   start = 0: every OTA output starts near a rail (i1 and out at vdd - 0.1 V, c1o and l2o at 0.1 V),
 *              virtual grounds and buffer outputs at agnd, no input;

@@ -2,8 +2,8 @@
 *
 * ron_ohm: DC resistance of a closed gate (en = vdd, enb = 0) with 10 mV across it, centred on agnd = vdd/2 and on
 *   agnd +- 0.3 V (the integrators' swing); printed three times, in that order.
-* tau_ns: a closed gate charges the largest capacitor that one tgate switches: c43 of resonator_out (124 units,
-*   2.46 pF, with its 108 fF bottom-plate wire), 7% under the load of each of the two parallel gates on
+* tau_ns: a closed gate charges the largest capacitor that one tgate switches: c43 of resonator_out (125 units,
+*   2.48 pF, with its 108 fF bottom-plate wire), 6% under the load of each of the two parallel gates on
 *   Cc of resonator_in (half of 266 units), from agnd - 50 mV towards agnd (a steady
 *   source): the time for the error to fall from 30 mV to 30/e mV, so the enable edge is left out.
 * injection_mv: the same capacitor, settled at agnd, when the gate opens (en falls, enb rises, 1 ns edges through
@@ -31,8 +31,8 @@ ren ens ent 50
 renb enbs enbt 50
 vag ag 0 {agnd}
 xt ag ct ent enbt vdd 0 tgate
-* c43 of resonator_out: 124 units of 3 x 3 um and its bottom-plate wire
-xct ct 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=124 m=124
+* c43 of resonator_out: 125 units of 3 x 3 um and its bottom-plate wire
+xct ct 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=125 m=125
 cwct ct 0 108f
 .ic v(ct)={agnd-0.05}
 

@@ -45,7 +45,7 @@ set tgate_sizes {
 # first, then the buffer outputs, agnd and bias, and the outputs last, each group behind vss.
 # pins: the ports that leave on the left edge (supplies, bias, agnd) and on the right edge (signals).
 set resonator(resonator_out) {
-    units {ck3 136 c34 59 c31 3 c33 3 ck4 138 c43 124 cc 207}
+    units {ck3 143 c34 61 c31 3 c33 4 ck4 137 c43 125 cc 213}
     plates {ck3 {vgc v2} c34 {t34 b34} c31 {t31 b31} c33 {t33 b33} ck4 {vgl l2o} c43 {t43 b43} cc {tcc bcc}}
     central {ck3 c34 c31 c33 ck4 c43}
     tops {c31 c33 c34 ck3 cc ck4 c43}
@@ -71,7 +71,7 @@ set resonator(resonator_out) {
     pins {left {vdd vss vbn vbp vcn vcp agnd} right {v2 i1}}
 }
 set resonator(resonator_in) {
-    units {ck1 173 c1in 10 c12 110 c13 6 c11 4 ck2 128 c21 77 cc 266}
+    units {ck1 166 c1in 11 c12 107 c13 6 c11 4 ck2 129 c21 77 cc 266}
     plates {ck1 {vgl i1} c1in {t1in b1in} c12 {t12 b12} c13 {t13 b13} c11 {t11 b11} ck2 {vgc c1o}
         c21 {t21 b21} cc {tcc bcc}}
     central {ck1 c1in c12 c13 c11 ck2 c21}

@@ -22,31 +22,31 @@
 * Ports: in v2 i1 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
 .subckt resonator_in in v2 i1 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
 
-* ---- L1 integrator: OTA, Ck1 = 173 units (3.43 pF) ----
+* ---- L1 integrator: OTA, Ck1 = 166 units (3.30 pF) ----
 xotal agnd vgl i1 vbn vbp vcn vcp vdd vss ota
-xck1 vgl i1 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=173 m=173
-* (1,in) input, non-inverting, 10 units (0.058 Ck1): 0 dB at the centre
-xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
+xck1 vgl i1 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=166 m=166
+* (1,in) input, non-inverting, 11 units (0.066 Ck1): 0 dB at the centre
+xc1in t1in b1in sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=11 m=11
 xs1in_a t1in vgl p2 p2b vdd vss tgate
 xs1in_b t1in bol p1 p1b vdd vss tgate
 xs1in_b2 t1in bol p1 p1b vdd vss tgate
 xs1in_c b1in in p1 p1b vdd vss tgate
 xs1in_d b1in agnd p2 p2b vdd vss tgate
-* (1,2) loop from C1, inverting, 110 units (0.636 Ck1)
-xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=110 m=110
+* (1,2) loop from C1, inverting, 107 units (0.645 Ck1)
+xc12 t12 b12 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=107 m=107
 xs12_a t12 vgl p2 p2b vdd vss tgate
 xs12_b t12 bol p1 p1b vdd vss tgate
 xs12_b2 t12 bol p1 p1b vdd vss tgate
 xs12_c b12 c1o p2 p2b vdd vss tgate
 xs12_d b12 agnd p1 p1b vdd vss tgate
-* (1,3) coupling from v2, inverting, 6 units (0.035 Ck1)
+* (1,3) coupling from v2, inverting, 6 units (0.036 Ck1)
 xc13 t13 b13 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=6 m=6
 xs13_a t13 vgl p2 p2b vdd vss tgate
 xs13_b t13 bol p1 p1b vdd vss tgate
 xs13_b2 t13 bol p1 p1b vdd vss tgate
 xs13_c b13 v2 p2 p2b vdd vss tgate
 xs13_d b13 agnd p1 p1b vdd vss tgate
-* (1,1) bilinear source termination RS, inverting own-output branch, 4 units (0.023 Ck1);
+* (1,1) bilinear source termination RS, inverting own-output branch, 4 units (0.024 Ck1);
 *       Ck1 already carries the -G/2 of the bilinear form
 xc11 t11 b11 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=4 m=4
 xs11_a t11 vgl p2 p2b vdd vss tgate
@@ -55,10 +55,10 @@ xs11_b2 t11 bol p1 p1b vdd vss tgate
 xs11_c b11 i1 p2 p2b vdd vss tgate
 xs11_d b11 agnd p1 p1b vdd vss tgate
 
-* ---- C1 integrator: OTA, Ck2 = 128 units (2.54 pF) ----
+* ---- C1 integrator: OTA, Ck2 = 129 units (2.56 pF) ----
 xotac agnd vgc c1o vbn vbp vcn vcp vdd vss ota
-xck2 vgc c1o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=128 m=128
-* (2,1) loop from L1, non-inverting, 77 units (0.602 Ck2)
+xck2 vgc c1o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=129 m=129
+* (2,1) loop from L1, non-inverting, 77 units (0.597 Ck2)
 xc21 t21 b21 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=77 m=77
 xs21_a t21 vgc p1 p1b vdd vss tgate
 xs21_b t21 boc p2 p2b vdd vss tgate
@@ -69,7 +69,7 @@ xs21_d b21 agnd p1 p1b vdd vss tgate
 * ---- finite-gain compensation: one buffer on each virtual ground, Cc and four switches ----
 xbufl vgl bol vbn vdd vss buffer
 xbufc vgc boc vbn vdd vss buffer
-* Cc = 266 units (5.28 pF, 2.08 Ck2): the design module's value (truldi.design.best_cc) with the
+* Cc = 266 units (5.28 pF, 2.06 Ck2): the design module's value (truldi.design.best_cc) with the
 * drawn virtual-ground parasitics CPAR and each buffer's gate on its virtual ground
 xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=266 m=266
 xscc_a tcc bol p1 p1b vdd vss tgate

@@ -20,37 +20,37 @@
 * Ports: i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
 .subckt resonator_out i1 v2 agnd p1 p1b p2 p2b vbn vbp vcn vcp vdd vss
 
-* ---- C2 integrator: OTA, Ck3 = 136 units (2.70 pF) ----
+* ---- C2 integrator: OTA, Ck3 = 143 units (2.84 pF) ----
 xotac agnd vgc v2 vbn vbp vcn vcp vdd vss ota
-xck3 vgc v2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=136 m=136
-* (3,1) coupling from i1, non-inverting, 3 units (0.022 Ck3)
+xck3 vgc v2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=143 m=143
+* (3,1) coupling from i1, non-inverting, 3 units (0.021 Ck3)
 xc31 t31 b31 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=3 m=3
 xs31_a t31 vgc p1 p1b vdd vss tgate
 xs31_b t31 boc p2 p2b vdd vss tgate
 xs31_b2 t31 boc p2 p2b vdd vss tgate
 xs31_c b31 i1 p2 p2b vdd vss tgate
 xs31_d b31 agnd p1 p1b vdd vss tgate
-* (3,4) loop from L2 (negated state), non-inverting, 59 units (0.434 Ck3)
-xc34 t34 b34 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=59 m=59
+* (3,4) loop from L2 (negated state), non-inverting, 61 units (0.427 Ck3)
+xc34 t34 b34 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=61 m=61
 xs34_a t34 vgc p1 p1b vdd vss tgate
 xs34_b t34 boc p2 p2b vdd vss tgate
 xs34_b2 t34 boc p2 p2b vdd vss tgate
 xs34_c b34 l2o p2 p2b vdd vss tgate
 xs34_d b34 agnd p1 p1b vdd vss tgate
-* (3,3) bilinear load termination RL, inverting own-output branch, 3 units (0.022 Ck3);
+* (3,3) bilinear load termination RL, inverting own-output branch, 4 units (0.028 Ck3);
 *       Ck3 already carries the -G/2 of the bilinear form
-xc33 t33 b33 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=3 m=3
+xc33 t33 b33 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=4 m=4
 xs33_a t33 vgc p1 p1b vdd vss tgate
 xs33_b t33 boc p2 p2b vdd vss tgate
 xs33_b2 t33 boc p2 p2b vdd vss tgate
 xs33_c b33 v2 p1 p1b vdd vss tgate
 xs33_d b33 agnd p2 p2b vdd vss tgate
 
-* ---- L2 integrator: OTA, Ck4 = 138 units (2.74 pF) ----
+* ---- L2 integrator: OTA, Ck4 = 137 units (2.72 pF) ----
 xotal agnd vgl l2o vbn vbp vcn vcp vdd vss ota
-xck4 vgl l2o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=138 m=138
-* (4,3) loop from v2, inverting (negated state), 124 units (0.899 Ck4)
-xc43 t43 b43 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=124 m=124
+xck4 vgl l2o sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=137 m=137
+* (4,3) loop from v2, inverting (negated state), 125 units (0.912 Ck4)
+xc43 t43 b43 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=125 m=125
 xs43_a t43 vgl p2 p2b vdd vss tgate
 xs43_b t43 bol p1 p1b vdd vss tgate
 xs43_b2 t43 bol p1 p1b vdd vss tgate
@@ -60,8 +60,8 @@ xs43_d b43 agnd p1 p1b vdd vss tgate
 * ---- finite-gain compensation: one buffer on each virtual ground, Cc and four switches ----
 xbufl vgl bol vbn vdd vss buffer
 xbufc vgc boc vbn vdd vss buffer
-* Cc = 207 units (4.11 pF, 1.52 Ck3): the design module's value, as in resonator_in
-xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=207 m=207
+* Cc = 213 units (4.23 pF, 1.49 Ck3): the design module's value, as in resonator_in
+xcc tcc bcc sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=213 m=213
 xscc_a tcc bol p1 p1b vdd vss tgate
 xscc_a2 tcc bol p1 p1b vdd vss tgate
 xscc_b tcc vgc p2 p2b vdd vss tgate

@@ -126,11 +126,12 @@ def test_units_meet_rounding_budgets():
     assert min(cks) >= 2.5 and max(cks) <= 3.5          # pF
 
 
-def test_units_follow_the_ratios(uncorrected):
-    """Each drawn count is its ratio times its integrator's scale, within half a unit (catches a
-    count typed into the wrong branch or a factor of 2)."""
-    for (dst, src), u in d.UNITS.branch.items():
-        scale = d.UNITS.ck[dst] / uncorrected.ck[dst]
+def test_earlier_counts_follow_their_ratios(uncorrected):
+    """Each count of the earlier table is its ratio (terminations not pre-distorted) times its
+    integrator's scale, within half a unit (catches a count typed into the wrong branch or a factor
+    of 2)."""
+    for (dst, src), u in d.UNITS_EARLIER.branch.items():
+        scale = d.UNITS_EARLIER.ck[dst] / uncorrected.ck[dst]
         want = uncorrected.branch[(dst, src)] * scale
         assert abs(u - want) <= 0.5 + 1e-9, (dst, src, u, want)
 
@@ -170,10 +171,10 @@ def test_uncompensated_errors_at_a100(res):
 MISS_A100 = pytest.mark.xfail(strict=True, reason="listed miss (R13): with a buffer on each virtual "
                               "ground the residual error falls as 1/A and the bound holds from A = 200; "
                               "with the drawn virtual-ground parasitics at A = 100 f0 moves -0.17% (in) "
-                              "and -0.15% (out), Q +1.7% and +1.6%")
+                              "and -0.15% (out), Q +1.7% and +1.5%")
 MISS_A150 = pytest.mark.xfail(strict=True, reason="listed miss (R24): with the drawn virtual-ground "
                               "parasitics (0.22 to 0.28 Ck against the estimate of 0.12) resonator_out "
-                              "at A = 150 reads f0 -0.099% and Q +1.04% against 1%; the bound holds from A = 200")
+                              "at A = 150 reads f0 -0.098% and Q +1.03% against 1%; the bound holds from A = 200")
 
 
 @pytest.mark.parametrize("res,a", [pytest.param("in", 100, marks=MISS_A100),
@@ -191,7 +192,7 @@ def test_compensated_resonator(res, a):
 
 MISS_BUFFER_A100 = pytest.mark.xfail(strict=True, reason="listed miss (R24): with the drawn "
                                      "virtual-ground parasitics and the buffer's gain error of 0.32%, "
-                                     "resonator_in at A = 100 reads Q +1.22% against 1.2%")
+                                     "resonator_in at A = 100 reads Q +1.26% against 1.2%")
 
 
 @pytest.mark.parametrize("res,a,fmax,qmax", [pytest.param("in", 100, 0.2, 1.2, marks=MISS_BUFFER_A100),
@@ -208,13 +209,14 @@ def test_compensated_resonator_real_buffer(res, a, fmax, qmax):
         assert abs(df0) < fmax and abs(dq) < qmax, (bg, a, df0, dq)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (R13): the whole filter at A = 100 reads fc -0.17% "
-                   "with the compensation (bound 0.1%); bandwidth -0.7% and gain -0.01 dB are within theirs")
+@pytest.mark.xfail(strict=True, reason="listed miss (R13): the whole filter at A = 100 reads fc -0.19% "
+                   "and bandwidth -2.1% with the compensation (bounds 0.1% and 1.5%); gain +0.01 dB is "
+                   "within its bound")
 def test_compensated_filter_at_a100():
     f = d.filter_figures(d.UNITS, gain=all_gain(100), cpar=d.CPAR)
     u = d.filter_figures(d.UNITS, gain=all_gain(100), cpar=d.CPAR, comp=False)
     assert abs(f["fc_err_pct"]) < 0.1 and abs(f["bw_err_pct"]) < 1.5 and abs(f["gain_db"]) < 0.2
-    assert u["gain_db"] < -3.0            # about -3.9 dB without it
+    assert u["gain_db"] < -3.0            # about -4.0 dB without it
 
 
 def test_compensated_filter_at_a200():
@@ -267,12 +269,12 @@ def test_offset_gains_uncompensated():
 
 def test_offset_gains_compensated():
     """With the input capacitors resting on the buffers, the L2 OTA and the C2 buffer reach the output
-    at about 1.5 each and the L2 buffer at about 0.5 (Cc of 207 units, the drawn parasitics); the
+    at about 1.47 each and the L2 buffer at about 0.47 (Cc of 213 units, the drawn parasitics); the
     input resonator's parts stay near 0 (these gains set the offset budget)."""
     g = d.offset_gains(d.UNITS, gain=all_gain(300), cpar=d.CPAR)
-    assert g["ota_L2"] == pytest.approx(1.50, abs=0.05)
-    assert g["bufc_out"] == pytest.approx(1.49, abs=0.05)
-    assert g["bufl_out"] == pytest.approx(0.50, abs=0.05)
+    assert g["ota_L2"] == pytest.approx(1.47, abs=0.05)
+    assert g["bufc_out"] == pytest.approx(1.46, abs=0.05)
+    assert g["bufl_out"] == pytest.approx(0.47, abs=0.05)
     for k in ("ota_L1", "ota_C1", "ota_C2", "bufl_in", "bufc_in"):
         assert abs(g[k]) < 0.05
 
@@ -281,7 +283,8 @@ def test_offset_gains_compensated():
 @pytest.mark.parametrize("a", [100, 300, 1e4])
 def test_both_couplings_doubled_are_caught(a):
     """Both coupling capacitors given twice their units: selectivity at most 26 dB, so the model's
-    rejection row (28 dB) fails; one alone would give about 28.3 dB and pass (R9)."""
+    rejection row (28 dB) fails; one alone would give about 28.3 dB and pass (R9). At a gain of 300:
+    23.40 and 28.29 dB."""
     u = d.UNITS
     br = dict(u.branch)
     br[(1, 3)] *= 2
@@ -292,16 +295,19 @@ def test_both_couplings_doubled_are_caught(a):
     one[(1, 3)] *= 2
     g = d.filter_figures(d.Caps(u.ck, one, u.cc), gain=all_gain(a), cpar=d.CPAR)
     assert g["selectivity_db"] > 26.0
+    if a == 300:
+        assert f["selectivity_db"] == pytest.approx(23.40, abs=0.05)
+        assert g["selectivity_db"] == pytest.approx(28.29, abs=0.05)
 
 
 # ---------------------------------------------------------------- amplifier bandwidth (R3)
 def test_required_bandwidth():
     """eq. 19c with the full 1 + k: the largest need is the C1 OTA in its hold phase, where Cc
-    enters: 38.0 MHz at 4.65 MHz with the drawn virtual-ground parasitics (34.7 MHz with the
-    estimate of 0.12 Ck that came before the layout)."""
+    enters: 37.85 MHz at 4.65 MHz with the drawn virtual-ground parasitics (38.0 MHz on the earlier
+    counts, 34.7 MHz there with the estimate of 0.12 Ck that came before the layout)."""
     req = d.required_bandwidth(d.UNITS)
     worst = max(v[2] for v in req.values())
-    assert worst == pytest.approx(38.0e6, rel=0.05)
+    assert worst == pytest.approx(37.85e6, rel=2e-3)
     assert max(req, key=lambda k: req[k][2]) == "C1_ph2"
     for ph, onek, b in req.values():
         assert 1.0 < onek < 3.5
@@ -309,7 +315,7 @@ def test_required_bandwidth():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (R24): with the drawn virtual-ground parasitics "
-                   "the C1 OTA's need in its hold phase is 38.0 MHz, 8.2 times the clock")
+                   "the C1 OTA's need in its hold phase is 37.8 MHz, 8.1 times the clock")
 def test_required_bandwidth_within_eight_clocks():
     req = d.required_bandwidth(d.UNITS)
     assert max(v[2] for v in req.values()) < 8 * d.F_CLK_FAST
@@ -319,9 +325,9 @@ def test_design_phase_near_zero():
     assert abs(d.centre_phase_deg()) < 2.0
 
 
-# ---------------------------------------------------------------- passband ripple and the next counts
-NEXT = d.UNITS_NEXT
-TABLES = pytest.mark.parametrize("caps", [d.UNITS, NEXT], ids=["drawn", "next"])
+# ---------------------------------------------------------------- passband ripple and the drawn counts
+EARLIER = d.UNITS_EARLIER
+TABLES = pytest.mark.parametrize("caps", [EARLIER, d.UNITS], ids=["earlier", "drawn"])
 
 
 @TABLES
@@ -347,16 +353,19 @@ def test_grid_figures_agree_with_the_charge_model(caps):
 
 
 def test_charge_model_ripple_known_answers(uncorrected, trimmed):
-    """The drawn counts ripple by 0.376 dB (peaks +0.359 and +0.455 dB over +0.079 dB), the ratios they
-    were rounded from by 0.188 dB, the ratios with pre-distorted terminations by 0.111 dB and the next
-    counts by 0.076 dB (doc/ripple.md)."""
-    r = d.filter_ripple(d.UNITS, comp=False)
+    """The earlier counts ripple by 0.376 dB (peaks +0.359 and +0.455 dB over +0.079 dB), the ratios
+    they were rounded from by 0.188 dB, the ratios with pre-distorted terminations by 0.111 dB and the
+    drawn counts by 0.076 dB (peaks +0.157 and +0.115 dB over +0.081 dB; doc/ripple.md)."""
+    r = d.filter_ripple(EARLIER, comp=False)
     assert r["ripple_db"] == pytest.approx(0.3757, abs=1e-3)
     assert r["peaks_db"] == pytest.approx([0.3593, 0.4547], abs=1e-3)
     assert r["valley_db"] == pytest.approx(0.0790, abs=1e-3)
     assert d.filter_ripple(uncorrected, comp=False)["ripple_db"] == pytest.approx(0.1885, abs=1e-3)
     assert d.filter_ripple(trimmed, comp=False)["ripple_db"] == pytest.approx(0.1107, abs=1e-3)
-    assert d.filter_ripple(NEXT, comp=False)["ripple_db"] == pytest.approx(0.0756, abs=1e-3)
+    r = d.filter_ripple(d.UNITS, comp=False)
+    assert r["ripple_db"] == pytest.approx(0.0756, abs=1e-3)
+    assert r["peaks_db"] == pytest.approx([0.1569, 0.1150], abs=1e-3)
+    assert r["valley_db"] == pytest.approx(0.0813, abs=1e-3)
 
 
 def test_ideal_terminations_give_the_prototype_ripple(uncorrected):
@@ -369,100 +378,68 @@ def test_ideal_terminations_give_the_prototype_ripple(uncorrected):
     assert r["peaks_db"][0] == pytest.approx(r["peaks_db"][1], abs=1e-4)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the drawn counts ripple by 0.376 dB, 0.276 dB "
-                   "from the prototype's 0.1 dB against a budget of 0.1 dB; UNITS_NEXT meets it once "
-                   "spice/resonator_*.sp and layout/resonators.tcl hold those counts")
 def test_drawn_counts_meet_the_ripple_budget():
+    """The drawn counts meet every rounding budget, the ripple's among them (score 0.825, the gain's
+    term); the earlier counts broke the ripple's (score 2.76)."""
     assert d.rounding_score(d.UNITS) <= 1.0
+    assert d.rounding_score(EARLIER) == pytest.approx(2.757, abs=0.01)
 
 
-def test_next_counts_design_figures():
+def test_drawn_counts_design_figures():
     """Charge model with ideal amplifiers: centre +0.0013%, bandwidth -0.38%, gain +0.083 dB (the
     term nearest its budget), ripple 0.076 dB, selectivity 32.06 dB; each resonator's resonance
     -0.26% and +0.23% from clock/10; the slow mode the same."""
-    f = d.filter_figures(NEXT, comp=False)
+    f = d.filter_figures(d.UNITS, comp=False)
     assert f["fc_err_pct"] == pytest.approx(0.0013, abs=2e-3)
     assert f["bw_err_pct"] == pytest.approx(-0.379, abs=0.01)
     assert f["gain_db"] == pytest.approx(0.0825, abs=2e-3)
     assert f["selectivity_db"] == pytest.approx(32.06, abs=0.05)
-    assert d.rounding_score(NEXT) == pytest.approx(0.825, abs=0.02)
-    assert 100 * (d.resonator_pole(NEXT, "in")[0] - 1) == pytest.approx(-0.259, abs=0.01)
-    assert 100 * (d.resonator_pole(NEXT, "out")[0] - 1) == pytest.approx(0.233, abs=0.01)
-    slow = d.filter_figures(NEXT, fclk=d.F_CLK_SLOW, comp=False)
+    assert d.rounding_score(d.UNITS) == pytest.approx(0.825, abs=0.02)
+    assert 100 * (d.resonator_pole(d.UNITS, "in")[0] - 1) == pytest.approx(-0.259, abs=0.01)
+    assert 100 * (d.resonator_pole(d.UNITS, "out")[0] - 1) == pytest.approx(0.233, abs=0.01)
+    slow = d.filter_figures(d.UNITS, fclk=d.F_CLK_SLOW, comp=False)
     for key in ("fc_err_pct", "bw_err_pct", "gain_db"):
         assert slow[key] == pytest.approx(f[key], abs=1e-4)
-    slow_ripple = d.filter_ripple(NEXT, fclk=d.F_CLK_SLOW, comp=False)["ripple_db"]
+    slow_ripple = d.filter_ripple(d.UNITS, fclk=d.F_CLK_SLOW, comp=False)["ripple_db"]
     assert slow_ripple == pytest.approx(0.0756, abs=1e-3)
 
 
-def test_next_counts_fit_the_drawn_arrays():
-    totals = d.resonator_totals(d.count_rows([NEXT]), {k: np.array([v]) for k, v in NEXT.cc.items()})
+def test_drawn_counts_fit_their_arrays():
+    totals = d.resonator_totals(d.count_rows([d.UNITS]), {k: np.array([v]) for k, v in d.UNITS.cc.items()})
     assert totals["in"][0] == 766 and totals["out"][0] == 686
     assert all(totals[res][0] <= d.ARRAY_UNITS[res] for res in d.RESONATORS)
-    assert min(list(NEXT.branch.values()) + list(NEXT.cc.values())) >= d.MIN_UNITS
-    assert all(126 <= c <= 176 for c in NEXT.ck.values())
-    swing = d.grid_figures(d.count_rows([NEXT]))["swing"][0, [0, 1, 3]]
+    assert min(list(d.UNITS.branch.values()) + list(d.UNITS.cc.values())) >= d.MIN_UNITS
+    assert all(126 <= c <= 176 for c in d.UNITS.ck.values())
+    swing = d.grid_figures(d.count_rows([d.UNITS]))["swing"][0, [0, 1, 3]]
     assert np.all((swing >= d.SWING_BAND[0]) & (swing <= d.SWING_BAND[1]))
 
 
-def test_next_counts_follow_the_ratios(trimmed):
+def test_drawn_counts_follow_the_ratios(trimmed):
     """Each count lies within 1.5 units of its pre-distorted ratio times its integrator's scale: the
     search moves a count by a unit or two, never by a factor."""
-    for (dst, src), u in NEXT.branch.items():
-        want = trimmed.branch[(dst, src)] * NEXT.ck[dst] / trimmed.ck[dst]
+    for (dst, src), u in d.UNITS.branch.items():
+        want = trimmed.branch[(dst, src)] * d.UNITS.ck[dst] / trimmed.ck[dst]
         assert abs(u - want) <= 1.5, (dst, src, u, want)
 
 
-def test_next_counts_are_where_the_search_settles():
+def test_drawn_counts_are_where_the_search_settles():
     """No change of one or two counts by one unit lowers the search's score, and each Cc is the
-    compensation search's on the drawn wiring."""
-    x = d.count_rows([NEXT])[0]
+    compensation search's on the drawn wiring (truldi.parasitics)."""
+    x = d.count_rows([d.UNITS])[0]
     y, score = d.descend(x)
     assert np.array_equal(y, x)
     assert score == pytest.approx(0.8266, abs=2e-3)
-    cpar = d.cpar_of(NEXT)
     for res in d.RESONATORS:
-        assert d.best_cc(NEXT, res, cpar=cpar)[0] == NEXT.cc[res]
+        assert d.best_cc(d.UNITS, res, cpar=d.CPAR)[0] == d.UNITS.cc[res]
 
 
 def test_search_score_counts_each_broken_bound():
     """A count under MIN_UNITS, a Ck over its range and a resonator over its array each add to the
     score."""
-    x = d.count_rows([NEXT])[0]
+    x = d.count_rows([d.UNITS])[0]
     base = d.search_score(x[None])[0]
     assert base < 1.0
     for i, value in ((7, 2), (0, 180), (2, 176)):
         y = x.copy()
         y[i] = value
         assert d.search_score(y[None])[0] > 10, (i, value)
-
-
-@pytest.mark.parametrize("res,a", [("in", 200), ("out", 200), ("in", 1000), ("out", 1000),
-                                   ("in", 1e5), ("out", 1e5)])
-def test_next_counts_compensated(res, a):
-    """The compensation on the next counts, with the drawn wiring over their Ck: f0 within 0.1% and
-    Q within 1% from A = 200, as on the drawn counts."""
-    df0, dq = d.resonator_errors(NEXT, res, a, cpar=d.cpar_of(NEXT))
-    assert abs(df0) < 0.1 and abs(dq) < 1.0, (df0, dq)
-
-
-def test_next_counts_stable_fault_caught_and_amplifier_need():
-    """Every gain from 0.1 up and every set of saturated OTAs keeps the poles inside the unit circle;
-    both couplings doubled give 23.4 dB of selectivity (one alone 28.3 dB), so fault 1 is still
-    caught; the C1 OTA's need in its hold phase is 37.8 MHz (38.0 MHz on the drawn counts)."""
-    cpar = d.cpar_of(NEXT)
-    for a in np.logspace(-1, 7, 17):
-        assert np.abs(d.build_net(NEXT, gain=all_gain(a), cpar=cpar).poles()).max() < 1.0, a
-    for r in range(1, 5):
-        for sat in itertools.combinations((1, 2, 3, 4), r):
-            g = {k: (1e-2 if k in sat else 285) for k in (1, 2, 3, 4)}
-            assert np.abs(d.build_net(NEXT, gain=g, cpar=cpar).poles()).max() <= 1.0 + 1e-6, sat
-    both, one = dict(NEXT.branch), dict(NEXT.branch)
-    both[(1, 3)] *= 2
-    both[(3, 1)] *= 2
-    one[(1, 3)] *= 2
-    for br, want in ((both, 23.40), (one, 28.29)):
-        f = d.filter_figures(d.Caps(NEXT.ck, br, NEXT.cc), gain=all_gain(300), cpar=cpar)
-        assert f["selectivity_db"] == pytest.approx(want, abs=0.05)
-    req = d.required_bandwidth(NEXT, cpar=cpar)
-    assert max(v[2] for v in req.values()) == pytest.approx(37.84e6, rel=2e-3)

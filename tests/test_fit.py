@@ -660,8 +660,8 @@ def test_residual_known_answer():
 
 # ---- The pole against the design module's (--design, order 2)
 # The design module's charge model puts the poles of the product's counts at these offsets from
-# clock/10 (resonator_pole on UNITS, ideal amplifiers): +0.473% and -0.536% (typed in here).
-DESIGN_POLE_PCT = {"out": 0.4726, "in": -0.5356}
+# clock/10 (resonator_pole on UNITS, ideal amplifiers): +0.233% and -0.259% (typed in here).
+DESIGN_POLE_PCT = {"out": 0.2328, "in": -0.2593}
 
 
 @pytest.mark.parametrize("res", ["out", "in"])

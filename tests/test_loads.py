@@ -55,14 +55,14 @@ def test_deck_reads_every_parameter():
 
 
 def test_l1_transfer_known_answer():
-    """L1 in phase 2, worked by hand: the termination (1,1) joins Ck1 as feedback; inputs 10 + 110
+    """L1 in phase 2, worked by hand: the termination (1,1) joins Ck1 as feedback; inputs 11 + 107
     + 6 units and CPAR + CIN_BUF of Ck1 on the virtual ground; i1 carries C1's (2,1) and C2's (3,1)
     with their bottom-plate wiring, the termination's bottom plate and its own wiring (Ck1's bottom
     plate is in it)."""
     ld = load_of("L1", 2)
     assert ld.transfer
-    assert ld.feedback_ff == pytest.approx(units(173 + 4))
-    assert ld.vg_ff == pytest.approx(units(10 + 110 + 6) + (0.11 + CIN_BUF) * units(173))
+    assert ld.feedback_ff == pytest.approx(units(166 + 4))
+    assert ld.vg_ff == pytest.approx(units(11 + 107 + 6) + (0.11 + CIN_BUF) * units(166))
     assert ld.out_ff == pytest.approx(31 + units(77 + 3) + 113 + 127 + 109)
 
 
@@ -71,15 +71,15 @@ def test_c2_hold_known_answer():
     the 2 pF load, L1's (1,3) and L2's (4,3) sampling v2."""
     ld = load_of("C2", 2)
     assert not ld.transfer
-    assert ld.feedback_ff == pytest.approx(units(136))
-    assert ld.vg_ff == pytest.approx(units(UNITS.cc["out"]) + (0.17 + CIN_BUF) * units(136))
-    assert ld.out_ff == pytest.approx(2041 + units(6 + 124) + 107 + 139)
+    assert ld.feedback_ff == pytest.approx(units(143))
+    assert ld.vg_ff == pytest.approx(units(UNITS.cc["out"]) + (0.17 + CIN_BUF) * units(143))
+    assert ld.out_ff == pytest.approx(2041 + units(6 + 125) + 107 + 139)
 
 
 def test_l_hold_has_only_parasitics():
     """An L integrator holds with its inputs resting on its buffer and Cc on the buffer's output:
     only CPAR and the buffer's gate stay on its virtual ground; nothing samples its output."""
-    for name, ck, cpar, out in (("L1", 173, 0.11, 31), ("L2", 138, 0.19, 43)):
+    for name, ck, cpar, out in (("L1", 166, 0.11, 31), ("L2", 137, 0.19, 43)):
         ld = load_of(name, 1)
         assert ld.vg_ff == pytest.approx((cpar + CIN_BUF) * units(ck))
         assert ld.out_ff == pytest.approx(out)

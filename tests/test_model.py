@@ -44,7 +44,7 @@ def test_ideal_figures_are_the_design_figures(tmp_path):
         assert f[key] == pytest.approx(ref[key], abs=1e-4)
     for key in ("gain_db", "sel_lo_db", "sel_hi_db", "selectivity_db"):
         assert f[key] == pytest.approx(ref[key], abs=1e-4)
-    assert f["selectivity_db"] == pytest.approx(32.77, abs=0.01)
+    assert f["selectivity_db"] == pytest.approx(32.06, abs=0.01)
 
 
 

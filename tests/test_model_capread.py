@@ -95,11 +95,11 @@ def test_flat_extraction_reads_as_the_hand_written_level():
 def test_values_in_ff():
     text = flatten(OUT_SP.read_text(), PARASITICS)
     r = capread.read_resonator("resonator_out", capread.subcircuits(text)["resonator_out"][1])
-    assert r.value_ff(("ck", 3), 20.0) == pytest.approx(136 * 20.0 + 128.7)
+    assert r.value_ff(("ck", 3), 20.0) == pytest.approx(143 * 20.0 + 128.7)
     caps, vg = capread.filter_caps({"out": r}, 20.0)
-    assert caps.ck[4] == pytest.approx(138 * 20.0)
+    assert caps.ck[4] == pytest.approx(137 * 20.0)
     assert caps.branch[(3, 1)] == pytest.approx(60.0)
-    assert caps.cc["out"] == pytest.approx(207 * 20.0 + 187.16)
+    assert caps.cc["out"] == pytest.approx(213 * 20.0 + 187.16)
 
 
 def test_netlist_takes_precedence_over_the_hand_written_level(tmp_path):
@@ -119,7 +119,7 @@ def test_doubled_couplings_are_read():
     rin = capread.read_resonator("resonator_in", capread.subcircuits(fin)["resonator_in"][1])
     rout = capread.read_resonator("resonator_out", capread.subcircuits(fout)["resonator_out"][1])
     assert rin.units[(1, 3)] == 12 and rout.units[(3, 1)] == 6
-    assert rout.units[(3, 3)] == 3
+    assert rout.units[(3, 3)] == 4
 
 
 @pytest.mark.parametrize("edits,why", [

@@ -84,8 +84,8 @@ def test_hold_phase_l_ota_reaches_the_output_through_its_buffer_only():
 
 def test_buffer_loads_from_the_wiring():
     plain = design.build_net(design.UNITS, cpar=design.CPAR, cin=design.CIN_BUF)
-    assert noise.buffer_loads(plain) == {"bufl_in": (1, 266.0, 130.0), "bufc_in": (2, 266.0, 77.0),
-                                         "bufl_out": (1, 207.0, 124.0), "bufc_out": (2, 207.0, 65.0)}
+    assert noise.buffer_loads(plain) == {"bufl_in": (1, 266.0, 128.0), "bufc_in": (2, 266.0, 77.0),
+                                         "bufl_out": (1, 213.0, 125.0), "bufc_out": (2, 213.0, 68.0)}
 
 
 # ---------------------------------------------------------------- fold-over and phase sums

@@ -14,8 +14,9 @@ def ringing(tau, amp=0.5, offset=5e-3, phase=0.3):
 
 
 def test_own_time_constant():
-    """The slowest pole of the ideal filter: about 91 clocks (R14 quotes about 80 to 90)."""
-    assert r.own_tau_clk() == pytest.approx(91.0, abs=1.5)
+    """The slowest pole of the ideal filter: about 80 clocks (91 on the earlier counts; R14 quotes
+    about 80 to 90)."""
+    assert r.own_tau_clk() == pytest.approx(80.2, abs=1.5)
 
 
 @pytest.mark.parametrize("tau", [60.0, 90.0, 120.0])

@@ -6,8 +6,8 @@ from truldi import design, ripple
 
 KNOWN = {"ratios": 0.1885, "untrimmed": 0.1884, "ideal_terms": 0.1000, "corrected": 0.1107,
          "comp_cpar": 0.1885, "comp_a300": 0.1883, "comp_a300_buffer": 0.1860, "no_comp_a1000": 0.1091,
-         "drawn": 0.3757, "drawn_ideal_terms": 0.2519, "drawn_a300": 0.3785, "next": 0.0756,
-         "next_a300": 0.0781, "next_a100": 0.0832}
+         "earlier": 0.3757, "earlier_ideal_terms": 0.2519, "earlier_a300": 0.3784, "drawn": 0.0756,
+         "drawn_a300": 0.0780, "drawn_a100": 0.0830}
 
 
 @pytest.fixture(scope="module")
@@ -37,30 +37,30 @@ def test_shares(cases):
     for key in ("LDI mapping with its prewarping", "edge trimming",
                 "compensation network and CPAR, ideal gain"):
         assert abs(s[key]) < 1e-4, key
-    assert s["rounding to the drawn counts"] == pytest.approx(0.1872, abs=5e-4)
+    assert s["rounding to the earlier counts"] == pytest.approx(0.1872, abs=5e-4)
 
 
 def test_lines_give_every_case(cases):
     text = "\n".join(ripple.lines(cases))
     for label, _ in cases.values():
         assert f"| {label} |" in text, label
-    assert "| drawn counts (UNITS) | 0.3757 | +0.359, +0.455 | +0.079 |" in text
-    assert "| next counts (UNITS_NEXT) | 0.0756 | +0.157, +0.115 | +0.081 |" in text
+    assert "| earlier counts (UNITS_EARLIER) | 0.3757 | +0.359, +0.455 | +0.079 |" in text
+    assert "| drawn counts (UNITS) | 0.0756 | +0.157, +0.115 | +0.081 |" in text
 
 
 def test_design_figures_of_both_tables():
-    """The drawn counts against the next: the ripple falls from 0.376 to 0.076 dB, the selectivity
+    """The earlier counts against the drawn: the ripple falls from 0.376 to 0.076 dB, the selectivity
     from 32.77 to 32.06 dB, the bandwidth error from +0.79% to -0.38%; the gain stays near +0.08 dB."""
+    earlier = ripple.design_figures(design.UNITS_EARLIER, design.cpar_of(design.UNITS_EARLIER))
     drawn = ripple.design_figures(design.UNITS, design.CPAR)
-    next_ = ripple.design_figures(design.UNITS_NEXT, design.cpar_of(design.UNITS_NEXT))
-    assert drawn.keys() == next_.keys()
+    assert earlier.keys() == drawn.keys()
     for key, a, b in (("ripple, ideal amplifiers (dB)", 0.3757, 0.0756),
                       ("selectivity at +-100 kHz (dB)", 32.77, 32.06),
                       ("-3 dB bandwidth error (%)", 0.787, -0.379),
                       ("gain at the centre (dB)", 0.0804, 0.0825),
                       ("resonator_in, resonance from clock/10 (%)", -0.536, -0.259),
-                      ("whole filter at a gain of 200, bandwidth error (%)", 0.001, -1.246),
+                      ("whole filter at a gain of 200, bandwidth error (%)", -0.005, -1.248),
                       ("selectivity with both couplings doubled, gain 300 (dB)", 23.57, 23.40)):
-        assert drawn[key] == pytest.approx(a, abs=5e-3), key
-        assert next_[key] == pytest.approx(b, abs=5e-3), key
+        assert earlier[key] == pytest.approx(a, abs=5e-3), key
+        assert drawn[key] == pytest.approx(b, abs=5e-3), key
     assert len(ripple.comparison_lines()) == 2 + len(drawn)

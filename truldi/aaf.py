@@ -99,8 +99,8 @@ DRAWN = {
     "a": {"segment_um": 42.89, "c1_units": 370, "c2_units": 25},
     "b": {"segment_um": 48.87, "c1_units": 141, "c2_units": 100},
 }
-HOLD_UNITS = 50                # the hold capacitor at ins, five times the 10 sampled units
-SAMPLED_UNITS = 10             # resonator_in's input capacitor c1in
+HOLD_UNITS = 50                # the hold capacitor at ins, 4.5 times the 11 sampled units
+SAMPLED_UNITS = 11             # resonator_in's input capacitor c1in
 
 # Sections of the transistor prefilter at tt, schematic, from its AC response from `in` (aaf_response,
 # run C of doc/aaf.md): {rng: {section: (f0 in Hz, Q, DC gain)}}. The slow mode's f0 is given at the

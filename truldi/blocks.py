@@ -25,7 +25,7 @@ CURVE_SPAN_V = 0.35        # the curve must reach at least agnd +-this (internal
 GAIN_AGREEMENT = 0.15      # DC curve's slope at agnd against the AC gain, relative
 RANGES = {"a0_db": (20.0, 120.0), "ugb_hz": (1e6, 1e9), "cin_ff": (1.0, 2000.0),
           "gain": (0.5, 1.1), "offset_mv": (-50.0, 50.0), "unit_ff": (5.0, 50.0)}
-RESONATOR_LOAD_UNITS = 266 + 130    # bufl of resonator_in in phase 1: Cc and the resting top plates
+RESONATOR_LOAD_UNITS = 266 + 128    # bufl of resonator_in in phase 1: Cc and the resting top plates
 
 
 class BlockError(Exception):

@@ -490,7 +490,7 @@ def ranked_starts(r, fclk=F_CLK_FAST, lo=126, hi=176, detune=np.linspace(-0.01, 
     """The rounding search's first step: for each end set (_end_sets), the resonators' counts
     continuous and each resonator detuned over `detune` (a share of its loop gain), the input count
     and detuning of the least score. Returns (score, count row) pairs, best first."""
-    ref = UNITS.ck
+    ref = UNITS_EARLIER.ck
     ranked = []
     for (ck1, c11, c13, e1, _), (ck3, c33, c31, e3, _) in _end_sets(r, lo, hi):
         d_in, d_out = (m.ravel() for m in np.meshgrid(detune, detune, indexing="ij"))
@@ -566,27 +566,29 @@ def unit_design(fclk=F_CLK_FAST, lo=126, hi=176, starts=24):
 
 
 # Integer counts as drawn (units of UNIT_FF), kept here so that the netlists, the tests and the model
-# read one table; tests/test_design.py checks that spice/resonator_*.sp hold them. They came from the
-# earlier rounding search, before the terminations were pre-distorted and the ripple entered the
-# score: their charge model ripples by 0.38 dB.
-UNITS = Caps(ck={1: 173, 2: 128, 3: 136, 4: 138},
-             branch={(1, "in"): 10, (1, 2): 110, (1, 3): 6, (1, 1): 4, (2, 1): 77,
-                     (3, 1): 3, (3, 4): 59, (3, 3): 3, (4, 3): 124},
-             cc={"in": 266, "out": 207})
+# read one table; tests/test_design.py checks that spice/resonator_*.sp hold them. They are
+# unit_design()'s counts: their charge model ripples by 0.076 dB (doc/ripple.md).
+UNITS = Caps(ck={1: 166, 2: 129, 3: 143, 4: 137},
+             branch={(1, "in"): 11, (1, 2): 107, (1, 3): 6, (1, 1): 4, (2, 1): 77,
+                     (3, 1): 3, (3, 4): 61, (3, 3): 4, (4, 3): 125},
+             cc={"in": 266, "out": 213})
 
-# Counts of unit_design() for the next drawing of both resonators (ripple 0.10 dB, doc/ripple.md).
-# UNITS stays the drawn table until spice/resonator_*.sp and layout/resonators.tcl hold these.
-UNITS_NEXT = Caps(ck={1: 166, 2: 129, 3: 143, 4: 137},
-                  branch={(1, "in"): 11, (1, 2): 107, (1, 3): 6, (1, 1): 4, (2, 1): 77,
-                          (3, 1): 3, (3, 4): 61, (3, 3): 4, (4, 3): 125},
-                  cc={"in": 266, "out": 213})
+# The counts drawn before, from the earlier rounding search (before the terminations were
+# pre-distorted and the ripple entered the score; their charge model ripples by 0.38 dB). The search
+# still starts from them (ranked_starts' Ck2 and Ck4, CC_SHARE), so that unit_design() returns UNITS,
+# and doc/ripple.md compares the two tables.
+UNITS_EARLIER = Caps(ck={1: 173, 2: 128, 3: 136, 4: 138},
+                     branch={(1, "in"): 10, (1, 2): 110, (1, 3): 6, (1, 1): 4, (2, 1): 77,
+                             (3, 1): 3, (3, 4): 59, (3, 3): 3, (4, 3): 124},
+                     cc={"in": 266, "out": 207})
 
 ARRAY_UNITS = {"in": 19 * 41, "out": 17 * 41}   # active units of each drawn array
-SWING_BAND = (0.8 * SWING, 1.2 * SWING)         # the drawn counts reach 1.78
+SWING_BAND = (0.8 * SWING, 1.2 * SWING)         # the drawn counts reach 1.80, the earlier 1.78
 # Cc over the branch by which its C integrator reads the L integrator, whose charge error it
-# cancels (3.45 and 3.51 for the drawn counts): the estimate that the rounding search uses before
+# cancels (3.45 and 3.51 for the earlier counts): the estimate that the rounding search uses before
 # each Cc is searched again, with CC_MARGIN units kept free for the difference.
-CC_SHARE = {res: UNITS.cc[res] / UNITS.branch[(kc, kl)] for res, (kl, kc) in RESONATORS.items()}
+CC_SHARE = {res: UNITS_EARLIER.cc[res] / UNITS_EARLIER.branch[(kc, kl)]
+            for res, (kl, kc) in RESONATORS.items()}
 CC_MARGIN = 6
 
 

@@ -79,8 +79,8 @@ Order 2 (the pole pair p = r exp(j theta) of A, as truldi.design.resonator_pole 
 - pole_err_pct (with --design RES) = 100 (fc_hz / f_design - 1), where f_design is the pole
   frequency that the design module's charge model gives the resonator RES ("in" or "out") with the
   product's integer counts and ideal amplifiers (truldi.design.resonator_pole on UNITS, times
-  fclk/10). The counts alone put resonator_out's pole at +0.473% from clock/10 and resonator_in's
-  at -0.536%, so fc_err_pct cannot tell a layout's error from the counts' rounding; pole_err_pct
+  fclk/10). The counts alone put resonator_out's pole at +0.233% from clock/10 and resonator_in's
+  at -0.259%, so fc_err_pct cannot tell a layout's error from the counts' rounding; pole_err_pct
   can.
 
 No figure is printed, and the exit status is 1, for: a missing, unreadable or garbled file (header,

@@ -4,8 +4,8 @@ from the extracted netlists; do not edit. Resonators not drawn follow the drawn 
 
 DRAWN = ['resonator_in', 'resonator_out']
 # parasitic of each virtual ground to agnd, by integrator (OTA gate and buffer gate apart)
-VG_FF = {1: 574.3, 2: 533.6, 3: 495.1, 4: 498.6}
+VG_FF = {1: 564.5, 2: 535.7, 3: 504.2, 4: 499.0}
 # wiring on each OTA output, the parallel fringe of its Ck apart
-OUT_FF = {1: 934.5, 2: 820.3, 3: 794.7, 4: 777.9}
+OUT_FF = {1: 926.0, 2: 824.7, 3: 807.9, 4: 772.3}
 # wiring on each bottom plate but Ck's (the output's)
-BOTTOM_FF = {('cc', 'in'): 921.6, ('cc', 'out'): 766.7, (1, 'in'): 495.1, (1, 1): 484.8, (1, 2): 714.3, (1, 3): 488.6, (2, 1): 646.3, (3, 1): 429.9, (3, 3): 432.6, (3, 4): 551.5, (4, 3): 672.4}
+BOTTOM_FF = {('cc', 'in'): 922.0, ('cc', 'out'): 772.8, (1, 'in'): 497.3, (1, 1): 484.8, (1, 2): 709.4, (1, 3): 488.6, (2, 1): 647.5, (3, 1): 429.8, (3, 3): 434.8, (3, 4): 556.6, (4, 3): 669.8}

@@ -13,7 +13,7 @@ the last END_SAMPLES samples and d[n] = |y[n] - y_end|:
   windows between FIT_HI and FIT_LO (at least MIN_WINDOWS of them); a growing envelope gives a
   negative slope, which is reported as an error;
 - tau_ratio: tau_clk over the filter's own time constant, -1 / ln|z| of its slowest pole in the
-  charge model (truldi.design, about 91 clocks);
+  charge model (truldi.design, about 80 clocks);
 - peak_mv: the largest d from sample N on; end_dev_mv: the largest d over the last TAIL clocks;
 - final_mv: y_end in mV, to be compared with the offset of the filter bench at the same corner.
 

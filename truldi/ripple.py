@@ -3,7 +3,7 @@
     python3 -m truldi.ripple
 
 Prints one markdown line per case: the ripple (truldi.figures.passband_ripple), its peaks and its
-valley, then the share of each cause, then the rows' design figures of the drawn and the next counts
+valley, then the share of each cause, then the rows' design figures of the earlier and the drawn counts
 side by side (design_figures). Every case is the charge model (truldi.design.build_net) with
 ideal amplifiers and no compensation unless its label says otherwise. The ideal terminations are
 the LDI equations (truldi.design.ldi_magnitudes), since no switched-capacitor branch realises them.
@@ -27,51 +27,51 @@ def _ideal_terminations(caps):
 
 
 def _with_cc(ratios):
-    # Cc in units of its C integrator's Ck, as on the drawn counts
-    cc = {res: design.UNITS.cc[res] / design.UNITS.ck[kc] * ratios.ck[kc]
+    # Cc in units of its C integrator's Ck, as on the earlier counts
+    cc = {res: design.UNITS_EARLIER.cc[res] / design.UNITS_EARLIER.ck[kc] * ratios.ck[kc]
           for res, (_, kc) in design.RESONATORS.items()}
     return design.Caps(ratios.ck, ratios.branch, cc)
 
 
 def cases():
     """{key: (label, passband_ripple's dict, or the reason there is none)}."""
-    drawn_from = design.trimmed_design(corrected=False)
+    earlier_from = design.trimmed_design(corrected=False)
     corrected = design.trimmed_design()
     gain = lambda a: {k: a for k in (1, 2, 3, 4)}  # noqa: E731
     runs = {
-        "ratios": ("ratios of the drawn counts (trimmed, terminations as synthesised)",
-                   lambda: design.filter_ripple(drawn_from, comp=False)),
+        "ratios": ("ratios of the earlier counts (trimmed, terminations as synthesised)",
+                   lambda: design.filter_ripple(earlier_from, comp=False)),
         "untrimmed": ("the same ratios before the edge trimming",
                       lambda: design.filter_ripple(design.ideal_design(corrected=False), comp=False)),
         "ideal_terms": ("the same ratios, terminations ideal (LDI equations)",
-                        lambda: _ideal_terminations(drawn_from)),
+                        lambda: _ideal_terminations(earlier_from)),
         "corrected": ("terminations pre-distorted by 1/cos(pi/10), trimmed (the synthesis now)",
                       lambda: design.filter_ripple(corrected, comp=False)),
-        "comp_cpar": ("ratios of the drawn counts with the compensation and CPAR, ideal gain",
-                      lambda: design.filter_ripple(_with_cc(drawn_from), cpar=design.CPAR)),
+        "comp_cpar": ("ratios of the earlier counts with the compensation and CPAR, ideal gain",
+                      lambda: design.filter_ripple(_with_cc(earlier_from), cpar=design.CPAR)),
         "comp_a300": ("the same at an OTA gain of 300",
-                      lambda: design.filter_ripple(_with_cc(drawn_from), gain=gain(300), cpar=design.CPAR)),
+                      lambda: design.filter_ripple(_with_cc(earlier_from), gain=gain(300), cpar=design.CPAR)),
         "comp_a300_buffer": ("the same with the buffer's gain 0.9968 (buffer_loop, ss_hot)",
-                             lambda: design.filter_ripple(_with_cc(drawn_from), gain=gain(300),
+                             lambda: design.filter_ripple(_with_cc(earlier_from), gain=gain(300),
                                                           cpar=design.CPAR, buf_gain=0.9968)),
-        "no_comp_a1000": ("ratios of the drawn counts, no compensation, gain 1000",
-                          lambda: design.filter_ripple(drawn_from, gain=gain(1000), cpar=design.CPAR,
+        "no_comp_a1000": ("ratios of the earlier counts, no compensation, gain 1000",
+                          lambda: design.filter_ripple(earlier_from, gain=gain(1000), cpar=design.CPAR,
                                                        comp=False)),
         "no_comp_a300": ("the same at a gain of 300",
-                         lambda: design.filter_ripple(drawn_from, gain=gain(300), cpar=design.CPAR,
+                         lambda: design.filter_ripple(earlier_from, gain=gain(300), cpar=design.CPAR,
                                                       comp=False)),
+        "earlier": ("earlier counts (UNITS_EARLIER)",
+                    lambda: design.filter_ripple(design.UNITS_EARLIER, comp=False)),
+        "earlier_ideal_terms": ("earlier counts, terminations ideal (LDI equations)",
+                                lambda: _ideal_terminations(design.UNITS_EARLIER)),
+        "earlier_a300": ("earlier counts with the compensation and their CPAR, gain 300",
+                         lambda: design.filter_ripple(design.UNITS_EARLIER, gain=gain(300),
+                                                      cpar=design.cpar_of(design.UNITS_EARLIER))),
         "drawn": ("drawn counts (UNITS)", lambda: design.filter_ripple(design.UNITS, comp=False)),
-        "drawn_ideal_terms": ("drawn counts, terminations ideal (LDI equations)",
-                              lambda: _ideal_terminations(design.UNITS)),
         "drawn_a300": ("drawn counts with the compensation and CPAR, gain 300",
                        lambda: design.filter_ripple(design.UNITS, gain=gain(300), cpar=design.CPAR)),
-        "next": ("next counts (UNITS_NEXT)", lambda: design.filter_ripple(design.UNITS_NEXT, comp=False)),
-        "next_a300": ("next counts with the compensation and their CPAR, gain 300",
-                      lambda: design.filter_ripple(design.UNITS_NEXT, gain=gain(300),
-                                                   cpar=design.cpar_of(design.UNITS_NEXT))),
-        "next_a100": ("the same at a gain of 100",
-                      lambda: design.filter_ripple(design.UNITS_NEXT, gain=gain(100),
-                                                   cpar=design.cpar_of(design.UNITS_NEXT))),
+        "drawn_a100": ("the same at a gain of 100",
+                       lambda: design.filter_ripple(design.UNITS, gain=gain(100), cpar=design.CPAR)),
     }
     out = {}
     for key, (label, run) in runs.items():
@@ -92,7 +92,7 @@ def shares(c):
         "LDI mapping with its prewarping": r["ideal_terms"] - design.RIPPLE_DB,
         "edge trimming": r["ratios"] - r["untrimmed"],
         "compensation network and CPAR, ideal gain": r["comp_cpar"] - r["ratios"],
-        "rounding to the drawn counts": r["drawn"] - r["ratios"],
+        "rounding to the earlier counts": r["earlier"] - r["ratios"],
     }
 
 
@@ -146,10 +146,10 @@ def lines(c):
 
 
 def comparison_lines():
+    earlier = design_figures(design.UNITS_EARLIER, design.cpar_of(design.UNITS_EARLIER))
     drawn = design_figures(design.UNITS, design.CPAR)
-    next_ = design_figures(design.UNITS_NEXT, design.cpar_of(design.UNITS_NEXT))
-    out = ["| figure (charge model) | drawn counts | next counts |", "|---|---|---|"]
-    out += [f"| {label} | {drawn[label]:.4g} | {next_[label]:.4g} |" for label in drawn]
+    out = ["| figure (charge model) | earlier counts | drawn counts |", "|---|---|---|"]
+    out += [f"| {label} | {earlier[label]:.4g} | {drawn[label]:.4g} |" for label in earlier]
     return out
 
 

@@ -191,7 +191,7 @@ Each is about 0.1% of the branch it parallels.
 | test | what it shows |
 |---|---|
 | `test_ideal_response_is_the_design_response` | A = 1e9, settling complete, linear: the model's response equals `truldi.design.response` within 1e-4 dB over the band (0.01 dB required) |
-| `test_ideal_figures_are_the_design_figures` | centre, bandwidth, gain and both sides' rejection equal `filter_figures` (32.77 dB) |
+| `test_ideal_figures_are_the_design_figures` | centre, bandwidth, gain and both sides' rejection equal `filter_figures` (32.06 dB) |
 | `test_finite_gain_compensated_as_charge_model` | A = 100 and 300 with the parasitic CPAR: equal to `build_net` within 1e-6 dB |
 | `test_finite_gain_uncompensated_moves_the_centre` | uncompensated at A = 100, the centre moves -1.42% as `build_net(comp=False)` says; compensated, -0.18% |
 | `test_one_gain_reaches_its_own_integrator` | A = 50 on C2 alone matches `build_net` with that gain on C2, not on C1 |
