@@ -30,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.signal import cheby1, lfilter
+from scipy.signal import butter, cheby1, lfilter
 
 from truldi.figures import figures
 from truldi import fit
@@ -170,6 +170,42 @@ def test_recovers_h0(base):
     check_matches(figs, ref, 2e-4)
     assert figs["fit_residual_pct"] < 0.01
     assert figs["polarity"] == 1
+
+
+def chebyshev(ripple_db):
+    """H0's band with another ripple: scipy's 4th-order Chebyshev bandpass of `ripple_db`."""
+    f0, rb = FCLK / 10, 30e3 / 1.943
+    lo = (-rb + np.sqrt(rb ** 2 + 4 * f0 ** 2)) / 2
+    return cheby1(2, ripple_db, [lo, lo + rb], btype="bandpass", fs=FCLK)
+
+
+@pytest.mark.parametrize("ripple_db", [0.1, 0.5])
+def test_ripple_known_answer(tmp_path, ripple_db):
+    """--ripple: H0 reads its 0.1 dB, the 0.5 dB Chebyshev its 0.5 dB (within 0.005 dB, so a
+    factor of 2 or the gain read in place of the ripple shows); without --ripple there is no such
+    line, and the other figures are those of the run without it."""
+    b, a = chebyshev(ripple_db)
+    write_run(tmp_path / "samples.txt", pulse(), response(b, a))
+    rc, figs, out = run_cli(tmp_path, "--ripple")
+    assert rc == 0, out
+    assert figs["ripple_db"] == pytest.approx(ripple_db, abs=5e-3)
+    rc, plain, out = run_cli(tmp_path)
+    assert rc == 0, out
+    assert "ripple_db" not in plain
+    assert {k: v for k, v in figs.items() if k != "ripple_db"} == plain
+
+
+def test_ripple_fails_without_two_peaks_or_at_order_2(tmp_path):
+    """A Butterworth bandpass has one peak: with --ripple no figure and exit 1; --ripple at order 2
+    (one resonator) is refused."""
+    f0 = FCLK / 10
+    b, a = butter(2, [f0 - 15e3, f0 + 15e3], btype="bandpass", fs=FCLK)
+    write_run(tmp_path / "samples.txt", pulse(), response(b, a))
+    rc, figs, out = run_cli(tmp_path, "--ripple")
+    assert rc == 1 and not figs and "peak" in out, out
+    write_run(tmp_path / "samples.txt", pulse(), response(*resonator(0.4, 25.0)))
+    rc, figs, out = run_cli(tmp_path, "--order", "2", "--ripple")
+    assert rc == 1 and not figs and "--order 4" in out, out
 
 
 def test_offset_and_its_sign(tmp_path, base):

@@ -20,7 +20,7 @@ import pytest
 from scipy.signal import butter, cheby1, freqs, lfilter, lsim
 
 from truldi import fit
-from truldi.figures import figures, figures_of, mag
+from truldi.figures import figures, figures_of, mag, passband_ripple
 
 ROOT = Path(__file__).resolve().parents[1]
 FCLK = 4.65e6
@@ -125,6 +125,19 @@ def test_chain_shape(chain):
     assert figs["bw_hz"] / ref["bw_hz"] - 1 == pytest.approx(0, abs=1e-3)
     assert figs["selectivity_db"] == pytest.approx(ref["selectivity_db"], abs=0.01)
     assert figs["polarity"] == 1
+
+
+def test_chain_ripple(tmp_path):
+    """--ripple through the prefilter reads the chain's ripple, |H0| |P|: 0.162 dB, as the
+    prefilter's droop tilts H0's 0.1 dB (within 0.005 dB)."""
+    write_run(tmp_path / "samples.txt")
+    rc, figs, out = run_cli(tmp_path, "--ripple")
+    assert rc == 0, out
+    b, a = h0()
+    grid = np.linspace(0.05 * FCLK, 0.15 * FCLK, 1 << 14)
+    ref = passband_ripple(lambda f: mag(b, a, f, FCLK) * lp_mag(f), FCLK, grid)["ripple_db"]
+    assert ref == pytest.approx(0.1625, abs=1e-3)
+    assert figs["ripple_db"] == pytest.approx(ref, abs=5e-3)
 
 
 def test_prefilter_gain_function():

@@ -72,6 +72,8 @@ Order 4:
 - phase_deg = angle of H(fc), H = B/A, in (-180, 180]; polarity = +1 if cos(phase_deg - DEG) > 0,
   else -1, where DEG (--phase-deg, default 0) is the design's phase at the centre: an inverted
   output reads -1 and the run fails on it (a clock of delay moves the phase by 36 deg only).
+- ripple_db (with --ripple) = truldi.figures.passband_ripple of the same response: the largest
+  minus the least gain between the outer peaks of the -3 dB band; no peak pair, no figure.
 Order 2 (the pole pair p = r exp(j theta) of A, as truldi.design.resonator_pole reads it):
 - fc_hz = theta fclk / (2 pi); fc_err_pct = 100 (fc_hz / (fclk/10) - 1);
 - q_pole = theta / (-2 ln r).
@@ -87,7 +89,8 @@ No figure is printed, and the exit status is 1, for: a missing, unreadable or ga
 column count, a non-numeric or non-finite entry, time running back, fewer than MIN_SAMPLES samples,
 no clock edges, a clock period off 1/fclk, a run not of the bench's clock count), a stuck output
 (pulse response below FLOOR_V, or a singular fit), an unstable fitted model, no complex pole pair
-(order 2), a residual over 1%, polarity -1 (order 4), or --design at order 4. With a residual over 1% the residual line
+(order 2), a residual over 1%, polarity -1 (order 4), --design at order 4, or --ripple at order 2
+or with fewer than two peaks in the passband. With a residual over 1% the residual line
 alone is printed before the error.
 """
 from __future__ import annotations
@@ -99,7 +102,7 @@ import sys
 import numpy as np
 from scipy.signal import lfilter
 
-from truldi.figures import figures, figures_of, mag
+from truldi.figures import figures, figures_of, mag, passband_ripple
 
 COLUMNS = ("time", "vin", "vout", "vagnd", "vp1", "vp2")
 COLUMNS_PREFILTER = ("time", "vin", "vins", "vout", "vagnd", "vp1", "vp2")
@@ -335,13 +338,14 @@ def pole_figures(a, fclk: float) -> dict:
 
 
 def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0,
-            order: int = ORDER, prefilter=None) -> dict:
+            order: int = ORDER, prefilter=None, ripple: bool = False) -> dict:
     """All figures from the sampled input and output (V, relative to vagnd); see the module doc.
 
     prefilter: P(f) of the path from the pin to the sampled input u (`prefilter_response`), or None;
     with it the order-4 figures are those of the chain, prefilter and fitted B/A together.
-    Raises FitError for a stuck output, an unstable model or (order 2) no complex pole pair.
-    The residual is returned, not judged.
+    ripple: also ripple_db (order 4), truldi.figures.passband_ripple of the same response.
+    Raises FitError for a stuck output, an unstable model, (order 2) no complex pole pair or, with
+    ripple, fewer than two peaks in the passband. The residual is returned, not judged.
     """
     if order not in ORDERS:
         raise FitError(f"order {order} is not one of {ORDERS}")
@@ -362,11 +366,14 @@ def analyse(u: np.ndarray, y: np.ndarray, fclk: float, phase_deg: float = 0.0,
         return out
     try:
         f = figures(b, a, fclk)
+        grid = np.linspace(BAND[0] * fclk, BAND[1] * fclk, BAND_POINTS + 1)
         if prefilter is not None:
             out["sc_gain_db"] = f["gain_db"]
-            grid = np.linspace(BAND[0] * fclk, BAND[1] * fclk, BAND_POINTS + 1)
             f = figures_of(lambda x: mag(b, a, x, fclk) * np.abs(prefilter(x)), fclk, grid)
             out["prefilter_gain_db"] = float(20 * np.log10(np.abs(prefilter(f["fc_hz"])[0])))
+        if ripple:
+            chain = (lambda x: mag(b, a, x, fclk) * (np.abs(prefilter(x)) if prefilter is not None else 1.0))
+            out["ripple_db"] = passband_ripple(chain, fclk, grid)["ripple_db"]
     except ValueError as exc:
         raise FitError(f"fitted model: {exc}") from exc
     out.update({k: f[k] for k in ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db",
@@ -414,7 +421,7 @@ def design_pole_hz(res: str, fclk: float) -> float:
 
 PRINT_ORDER = {4: ("fc_err_pct", "bw_err_pct", "gain_db", "selectivity_db", "offset_mv",
                    "fit_residual_pct", "fc_hz", "bw_hz", "polarity", "phase_deg", "sc_gain_db",
-                   "prefilter_gain_db", "delay_us", "delay_spread_us"),
+                   "prefilter_gain_db", "delay_us", "delay_spread_us", "ripple_db"),
                2: ("fc_err_pct", "pole_err_pct", "q_pole", "offset_mv", "fit_residual_pct", "fc_hz")}
 
 
@@ -433,10 +440,14 @@ def main(argv=None) -> int:
                         "resonator (pole_err_pct)")
     p.add_argument("--clocks", type=int, default=CLOCKS,
                    help=f"the bench's run length in clocks (default {CLOCKS})")
+    p.add_argument("--ripple", action="store_true",
+                   help="order 4: also the passband ripple of the fitted response (ripple_db)")
     args = p.parse_args(argv)
     try:
         if args.design and args.order != 2:
             raise FitError("--design needs --order 2: the design's pole is one resonator's")
+        if args.ripple and args.order != 4:
+            raise FitError("--ripple needs --order 4: the ripple is the whole filter's")
         path = args.file
         if path is None:
             if not os.environ.get("SIGNOFF_DIR"):
@@ -447,7 +458,7 @@ def main(argv=None) -> int:
         pre = prefilter_response(d["time"], d["vin"], ts, u) if "vins" in d else None
         if pre is not None and args.order != 4:
             raise FitError("a vins column needs --order 4: the prefilter is the whole filter's")
-        res = analyse(u, y, args.fclk, args.phase_deg, args.order, pre)
+        res = analyse(u, y, args.fclk, args.phase_deg, args.order, pre, args.ripple)
         if res["fit_residual_pct"] > MAX_RESIDUAL_PCT:
             print(f"fit_residual_pct = {res['fit_residual_pct']:.6g}")
             raise FitError(f"residual over {MAX_RESIDUAL_PCT}% of the peak: no figures")
