@@ -233,8 +233,16 @@ times cos(pi f / fclk), 4.9% short at fclk/10 (0.078 dB of the excess, and its s
 terminations and couplings of 3 to 6 units that set the ripple landed up to 7.8% off their ratios
 (0.187 dB more).
 Fix: each termination pre-distorted by 1/cos(pi/10) (ratios 0.111 dB), and the ripple in the
-rounding score. The search's counts ripple by 0.076 dB within the drawn arrays (doc/ripple.md). They
-are kept as `UNITS_NEXT` and are not drawn yet, so the built filter still has the 0.376 dB counts.
+rounding score. The search's counts ripple by 0.076 dB within the same arrays, and both resonators
+are now drawn to them: the transistor filter at tt ripples by 0.074 dB fast and 0.068 dB slow,
+against 0.396 and 0.402 dB with the earlier counts ("Passband ripple", section "The redraw").
+
+**A search that moved once its counts were drawn.** With `UNITS` set to the search's own counts,
+`unit_design()` returned another set (ck1 165, ck3 140, c43 122, Cc 270 and 211 among them).
+Cause: its starts took Ck2 and Ck4, and each Cc's estimate, from `UNITS`, the drawn table, so
+drawing its result changed its input.
+Fix: the starts take them from the table drawn before (`UNITS_EARLIER`); `unit_design()` then
+returns the drawn counts, with the redrawn wiring too.
 
 ## Whole filter (`benches/filter.inc`, `spice/`)
 
