@@ -13,7 +13,7 @@ and its state. *Covered* means that every test or run the finding asks for exist
    :widths: 4, 24, 6, 26, 32, 6
 
    "R1", "The filter run starts from an undefined state; a 100 mV pulse gives 1.8 mV at the output, near the solver's error", "serious", "``.ic`` at agnd on every OTA output, virtual ground and buffer output (no ``uic``), clock low at t = 0, ``optran`` so that a failed operating point is an error; a 0.5 V pulse; an iterated equation-error fit with its residual printed, no figures above 1%", "benches/filter.inc and filter_dut.inc; tests/test_fit.py (start transient 100 times the response, stuck output, garbled file, residual); doc/convergence.md (rerun on commit 2a7d5cd)", "covered"
-   "R2", "Capacitors of one unit miss the bandwidth or gain row after rounding", "serious", "At least 3 units; a scale search per integrator; rounding budgets of centre 0.05%, bandwidth 1%, gain 0.1 dB", "tests/test_design.py ``test_units_meet_rounding_budgets`` (0.003%, 0.79%, 0.08 dB), ``test_units_follow_the_ratios``, ``test_netlists_hold_the_design_counts``", "covered"
+   "R2", "Capacitors of one unit miss the bandwidth or gain row after rounding", "serious", "At least 3 units; a scale search per integrator; rounding budgets of centre 0.05%, bandwidth 1%, gain 0.1 dB, and the ripple within 0.1 dB of the prototype's (""Passband ripple""); both resonators redrawn to the search's counts", "tests/test_design.py ``test_units_meet_rounding_budgets`` (0.001%, -0.38%, 0.083 dB), ``test_drawn_counts_meet_the_ripple_budget`` (0.076 dB), ``test_drawn_counts_follow_the_ratios``, ``test_netlists_hold_the_design_counts``", "covered"
    "R3", "4 x clock is too little once Cc and the rest load the virtual ground (1.7% settling error at ss_hot)", "serious", "Design target from eq. 19c with the full 1 + k and the usable phase time; ota_loop loaded by the design module's own figures for each integrator", "truldi/design.py ``required_bandwidth`` and ``test_required_bandwidth`` (largest need 34.7 MHz, C1 in its hold phase); benches/ota_loads.inc written by truldi/loads.py (tests/test_loads.py checks it); ota_loop at every corner prints each case's unity-gain frequency beside its need", "covered"
    "R4", "A constant-gm bias cannot hold gm within 10% over the corners", "serious", "gm budget -15% / +20%; OTA sized for 1.35 times the ss_hot target; phase margin checked at ff_cold", "ota_loop at every corner (row ota_stability), doc/blocks.md; power rows at tt", "covered"
    "R5", "The offset budget left out the buffer and depends on Cc's orientation", "serious", "Sense L2 and inject into C2; every offset gain reported", "tests/test_design.py ``test_offset_gains_uncompensated`` (L2 OTA at 1, others 0) and ``test_offset_gains_compensated`` (L2 OTA 1.41, C2 buffer 1.40, L2 buffer 0.41); the offset row under mismatch", "covered"
@@ -35,6 +35,6 @@ and its state. *Covered* means that every test or run the finding asks for exist
    "R21", "The prefilter's noise must be folded over every band k fclk +- fc, not read in 30 kHz", "moderate", "The noise bench integrates the prefilter's output density over every folded band, labelled an estimate", "Comes with the anti-aliasing prefilter, which is not built", "open"
    "R22", "The drawn routing broke the stray-insensitive switching: 41 fF from top plates and virtual grounds to bottom plates and outputs moved resonator_out's pole by -0.165%", "serious", "Top plates and virtual grounds leave the array on the left, bottom plates and outputs on the right; in the blocks' channel the two groups sit behind vss tracks; a metal4 vss grid around every top plate and metal3 vss lines at the edges of the top-plate channels", "doc/couplings.md (``make couplings``, layout/couplings.py with tests/test_couplings.py): 0.37 fF in resonator_out and 0.44 fF in resonator_in (from 41 fF); the rows ``resonator_pole`` and ``resonator_in_pole`` (see R23)", "covered"
    "R23", "The drawn resonator's row against clock/10 cannot tell a layout error from a good layout", "moderate", "The resonator benches also print the pole's error against the design module's pole for that resonator's counts (``truldi.fit --design``), judged within 0.1% at every corner as the project's own rows", "tests/test_fit.py (pole against the design); rows ``resonator_pole`` (signoff/resonator_out.toml) and ``resonator_in_pole`` (signoff/resonator_in.toml) at the four corners: -0.077 to +0.005% (resonator_out) and -0.016 to +0.010% (resonator_in), the CI run of commit 52ae19a, extracted", "covered"
-   "R24", "The undrawn half's estimated loads and the design constants were far from the drawn ones (virtual grounds 708 fF against 60 fF)", "moderate", "resonator_in drawn; ``truldi.extracted`` writes ``truldi/parasitics.py`` from both extractions (``make parasitics-check`` fails when it is not the build's); the design module's virtual-ground parasitic is 0.22 to 0.28 Ck by integrator (was 0.12), ota_loop's loads take the extracted output and bottom-plate wiring, and Cc is searched again: 266 and 207 units (were 248 and 194), both arrays redrawn", "tests/test_extracted.py, tests/test_loads.py; tests/test_design.py at A = 100, 150, 200: f0 within 0.1% and Q within 1% from A = 200 (listed misses: A = 150 for resonator_out, Q +1.04%; resonator_in at A = 100 with the buffer's gain error, Q +1.22% against 1.2%); the design's bandwidth need rises to 38.0 MHz (8.2 times the clock, a listed miss of ``test_required_bandwidth_within_eight_clocks``) and ota_loop's slowest case asks 31.4 MHz against the OTA's 31.5 MHz at tt and 26.2 MHz at ss_hot, which stands in ``signoff/pending``; the filter rows hold at every corner (the CI run of commit 52ae19a: gain +0.55 dB at ss_cold is the nearest its limit)", "covered"
+   "R24", "The undrawn half's estimated loads and the design constants were far from the drawn ones (virtual grounds 708 fF against 60 fF)", "moderate", "resonator_in drawn; ``truldi.extracted`` writes ``truldi/parasitics.py`` from both extractions (``make parasitics-check`` fails when it is not the build's); the design module's virtual-ground parasitic is 0.22 to 0.28 Ck by integrator (was 0.12), ota_loop's loads take the extracted output and bottom-plate wiring, and Cc is searched again: 266 and 207 units (were 248 and 194), both arrays redrawn; on the wiring of the ripple's redraw the search returns the drawn 266 and 213 units", "tests/test_extracted.py, tests/test_loads.py; tests/test_design.py at A = 100, 150, 200: f0 within 0.1% and Q within 1% from A = 200 (listed misses: A = 150 for resonator_out, Q +1.03%; resonator_in at A = 100 with the buffer's gain error, Q +1.26% against 1.2%); the design's bandwidth need rises to 37.8 MHz (8.1 times the clock, a listed miss of ``test_required_bandwidth_within_eight_clocks``) and ota_loop's slowest case asks 31.0 MHz against the OTA's 31.1 MHz at tt (ota_loop on commit ac65197; 26.2 MHz at ss_hot with the earlier loads, commit a6d25fb), which stands in ``signoff/pending``; the filter rows hold at every corner (the CI run of commit 52ae19a: gain +0.55 dB at ss_cold is the nearest its limit)", "covered"
    "R25", "Merging fingers gave the OTA's tail nodes about three times their junction area", "low", "layout/ports.py takes each finger's drain and source from Magic's ``.ext``; layout/junctions.py checks every node's totals after each extraction in ``make layout``", "tests/test_ports.py, tests/test_junctions.py (a small generated case); ``make layout`` runs layout/junctions.py on both resonators", "covered"
    "R26", "The build read none of Magic's warnings; the pins sat behind clock lines; bcc ran between both outputs", "low", "layout/magic_log.py reads every Magic log against layout/magic_warnings.txt (each accepted warning with its reason) and fails on any other; antenna rules by Magic's antennacheck on every drawn block (``make layout-rules``, in ``make test``); pins on the blocks' edges; bcc beside vss, away from both outputs", "tests/test_magic_log.py, tests/test_rules.py (a planted antenna case); bcc to v2 24 fF and to l2o 26 fF (doc/failures.md); density is not judged on a block and stands in ``signoff/pending``", "covered"

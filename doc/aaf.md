@@ -15,7 +15,7 @@ extractions of their drawn layouts.
 | port | direction | description |
 |---|---|---|
 | in | input | the filter's input, through the source's 1 kOhm |
-| ins | output | drives resonator_in's input branch (10 units switched onto it in phase 1) |
+| ins | output | drives resonator_in's input branch (11 units switched onto it in phase 1) |
 | range | input | high for the slow mode: every capacitor doubles |
 | agnd | supply | analog ground (vdd/2), the reference of the C2 capacitors |
 | vbn | input | from `bias`: the amplifiers' tails and output sinks mirror it, so their current halves with range |
