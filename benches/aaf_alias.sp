@@ -9,7 +9,9 @@
 * prefilter's poles little. The tone at fc runs 45 clocks (nfc) and each image 24 (nimg); the post script
 * (truldi.aafbench) fits the last 20 and 10 samples, which lie within 0.005 dB and 0.1 dB of the same
 * fits on longer runs at tt, ss_cold and ff_cold (doc/aaf.md). trtol = 20 takes a third fewer time points
-* than the default and moves the figures by under 0.03 dB (doc/aaf.md).
+* than the default and moves the figures by under 0.03 dB (doc/aaf.md). The images at 2 fclk -+ fc take a
+* step of a 120th of their period, not a 40th: at ss_hot a 40th read them 5 to 13 dB above an AC run of
+* the same circuit, and with them the worst image (doc/aaf.md).
 * The post script reads aaf_toneI.txt (I = 0 to 4 in that order): time, v(in) and v(ins) less agnd, the
 * input capacitor's voltage (bottom plate less top plate), p1, p2 and the prefilter's own supply current.
 .param rng=0
@@ -84,8 +86,11 @@ foreach i 0 1 2 3 4
   end
   alterparam ftone = $&fv
   reset
-  * largest step 5 ns, and at least 40 steps a period of the tone
+  * largest step 5 ns, and at least 40 steps a period of the tone (120 for k = 2)
   let tmax = 1/(40*fv)
+  if kk = 2
+    let tmax = 1/(120*fv)
+  end
   if tmax > 5n
     let tmax = 5n
   end
