@@ -14,6 +14,8 @@
 * the same circuit, and with them the worst image (doc/aaf.md).
 * The post script reads aaf_toneI.txt (I = 0 to 4 in that order): time, v(in) and v(ins) less agnd, the
 * input capacitor's voltage (bottom plate less top plate), p1, p2 and the prefilter's own supply current.
+* After the tones the deck measures the prefilter's parts for the model (benches/aaf_parts.inc) and prints
+* them as aaf_parts and aaf_follower lines, which the post script reads from its log.
 .param rng=0
 .param fclk={4.65e6/(1+rng)}
 .param tclk={1/fclk}
@@ -23,12 +25,13 @@
 .param nimg=24
 .param nramp=6
 .param tramp={nramp*tclk}
-.csparam rng={rng} nfc={nfc} nimg={nimg}
+.csparam rng={rng} nfc={nfc} nimg={nimg} vddv={vdd}
 .include ../spice/aaf.sp
 .include ../build/xschem/clkgen.spice
 .include ../build/xschem/bias.spice
 .include ../build/xschem/tgate.spice
 .include ../build/xschem/aaf_amp.spice
+.include aaf_parts.inc
 .option num_threads=1 klu
 .option reltol=1e-4 abstol=1e-12 vntol=1e-7 trtol=20
 
@@ -109,6 +112,68 @@ foreach i 0 1 2 3 4
   let npts = length(time)
   echo "aaf_alias: tone $i at $&fv Hz written, $&npts time points"
   rusage time
+end
+
+* parts for the model: the segments, a unit and the follower at the first image, in each mode
+setplot const
+destroy all
+save v(vbn) v(pin) v(pout) v(pag) i(vpra) i(vprb) i(vpcu) i(vpin)
+foreach m 0 1
+  setplot const
+  let mode = rng
+  if $m = 1
+    let mode = 1 - rng
+  end
+  let vrange = mode*vddv
+  let fm = 4.65e6/(1 + mode)*0.9
+  set modes = $&mode
+  set fms = $&fm
+  alter vrng dc = $&vrange
+  op
+  if $#plots < 2
+    echo "aaf_parts: no operating point in mode $modes"
+    quit 1
+  end
+  let vb = v(vbn)
+  alter vpvbn dc = $&vb
+  destroy all
+  op
+  if $#plots < 2
+    echo "aaf_parts: no operating point of the follower in mode $modes"
+    quit 1
+  end
+  let ra = 0.1/(-i(vpra))
+  let rb = 0.1/(-i(vprb))
+  set ras = $&ra
+  set rbs = $&rb
+  alter vpin acmag=1
+  alter vpcu acmag=1
+  ac lin 1 $fms $fms
+  let cu = mag(i(vpcu))/(2*pi*frequency)*1e15
+  let k = (v(pout) - v(pag))/(v(pin) - v(pag))
+  let kr = real(k)
+  let ki = imag(k)
+  let yr = real(-i(vpin))
+  let yi = imag(-i(vpin))
+  set cus = $&cu
+  set krs = $&kr
+  set kis = $&ki
+  set yrs = $&yr
+  set yis = $&yi
+  alter vpin acmag=0
+  alter vpcu acmag=0
+  alter ipout acmag=1
+  ac lin 1 $fms $fms
+  let zr = real(v(pout) - v(pag))
+  let zi = imag(v(pout) - v(pag))
+  set zrs = $&zr
+  set zis = $&zi
+  alter ipout acmag=0
+  if $m = 0
+    echo "aaf_parts segment_a_ohm $ras segment_b_ohm $rbs unit_ff $cus"
+  end
+  echo "aaf_follower rng $modes f_hz $fms k $krs $kis z $zrs $zis y $yrs $yis"
+  destroy all
 end
 quit 0
 .endc

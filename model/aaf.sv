@@ -4,14 +4,20 @@
 // input is read at every half step, on a grid timed from the last clock's period, and the state is
 // carried to the end of each phase 1 when the switched-capacitor part samples it. Each section
 // holds the voltage v1 on C1 (middle node less the section's output), y on C2 (the amplifier's
-// input) and its output o, all less agnd:
+// input), the output o, and the amplifier's own states q and w, all less agnd:
 //
 //   x = v1 + o,   i1 = (u - x) / R1,   i2 = (x - y) / R2
-//   C1 dv1/dt = i1 - i2,   C2 dy/dt = i2,   do/dt = wt (y - o)
+//   C1 dv1/dt = i1 - i2,   C2 dy/dt = i2
+//   e = q + a0 (y - o),   dq/dt = wt (y - o),   ia = (e - w - o) / Rout,   Cout dw/dt = ia
+//   CL do/dt = ia + i1 - i2
 //
 // u is the source voltage for section a, whose R1 takes the source's resistance in series, and
-// a's output for b. The amplifier is a follower with one pole at its unity-gain frequency wt;
-// with wt = 0 it is ideal and o = y.
+// a's output for b. The amplifier is an op-amp of gain wt / s + a0 (a0 = wt / wz, its zero) with
+// an output impedance Rout + 1 / (s Cout), wired as a follower. With CL = 0 the output is solved
+// from the other states at each instant; with wt = 0 the follower is ideal and o = y. C2 takes the
+// amplifier's input capacitance and the input's wiring (cin). In the slow mode an equal copy of each array is
+// switched in; in the fast mode each copy's free plate floats on its switch node (cs1, cs2), so the
+// copy of C1 loads the output and the copy of C2 the amplifier's input through it.
 module aaf (input real in);
   localparam real PI = 3.141592653589793;
   localparam int MAX_SAMPLES = 4096;
@@ -21,16 +27,26 @@ module aaf (input real in);
   real r2 [0:1];
   real c1 [0:1];
   real c2 [0:1];
+  real cin [0:1];           // on the amplifier's input besides C2 (fF)
+  real cload [0:1];         // on the section's output (fF); 0: the output is solved, not stepped
+  real cs1 [0:1];           // the copies' switch nodes in the fast mode (fF); 0: no copy there
+  real cs2 [0:1];
   real r_scale = 1.0;       // the corner's resistors against nominal
   real c_scale = 1.0;       // the corner's capacitors against nominal
   real r_source = 0.0;      // the source's resistance at in (Ohm)
-  real ft [0:1];            // amplifier's unity-gain frequency (Hz), fast and slow mode; 0: ideal
+  // the amplifier in the fast and the slow mode
+  real ft [0:1];            // unity-gain frequency (Hz); 0: an ideal follower
+  real fz [0:1];            // zero (Hz); 0: none
+  real rout [0:1];          // output resistance (Ohm)
+  real cout [0:1];          // output capacitance in series with it (fF); 0: none
+  real camp [0:1];          // input capacitance (fF), beside C2
   int  steps = 64;          // Runge-Kutta steps a clock
 
-  real x [0:5];             // v1, y, o of section a, then of section b
+  localparam int STATES = 10;
+  real x [0:STATES-1];      // v1, y, o, q, w of section a, then of section b
   real out = 0.0;           // b's output after the last advance: ins
-  real trial [0:5];
-  real k [0:3][0:5];
+  real trial [0:STATES-1];
+  real k [0:3][0:STATES-1];
 
   // input samples since the last advance, time rising (s, V)
   real sample_t [0:MAX_SAMPLES-1];
@@ -44,9 +60,11 @@ module aaf (input real in);
   int  seen = 0;
 
   initial begin
-    for (int i = 0; i < 6; i++) x[i] = 0.0;
-    ft[0] = 0.0;
-    ft[1] = 0.0;
+    for (int i = 0; i < STATES; i++) x[i] = 0.0;
+    for (int m = 0; m < 2; m++) begin
+      ft[m] = 0.0; fz[m] = 0.0; rout[m] = 0.0; cout[m] = 0.0; camp[m] = 0.0;
+      cin[m] = 0.0; cload[m] = 0.0; cs1[m] = 0.0; cs2[m] = 0.0;
+    end
   end
 
   task automatic record(input real t, input real u);
@@ -83,57 +101,124 @@ module aaf (input real in);
                              / (sample_t[found+1] - sample_t[found]);
   endfunction
 
-  // derivatives of the trial state into k[stage]
-  task automatic slope(input int stage, input real u, input logic slow);
-    real m, w, u_section, node, i1, i2;
-    int b;
-    m = c_scale * (slow ? 2.0 : 1.0) * 1.0e-15;
-    w = 2.0 * PI * ft[slow];
+  // the sections' elements in the mode of the advance under way (Ohm, F), and the amplifier's
+  real re1 [0:1];
+  real re2 [0:1];
+  real ce1 [0:1];
+  real ce2 [0:1];
+  real cel [0:1];
+  bit  stepped [0:1];       // the output is a state, else it is solved
+  real wt, a0, ro, co;
+  logic ideal;
+
+  // a in series with b (fF), 0 when either is 0
+  function automatic real series(input real a, input real b);
+    return (a > 0.0 && b > 0.0) ? a * b / (a + b) : 0.0;
+  endfunction
+
+  // Elements in the mode: in the slow mode each array with its copy, in the fast mode each copy in
+  // series with its switch node. Returns the fastest rate of the equations (1/s).
+  task automatic prepare(input logic slow, output real rate);
+    real m;
+    m = c_scale * 1.0e-15;
+    wt = 2.0 * PI * ft[slow];
+    a0 = fz[slow] > 0.0 ? ft[slow] / fz[slow] : 0.0;
+    ro = rout[slow];
+    co = cout[slow] * 1.0e-15;
+    ideal = (ft[slow] == 0.0);
+    rate = wt;
     for (int s = 0; s < 2; s++) begin
-      b = 3 * s;
-      if (w == 0.0) trial[b+2] = trial[b+1];
-      u_section = (s == 0) ? u : trial[2];
-      node = trial[b] + trial[b+2];
-      i1 = (u_section - node) / (r1[s] * r_scale + (s == 0 ? r_source : 0.0));
-      i2 = (node - trial[b+1]) / (r2[s] * r_scale);
-      k[stage][b] = (i1 - i2) / (c1[s] * m);
-      k[stage][b+1] = i2 / (c2[s] * m);
-      k[stage][b+2] = (w == 0.0) ? k[stage][b+1] : w * (trial[b+1] - trial[b+2]);
+      re1[s] = r1[s] * r_scale + (s == 0 ? r_source : 0.0);
+      re2[s] = r2[s] * r_scale;
+      if (slow) begin
+        ce1[s] = 2.0 * c1[s] * m;
+        ce2[s] = (2.0 * c2[s] + cin[s] + camp[1]) * m;
+        cel[s] = cload[s] * m;
+      end
+      else begin
+        ce1[s] = c1[s] * m;
+        ce2[s] = (c2[s] + series(c2[s], cs2[s]) + cin[s] + camp[0]) * m;
+        cel[s] = (cload[s] + series(c1[s], cs1[s])) * m;
+      end
+      stepped[s] = !ideal && ro > 0.0 && cel[s] > 0.0;
+      if (stepped[s] && (1.0 + a0) / (ro * cel[s]) > rate) rate = (1.0 + a0) / (ro * cel[s]);
     end
   endtask
 
-  task automatic rk4_step(input real h, input real u0, input real u_mid, input real u1,
-                          input logic slow);
-    for (int i = 0; i < 6; i++) trial[i] = x[i];
-    slope(0, u0, slow);
-    for (int i = 0; i < 6; i++) trial[i] = x[i] + 0.5 * h * k[0][i];
-    slope(1, u_mid, slow);
-    for (int i = 0; i < 6; i++) trial[i] = x[i] + 0.5 * h * k[1][i];
-    slope(2, u_mid, slow);
-    for (int i = 0; i < 6; i++) trial[i] = x[i] + h * k[2][i];
-    slope(3, u1, slow);
-    for (int i = 0; i < 6; i++)
+  // A section's output that is not stepped, from its other states and its input u (ideal: y)
+  function automatic real solved(input int s, input real u, input real v1, input real y,
+                                 input real o, input real q, input real w);
+    if (ideal) return y;
+    if (stepped[s]) return o;
+    return (q + a0 * y - w + ro * ((u - v1) / re1[s] - (v1 - y) / re2[s]))
+           / (1.0 + a0 + ro / re1[s] + ro / re2[s]);
+  endfunction
+
+  // derivatives of the trial state into k[stage]
+  task automatic slope(input int stage, input real u);
+    real u_section, node, i1, i2, e, ia;
+    int b;
+    for (int s = 0; s < 2; s++) begin
+      b = 5 * s;
+      u_section = (s == 0) ? u : trial[2];
+      trial[b+2] = solved(s, u_section, trial[b], trial[b+1], trial[b+2], trial[b+3], trial[b+4]);
+      node = trial[b] + trial[b+2];
+      i1 = (u_section - node) / re1[s];
+      i2 = (node - trial[b+1]) / re2[s];
+      k[stage][b] = (i1 - i2) / ce1[s];
+      k[stage][b+1] = i2 / ce2[s];
+      if (ideal) begin
+        for (int j = 2; j < 5; j++) k[stage][b+j] = 0.0;
+      end
+      else begin
+        e = trial[b+3] + a0 * (trial[b+1] - trial[b+2]);
+        ia = stepped[s] ? (e - trial[b+4] - trial[b+2]) / ro : -(i1 - i2);
+        k[stage][b+2] = stepped[s] ? (ia + i1 - i2) / cel[s] : 0.0;
+        k[stage][b+3] = wt * (trial[b+1] - trial[b+2]);
+        k[stage][b+4] = co > 0.0 ? ia / co : 0.0;
+      end
+    end
+  endtask
+
+  // the outputs that are not stepped, at the state x and input u
+  task automatic settle_outputs(input real u);
+    x[2] = solved(0, u, x[0], x[1], x[2], x[3], x[4]);
+    x[7] = solved(1, x[2], x[5], x[6], x[7], x[8], x[9]);
+  endtask
+
+  task automatic rk4_step(input real h, input real u0, input real u_mid, input real u1);
+    for (int i = 0; i < STATES; i++) trial[i] = x[i];
+    slope(0, u0);
+    for (int i = 0; i < STATES; i++) trial[i] = x[i] + 0.5 * h * k[0][i];
+    slope(1, u_mid);
+    for (int i = 0; i < STATES; i++) trial[i] = x[i] + 0.5 * h * k[1][i];
+    slope(2, u_mid);
+    for (int i = 0; i < STATES; i++) trial[i] = x[i] + h * k[2][i];
+    slope(3, u1);
+    for (int i = 0; i < STATES; i++)
       x[i] = x[i] + h / 6.0 * (k[0][i] + 2.0 * k[1][i] + 2.0 * k[2][i] + k[3][i]);
+    settle_outputs(u1);
   endtask
 
   // Carry the state from the last advance to now in `steps` steps. The first advance starts the
   // prefilter at rest.
   task automatic advance(input logic slow);
-    real now, h, t;
+    real now, h, t, rate;
     now = $realtime * 1.0e-9;
     record(now, in);
     if (started) begin
       h = (now - t_last) / steps;
-      if (2.0 * PI * ft[slow] * h > 2.5)
-        $fatal(1, "aaf: step %g s too long for an amplifier of %g Hz", h, ft[slow]);
+      prepare(slow, rate);
+      if (rate * h > 2.5)
+        $fatal(1, "aaf: step %g s too long for the amplifier of %g Hz and its load", h, ft[slow]);
       found = 0;
       for (int n = 0; n < steps; n++) begin
         t = t_last + n * h;
-        rk4_step(h, input_at(t), input_at(t + 0.5 * h), input_at(t + h), slow);
+        rk4_step(h, input_at(t), input_at(t + 0.5 * h), input_at(t + h));
       end
       period = now - t_last;
     end
-    out = x[5];
+    out = x[7];
     started = 1;
     t_last = now;
     sample_t[0] = now;

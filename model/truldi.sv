@@ -12,7 +12,7 @@ module truldi #(parameter PARAMS = "", parameter CURVE = "") (
   input  logic clk,
   input  logic range
 );
-  localparam int NAMES = 49;
+  localparam int NAMES = 65;
 
   aaf prefilter(.in(in));
   leapfrog filter();
@@ -98,6 +98,22 @@ module truldi #(parameter PARAMS = "", parameter CURVE = "") (
     else if (name == "aaf_r2_b")     begin i = 46; prefilter.r2[1] = value; end
     else if (name == "aaf_c1_b")     begin i = 47; prefilter.c1[1] = value; end
     else if (name == "aaf_c2_b")     begin i = 48; prefilter.c2[1] = value; end
+    else if (name == "aaf_fz_fast")   begin i = 49; prefilter.fz[0] = value; end
+    else if (name == "aaf_fz_slow")   begin i = 50; prefilter.fz[1] = value; end
+    else if (name == "aaf_rout_fast") begin i = 51; prefilter.rout[0] = value; end
+    else if (name == "aaf_rout_slow") begin i = 52; prefilter.rout[1] = value; end
+    else if (name == "aaf_cout_fast") begin i = 53; prefilter.cout[0] = value; end
+    else if (name == "aaf_cout_slow") begin i = 54; prefilter.cout[1] = value; end
+    else if (name == "aaf_cin_a")     begin i = 55; prefilter.cin[0] = value; end
+    else if (name == "aaf_cin_b")     begin i = 56; prefilter.cin[1] = value; end
+    else if (name == "aaf_cload_a")   begin i = 57; prefilter.cload[0] = value; end
+    else if (name == "aaf_cload_b")   begin i = 58; prefilter.cload[1] = value; end
+    else if (name == "aaf_cs1_a")     begin i = 59; prefilter.cs1[0] = value; end
+    else if (name == "aaf_cs1_b")     begin i = 60; prefilter.cs1[1] = value; end
+    else if (name == "aaf_cs2_a")     begin i = 61; prefilter.cs2[0] = value; end
+    else if (name == "aaf_cs2_b")     begin i = 62; prefilter.cs2[1] = value; end
+    else if (name == "aaf_cin_amp_fast") begin i = 63; prefilter.camp[0] = value; end
+    else if (name == "aaf_cin_amp_slow") begin i = 64; prefilter.camp[1] = value; end
     else $fatal(1, "truldi: unknown parameter %0s", name);
     if (seen[i]) $fatal(1, "truldi: parameter %0s given twice", name);
     seen[i] = 1;
@@ -132,12 +148,18 @@ module truldi #(parameter PARAMS = "", parameter CURVE = "") (
       $fatal(1, "truldi: aaf_steps must be 4 to 1000");
     if (!(prefilter.r_scale > 0.0 && prefilter.c_scale > 0.0 && prefilter.r_source >= 0.0))
       $fatal(1, "truldi: a prefilter scale is not positive");
-    if (!(prefilter.ft[0] >= 0.0 && prefilter.ft[1] >= 0.0))
-      $fatal(1, "truldi: a prefilter amplifier's frequency is negative");
+    for (int m = 0; m < 2; m++)
+      if (!(prefilter.ft[m] >= 0.0 && prefilter.fz[m] >= 0.0 && prefilter.rout[m] >= 0.0
+            && prefilter.cout[m] >= 0.0 && prefilter.camp[m] >= 0.0))
+        $fatal(1, "truldi: a prefilter amplifier's frequency or impedance is negative");
     for (int s = 0; s < 2; s++)
       if (!(prefilter.r1[s] > 0.0 && prefilter.r2[s] > 0.0 && prefilter.c1[s] > 0.0
             && prefilter.c2[s] > 0.0))
         $fatal(1, "truldi: a prefilter value of section %0d is not positive", s);
+    for (int s = 0; s < 2; s++)
+      if (!(prefilter.cin[s] >= 0.0 && prefilter.cload[s] >= 0.0 && prefilter.cs1[s] >= 0.0
+            && prefilter.cs2[s] >= 0.0))
+        $fatal(1, "truldi: a prefilter load of section %0d is negative", s);
   endtask
 
   task automatic load_curve(input reg [8*1024-1:0] path);

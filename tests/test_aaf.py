@@ -159,3 +159,24 @@ def test_transistor_count():
     amps = len(re.findall(r"^x\w+ .* aaf_amp$", text, re.M))
     assert (amp, bare, tgates, amps) == (7, 4, 2, 2)
     assert amps * amp + bare + 2 * tgates == 22
+
+
+def test_wire_loads_match_the_netlist():
+    with open(os.path.join(ROOT, "spice", "aaf.sp"), encoding="ascii") as fh:
+        text = fh.read()
+    for k in aaf.SECTIONS:
+        body = _subckt(text, f"aaf_section_{k}")
+        found = dict(re.findall(r"^cw_(\w+) \w+ vss (\d+)f$", body, re.M))
+        assert set(found) == set(aaf.WIRE_F[k])
+        for node, value in found.items():
+            assert aaf.WIRE_F[k][node] == pytest.approx(float(value) * 1e-15, rel=1e-12), (k, node)
+
+
+def test_parts_circuit_has_the_drawn_segments_and_unit():
+    with open(os.path.join(ROOT, "benches", "aaf_parts.inc"), encoding="ascii") as fh:
+        text = fh.read()
+    for node, k in (("pra", "a"), ("prb", "b")):
+        m = re.search(rf"^x{node} {node} 0 0 sky130_fd_pr__res_high_po W=0.69 L=([\d.]+) ", text, re.M)
+        assert m and float(m.group(1)) == aaf.DRAWN[k]["segment_um"], k
+    assert re.search(r"^xpcu pcu 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1$", text, re.M)
+    assert re.search(r"^xpamp pin pout pout pvbn pvdd 0 aaf_amp$", text, re.M)

@@ -51,9 +51,16 @@ def tone_file(path, i, rng=0, gains=(GAIN0,) + IMAGES, phase=None, amps=None, cu
         np.savetxt(fh, cols, fmt="%.10e")
 
 
-def write_run(folder, **kw):
+PARTS_TT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "aaf_parts_tt.txt")
+
+
+def write_run(folder, parts=True, **kw):
     for i in range(ab.TONES):
         tone_file(os.path.join(folder, f"aaf_tone{i}.txt"), i, **kw)
+    if parts:
+        with open(PARTS_TT, encoding="ascii") as src, \
+                open(os.path.join(folder, "run.log"), "w", encoding="ascii") as fh:
+            fh.write("Circuit: * aaf_alias\n" + src.read() + "ngspice-45 done\n")
 
 
 def test_known_answer_fast(tmp_path):
@@ -174,16 +181,70 @@ def test_garbled_input_fails_with_no_figure(tmp_path, capsys, damage):
     assert " = " not in capsys.readouterr().out
 
 
+def figure(out, name):
+    found = [ln.split(" = ")[1] for ln in out.splitlines() if ln.startswith(f"{name} = ")]
+    assert len(found) == 1, name
+    return float(found[0])
+
+
 def test_main_prints_the_figures(tmp_path, capsys, monkeypatch):
     write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_RNG", "0.0")
     assert ab.main([]) == 0
     out = capsys.readouterr().out
-    for name in ("aaf_alias_db", "aaf_gain_db", "aaf_current_ua", "aaf_settle_pct"):
+    for name in ("aaf_alias_db", "aaf_gain_db", "aaf_current_ua", "aaf_settle_pct", "aaf_model_db",
+                 "aaf_model_diff_db"):
         assert f"{name} = " in out
     monkeypatch.setenv("SIGNOFF_RNG", "1")
     assert ab.main([]) == 1
+
+
+def test_model_figures_known_answer(tmp_path, capsys):
+    """The tt parts give the model 59.84 dB in the fast mode; against synthetic transistors of
+    20 log10(0.98 / 2e-3) = 53.80 dB the difference is +6.04 dB, and against 73.78 dB (1e-4 at the
+    worst image) -13.94 dB: the model less the transistors, in either order."""
+    write_run(tmp_path, gains=(GAIN0, 2e-3) + IMAGES[1:])
+    assert ab.main([str(tmp_path), "--rng", "0"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "aaf_alias_db") == pytest.approx(53.80, abs=0.01)
+    assert figure(out, "aaf_model_db") == pytest.approx(59.84, abs=0.01)
+    assert figure(out, "aaf_model_diff_db") == pytest.approx(6.04, abs=0.02)
+    other = tmp_path / "other"
+    other.mkdir()
+    write_run(str(other), gains=(GAIN0,) + tuple(g / 10 for g in IMAGES))
+    assert ab.main([str(other), "--rng", "0"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "aaf_alias_db") == pytest.approx(79.82, abs=0.01)
+    assert figure(out, "aaf_model_diff_db") == pytest.approx(59.84 - 79.82, abs=0.02)
+
+
+def test_model_figures_slow_mode(tmp_path, capsys):
+    """The slow mode's own follower: 58.97 dB at the tt parts."""
+    write_run(tmp_path, rng=1)
+    assert ab.main([str(tmp_path), "--rng", "1"]) == 0
+    assert figure(capsys.readouterr().out, "aaf_model_db") == pytest.approx(58.97, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["no log", "no parts line", "garbled", "failed run", "one mode"])
+def test_missing_or_garbled_parts_give_no_figure(tmp_path, capsys, damage):
+    write_run(tmp_path, parts=damage != "no log")
+    path = os.path.join(tmp_path, "run.log")
+    if damage != "no log":
+        with open(path, encoding="ascii") as fh:
+            text = fh.read()
+        if damage == "no parts line":
+            text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("aaf_parts "))
+        elif damage == "garbled":
+            text = text.replace("unit_ff 19.845", "unit_ff 19.8x45")
+        elif damage == "failed run":
+            text += "aaf_parts: no operating point in mode 1\n"
+        elif damage == "one mode":
+            text = "\n".join(ln for ln in text.splitlines() if "rng 1" not in ln)
+        with open(path, "w", encoding="ascii") as fh:
+            fh.write(text)
+    assert ab.main([str(tmp_path), "--rng", "0"]) == 1
+    assert " = " not in capsys.readouterr().out
 
 
 def test_tone_frequencies():

@@ -10,7 +10,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from truldi import aaf, alias, design, model
+from truldi import aaf, aafparts, alias, design, model
 from truldi.alias import AliasError
 
 FAST = design.F_CLK_FAST
@@ -286,51 +286,83 @@ def test_rejection_fails_without_a_tone():
         alias.rejection_db(gains, FAST)
 
 
-# ---------------------------------------------------------------- corner scales
-SCALES_PRINT = "Circuit: * aaf_scales at tt\naaf_scales r_ohm 100185 c_ff 19.845\nngspice done\n"
+# ---------------------------------------------------------------- the prefilter at a corner's parts
+TT_PARTS = ROOT / "tests" / "cases" / "aaf_parts_tt.txt"
 
 
-def test_parse_scales_known_answer():
-    r, c = alias.parse_scales(SCALES_PRINT)
-    assert r == pytest.approx(1.00185, rel=1e-9)
-    assert c == pytest.approx(19.845 / 19.85, rel=1e-9)
-    r, c = alias.parse_scales(SCALES_PRINT.replace("100185", "84258").replace("19.845", "16.61"))
-    assert (r, c) == pytest.approx((0.84258, 16.61 / 19.85))
+def tt_prefilter(**kw):
+    parts = aafparts.parse_parts(TT_PARTS.read_text())
+    return replace(aafparts.prefilter(parts, r_source=0.0), **kw)
 
 
-def test_parse_scales_fails():
-    for text, why in (("ngspice done\n", "0 aaf_scales"), (SCALES_PRINT * 2, "2 aaf_scales"),
-                      ("aaf_scales r_ohm abc c_ff 19.8\n", "garbled"),
-                      ("aaf_scales r_ohm 100185 c_ff\n", "garbled"),
-                      ("aaf_scales r_ohm 300000 c_ff 19.8\n", "r_scale"),
-                      ("aaf_scales r_ohm 100000 c_ff 1.0\n", "c_scale"),
-                      ("aaf_scales: no operating point\n", "no operating point")):
-        with pytest.raises(AliasError, match=why):
-            alias.parse_scales(text)
+@pytest.mark.parametrize("fclk,rng", [(FAST, 0), (SLOW, 1)])
+def test_measured_prefilter_follows_its_equations(tmp_path, vvp, fclk, rng):
+    """The prefilter of the tt parts (every element of the equations in use: the follower's zero,
+    its output impedance, the hold capacitor stepped on b's output, a's output solved, the copies):
+    the model follows prefilter_response within 0.01 dB at fc and fclk - fc, and within 0.2 dB at
+    the higher images, whose error comes from the stiff output of b at 64 steps a clock (0.014 dB at
+    fclk + fc, 0.19 dB at 2 fclk + fc in the slow mode); the rejection, set by fclk - fc, within
+    0.01 dB (59.84 dB fast, 58.97 dB slow)."""
+    pre = tt_prefilter()
+    p = replace(model.ideal(gain=1e9, fclk=fclk), prefilter=pre)
+    got, gains = alias.alias_rejection(p, tmp_path, fclk, rng, vvp)
+    for i, (f, g) in enumerate(gains.items()):
+        assert db(g) == pytest.approx(db(abs(alias.prefilter_response(f, pre, rng))),
+                                      abs=0.01 if i < 2 else 0.2), f
+    assert got == pytest.approx((59.84, 58.97)[rng], abs=0.01)
 
 
-def test_scale_deck_sizes(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    text = alias.write_scale_deck(tmp_path, header, "tt").read_text()
-    w, length = alias.resistor_size()
-    assert w == alias.RESISTOR_W_UM
-    assert length * alias.SHEET_OHM / w == pytest.approx(aaf.R_OHM)
-    assert f".include {header.resolve()}" in text and f".include {alias.SCALES_BODY}" in text
-    assert "cw=3.000 cl=3.000" in text
-    assert text.splitlines()[0].startswith("* aaf_scales at tt")
+def test_halving_the_step_of_the_measured_prefilter(tmp_path, vvp):
+    """Slow mode, tt parts: 128 steps a clock against 64 move fc and fclk - fc by under 0.005 dB,
+    and bring 2 fclk + fc within 0.01 dB of prefilter_response (0.19 dB at 64)."""
+    tones = [232.5e3, 2.0925e6, 4.8825e6]
+    base = alias.alias_gains(replace(model.ideal(gain=1e9, fclk=SLOW), prefilter=tt_prefilter()),
+                             tmp_path, SLOW, 1, vvp, tones=tones)
+    fine = alias.alias_gains(replace(model.ideal(gain=1e9, fclk=SLOW), prefilter=tt_prefilter(steps=128)),
+                             tmp_path, SLOW, 1, vvp, tones=tones)
+    for f in tones[:2]:
+        assert db(fine[f]) == pytest.approx(db(base[f]), abs=5e-3)
+    ref = db(abs(alias.prefilter_response(tones[2], tt_prefilter(), 1)))
+    assert db(fine[tones[2]]) == pytest.approx(ref, abs=0.01)
+    assert db(base[tones[2]]) - ref > 0.05
 
 
-# ---------------------------------------------------------------- the transistors' figure
-def test_transistor_figure_and_difference():
-    text = "aaf_gain_fc_db = -0.02\naaf_alias_db = 44.20\n"
-    assert alias.transistor_figure(text) == pytest.approx(44.2)
+def test_prefilter_response_reduces_to_the_one_pole_follower():
+    """With no output impedance and no zero, the equations give the one-pole follower's form
+    K / (1 + s (R1 + R2) C2 + s R1 C1 (1 - K) + s^2 R1 R2 C1 C2), K = 1 / (1 + s / wt)."""
+    pre = model.Prefilter(values=BUTTERWORTH, ft_fast=20e6)
+    f = np.array([465e3, 4.185e6, 9.765e6])
+    s = 2j * np.pi * f
+    k = 1 / (1 + s / (2 * np.pi * 20e6))
+    h = np.ones_like(s)
+    for i, sec in enumerate(aaf.SECTIONS):
+        r1, r2, c1, c2 = BUTTERWORTH[sec]
+        r1 = r1 + (aaf.R_SOURCE if i == 0 else 0.0)
+        h = h * k / (1 + s * (r1 + r2) * c2 + s * r1 * c1 * (1 - k) + s * s * r1 * r2 * c1 * c2)
+    assert np.allclose(alias.prefilter_response(f, pre, 0), h, rtol=1e-12)
+
+
+def test_each_follower_figure_reaches_the_rejection():
+    """Twice any one of the follower's figures moves the tt rejection (59.84 dB fast) by more than
+    0.1 dB, so the known answer above catches a factor of two in any of them: ft by -1.7 dB, rout
+    by +0.7 dB, cin by +0.5 dB, cout by -0.2 dB, fz by -0.2 dB."""
+    pre = tt_prefilter()
+
+    def rejection(p):
+        return alias.rejection_db({f: abs(alias.prefilter_response(f, p, 0))
+                                   for f in alias.image_tones(FAST)}, FAST)
+    base = rejection(pre)
+    assert base == pytest.approx(59.84, abs=0.01)
+    for name, move in (("ft_fast", -1.68), ("rout_fast", 0.67), ("cin_fast", 0.46),
+                       ("cout_fast", -0.21), ("fz_fast", -0.17)):
+        assert rejection(replace(pre, **{name: 2 * getattr(pre, name)})) - base == \
+            pytest.approx(move, abs=0.02), name
+
+
+# ---------------------------------------------------------------- agreement
+def test_model_difference_sign():
     assert alias.model_difference_db(45.0, 44.2) == pytest.approx(0.8)
     assert alias.model_difference_db(44.2, 45.0) == pytest.approx(-0.8)
-    for bad, why in (("aaf_gain_fc_db = -0.02\n", "0 values"), (text + text, "2 values"),
-                     ("aaf_alias_db = high\n", "not a number"), ("aaf_alias_db = nan\n", "nan")):
-        with pytest.raises(AliasError, match=why):
-            alias.transistor_figure(bad)
     with pytest.raises(AliasError):
         alias.model_difference_db(float("inf"), 44.0)
 
@@ -390,7 +422,10 @@ def test_bad_prefilter_parameters_fail(tmp_path, vvp):
         return [f"{name} {value}" if ln.split()[0] == name else ln for ln in good]
     for name, value, why in (("aaf_steps", "64.5", "whole number"), ("aaf_steps", "2", "4 to 1000"),
                              ("aaf_on", "2", "0 or 1"), ("aaf_c1_b", "0", "not positive"),
-                             ("aaf_r_scale", "-1", "scale"), ("aaf_ft_slow", "-1", "negative")):
+                             ("aaf_r_scale", "-1", "scale"), ("aaf_ft_slow", "-1", "negative"),
+                             ("aaf_rout_fast", "-1", "negative"), ("aaf_cin_amp_slow", "-1", "negative"),
+                             ("aaf_cload_b", "-1", "load of section 1"),
+                             ("aaf_cs2_a", "-1", "load of section 0")):
         r = run_vvp(vvp, tone_args(tmp_path, edited(name, value)))
         assert r.returncode != 0, name
         assert why in r.stdout + r.stderr, name
@@ -440,10 +475,9 @@ endmodule
 
 # ---------------------------------------------------------------- the example testbench
 def test_example_testbench(tmp_path):
-    """examples/truldi_tone.sv as a user runs it: 10 mV at 465 kHz, ideal design and 20 MHz
-    followers, reads the chain's gain, the prefilter's times the switched-capacitor part's at fc,
-    within 0.02 dB (its tone changes every nanosecond; 0.415 dB with truldi.aaf's Butterworth
-    values)."""
+    """examples/truldi_tone.sv as a user runs it: 10 mV at 465 kHz, ideal design and the prefilter
+    of its tt parts, reads the chain's gain, the prefilter's times the switched-capacitor part's at
+    fc, within 0.02 dB (its tone changes every nanosecond)."""
     params = tmp_path / "truldi_fast.par"
     assert model.main(["params", str(params)]) == 0
     vvp = tmp_path / "tone.vvp"
@@ -457,7 +491,7 @@ def test_example_testbench(tmp_path):
     gain = float(words[words.index("gain") + 1])
     p = model.ideal(gain=1e9)
     h = model.impulse_response(p, tmp_path)
-    pre = model.Prefilter(ft_fast=model.AMP_FT_FAST_HZ)
+    pre = aafparts.prefilter(aafparts.parse_parts(aaf.PARTS_TT))
     expected = db(abs(model.response(h, [465e3], FAST)[0])) + \
         db(abs(alias.prefilter_response(465e3, pre, 0)))
     assert gain == pytest.approx(expected, abs=0.02)

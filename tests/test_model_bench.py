@@ -8,7 +8,6 @@ import sys
 import pytest
 
 from truldi import modelbench
-from truldi.alias import AliasError
 from truldi.modelbench import BenchError
 
 ROOT = modelbench.ROOT
@@ -88,8 +87,7 @@ def test_centre_difference_known_answer():
         modelbench.centre_difference_pct(465000.0, 0.0)
 
 
-@pytest.mark.parametrize("bench", ["model", "agreement", "aaf", "aliasing", "aaf_agreement",
-                                   "aaf_agreement_slow"])
+@pytest.mark.parametrize("bench", ["model", "agreement", "aaf", "aliasing"])
 def test_bench_without_signoff_fails(bench):
     env = {"PATH": "/usr/bin:/bin:/usr/local/bin", "PYTHONPATH": str(ROOT)}
     p = subprocess.run([sys.executable, "-m", "truldi.modelbench", bench], cwd=ROOT, env=env,
@@ -101,80 +99,3 @@ def test_bench_without_signoff_fails(bench):
 
 def test_unknown_bench():
     assert modelbench.main(["noise"]) == 2
-
-
-# ---------------------------------------------------------------- the transistor prefilter's figure
-def fake_aaf(tmp_path, deck_prints="", post=None, fails=False):
-    deck = tmp_path / "aaf_alias.sp"
-    deck.write_text("* aaf_alias stand-in\nr1 a 0 1k\n.control\n" + deck_prints
-                    + ("quit 1\n" if fails else "quit 0\n") + ".endc\n.end\n")
-    config = tmp_path / "truldi.toml"
-    entry = f'[[bench]]\nname = "aaf_alias"\ndeck = "{deck}"\n'
-    if post:
-        entry += f"post = '{post}'\n"
-    config.write_text(entry)
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt tgate a b\n.ends\n")
-    run = tmp_path / "run"
-    run.mkdir()
-    return run, header, netlist, config
-
-
-def test_transistor_alias_from_the_deck(tmp_path):
-    run, header, netlist, config = fake_aaf(tmp_path, 'echo "aaf_alias_db = 44.25"\n')
-    assert modelbench.transistor_alias(run, header, netlist, config=config) == 44.25
-    text = (run / "aaf_alias.sp").read_text().splitlines()
-    assert text[0] == "* aaf_alias stand-in"
-    assert text[1:3] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
-    assert "aaf_alias_db = 44.25" in (run / "run.log").read_text()
-
-
-def test_transistor_alias_from_the_post_script(tmp_path):
-    # the post script reads run.log in SIGNOFF_DIR, as signoff runs it
-    post = ('python3 -c "import os; t = open(os.environ[\\"SIGNOFF_DIR\\"] + \\"/run.log\\").read(); '
-            'print(\\"aaf_alias_db = 41.5\\" if \\"rejections\\" in t else \\"none\\")"')
-    run, header, netlist, config = fake_aaf(tmp_path, 'echo "rejections"\n', post=post)
-    assert modelbench.transistor_alias(run, header, netlist, config=config) == 41.5
-
-
-def test_transistor_alias_fails(tmp_path):
-    run, header, netlist, config = fake_aaf(tmp_path, 'echo "aaf_alias_db = 44"\n', fails=True)
-    with pytest.raises(BenchError, match="ngspice exit"):
-        modelbench.transistor_alias(run, header, netlist, config=config)
-    other = tmp_path / "b"
-    other.mkdir()
-    run, header, netlist, config = fake_aaf(other, "", post='python3 -c "print(1)"')
-    with pytest.raises(AliasError, match="0 values"):
-        modelbench.transistor_alias(run, header, netlist, config=config)
-    with pytest.raises(BenchError, match="0 decks of a bench aaf_alias_slow"):
-        modelbench.transistor_alias(run, header, netlist, name="aaf_alias_slow", config=config)
-    with pytest.raises(BenchError, match="cannot read"):
-        modelbench.bench_entry("aaf_alias", tmp_path / "none.toml")
-
-
-def test_set_range():
-    lines = ["* deck", ".param rng=0", ".param fclk={4.65e6/(1+rng)}"]
-    assert modelbench.set_range(lines, 0) == lines
-    assert modelbench.set_range(lines, 1) == ["* deck", ".param rng=1", lines[2]]
-    for bad in (lines[:1], lines + [".PARAM rng = 0"]):
-        with pytest.raises(BenchError, match="rng=0"):
-            modelbench.set_range(bad, 1)
-
-
-def test_transistor_alias_slow_mode_reaches_deck_and_post(tmp_path):
-    post = 'python3 -c "import os; print(\\"aaf_alias_db = \\" + os.environ[\\"SIGNOFF_RNG\\"])"'
-    run, header, netlist, config = fake_aaf(tmp_path, 'echo "rng $&rng"\n', post=post)
-    deck = tmp_path / "aaf_alias.sp"
-    deck.write_text(deck.read_text().replace("r1 a 0 1k", ".param rng=0\n.csparam rng={rng}\nr1 a 0 1k"))
-    assert modelbench.transistor_alias(run, header, netlist, config=config, rng=1) == 1.0
-    assert "rng 1" in (run / "run.log").read_text()
-    assert modelbench.transistor_alias(run, header, netlist, config=config, rng=0) == 0.0
-
-
-def test_aaf_alias_deck_not_there_yet():
-    """The transistor prefilter's bench is not in signoff/truldi.toml yet: the agreement's
-    transistor side fails rather than reading a figure."""
-    with pytest.raises(BenchError, match="0 decks"):
-        modelbench.bench_entry(modelbench.AAF_BENCH)

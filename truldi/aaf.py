@@ -102,6 +102,13 @@ DRAWN = {
 HOLD_UNITS = 50                # the hold capacitor at ins, five times the 10 sampled units
 SAMPLED_UNITS = 10             # resonator_in's input capacitor c1in
 
+# Estimated wire loads of spice/aaf.sp (F): on the middle node, the amplifier's input, the section's
+# output, and the switch nodes of the copies of C1 and C2 (tests/test_aaf.py checks that they agree).
+WIRE_F = {
+    "a": {"mid": 20e-15, "inp": 15e-15, "out": 478e-15, "s1": 10e-15, "s2": 30e-15},
+    "b": {"mid": 20e-15, "inp": 15e-15, "out": 221e-15, "s1": 10e-15, "s2": 89e-15},
+}
+
 # Sections of the transistor prefilter at tt, schematic, from its AC response from `in` (aaf_response,
 # run C of doc/aaf.md): {rng: {section: (f0 in Hz, Q, DC gain)}}. The slow mode's f0 is given at the
 # fast mode's scale (twice the real one).
@@ -109,6 +116,14 @@ REALISED = {
     0: {"a": (873.9e3, 1.8213, 0.9986), "b": (675.5e3, 0.5836, 0.9990)},
     1: {"a": (915.1e3, 1.8719, 0.9983), "b": (692.4e3, 0.5985, 0.9987)},
 }
+
+# The prefilter's parts at tt as the aaf_alias deck prints them after its tones (truldi.aafparts), for the
+# model's nominal parameter file (python3 -m truldi.model params): run D of doc/model.md, tt, fast mode.
+PARTS_TT = """\
+aaf_parts segment_a_ohm 20725.9 segment_b_ohm 23542.3 unit_ff 19.845
+aaf_follower rng 0 f_hz 4.185E+06 k 0.9653 -0.146991 z 148.66 338.994 y -1.04386E-07 6.60934E-07
+aaf_follower rng 1 f_hz 2.0925E+06 k 0.977667 -0.136897 z 197.021 481.03 y -4.5158E-08 3.22744E-07
+"""
 
 # The prefilter's gain at fc from `in` to the sampled input, at tt, in each mode (aaf_alias at tt on
 # commit e0d98f1, run B of doc/aaf.md); aaf_gain_db is the spread from it.

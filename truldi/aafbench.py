@@ -31,14 +31,20 @@ Figures:
   edge of p2 in the same window, at the end of phase 2, when ins has had a whole phase to recover
   from the input switch's kick at the start of phase 1. It tells how far ins is from its settled
   value when phase 1 ends;
-- aaf_current_ua: the mean current of the prefilter's supply over the fit window of tone 0, in uA.
+- aaf_current_ua: the mean current of the prefilter's supply over the fit window of tone 0, in uA;
+- aaf_model_db: the model's alias rejection at the same corner in the same mode, from the parts that
+  the deck measured after its tones (run.log's aaf_parts and aaf_follower lines, truldi.aafparts):
+  model/aaf.sv through Icarus (truldi.alias.alias_rejection), driven at `in` as the figures above
+  are read from it (no source resistance);
+- aaf_model_diff_db = aaf_model_db - aaf_alias_db, the model less the transistors.
 
 No figure is printed, and the exit status is 1, for: a missing, unreadable or garbled file (header,
 field count, a non-numeric or non-finite entry, time running back), a run that does not hold the
 bench's CLOCKS clocks, no clock edges, a clock period off 1/fclk or uneven edges, a tone's amplitude at
 `in` under MIN_TONE_V or off tone 0's by more than TONE_TOL, a gain at fc outside 0.5 to 2, a zero
-image, a phase at fc more than PHASE_TOL_DEG off the design's (a sign swapped), or a supply current
-that is not positive.
+image, a phase at fc more than PHASE_TOL_DEG off the design's (a sign swapped), a supply current
+that is not positive, a missing, repeated or garbled parts line in run.log (truldi.aafparts), or a
+model run that fails.
 """
 from __future__ import annotations
 
@@ -50,7 +56,7 @@ import sys
 
 import numpy as np
 
-from truldi import aaf
+from truldi import aaf, aafparts, alias, model
 
 COLUMNS = ("time", "vin", "vins", "vcs", "vp1", "vp2", "iaaf")
 TONES = 5
@@ -243,11 +249,47 @@ def figures(tones: list[dict], gain_tt_db: dict | None = None) -> dict:
     return out
 
 
-def run(folder: str, rng: int | None) -> dict:
+def load_tones(folder: str, rng: int | None) -> list:
     """Read and analyse the five tone files of one run."""
-    tones = [analyse_tone(read_tone(os.path.join(folder, f"aaf_tone{i}.txt")), i, rng)
-             for i in range(TONES)]
-    return figures(tones)
+    return [analyse_tone(read_tone(os.path.join(folder, f"aaf_tone{i}.txt")), i, rng)
+            for i in range(TONES)]
+
+
+def run(folder: str, rng: int | None) -> dict:
+    """The transistors' figures of one run."""
+    return figures(load_tones(folder, rng))
+
+
+def read_parts(folder: str) -> dict:
+    """The parts that the deck printed into its log, run.log (truldi.aafparts.parse_parts)."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise BenchError(f"no file {path}")
+    try:
+        with open(path, encoding="utf-8", errors="replace") as fh:
+            return aafparts.parse_parts(fh.read())
+    except aafparts.PartsError as exc:
+        raise BenchError(f"{path}: {exc}") from None
+
+
+def model_figures(folder: str, parts: dict, rng: int, transistor_db: float, log=print) -> dict:
+    """aaf_model_db and aaf_model_diff_db of the model at the run's parts, in the mode rng."""
+    try:
+        pre = aafparts.prefilter(parts, r_source=0.0)
+    except aafparts.PartsError as exc:
+        raise BenchError(str(exc)) from None
+    fclk = F_CLK[rng]
+    p = model.ideal(gain=1e9, fclk=fclk)
+    p.prefilter = pre
+    try:
+        db, gains = alias.alias_rejection(p, os.path.join(folder, "model"), fclk, rng)
+    except (model.ModelError, alias.AliasError, OSError) as exc:
+        raise BenchError(f"the model: {exc}") from None
+    for line in aafparts.describe(pre):
+        log(line)
+    log("aaf: model at ins: " + ", ".join(f"{f / 1e3:.1f} kHz {20 * math.log10(g):.3f} dB"
+                                          for f, g in gains.items()))
+    return {"aaf_model_db": db, "aaf_model_diff_db": alias.model_difference_db(db, transistor_db)}
 
 
 def main(argv=None) -> int:
@@ -269,7 +311,11 @@ def main(argv=None) -> int:
                 raise BenchError(f"SIGNOFF_RNG={env!r} is not a mode") from exc
             if rng not in (0, 1):
                 raise BenchError(f"SIGNOFF_RNG={env!r} is not a mode")
-        figs = run(folder, rng)
+        tones = load_tones(folder, rng)
+        figs = figures(tones)
+        parts = read_parts(folder)
+        figs.update(model_figures(folder, parts, tones[0]["rng"], figs["aaf_alias_db"],
+                                  log=lambda line: print(line, file=sys.stderr)))
     except BenchError as exc:
         print(f"truldi.aafbench: {exc}", file=sys.stderr)
         return 1

@@ -15,8 +15,8 @@ frequency is then the prefilter's gain at ins times the switched-capacitor part'
 aliased frequency, from its impulse response (truldi.model.response); without the prefilter it is
 the latter alone.
 
-Corner scales: one ngspice run of the kit's res_high_po and cap_mim_m3_1 at the prefilter's sizes
-through the corner's header (benches/aaf_scales.sp), each against its nominal value.
+The prefilter at a corner comes from its parts measured there (truldi.aafparts); its response in
+the frequency domain, for the tests, is `prefilter_response`.
 
     python3 -m truldi.alias rejection [--r-scale X] [--c-scale Y] [--ft-fast HZ] [--ft-slow HZ]
     python3 -m truldi.alias plot RUN_FOLDER --out doc/aliasing.png [--marks CSV]
@@ -26,7 +26,6 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -36,7 +35,6 @@ import numpy as np
 from truldi import aaf, design, model
 
 ROOT = Path(__file__).resolve().parents[1]
-SCALES_BODY = ROOT / "benches" / "aaf_scales.sp"
 
 IMAGE_SETTLE = 64           # clocks before the record: the slowest mode of the prefilter (ss_hot,
                             # 2.9 clocks) decays by e^-22 in them, to 1e-5 of the weakest image
@@ -45,17 +43,6 @@ SWEEP_SETTLE = 40
 SWEEP_RECORD = 200          # clocks of a sweep run; its tones sit on bins of 1 / 200 of the clock
 ZONES = 4                   # half-clock zones from DC to twice the clock
 
-AMP_FT_FAST_HZ = model.AMP_FT_FAST_HZ
-AMP_FT_SLOW_HZ = model.AMP_FT_SLOW_HZ
-
-# Drawn sizes of the prefilter's devices as the scale run simulates them, until truldi.aaf gives
-# its own: every capacitor an array of the resonators' 3 x 3 um unit (design.UNIT_FF at nominal),
-# every resistor one res_high_po strip of RESISTOR_W_UM whose length gives its value at the
-# kit's nominal sheet resistance.
-UNIT_UM = 3.0
-RESISTOR_W_UM = 1.41
-SHEET_OHM = 325.0           # res_high_po, nominal
-SCALE_RANGE = (0.5, 1.5)
 
 
 class AliasError(Exception):
@@ -183,107 +170,64 @@ def read_sweep(path) -> np.ndarray:
     return y
 
 
-# ---------------------------------------------------------------- corner scales
-def resistor_size(r_ohm=aaf.R_OHM):
-    """(W, L) in um of the res_high_po strip that the scale run takes for r_ohm."""
-    return RESISTOR_W_UM, r_ohm / SHEET_OHM * RESISTOR_W_UM
+# ---------------------------------------------------------------- the model's prefilter response
+def series(a, b):
+    """a in series with b, 0 when either is 0."""
+    return a * b / (a + b) if a > 0 and b > 0 else 0.0
 
 
-def write_scale_deck(folder, header, corner="corner") -> Path:
-    rw, rl = resistor_size()
-    lines = [f"* aaf_scales at {corner}: the prefilter's resistor and capacitor unit",
-             f".include {Path(header).resolve()}",
-             f".param rw={rw:.4f} rl={rl:.4f} cw={UNIT_UM:.3f} cl={UNIT_UM:.3f}",
-             f".include {SCALES_BODY}", ".end"]
-    path = Path(folder) / "aaf_scales.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def parse_scales(text):
-    """(r_scale, c_scale) from the deck's printout: its resistor against aaf.R_OHM and its unit
-    against design.UNIT_FF."""
-    found = []
-    for line in text.splitlines():
-        w = line.split()
-        if w and w[0] == "aaf_scales:":
-            raise AliasError(line.strip())
-        if w and w[0] == "aaf_scales":
-            if len(w) != 5 or w[1] != "r_ohm" or w[3] != "c_ff":
-                raise AliasError(f"garbled line: {line.strip()}")
-            try:
-                found.append((float(w[2]), float(w[4])))
-            except ValueError:
-                raise AliasError(f"garbled line: {line.strip()}") from None
-    if len(found) != 1:
-        raise AliasError(f"the scale run printed {len(found)} aaf_scales lines")
-    r, c = found[0]
-    scales = (r / aaf.R_OHM, c / design.UNIT_FF)
-    lo, hi = SCALE_RANGE
-    for name, s in zip(("r_scale", "c_scale"), scales):
-        if not (math.isfinite(s) and lo <= s <= hi):
-            raise AliasError(f"{name} = {s:g} outside {lo:g} to {hi:g}")
-    return scales
-
-
-def corner_scales(folder, header, corner="corner", timeout=120):
-    """(r_scale, c_scale) at the corner of `header`, from one ngspice run in `folder`."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = write_scale_deck(folder, header, corner)
-    try:
-        p = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                           text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise AliasError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise AliasError(f"ngspice ran over {timeout} s") from None
-    (folder / "aaf_scales.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise AliasError(f"the scale run failed, ngspice exit {p.returncode}: "
-                         f"{(p.stdout + p.stderr).strip()[-300:]}")
-    return parse_scales(p.stdout)
-
-
-def prefilter_at(r_scale, c_scale, ft_fast=AMP_FT_FAST_HZ, ft_slow=AMP_FT_SLOW_HZ):
-    return model.Prefilter(r_scale=r_scale, c_scale=c_scale, ft_fast=ft_fast, ft_slow=ft_slow)
+def section_elements(pre: model.Prefilter, section: str, rng) -> tuple:
+    """(R1, R2, C1, C2, CL) of a section in the mode rng, as model/aaf.sv takes them: in the slow
+    mode each array with its copy, in the fast mode each copy in series with its switch node, the
+    copy of C2 beside C2 and the copy of C1 on the output; C2 with the input's wiring and the
+    amplifier's input capacitance."""
+    r1, r2, c1, c2 = pre.values[section]
+    cin, cload, cs1, cs2 = pre.loads[section]
+    camp = pre.amplifier(rng)[4]
+    r1 = r1 * pre.r_scale + (pre.r_source if section == aaf.SECTIONS[0] else 0.0)
+    r2 = r2 * pre.r_scale
+    m = pre.c_scale
+    if rng:
+        return r1, r2, 2 * c1 * m, (2 * c2 + cin + camp) * m, cload * m
+    return r1, r2, c1 * m, (c2 + series(c2, cs2) + cin + camp) * m, (cload + series(c1, cs1)) * m
 
 
 def prefilter_response(f, pre: model.Prefilter, rng):
-    """H(j 2 pi f) of the model's prefilter equations, each follower K = 1 / (1 + s / wt):
+    """H(j 2 pi f) of the model's prefilter equations (model/aaf.sv), section by section: with the
+    amplifier's gain A = wt / s + wt / wz and its output impedance Zo = rout + 1 / (s cout),
 
-        H = K / (1 + s (R1 + R2) C2 + s R1 C1 (1 - K) + s^2 R1 R2 C1 C2)
+        (x - u) / R1 + (x - y) / R2 + s C1 (x - o) = 0
+        (y - x) / R2 + s C2 y = 0
+        Zo (s C1 (o - x) + s CL o) + o - A (y - o) = 0
 
-    which is truldi.aaf.response when every wt is infinite (ft = 0)."""
-    s = 2j * math.pi * np.asarray(f, dtype=float)
-    ft = pre.ft_slow if rng else pre.ft_fast
-    k = 1.0 if ft == 0 else 1.0 / (1.0 + s / (2 * math.pi * ft))
-    m = pre.c_scale * (2.0 if rng else 1.0)
+    which is truldi.aaf.response when the follower is ideal (ft = 0: o = y)."""
+    s = 2j * math.pi * np.atleast_1d(np.asarray(f, dtype=float))
+    ft, fz, rout, cout, _ = pre.amplifier(rng)
     h = np.ones_like(s)
-    for i, sec in enumerate(aaf.SECTIONS):
-        r1, r2, c1, c2 = pre.values[sec]
-        r1 = r1 * pre.r_scale + (pre.r_source if i == 0 else 0.0)
-        r2, c1, c2 = r2 * pre.r_scale, c1 * m, c2 * m
-        h = h * k / (1 + s * (r1 + r2) * c2 + s * r1 * c1 * (1 - k) + s * s * r1 * r2 * c1 * c2)
-    return h
+    for sec in aaf.SECTIONS:
+        r1, r2, c1, c2, cl = section_elements(pre, sec, rng)
+        if ft == 0:
+            h = h / (s * s * r1 * r2 * c1 * c2 + s * c2 * (r1 + r2) + 1)
+            continue
+        wt = 2 * math.pi * ft
+        gain = wt / s + (ft / fz if fz > 0 else 0.0)
+        zo = rout + (1 / (s * cout) if cout > 0 else 0.0)
+        m = np.zeros((s.size, 3, 3), dtype=complex)
+        m[:, 0, 0] = 1 / r1 + 1 / r2 + s * c1
+        m[:, 0, 1] = -1 / r2
+        m[:, 0, 2] = -s * c1
+        m[:, 1, 0] = -1 / r2
+        m[:, 1, 1] = 1 / r2 + s * c2
+        m[:, 2, 0] = -zo * s * c1
+        m[:, 2, 1] = -gain
+        m[:, 2, 2] = zo * s * (c1 + cl) + 1 + gain
+        rhs = np.zeros((s.size, 3), dtype=complex)
+        rhs[:, 0] = 1 / r1
+        h = h * np.linalg.solve(m, rhs[..., None])[:, 2, 0]
+    return h if np.ndim(f) else h[0]
 
 
-# ---------------------------------------------------------------- the transistors' figure
-def transistor_figure(text, name="aaf_alias_db"):
-    """The one `name = value` line of a deck's or post script's printout."""
-    found = [ln.split("=", 1)[1].strip() for ln in text.splitlines()
-             if ln.split("=", 1)[0].strip() == name and "=" in ln]
-    if len(found) != 1:
-        raise AliasError(f"the transistor run printed {len(found)} values of {name}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise AliasError(f"{name} is not a number: {found[0]}") from None
-    if not math.isfinite(value):
-        raise AliasError(f"{name} is {value}")
-    return value
-
-
+# ---------------------------------------------------------------- agreement
 def model_difference_db(model_db, transistor_db):
     """aaf_model_diff_db: the model's alias rejection less the transistors'."""
     if not (math.isfinite(model_db) and math.isfinite(transistor_db)):
@@ -371,11 +315,12 @@ def plot(run_folder, out, marks_csv=None, caption=""):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m truldi.alias")
     sub = ap.add_subparsers(dest="what", required=True)
-    rj = sub.add_parser("rejection", help="the model's alias rejection, ideal switched-capacitor part")
+    rj = sub.add_parser("rejection", help="the model's alias rejection, ideal switched-capacitor part, "
+                        "the drawn values at tt times the scales, one-pole followers")
     rj.add_argument("--r-scale", type=float, default=1.0)
     rj.add_argument("--c-scale", type=float, default=1.0)
-    rj.add_argument("--ft-fast", type=float, default=AMP_FT_FAST_HZ)
-    rj.add_argument("--ft-slow", type=float, default=AMP_FT_SLOW_HZ)
+    rj.add_argument("--ft-fast", type=float, default=0.0)
+    rj.add_argument("--ft-slow", type=float, default=0.0)
     rj.add_argument("--folder", default="build/alias")
     pl = sub.add_parser("plot", help="the sweep plot from a run of the aliasing bench")
     pl.add_argument("run_folder")
@@ -386,8 +331,8 @@ def main(argv=None) -> int:
     try:
         if args.what == "rejection":
             p = replace(model.ideal(gain=1e9),
-                        prefilter=prefilter_at(args.r_scale, args.c_scale, args.ft_fast,
-                                               args.ft_slow))
+                        prefilter=model.Prefilter(r_scale=args.r_scale, c_scale=args.c_scale,
+                                                  ft_fast=args.ft_fast, ft_slow=args.ft_slow))
             for mode, fclk, rng in (("fast", design.F_CLK_FAST, 0), ("slow", design.F_CLK_SLOW, 1)):
                 db, gains = alias_rejection(p, args.folder, fclk, rng)
                 print(f"{mode}: " + ", ".join(f"{f / 1e3:.1f} kHz {20 * math.log10(g):.3f} dB"

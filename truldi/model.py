@@ -43,11 +43,6 @@ LEAKAGE_LIMIT = 1e-6            # power outside DC, the fundamental and its harm
 
 
 PREFILTER_STEPS = 64            # Runge-Kutta steps a clock (tests/test_alias.py: converged)
-# The prefilter's amplifier until its own block run gives it: a follower with one pole, at 20 MHz in
-# the fast mode (the middle of the 10 to 40 MHz closed-loop bandwidth that the noise budget allows)
-# and half that in the slow mode, where its bias current halves.
-AMP_FT_FAST_HZ = 20e6
-AMP_FT_SLOW_HZ = 10e6
 
 
 class ModelError(Exception):
@@ -55,16 +50,26 @@ class ModelError(Exception):
 
 
 def prefilter_values():
-    """{section: (R1, R2, C1, C2)} in Ohm and F, fast mode, from the prefilter's design module."""
-    return {k: (aaf.R_OHM, aaf.R_OHM) + aaf.ideal_caps(k) for k in aaf.SECTIONS}
+    """{section: (R1, R2, C1, C2)} in Ohm and F, fast mode: the drawn values at tt
+    (truldi.aaf.drawn_values)."""
+    return aaf.drawn_values()
+
+
+def no_loads():
+    return {k: (0.0, 0.0, 0.0, 0.0) for k in aaf.SECTIONS}
 
 
 @dataclass
 class Prefilter:
-    """The prefilter as the model takes it: nominal values of the fast mode (prefilter_values), the
-    corner's scales of every resistor and capacitor, the source's resistance, the amplifier's
-    unity-gain frequency in each mode (0: an ideal follower), the steps a clock, and on = False
-    for a filter without it."""
+    """The prefilter as the model takes it (model/aaf.sv's equations).
+
+    values {section: (R1, R2, C1, C2)} in Ohm and F, the fast mode's arrays (prefilter_values);
+    loads {section: (cin, cload, cs1, cs2)} in F: the amplifier's input besides C2, the section's
+    output, and the switch nodes on which the copies of C1 and C2 float in the fast mode (0: none);
+    the corner's scales of every resistor and capacitor; the source's resistance; the amplifier in
+    each mode: its unity-gain frequency ft (0: an ideal follower), its zero fz (0: none), its output
+    impedance rout + 1 / (s cout) (cout 0: none) and its input capacitance cin; the steps a clock;
+    on = False for a filter without the prefilter."""
     values: dict = field(default_factory=prefilter_values)
     r_scale: float = 1.0
     c_scale: float = 1.0
@@ -73,9 +78,18 @@ class Prefilter:
     ft_slow: float = 0.0
     steps: int = PREFILTER_STEPS
     on: bool = True
+    loads: dict = field(default_factory=no_loads)
+    fz_fast: float = 0.0
+    fz_slow: float = 0.0
+    rout_fast: float = 0.0
+    rout_slow: float = 0.0
+    cout_fast: float = 0.0
+    cout_slow: float = 0.0
+    cin_fast: float = 0.0
+    cin_slow: float = 0.0
 
     def lines(self) -> list:
-        if set(self.values) != set(aaf.SECTIONS):
+        if set(self.values) != set(aaf.SECTIONS) or set(self.loads) != set(aaf.SECTIONS):
             raise ModelError("the prefilter's sections are not those of truldi.aaf")
         rows = [("aaf_on", 1.0 if self.on else 0.0), ("aaf_steps", float(self.steps)),
                 ("aaf_r_source", self.r_source), ("aaf_r_scale", self.r_scale),
@@ -85,7 +99,19 @@ class Prefilter:
             r1, r2, c1, c2 = self.values[k]
             rows += [(f"aaf_r1_{k}", r1), (f"aaf_r2_{k}", r2), (f"aaf_c1_{k}", c1 * 1e15),
                      (f"aaf_c2_{k}", c2 * 1e15)]
+        rows += [("aaf_fz_fast", self.fz_fast), ("aaf_fz_slow", self.fz_slow),
+                 ("aaf_rout_fast", self.rout_fast), ("aaf_rout_slow", self.rout_slow),
+                 ("aaf_cout_fast", self.cout_fast * 1e15), ("aaf_cout_slow", self.cout_slow * 1e15),
+                 ("aaf_cin_amp_fast", self.cin_fast * 1e15), ("aaf_cin_amp_slow", self.cin_slow * 1e15)]
+        for i, name in enumerate(("cin", "cload", "cs1", "cs2")):
+            rows += [(f"aaf_{name}_{k}", self.loads[k][i] * 1e15) for k in aaf.SECTIONS]
         return rows
+
+    def amplifier(self, rng: int) -> tuple:
+        """(ft, fz, rout, cout, cin) of the amplifier in the mode rng."""
+        if rng:
+            return self.ft_slow, self.fz_slow, self.rout_slow, self.cout_slow, self.cin_slow
+        return self.ft_fast, self.fz_fast, self.rout_fast, self.cout_fast, self.cin_fast
 
 
 @dataclass
@@ -326,7 +352,8 @@ def centre_thd(p: Parameters, folder, gain_at_centre):
 def main(argv=None) -> int:
     """python3 -m truldi.model params FILE [--slow] [--ideal-amplifier]: the parameter file of
     the ideal design (its capacitor counts, ideal OTAs and buffers, settling complete) with the
-    prefilter at nominal values, for model/truldi.sv's PARAMS."""
+    prefilter of its parts at tt (truldi.aaf.PARTS_TT, truldi.aafparts), for model/truldi.sv's
+    PARAMS."""
     import argparse
     ap = argparse.ArgumentParser(prog="python3 -m truldi.model")
     sub = ap.add_subparsers(dest="what", required=True)
@@ -334,11 +361,13 @@ def main(argv=None) -> int:
     pa.add_argument("file")
     pa.add_argument("--slow", action="store_true", help="the slow mode's phase time")
     pa.add_argument("--ideal-amplifier", action="store_true",
-                    help="the prefilter's amplifiers ideal instead of one pole")
+                    help="the prefilter's amplifiers ideal")
     args = ap.parse_args(argv)
+    from truldi import aafparts
     p = ideal(gain=1e9, fclk=design.F_CLK_SLOW if args.slow else design.F_CLK_FAST)
-    if not args.ideal_amplifier:
-        p.prefilter = Prefilter(ft_fast=AMP_FT_FAST_HZ, ft_slow=AMP_FT_SLOW_HZ)
+    p.prefilter = aafparts.prefilter(aafparts.parse_parts(aaf.PARTS_TT))
+    if args.ideal_amplifier:
+        p.prefilter = replace(p.prefilter, ft_fast=0.0, ft_slow=0.0)
     try:
         path = Path(args.file)
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -6,8 +6,6 @@
     python3 -m truldi.modelbench response
     python3 -m truldi.modelbench aaf
     python3 -m truldi.modelbench aliasing
-    python3 -m truldi.modelbench aaf_agreement
-    python3 -m truldi.modelbench aaf_agreement_slow
 
 All run in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST; model and agreement in the fast
 mode (4.65 MHz, range 0), response in both.
@@ -26,20 +24,16 @@ response: the model bench in each mode (the slow one with the bias at range high
 clock, its rejection at the centre +-50 kHz), with the response on the band written for the
 datasheet's curves (truldi.curves).
 
-aaf: the prefilter's corner scales (truldi.alias.corner_scales, one ngspice run of the kit's
-res_high_po and cap_mim_m3_1), then the model's alias rejection at ins in each mode
-(truldi.alias.alias_rejection): aaf_model_db_fast and aaf_model_db_slow. The switched-capacitor
-part does not enter the figure (every image lands on fc), so it runs as the ideal design.
+aaf: the prefilter's parts at the corner (truldi.aafparts.corner_parts, one ngspice run of its
+resistor segments, a capacitor unit and its amplifier as a follower), then the model's alias
+rejection at ins in each mode (truldi.alias.alias_rejection): aaf_model_db_fast and
+aaf_model_db_slow. The switched-capacitor part does not enter the figure (every image lands on fc),
+so it runs as the ideal design. The model's agreement with the transistors is read in the aaf_alias
+bench itself (truldi.aafbench), from the same parts measured in its own run.
 
-aliasing: the corner's scales and, in each mode, the model bench's parameters and the sweep from
+aliasing: the corner's parts and, in each mode, the model bench's parameters and the sweep from
 near DC to twice the clock (truldi.alias.sweep), written to sweep_MODE.txt for the plot
 (python3 -m truldi.alias plot).
-
-aaf_agreement: the transistor prefilter's bench aaf_alias of signoff/truldi.toml (its deck, with
-every .include inlined, run here through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then its post
-script) at this corner, and the model's alias rejection in the fast mode at the same corner:
-aaf_model_diff_db = model less transistors. aaf_agreement_slow: the same in the slow mode, the
-deck's `.param rng=0` set to 1, aaf_model_diff_db_slow.
 
 Any failed simulation, fit or model run prints the reason and exits 1, with no figure.
 """
@@ -53,7 +47,7 @@ from pathlib import Path
 
 import numpy as np
 
-from truldi import alias, blocks, capread, design, model
+from truldi import aafparts, alias, blocks, capread, design, model
 
 ROOT = Path(__file__).resolve().parents[1]
 FCLK = design.F_CLK_FAST
@@ -248,16 +242,13 @@ def response_bench():
 
 # ---------------------------------------------------------------- the prefilter
 MODES = (("fast", design.F_CLK_FAST, 0), ("slow", design.F_CLK_SLOW, 1))
-CONFIG = ROOT / "signoff" / "truldi.toml"
-AAF_BENCH = "aaf_alias"
-AAF_MINUTES = 30
 
 
-def prefilter_at_corner(folder, header, corner, log=print):
-    r_scale, c_scale = alias.corner_scales(folder, header, corner)
-    pre = alias.prefilter_at(r_scale, c_scale)
-    log(f"aaf: r_scale {r_scale:.5f}, c_scale {c_scale:.5f} at {corner}; amplifier "
-        f"{pre.ft_fast / 1e6:.1f} / {pre.ft_slow / 1e6:.1f} MHz (fast / slow)")
+def prefilter_at_corner(folder, header, netlist, corner, log=print):
+    pre = aafparts.prefilter(aafparts.corner_parts(folder, header, netlist, corner))
+    log(f"aaf: parts at {corner}")
+    for line in aafparts.describe(pre):
+        log(line)
     return pre
 
 
@@ -272,8 +263,8 @@ def model_rejection(folder, pre, mode, fclk, rng, log=print):
 
 
 def aaf_bench():
-    folder, header, _, corner = environment()
-    pre = prefilter_at_corner(folder, header, corner)
+    folder, header, netlist, corner = environment()
+    pre = prefilter_at_corner(folder, header, netlist, corner)
     for mode, fclk, rng in MODES:
         db = model_rejection(folder, pre, mode, fclk, rng)
         print(f"aaf_model_db_{mode} = {db:.6g}")
@@ -281,7 +272,7 @@ def aaf_bench():
 
 def aliasing_bench():
     folder, header, netlist, corner = environment()
-    pre = prefilter_at_corner(folder, header, corner)
+    pre = prefilter_at_corner(folder, header, netlist, corner)
     for mode, fclk, rng in MODES:
         sub = folder / mode
         sub.mkdir(parents=True, exist_ok=True)
@@ -294,82 +285,8 @@ def aliasing_bench():
         print(f"sweep_tones_{mode} = {len(rows)}")
 
 
-def bench_entry(name, config=CONFIG) -> dict:
-    """The [[bench]] of `name` in the configuration, with its deck."""
-    import tomllib
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise BenchError(f"cannot read {config}: {exc}") from None
-    found = [b for b in data.get("bench", []) if b.get("name") == name]
-    if len(found) != 1 or "deck" not in found[0]:
-        raise BenchError(f"{config} has {len(found)} decks of a bench {name}")
-    return found[0]
-
-
-def set_range(lines, rng):
-    """The deck's lines in the mode rng: its one `.param rng=0` line set to rng (the project's
-    decks take the mode as rng, as benches/filter.inc does)."""
-    if not rng:
-        return lines
-    found = [i for i, ln in enumerate(lines) if re.fullmatch(r"\s*\.param\s+rng\s*=\s*0\s*", ln, re.I)]
-    if len(found) != 1:
-        raise BenchError(f"the deck has {len(found)} lines .param rng=0 to set the slow mode")
-    return lines[:found[0]] + [f".param rng={int(rng)}"] + lines[found[0] + 1:]
-
-
-def transistor_alias(folder, header, netlist, name=AAF_BENCH, config=CONFIG, rng=0):
-    """aaf_alias_db of the transistor prefilter's bench at this corner in the mode rng: its deck
-    inlined behind the header and netlist, run in `folder` (its printout in run.log, as signoff
-    leaves it for a post script), then its post script with SIGNOFF_DIR and SIGNOFF_RNG set."""
-    entry = bench_entry(name, config)
-    deck = ROOT / entry["deck"]
-    provided = defined_subckts(netlist)
-    lines = set_range(inline(deck, provided), rng)
-    if "truldi" in provided:
-        lines = flat_probes(lines)
-    if not lines or lines[0].startswith("."):
-        raise BenchError(f"{deck} has no title line")
-    run_deck = Path(folder) / f"{name}.sp"
-    run_deck.write_text("\n".join([lines[0], f".include {Path(header).resolve()}",
-                                    f".include {Path(netlist).resolve()}", *lines[1:]]) + "\n")
-    try:
-        p = subprocess.run(["ngspice", "-b", str(run_deck)], cwd=folder, capture_output=True,
-                           text=True, timeout=AAF_MINUTES * 60)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran over {AAF_MINUTES} minutes") from None
-    printed = p.stdout + p.stderr
-    (Path(folder) / "run.log").write_text(printed)
-    if p.returncode != 0:
-        raise BenchError(f"{name} failed, ngspice exit {p.returncode} (see {folder}/run.log)")
-    if entry.get("post"):
-        env = {**os.environ, "SIGNOFF_DIR": str(Path(folder).resolve()), "SIGNOFF_RNG": str(int(rng))}
-        q = subprocess.run(entry["post"], shell=True, cwd=ROOT, env=env, capture_output=True,
-                           text=True, timeout=600)
-        (Path(folder) / "post.log").write_text(q.stdout + q.stderr)
-        if q.returncode != 0:
-            raise BenchError(f"{name}'s post script failed: {(q.stdout + q.stderr).strip()[-300:]}")
-        printed += "\n" + q.stdout
-    return alias.transistor_figure(printed, "aaf_alias_db")
-
-
-def aaf_agreement_bench(slow=False):
-    folder, header, netlist, corner = environment()
-    bench_entry(AAF_BENCH)
-    pre = prefilter_at_corner(folder, header, corner)
-    mode, fclk, rng = MODES[1 if slow else 0]
-    model_db = model_rejection(folder, pre, mode, fclk, rng)
-    transistor_db = transistor_alias(folder, header, netlist, rng=rng)
-    print(f"aaf_agreement: {mode} mode, model {model_db:.3f} dB, transistors {transistor_db:.3f} dB")
-    suffix = "_slow" if slow else ""
-    print(f"aaf_model_diff_db{suffix} = {alias.model_difference_db(model_db, transistor_db):.6g}")
-
-
 BENCHES = {"model": model_bench, "agreement": agreement_bench, "response": response_bench,
-           "aaf": aaf_bench, "aliasing": aliasing_bench, "aaf_agreement": aaf_agreement_bench,
-           "aaf_agreement_slow": lambda: aaf_agreement_bench(slow=True)}
+           "aaf": aaf_bench, "aliasing": aliasing_bench}
 
 
 def main(argv=None) -> int:
@@ -380,7 +297,7 @@ def main(argv=None) -> int:
     try:
         BENCHES[argv[0]]()
     except (BenchError, blocks.BlockError, capread.NetlistError, model.ModelError,
-            alias.AliasError, OSError) as exc:
+            alias.AliasError, aafparts.PartsError, OSError) as exc:
         print(f"{argv[0]} bench error: {exc}")
         return 1
     return 0

@@ -1,0 +1,25 @@
+* aaf_parts: the prefilter's parts at the corner, for the model (truldi.alias.parse_parts)
+* One res_high_po segment of each section's length at DC, one cap_mim_m3_1 unit, and one aaf_amp wired as
+* a follower with no load, for its gain and output impedance at one frequency. Every source here is an
+* ideal DC source, so that nothing here moves in the including deck's transients: a follower that took
+* the deck's vbn and agnd there changed the transient's time steps and its image figures by up to 15 dB,
+* and one with its supply and bias at 0 slowed the run fourfold (doc/aaf.md). Before it measures, the
+* deck sets vpvbn to its own vbn from an operating point, so that the follower has the prefilter's bias.
+
+* segments of spice/aaf.sp, 0.1 V across each
+vpra pra 0 dc 0.1
+xpra pra 0 0 sky130_fd_pr__res_high_po W=0.69 L=42.89 mult=1 m=1
+vprb prb 0 dc 0.1
+xprb prb 0 0 sky130_fd_pr__res_high_po W=0.69 L=48.87 mult=1 m=1
+
+* one capacitor unit
+vpcu pcu 0 dc 0 ac 0
+xpcu pcu 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1
+
+* follower at vdd/2, its input and its output driven in turn
+vpvbn pvbn 0 0.7
+vpvdd pvdd 0 {vdd}
+vpag pag 0 {vdd/2}
+vpin pin pag dc 0 ac 0
+xpamp pin pout pout pvbn pvdd 0 aaf_amp
+ipout 0 pout dc 0 ac 0
