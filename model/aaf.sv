@@ -145,34 +145,43 @@ module aaf (input real in);
     end
   endtask
 
-  // A section's output that is not stepped, from its other states and its input u (ideal: y)
-  function automatic real solved(input int s, input real u, input real v1, input real y,
-                                 input real o, input real q, input real w);
-    if (ideal) return y;
-    if (stepped[s]) return o;
-    return (q + a0 * y - w + ro * ((u - v1) / re1[s] - (v1 - y) / re2[s]))
-           / (1.0 + a0 + ro / re1[s] + ro / re2[s]);
-  endfunction
-
-  // derivatives of the trial state into k[stage]
-  task automatic slope(input int stage, input real u);
-    real u_section, node, i1, i2, e, ia;
+  // A section's output that is not stepped, from its other states and its input u
+  // (model/aaf.sv's equations with CL = 0; ideal: y)
+  task solve_outputs(input real u);
+    real u_section;
     int b;
     for (int s = 0; s < 2; s++) begin
       b = 5 * s;
       u_section = (s == 0) ? u : trial[2];
-      trial[b+2] = solved(s, u_section, trial[b], trial[b+1], trial[b+2], trial[b+3], trial[b+4]);
+      if (ideal) trial[b+2] = trial[b+1];
+      else if (!stepped[s])
+        trial[b+2] = (trial[b+3] + a0 * trial[b+1] - trial[b+4]
+                      + ro * ((u_section - trial[b]) / re1[s] - (trial[b] - trial[b+1]) / re2[s]))
+                     / (1.0 + a0 + ro / re1[s] + ro / re2[s]);
+    end
+  endtask
+
+  // derivatives of the trial state into k[stage]
+  task slope(input int stage, input real u);
+    real u_section, node, i1, i2, e, ia;
+    int b;
+    solve_outputs(u);
+    for (int s = 0; s < 2; s++) begin
+      b = 5 * s;
+      u_section = (s == 0) ? u : trial[2];
       node = trial[b] + trial[b+2];
       i1 = (u_section - node) / re1[s];
       i2 = (node - trial[b+1]) / re2[s];
       k[stage][b] = (i1 - i2) / ce1[s];
       k[stage][b+1] = i2 / ce2[s];
       if (ideal) begin
-        for (int j = 2; j < 5; j++) k[stage][b+j] = 0.0;
+        k[stage][b+2] = 0.0;
+        k[stage][b+3] = 0.0;
+        k[stage][b+4] = 0.0;
       end
       else begin
         e = trial[b+3] + a0 * (trial[b+1] - trial[b+2]);
-        ia = stepped[s] ? (e - trial[b+4] - trial[b+2]) / ro : -(i1 - i2);
+        ia = stepped[s] ? (e - trial[b+4] - trial[b+2]) / ro : i2 - i1;
         k[stage][b+2] = stepped[s] ? (ia + i1 - i2) / cel[s] : 0.0;
         k[stage][b+3] = wt * (trial[b+1] - trial[b+2]);
         k[stage][b+4] = co > 0.0 ? ia / co : 0.0;
@@ -180,13 +189,7 @@ module aaf (input real in);
     end
   endtask
 
-  // the outputs that are not stepped, at the state x and input u
-  task automatic settle_outputs(input real u);
-    x[2] = solved(0, u, x[0], x[1], x[2], x[3], x[4]);
-    x[7] = solved(1, x[2], x[5], x[6], x[7], x[8], x[9]);
-  endtask
-
-  task automatic rk4_step(input real h, input real u0, input real u_mid, input real u1);
+  task rk4_step(input real h, input real u0, input real u_mid, input real u1);
     for (int i = 0; i < STATES; i++) trial[i] = x[i];
     slope(0, u0);
     for (int i = 0; i < STATES; i++) trial[i] = x[i] + 0.5 * h * k[0][i];
@@ -195,9 +198,13 @@ module aaf (input real in);
     slope(2, u_mid);
     for (int i = 0; i < STATES; i++) trial[i] = x[i] + h * k[2][i];
     slope(3, u1);
-    for (int i = 0; i < STATES; i++)
+    for (int i = 0; i < STATES; i++) begin
       x[i] = x[i] + h / 6.0 * (k[0][i] + 2.0 * k[1][i] + 2.0 * k[2][i] + k[3][i]);
-    settle_outputs(u1);
+      trial[i] = x[i];
+    end
+    solve_outputs(u1);
+    x[2] = trial[2];
+    x[7] = trial[7];
   endtask
 
   // Carry the state from the last advance to now in `steps` steps. The first advance starts the

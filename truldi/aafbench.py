@@ -34,8 +34,8 @@ Figures:
 - aaf_current_ua: the mean current of the prefilter's supply over the fit window of tone 0, in uA;
 - aaf_model_db: the model's alias rejection at the same corner in the same mode, from the parts that
   the deck measured after its tones (run.log's aaf_parts and aaf_follower lines, truldi.aafparts):
-  model/aaf.sv through Icarus (truldi.alias.alias_rejection), driven at `in` as the figures above
-  are read from it (no source resistance);
+  model/aaf.sv through Icarus (truldi.alias.alias_gains, MODEL_RECORD clocks fitted), driven at
+  `in` as the figures above are read from it (no source resistance);
 - aaf_model_diff_db = aaf_model_db - aaf_alias_db, the model less the transistors.
 
 No figure is printed, and the exit status is 1, for: a missing, unreadable or garbled file (header,
@@ -71,6 +71,8 @@ SPACING_TOL = 0.05      # each edge spacing against the mean period
 MIN_TONE_V = 10e-3      # a tone's amplitude at `in`
 TONE_TOL = 0.05         # each tone's amplitude at `in` against tone 0's
 PHASE_TOL_DEG = 60.0    # the sampled input's phase at fc against the design's
+MODEL_RECORD = 20       # model clocks fitted after truldi.alias.IMAGE_SETTLE: within 0.001 dB of
+                        # the 40 of the aaf bench at ss_cold and ss_hot, in a fifth less time
 
 
 class BenchError(Exception):
@@ -282,7 +284,8 @@ def model_figures(folder: str, parts: dict, rng: int, transistor_db: float, log=
     p = model.ideal(gain=1e9, fclk=fclk)
     p.prefilter = pre
     try:
-        db, gains = alias.alias_rejection(p, os.path.join(folder, "model"), fclk, rng)
+        gains = alias.alias_gains(p, os.path.join(folder, "model"), fclk, rng, record=MODEL_RECORD)
+        db = alias.rejection_db(gains, fclk)
     except (model.ModelError, alias.AliasError, OSError) as exc:
         raise BenchError(f"the model: {exc}") from None
     for line in aafparts.describe(pre):
