@@ -1,10 +1,12 @@
-* aaf_parts: the prefilter's parts at the corner, for the model (truldi.alias.parse_parts)
-* One res_high_po segment of each section's length at DC, one cap_mim_m3_1 unit, and one aaf_amp wired as
-* a follower with no load, for its gain and output impedance at one frequency. Every source here is an
+* aaf_parts: the prefilter's parts at the corner, for the model (truldi.aafparts)
+* One res_high_po segment of each section's length at DC, one cap_mim_m3_1 unit, and one aaf_amp wired
+* as a follower with no load, for its gain and output impedance at one frequency. Every source here is an
 * ideal DC source, so that nothing here moves in the including deck's transients: a follower that took
-* the deck's vbn and agnd there changed the transient's time steps and its image figures by up to 15 dB,
-* and one with its supply and bias at 0 slowed the run fourfold (doc/aaf.md). Before it measures, the
-* deck sets vpvbn to its own vbn from an operating point, so that the follower has the prefilter's bias.
+* the deck's vbn and agnd there changed the transients' time steps and an image's figure by 16 dB, and
+* one with its supply and bias at 0 slowed the run four to ten times (doc/failures.md). Before it
+* measures, the deck sets vpvbn to its own vbn from an operating point, so that the follower has the
+* prefilter's bias. Included by benches/aaf_alias.sp and, for the model's own benches, beside
+* benches/aaf_parts.sp.
 
 * segments of spice/aaf.sp, 0.1 V across each
 vpra pra 0 dc 0.1

@@ -377,10 +377,14 @@ def test_read_marks_both_forms(tmp_path):
     assert alias.read_marks(points, MODES) == [("fast", 4185000.0, -44.0, ""),
                                                ("slow", 2092500.0, -43.5, "")]
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\naaf_alias_fast,tt,44.2,dB,schematic\n"
-                      "rejection,tt,32.8,dB,layout\naaf_alias_slow,ff_cold,41.0,dB,schematic\n")
+    values.write_text("row,where,value,unit,netlist\naaf_alias,tt rng=0.0,44.2,dB,schematic\n"
+                      "rejection,tt,32.8,dB,layout\naaf_alias,ff_cold rng=1.0,41.0,dB,schematic\n"
+                      "aaf_alias,tt rng=1.0,43.0,dB,schematic\n")
     assert alias.read_marks(values, MODES) == [("fast", 4.185e6, -44.2, "tt"),
-                                               ("slow", 2.0925e6, -41.0, "ff_cold")]
+                                               ("slow", 2.0925e6, -41.0, "ff_cold"),
+                                               ("slow", 2.0925e6, -43.0, "tt")]
+    assert alias.read_marks(values, MODES, "tt") == [("fast", 4.185e6, -44.2, "tt"),
+                                                     ("slow", 2.0925e6, -43.0, "tt")]
 
 
 def test_read_marks_fails(tmp_path):
@@ -388,7 +392,10 @@ def test_read_marks_fails(tmp_path):
     for text, why in (("mode,freq_hz,rel_db\nfast,abc,-44\n", "garbled"),
                       ("mode,freq_hz,rel_db\nmedium,4185000,-44\n", "unknown mode"),
                       ("a,b\n1,2\n", "neither"),
-                      ("row,where,value,unit,netlist\nrejection,tt,32.8,dB,layout\n", "no point")):
+                      ("row,where,value,unit,netlist\nrejection,tt,32.8,dB,layout\n", "no point"),
+                      ("row,where,value,unit,netlist\naaf_alias,tt,44.2,dB,schematic\n", "garbled"),
+                      ("row,where,value,unit,netlist\naaf_alias,tt rng=2,44.2,dB,schematic\n", "garbled"),
+                      ("row,where,value,unit,netlist\naaf_alias,tt rng=0,high,dB,schematic\n", "garbled")):
         path.write_text(text)
         with pytest.raises(AliasError, match=why):
             alias.read_marks(path, MODES)

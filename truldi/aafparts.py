@@ -16,8 +16,8 @@ open-loop output impedance Zol = rout + 1 / (s cout), so that the follower's
 
 and one frequency gives all four: ft = Re(s K / (1 - K)) / 2 pi, fz = ft / a0 with
 a0 = Im(s K / (1 - K)) / w, rout = Re(Z / (1 - K)), cout = -1 / (w Im(Z / (1 - K))). Its input
-capacitance is Im(Y) / w. A scratch fit over 1 to 20 MHz (not kept) held ft within 2% and rout
-within 0.5% of their values at fclk - fc at every locked corner.
+capacitance is Im(Y) / w. A scratch run from 1 to 20 MHz (not kept) held ft within 2% and rout
+within 4% of their values at fclk - fc at every locked corner.
 
 Prefilter (`prefilter`): R1 = R2 = four segments, C1 and C2 the drawn units of truldi.aaf.DRAWN
 at the unit's value, the estimated wiring of spice/aaf.sp (truldi.aaf.WIRE_F) on each amplifier
@@ -25,8 +25,9 @@ input and on the copies' switch nodes, and on b's output its wiring, the hold ca
 sampled capacitor (as in phase 1, when the sample is taken). Section a's output is solved, not
 stepped: its 0.49 pF of wiring and the copy of C1 on it are left out, since a scratch nodal analysis
 of the prefilter (not kept) moved the rejection by under 0.05 dB with them, and they would need a
-step four times shorter. Also left out: the middle nodes' wiring, the resistors' own capacitance,
-the range switches' resistance and section b's load on a's output.
+step four times shorter. Also left out: the middle nodes' wiring and the resistors' own
+capacitance (each 0.15 dB or less in the same analysis), the range switches' resistance (0.11 to
+0.38 dB in the slow mode) and section b's load on a's output.
 """
 from __future__ import annotations
 

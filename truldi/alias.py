@@ -19,7 +19,7 @@ The prefilter at a corner comes from its parts measured there (truldi.aafparts);
 the frequency domain, for the tests, is `prefilter_response`.
 
     python3 -m truldi.alias rejection [--r-scale X] [--c-scale Y] [--ft-fast HZ] [--ft-slow HZ]
-    python3 -m truldi.alias plot RUN_FOLDER --out doc/aliasing.png [--marks CSV]
+    python3 -m truldi.alias plot RUN_FOLDER --out doc/aliasing.png [--marks CSV] [--corner tt]
 """
 from __future__ import annotations
 
@@ -236,10 +236,14 @@ def model_difference_db(model_db, transistor_db):
 
 
 # ---------------------------------------------------------------- plot
-def read_marks(path, fclk_of_mode):
+MODE_OF_RNG = {"0": "fast", "1": "slow"}
+
+
+def read_marks(path, fclk_of_mode, corner=None):
     """Points of the transistor filter from a CSV: either rows "mode,freq_hz,rel_db" (a tone's gain
-    relative to the gain at fc), or signoff's spec/values.csv, whose rows aaf_alias_fast and
-    aaf_alias_slow (the worst image's rejection) are marked at fclk - fc."""
+    relative to the gain at fc), or signoff's spec/values.csv, whose rows aaf_alias (the worst
+    image's rejection, where "CORNER rng=R") are marked at fclk - fc, those of `corner` alone when
+    it is given."""
     path = Path(path)
     if not path.is_file():
         raise AliasError(f"no file {path}")
@@ -254,14 +258,20 @@ def read_marks(path, fclk_of_mode):
                 raise AliasError(f"{path}: garbled row {r}") from None
     elif rows and {"row", "where", "value"} <= set(rows[0]):
         for r in rows:
-            for mode in fclk_of_mode:
-                if r["row"] == f"aaf_alias_{mode}":
-                    try:
-                        value = float(r["value"])
-                    except (TypeError, ValueError):
-                        raise AliasError(f"{path}: garbled row {r}") from None
-                    fclk = fclk_of_mode[mode]
-                    marks.append((mode, fclk - aaf.FC_RATIO * fclk, -value, r["where"]))
+            if r["row"] != "aaf_alias":
+                continue
+            words = (r["where"] or "").split()
+            if len(words) != 2 or not words[1].startswith("rng="):
+                raise AliasError(f"{path}: garbled row {r}")
+            try:
+                mode = MODE_OF_RNG[str(int(float(words[1][4:])))]
+                value = float(r["value"])
+            except (KeyError, TypeError, ValueError):
+                raise AliasError(f"{path}: garbled row {r}") from None
+            if corner is not None and words[0] != corner:
+                continue
+            fclk = fclk_of_mode[mode]
+            marks.append((mode, fclk - aaf.FC_RATIO * fclk, -value, words[0]))
     else:
         raise AliasError(f"{path}: neither mode,freq_hz,rel_db nor signoff's values.csv")
     for mode, *_ in marks:
@@ -272,15 +282,17 @@ def read_marks(path, fclk_of_mode):
     return marks
 
 
-def plot(run_folder, out, marks_csv=None, caption=""):
+def plot(run_folder, out, marks_csv=None, caption="", corner=None):
     """The sweep of both modes, with and without the prefilter, from RUN_FOLDER/sweep_MODE.txt
-    (the `aliasing` bench), relative to the gain at fc."""
+    (the `aliasing` bench), relative to the gain at fc; the transistors' points of `corner` (default:
+    the run folder's name, signoff's corner folder) from marks_csv."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     modes = {"fast": design.F_CLK_FAST, "slow": design.F_CLK_SLOW}
-    marks = read_marks(marks_csv, modes) if marks_csv else []
+    corner = corner or Path(run_folder).name
+    marks = read_marks(marks_csv, modes, corner) if marks_csv else []
     fig, axes = plt.subplots(2, 1, figsize=(7.0, 6.4))
     for ax, (mode, fclk) in zip(axes, modes.items()):
         rows = read_sweep(Path(run_folder) / f"sweep_{mode}.txt")
@@ -326,6 +338,7 @@ def main(argv=None) -> int:
     pl.add_argument("run_folder")
     pl.add_argument("--out", required=True)
     pl.add_argument("--marks", default=None)
+    pl.add_argument("--corner", default=None, help="the marks' corner (default: the run folder's name)")
     pl.add_argument("--caption", default="")
     args = ap.parse_args(argv)
     try:
@@ -339,7 +352,7 @@ def main(argv=None) -> int:
                                               for f, g in gains.items()))
                 print(f"aaf_model_db_{mode} = {db:.6g}")
         else:
-            plot(args.run_folder, args.out, args.marks, args.caption)
+            plot(args.run_folder, args.out, args.marks, args.caption, args.corner)
     except (AliasError, model.ModelError, OSError) as exc:
         print(f"alias: {exc}")
         return 1

@@ -85,7 +85,7 @@ tgates and a complement of range.
 
 | bench | what it does | row |
 |---|---|---|
-| `aaf_alias` | the prefilter through 1 kOhm, the drawn bias and clock generator, resonator_in's input branch (c1in and its five switches, the top plate's rest nodes on agnd). Five transients, one a tone: fc, fclk - fc, fclk + fc, 2 fclk - fc, 2 fclk + fc, each of 0.1 V, rising under a six-clock raised cosine. The fc tone runs 45 clocks, each image 24. `truldi.aafbench` samples the input capacitor 0.5 ns before each fall of p1, fits a sine at fc plus a constant to the last 20 (fc) or 10 (images) samples, and divides by the tone's amplitude at `in` | aaf_alias, aaf_gain, aaf_current |
+| `aaf_alias` | the prefilter through 1 kOhm, the drawn bias and clock generator, resonator_in's input branch (c1in and its five switches, the top plate's rest nodes on agnd). Five transients, one a tone: fc, fclk - fc, fclk + fc, 2 fclk - fc, 2 fclk + fc, each of 0.1 V, rising under a six-clock raised cosine. The fc tone runs 45 clocks, each image 24. `truldi.aafbench` samples the input capacitor 0.5 ns before each fall of p1, fits a sine at fc plus a constant to the last 20 (fc) or 10 (images) samples, and divides by the tone's amplitude at `in`. After the tones the deck measures the prefilter's parts for the model (benches/aaf_parts.inc), and the post script runs the model at them (doc/model.md) | aaf_alias, aaf_gain, aaf_current, aaf_model_agreement |
 | `aaf_loop` | Middlebrook double injection at each amplifier's output (the section's `drv` port against its `out` node), which opens both of the section's loops; section b with the hold capacitor and the input branch in phase 1 and in phase 2 | aaf_stability |
 | `aaf_response` | AC response of each section from `in`; `truldi.aafresponse` fits a pair of poles to each | none |
 
@@ -128,6 +128,14 @@ The worst image is fclk - fc at tt and ff_cold, where the prefilter's own reject
 2 fclk - fc at ss_cold and ss_hot, where the lowpass has fallen further at fclk - fc and what passes
 at 8.8 MHz sets it (not analysed further). Section b's phase margin is the least of each run; it is lowest in
 the slow mode, where the output stage has half its gm against the same hold capacitor.
+
+Note (run D of doc/model.md, schematic): at ss_cold and ss_hot that worst image was the transient's
+own error, not the prefilter. An AC run of the same circuit with phase 1 held (a scratch deck, not
+kept) read 2 fclk - fc at ss_hot 81.9 dB down in the fast mode, where the bench read 68.6 dB, and the
+bench's error fell with the square of its step. The images at 2 fclk -+ fc now take a step of a 120th
+of their period, and the worst image is fclk - fc at every locked corner: 70.70 / 69.42 dB at ss_cold
+and 72.59 / 71.45 dB at ss_hot (fast / slow), within 0.2 dB of the AC run. tt and ff_cold read as in
+run C, and the bench's other figures did not move.
 
 Sections fitted by `aaf_response` (run C), f0 in kHz at each mode's own scale and Q:
 
@@ -175,11 +183,14 @@ settled ins at every corner, against 0.3% (`aaf_settle_pct` above).
 | run | runs | CPU seconds (user + system) |
 |---|---|---|
 | aaf_alias, four corners, both modes (run C) | 8 | 245.1, 30.6 a run |
+| aaf_alias, four corners, both modes, with the finer step, the parts and the model (run D of doc/model.md) | 8 | 406.3, 50.8 a run (293.8 for run C's deck just before it) |
 | aaf_loop, four corners, both modes (run C) | 8 | 7.2 |
 | aaf_response, four corners, both modes (run C, no row, not in CI) | 8 | 8.8 |
 
 Times are `/usr/bin/time` around each `signoff sim`, two runs at once. The rows add aaf_alias and
-aaf_loop to CI at the four corners in both modes: about 252 CPU-seconds (4.2 CPU-minutes).
+aaf_loop to CI at the four corners in both modes: about 252 CPU-seconds (4.2 CPU-minutes) with run
+C's deck, and about 413 (6.9 CPU-minutes) with run D's, whose finer step at 2 fclk -+ fc, parts and
+model run take about 14 CPU-seconds more a run.
 
 The prefilter also lengthens every whole-filter run once it sits in spice/truldi.sp. To estimate by
 how much, filter_fast ran at tt (`signoff sim signoff/truldi.toml filter_fast --corner tt --samples
@@ -194,9 +205,10 @@ over the budget of 10. This is an estimate from one pair of runs on a shared mac
 ## Not done
 
 - The prefilter is not yet in spice/truldi.sp, the model, the noise bench or the layout, so the
-  whole-filter rows, the model's agreement, the folded noise of design review R21 and the gain
-  measurement of R17 are not run with it.
-- Its share of CI's CPU time is estimated at about 16 CPU-minutes against 10 (above).
+  whole-filter rows, the folded noise of design review R21 and the gain measurement of R17 are not
+  run with it. The model's agreement is now the row aaf_model_agreement (doc/model.md).
+- Its share of CI's CPU time is estimated at about 16 CPU-minutes against 10 (above) with run C's
+  deck, and about 19 with run D's.
 - The wire loads are estimates until the block is drawn, and the input branch in the benches is
   resonator_in's schematic switches with ideal rest nodes, not its extraction.
 - No mismatch run: the rows above are at the corners and crossings alone.

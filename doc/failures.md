@@ -487,6 +487,15 @@ numbering), and the fault draws. Its model bench read 23.43 dB at tt on a copy.
 has not died away" (3e-3 of its peak after 4096 clocks). The buffers' offset is a constant input, so
 the response carried a DC output. Fix: the response run has no offsets, and the sine run keeps them.
 
+**The prefilter's model read 1.2 to 3 dB less alias rejection than the transistors.** With the
+drawn sections at the corner's measured parts and the follower as one pole at its measured unity-gain
+frequency, the model read -1.95 / -2.21 dB at tt and down to -3.00 dB at ss_hot against aaf_alias
+(run D of doc/model.md, fast / slow), and an output resistance took it only to -2.31 dB.
+Cause: the real follower has less phase lag than one pole, since the Miller compensation's resistor
+puts a zero near 50 MHz, and its output impedance lets part of C1's current through to the output.
+Fix: the amplifier as an op-amp of gain wt / s + a0 and output impedance rout + 1 / (s cout), all four
+from the follower's gain and output impedance at fclk - fc in the same run: -0.34 to -0.67 dB.
+
 **Curve solver that wandered.** On the OTA's DC curve, Newton's method landed exactly on the root
 (residual 0), and the bracket test then sent it to the middle of its bracket. A sine run took 22 s,
 with about ten steps a solve. Fix: the step is tested before the bracket. Now a run takes 2.5 s and
@@ -575,3 +584,26 @@ of the longer runs' (doc/aaf.md).
 v(in) after linear interpolation onto a uniform grid, which loses amplitude between the
 simulator's points (40 a period of the tone).
 Fix: the fit takes the simulator's own points, each weighted by the time it stands for.
+
+**The images at 2 fclk -+ fc read at the transient's own error.** At ss_hot fast aaf_alias read
+2 fclk - fc 68.6 dB down, where an AC run of the same circuit with phase 1 held read 81.9 dB, and that
+image set the bench's worst figure at ss_cold and ss_hot (run C).
+Cause: the step, a 40th of the tone's period (2.8 ns at 8.835 MHz, 5 ns in the slow mode), left an
+error in the large image signal of section a's nodes that the clock's small steps near each edge
+modulate, so part of it aliases onto fc inside the prefilter and passes it. It fell with the square of
+the step (-79.9 dB at 1 ns, -81.5 dB at 0.57 ns) and did not move with reltol, trtol, gear or a damped
+trapezoid.
+Fix: the images at 2 fclk -+ fc take a 120th of their period, which puts them within 1.5 dB of the AC
+run and the worst image, fclk - fc at every corner, within 0.2 dB (6800 more time points a run).
+
+**A measuring follower in the bench moved the transistors' figures.** With an aaf_amp follower beside
+the prefilter for the model's parts, biased from the bench's vbn and referred to its agnd, aaf_alias
+read fclk + fc at ss_cold 62.5 dB down against 78.1 dB, and the run took about 3000 more time points.
+Its supply and bias held at 0 during the transients instead slowed the run four to ten times.
+Cause: the follower followed the ripple on vbn and agnd, and its nodes' truncation error set the
+transient's steps, which moved the images' own error (above). The unpowered follower was not
+analysed further.
+Fix: every source of the measurement is an ideal DC source, the follower biased at a fixed 0.7 V
+during the transients, so that nothing there moves; before it measures, the deck sets that bias to
+its own vbn from an operating point. The transients at fc and fclk -+ fc then take the time steps
+of the bench without it, within 20 points a tone.

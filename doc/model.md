@@ -115,30 +115,68 @@ Two runs give the figures:
 
 Each section is a unity-gain Sallen-Key lowpass (`truldi.aaf`): R1 from the input to a middle node,
 R2 from there to the amplifier's input, C1 from the middle node to the section's output and C2 from
-the amplifier's input to agnd. The model's states are the voltage v1 across C1 (middle node less
-output), y across C2 and the output o. With the middle node x = v1 + o,
+the amplifier's input to agnd. The amplifier is an op-amp wired as a follower, of gain
+A = wt / s + a0 and open-loop output impedance rout + 1 / (s cout). Its a0 = wt / wz is the zero
+that the Miller compensation's resistor puts near 50 MHz, and cout stands for the rise of the output
+impedance below the loop's bandwidth. The model's states are the voltage v1 across C1 (middle node
+less output), y across C2, the output o, the op-amp's integrator q and the voltage w across cout.
+With the middle node x = v1 + o,
 
     i1 = (u - x) / R1,   i2 = (x - y) / R2
-    C1 dv1/dt = i1 - i2,   C2 dy/dt = i2,   do/dt = wt (y - o)
+    C1 dv1/dt = i1 - i2,   C2 dy/dt = i2
+    e = q + a0 (y - o),   dq/dt = wt (y - o),   ia = (e - w - o) / rout,   cout dw/dt = ia
+    CL do/dt = ia + i1 - i2
 
 where u is the source voltage for section a and a's output for section b. Section a's R1 takes the
-source's 1 kOhm (`truldi.aaf.R_SOURCE`) in series. Every resistor is its nominal value times the
-corner's r_scale, every capacitor its nominal value times c_scale, and twice that with `range` high.
-The nominal values are those of `truldi.aaf` (`truldi.model.prefilter_values`). The equations give
+source's 1 kOhm (`truldi.aaf.R_SOURCE`) in series. CL is the load on the section's output. With
+CL = 0 the output is solved from the other states at each instant instead of stepped, and with
+wt = 0 the follower is ideal (o = y). In the frequency domain, section by section,
 
-    H(s) = K / (1 + s (R1 + R2) C2 + s R1 C1 (1 - K) + s^2 R1 R2 C1 C2),   K = 1 / (1 + s / wt)
+    (x - u) / R1 + (x - y) / R2 + s C1 (x - o) = 0
+    (y - x) / R2 + s C2 y = 0
+    Zo (s C1 (o - x) + s CL o) + o - A (y - o) = 0,   Zo = rout + 1 / (s cout)
 
-per section (`truldi.alias.prefilter_response`), which is `truldi.aaf.response` when wt is infinite.
+(`truldi.alias.prefilter_response`). Without rout, cout and the zero this is the one-pole follower's
+K / (1 + s (R1 + R2) C2 + s R1 C1 (1 - K) + s^2 R1 R2 C1 C2), K = 1 / (1 + s / wt), and with an
+ideal follower `truldi.aaf.response`.
 
-The amplifier is a follower with one pole at its unity-gain frequency wt. This matters at the
-images. With followers of 20 MHz the nominal rejection is 56.17 dB against 54.12 dB with ideal
-ones, and the gain at fc rises by 0.335 dB, because the follower's phase lag raises each section's
-Q. Until the prefilter's amplifier has a block run of its own, the model takes 20 MHz in the fast
-mode (the middle of the 10 to 40 MHz closed-loop bandwidth that the noise budget allows) and 10 MHz
-in the slow mode, where its bias current halves (`truldi.model.AMP_FT_FAST_HZ`, `AMP_FT_SLOW_HZ`).
-An output resistance is left out. A scratch nodal analysis of the two sections (not kept in the
-project), with 20 MHz followers and 1 pF at ins, moved the rejection by 0.3 dB with a 1 kOhm output
-resistance and by 0.7 dB with 3 kOhm.
+The elements come from the drawn values, not from `truldi.aaf.REALISED`. The realised sections of
+the AC fit fold the amplifier into each section's f0 and Q at tt, so scaling them by a corner's RC
+would count the amplifier twice once the follower is modelled, and would carry tt's amplifier to
+every corner. R1 = R2 are four res_high_po segments of the drawn length, C1 and C2 the drawn numbers
+of units (`truldi.aaf.DRAWN`), each at its value at the corner. C2 also takes the amplifier's input
+capacitance and the estimated wiring on the amplifier's input (`truldi.aaf.WIRE_F`, from
+spice/aaf.sp). On b's output CL is its wiring, the hold capacitor and the input branch's 10 units,
+which sit on ins in phase 1 when the sample is taken. In the slow mode each array is taken with its
+equal copy, and the wiring, the amplifier and the hold capacitor are not doubled. In the fast mode
+each copy's free plate floats on its switch node, so the copy of C2 adds its series capacitance with
+that node to C2, and the copy of C1 adds its series capacitance to b's output. So the slow mode is
+its own set of elements and its own amplifier, not the fast mode with every capacitor doubled.
+
+Some of the circuit is left out. Section a's output is solved, so its 0.49 pF of wiring and C1's copy
+on it are not in the model. A scratch nodal analysis of the prefilter (not kept) moved the rejection
+by under 0.05 dB with them, and they would need a step four times shorter. The middle nodes' wiring
+and the resistors' own capacitance (about 3.3 fF a segment) each moved it by 0.15 dB or less, mostly
+towards the transistors, and are left out too. So are the range switches' resistance, which puts
+the copies of C1 and C2 behind about 1.2 kOhm in the slow mode and without which the slow mode reads
+0.11 (ff_cold) to 0.38 dB (ss_hot) less rejection, section b's load on a's output, and any pole of
+the amplifier beyond its first.
+
+The parts are measured at the corner (`truldi.aafparts`, `benches/aaf_parts.inc`). One run holds one
+res_high_po segment of each section's length at DC, one cap_mim_m3_1 unit at fclk - fc, and one
+aaf_amp wired as a follower with no load, biased at the prefilter's own vbn. At fclk - fc of each mode
+(4.185 and 2.0925 MHz) the follower's gain K, its output impedance Z (a current into its output,
+its input held at vdd/2) and its input admittance Y give the op-amp's four figures and its input
+capacitance:
+
+    s K / (1 - K) = wt + a0 s,   Z / (1 - K) = rout + 1 / (s cout),   cin = Im(Y) / w
+
+The aaf_alias deck measures them after its tones, and the model's own benches (`aaf`, `aliasing`)
+measure them in `benches/aaf_parts.sp`, which runs the same circuit behind the drawn bias block. At
+tt the follower reads wt = 2 pi 26.97 MHz, a zero at 51.7 MHz, rout 2.41 kOhm in series with 86 pF and
+25.1 fF at the input in the fast mode, and 14.89 MHz, 92.6 MHz, 3.65 kOhm, 90 pF and 24.5 fF in the
+slow mode (`tests/test_aafparts.py`). A scratch run from 1 to 20 MHz (not kept) held wt within 2% and
+rout within 4% of their values at fclk - fc at every locked corner, so one frequency serves.
 
 The state is carried by a fourth-order Runge-Kutta step, 64 steps a clock (`aaf_steps`). The step
 reads in at its start, middle and end, so the model reads in at 128 points a clock, on a grid timed
@@ -146,23 +184,15 @@ from the falling edge and the last clock's period. At each falling edge it steps
 to now, taking in between its samples linearly (the grid's points exactly, when the clock has kept
 its period) and held after the last one. Samples are read after every other change at their
 instant (`#0`), so a driver that changes in at the same instant is seen. The first clock after the model
-starts knows no period yet, so it takes in linearly between its two edges. A follower whose pole
-would make the step unstable (wt h over 2.5) stops the run.
+starts knows no period yet, so it takes in linearly between its two edges. A step longer than 2.5
+times the shortest time constant of the equations (1 / wt, or rout CL / (1 + a0) where the output is
+stepped) stops the run.
 
-The step is converged. Halving it to 32 a clock moves fc and the worst image by under 2e-4 dB and
-the 9.765 MHz image, 13 steps a period at 64, by 0.0035 dB with 20 MHz followers
-(`test_halving_the_step`). A run at 128 steps, kept out of the tests for its time, moved the
-rejection by 1e-5 dB.
-
-The corner's scales come from one ngspice run through `$SIGNOFF_HEADER` (`benches/aaf_scales.sp`,
-written by `truldi.alias.corner_scales`). It simulates a res_high_po strip at DC and a cap_mim_m3_1
-unit at 1 MHz, and takes each against its nominal value, aaf.R_OHM and design.UNIT_FF. `truldi.aaf`
-gives no drawn sizes yet, so the run takes every capacitor as an array of the resonators' 3 x 3 um
-unit and every resistor as one strip of 1.41 um whose length gives aaf.R_OHM at 325 Ohm/sq. At tt
-that strip reads 0.2% above its nominal value, mostly from its head resistance. The scales depend on
-the drawn sizes, the capacitor's most. By the kit's model at ff_cold, the MIM's edge bias puts a 3 x
-3 um unit 16.3% below nominal and a 20 x 20 um plate 11.8%. When `truldi.aaf` gives its drawn sizes
-and values, the scale run and `prefilter_values` take them.
+The step is converged where the figure is read. At the tt parts the model follows
+`prefilter_response` within 0.01 dB at fc and fclk - fc in both modes. The higher images read up to
+0.19 dB high at 2 fclk + fc in the slow mode, where b's output decays in about one step; 128 steps
+bring them within 0.01 dB (`test_halving_the_step_of_the_measured_prefilter`). The rejection is set
+by fclk - fc at every locked corner, so it is within 0.01 dB.
 
 ## What it reads
 
@@ -208,11 +238,18 @@ Each is about 0.1% of the branch it parallels.
 | `test_out_is_the_switched_capacitor_part_on_ins` | through the pins, out is the impulse response applied to ins one clock late, to 1e-9 |
 | `test_halving_the_step` | 32 steps against 64: fc and the worst image within 2e-4 dB, 9.765 MHz within 0.005 dB |
 | `test_many_tones_at_once_give_each_tone_alone` | superposition in a sweep run, within 1e-4 dB |
-| `test_example_testbench` | the example reads the prefilter's gain times the switched-capacitor part's at 465 kHz within 0.02 dB (0.415 dB) |
+| `test_example_testbench` | the example reads the prefilter's gain times the switched-capacitor part's at 465 kHz within 0.02 dB, with the prefilter of its tt parts |
+| `test_measured_prefilter_follows_its_equations` | the tt parts, every element in use: fc and fclk - fc within 0.01 dB of `prefilter_response`, the higher images within 0.2 dB; 59.84 dB fast, 58.97 dB slow |
+| `test_halving_the_step_of_the_measured_prefilter` | 128 steps against 64, slow mode: fc and fclk - fc within 0.005 dB, 2 fclk + fc brought within 0.01 dB of `prefilter_response` |
+| `test_prefilter_response_reduces_to_the_one_pole_follower` | no output impedance and no zero: the one-pole follower's closed form, to 1e-12 |
+| `test_each_follower_figure_reaches_the_rejection` | twice ft, rout, cin, cout or fz moves the tt rejection by -1.68, +0.67, +0.46, -0.21 or -0.17 dB, so the known answer catches a factor of two in each |
+| `tests/test_aafparts.py` | the parts printout read; an op-amp of known ft, zero, rout, cout and cin recovered from its K, Z and Y to 1e-9; the tt run's figures; each element of the prefilter of the parts; swapped signs, missing, repeated and garbled lines that fail |
+| `tests/test_aafbench.py` (model) | the post script at the tt parts: 59.84 dB fast, 58.97 dB slow, the difference +6.04 dB against transistors of 53.80 dB and -19.98 dB against 79.82 dB; a missing log, parts line or mode, a garbled line or a failed run give no figure and exit 1 |
 
-`tests/test_alias.py` also holds the readers (the scale run's printout, the transistors' figure,
-the sweep file, the plot's marks) and inputs that must fail: prefilter parameters out of range or
-not whole, a garbled or empty tone file, a floating `range`, and a step too long for the follower.
+`tests/test_alias.py` also holds the readers (the sweep file, the plot's marks), the sign of the
+model's difference from the transistors, and inputs that must fail: prefilter parameters out of range
+or not whole, negative amplifier figures or loads, a garbled or empty tone file, a floating `range`,
+and a step too long for the follower.
 `tests/test_model_measure.py`, `test_model_capread.py`, `test_model_blocks.py` and
 `test_model_bench.py` test the measurements: the figures from an impulse response against
 `truldi.figures` for bands moved either way, THD of known tones, capacitor reading of the flat form
@@ -275,30 +312,11 @@ taken at ins, the input branch's sample at the end of phase 1, as the architectu
 transistors. Each tone runs alone for 104 clocks. The gain is a least-squares fit of a sine at the
 tone's frequency over the last 40, after 64 clocks in which the slowest prefilter (ss_hot) settles.
 Every image lands on fc, so the switched-capacitor part gives it its gain at fc and the figure at out
-is the same. The `aaf` bench prints it in both modes (`aaf_model_db_fast`, `aaf_model_db_slow`).
-
-These figures come from the model, from `signoff sim signoff/truldi.toml aaf --corner
-tt,ss_cold,ss_hot,ff_cold -j 1 --out build/run_aaf` on commit 3181780. The ideal-follower line comes
-from `python3 -m truldi.alias rejection --ft-fast 0 --ft-slow 0` at the scales of that run. The
-scales are those of the provisional sizes above.
-
-| figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| r_scale | 1.00196 | 1.10794 | 1.16971 | 0.84258 |
-| c_scale | 0.99975 | 1.18297 | 1.18297 | 0.83692 |
-| alias rejection, 20 / 10 MHz followers (dB), both modes | 56.23 | 65.09 | 66.78 | 44.52 |
-| alias rejection, ideal followers (dB) | 54.18 | 63.32 | 65.08 | 42.02 |
-| gain at fc at ins, 20 MHz followers (dB) | +0.335 | +0.169 | +0.037 | +0.268 |
-| worst image at ins (dB), at fclk - fc | -55.89 | -64.92 | -66.74 | -44.25 |
-
-Both modes read the same figures, since the slow mode halves every frequency, the followers'
-included. The bench took 8 CPU-seconds a corner for both modes, the scale run 0.2 s of it.
-
-At ff_cold the product of the scales is 0.705, below the 0.77 that the architecture estimated
-(design review R18, 0.877 each). The resistor falls further with its temperature coefficient at -20
-C, and the 3 x 3 um unit with the MIM's edge bias. The ideal prefilter then keeps 42.0 dB, 2 dB
-above the architecture's 40 dB. Its gain at fc at ss_hot lies 0.31 dB below tt with ideal followers,
-against the +-0.3 dB budget. Both figures move with the prefilter's drawn capacitor sizes.
+is the same. The `aaf` bench prints it in both modes (`aaf_model_db_fast`, `aaf_model_db_slow`), with
+the source's 1 kOhm in front and the parts measured behind the drawn bias block. At tt it reads
+59.98 dB fast and 59.11 dB slow (`signoff sim signoff/truldi.toml aaf --corner tt --out
+build/runE_aaf`, the model of commit 5b91b0c, 20.6 CPU-seconds with the parts run). The agreement below drives the model at `in` instead, as the
+transistors' figure is read from there, which reads 0.13 to 0.14 dB lower at tt.
 
 ## Aliasing sweep
 
@@ -306,32 +324,85 @@ against the +-0.3 dB budget. Both figures move with the prefilter's drawn capaci
 
 The plot shows the gain from a tone at in to out at the tone's aliased frequency, relative to the
 gain at fc, from near DC to twice the clock in each mode. It comes from the model at tt, from
-`signoff sim closing/aliasing.toml aliasing --corner tt --out build/run_aliasing` on commit
-3181780 (resonators extracted, the model bench's block figures in each mode, 20 / 10 MHz followers),
-plotted with `python3 -m truldi.alias plot build/run_aliasing/spec/aliasing/tt --out
-doc/aliasing.png` (generated, with its generator in `truldi/alias.py`). It has no transistor points,
-since the transistor prefilter has no run yet. The plot takes them as `--marks` from a CSV of
-`mode,freq_hz,rel_db` rows, or from a sign-off run's `spec/values.csv` (rows `aaf_alias_fast` and
-`aaf_alias_slow`, marked at fclk - fc).
+`signoff sim closing/aliasing.toml aliasing --corner tt --out build/runD_aliasing` on commit
+5b91b0c (resonators extracted, the model bench's block figures in each mode, the prefilter of the
+parts measured at tt), plotted with `python3 -m truldi.alias plot build/runD_aliasing/spec/aliasing/tt
+--out doc/aliasing.png --marks build/runE_alias/spec/values.csv` and a caption (generated, with its
+generator in `truldi/alias.py`). The crosses are the transistors' worst image at tt in each mode, from
+aaf_alias in run D below (schematic), marked at fclk - fc, where it lies at tt. The plot takes marks
+from signoff's `spec/values.csv` (rows `aaf_alias`, those of the run folder's corner) or from a CSV of
+`mode,freq_hz,rel_db` rows.
 
-Without the prefilter every image reaches out as fc does. With it, fclk - fc is about 56 dB down
-and fclk + fc about 63 dB. Each sweep run holds 99 tones of one half-clock zone on the bins of a
-200-clock record, so that no two share an aliased frequency, and the model is linear, so each
-tone's gain is the one it has alone. The gain at ins is read after 40 clocks of settling and
-multiplied by the switched-capacitor part's response at the aliased frequency, from the same
-model's impulse response. That gives 396 tones a mode, 23.25 kHz apart in the fast mode, in 25
-CPU-seconds a mode. The bench's block runs take the rest of its 2.5 minutes.
+Without the prefilter every image reaches out as fc does. With it, fclk - fc is 60.0 dB down in the
+fast mode and 59.1 dB in the slow mode, fclk + fc 67.7 and 66.8 dB, and 2 fclk - fc 84.2 and 78.3 dB.
+The transistors read fclk - fc 60.3 and 59.4 dB down at tt, from `in` rather than from the source.
+Each sweep run holds 99 tones of one half-clock zone on the bins of a 200-clock record, so that no two
+share an aliased frequency, and the model is linear, so each tone's gain is the one it has alone. The
+gain at ins is read after 40 clocks of settling and multiplied by the switched-capacitor part's
+response at the aliased frequency, from the same model's impulse response. That gives 396 tones a
+mode, 23.25 kHz apart in the fast mode.
 
 ## Agreement with the transistors
 
-The `aaf_agreement` bench (`python3 -m truldi.modelbench aaf_agreement`) takes the transistor
-prefilter's bench `aaf_alias` from `signoff/truldi.toml`. It inlines that deck's includes behind the
-corner's header and netlist, runs it, writes its printout to `run.log` in the run folder as signoff
-does, and runs its post script there. It then reads `aaf_alias_db` and the model's fast-mode alias
-rejection at the same corner, and prints `aaf_model_diff_db`, the model less the transistors.
-`aaf_agreement_slow` does the same in the slow mode: it sets the deck's one `.param rng=0` line to 1
-and gives the post script `SIGNOFF_RNG=1`, and prints `aaf_model_diff_db_slow`. The deck is not in
-the project yet, so neither bench is in a configuration and no row judges them.
+The row `aaf_model_agreement` holds the model's alias rejection within 1 dB of the transistors' at
+every locked corner in both modes. Both figures come from one run of the aaf_alias bench. After its
+five tones the deck measures the prefilter's parts at that corner (above), and its post script
+(`truldi.aafbench`) reads them from the run's log, builds the model's prefilter and runs
+model/aaf.sv through Icarus in the run's mode. The model is driven at `in`, with no source resistance,
+since the transistors' gains are read against the tone at `in`, and fits 20 clocks after its 64 of
+settling (within 0.001 dB of 40 at ss_cold and ss_hot). The post script prints `aaf_model_db` and
+`aaf_model_diff_db`, the model less the transistors. No second transistor run is needed, so the
+command benches that ran the transistor deck again for the agreement are gone.
+
+Run D is `signoff sim signoff/truldi.toml aaf_alias --corner tt,ss_cold,ss_hot,ff_cold --at rng=0,1
+-j 2 --out build/runE_alias` on commit 5b91b0c, schematic. The transistors' figures are those of the
+bench with its images at 2 fclk -+ fc stepped at a 120th of their period (doc/aaf.md).
+
+| figure (dB) | mode | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| transistors, aaf_alias_db | fast | 60.32 | 70.70 | 72.59 | 47.61 |
+| | slow | 59.38 | 69.42 | 71.45 | 46.27 |
+| model, aaf_model_db | fast | 59.84 | 70.04 | 72.06 | 47.17 |
+| | slow | 58.98 | 69.02 | 71.00 | 45.93 |
+| aaf_model_diff_db (row: -1 to +1) | fast | -0.48 | -0.67 | -0.53 | -0.44 |
+| | slow | -0.40 | -0.40 | -0.45 | -0.34 |
+
+The model reads 0.34 to 0.67 dB less rejection than the transistors everywhere. In a scratch nodal
+analysis (not kept), against an AC run of the transistor circuit with phase 1 held, a nodal model
+with every element of spice/aaf.sp and the follower's measured gain and output impedance at every
+frequency still read up to 0.46 dB low in the fast mode, so most of the fast mode's difference lies
+outside what this model leaves out. In the slow mode most of it is the range switches' resistance
+(above). The bench itself reads the worst image within 0.2 dB of that AC run.
+
+### Attempts
+
+Each attempt is the model at run D's parts, against run D's transistors. The first two ran the post
+script's model with the figures left out, in a scratch script (not kept).
+
+| attempt | model | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 1 | drawn R and C at the corner's parts, wiring and the amplifier's input capacitance, the follower as one pole at its measured ft | -1.95 / -2.21 | -2.97 / -2.78 | -3.00 / -2.91 | -1.21 / -1.34 |
+| 2 | attempt 1 and the output resistance rout | -1.27 / -1.22 | -2.20 / -1.79 | -2.31 / -2.07 | -0.81 / -0.76 |
+| 3 | attempt 2 and the zero and cout (the model above) | -0.48 / -0.40 | -0.67 / -0.40 | -0.53 / -0.45 | -0.44 / -0.34 |
+
+Differences in dB, model less transistors, fast / slow. The one-pole follower reads too little
+rejection, and most at ss_cold and ss_hot, where the sections have taken the image furthest down and
+what passes through the amplifier weighs most. Its phase lag is larger than the real amplifier's,
+whose zero near 50 MHz takes back part of it, and its output is an ideal source, where the real one
+lets part of C1's current through. Only the op-amp with both reaches 1 dB at every corner.
+
+Against the transistors' figures of run C (doc/aaf.md, the bench with every image at a 40th of its
+period), the same model reads -0.48 / -0.40 at tt and -0.44 / -0.34 at ff_cold, but +1.13 / -0.40 at
+ss_cold and +3.41 / +1.55 at ss_hot. There the bench's worst image was 2 fclk -+ fc at the
+transient's own error (doc/aaf.md), not the prefilter.
+
+The parts cost ngspice two operating points and two AC runs at one frequency a mode after the
+tones, and the idle follower costs the transients little. Run D took 406.3 CPU-seconds for its eight runs, 50.8 a run,
+against 293.8 (36.7 a run) for the deck of run C run in the same way just before it on the same
+machine (`/usr/bin/time` around each `signoff sim`). About 4.7 s of the difference is the finer step
+at 2 fclk -+ fc (6800 more time points a run), about 6 s the model's run in the post script (the whole
+post script took 7.2 CPU-seconds at tt), and the rest the parts run and the idle follower, within the
+shared machine's spread.
 
 ## What the model leaves out
 
@@ -341,8 +412,10 @@ the project yet, so neither bench is in a configuration and no row judges them.
 - Switch resistance, charge injection and clock feedthrough. The 1 kOhm source is in the prefilter,
   not in front of the input capacitor. With the prefilter off (`aaf_on 0`) in reaches the input
   branch as it is.
-- The prefilter's amplifier beyond one pole (its output resistance, slewing, offset and noise), the
-  kick of the input branch's capacitor on ins and the amplifier's recovery from it within phase 1,
-  the range switches' resistance, and the prefilter's own distortion.
+- In the prefilter: the elements listed in its section (section a's output load, the middle nodes'
+  wiring, the resistors' own capacitance, the range switches' resistance, b's load on a), the
+  amplifier's figures away from fclk - fc, its slewing, offset and noise, the kick of the input
+  branch's capacitor on ins and the amplifier's recovery from it within phase 1, and the
+  prefilter's own distortion.
 - Couplings between signal nodes and virtual grounds, which are taken to agnd (see above).
 - Mismatch. The model runs at the corners only.
