@@ -204,9 +204,9 @@ over the budget of 10. This is an estimate from one pair of runs on a shared mac
 
 ## Not done
 
-- The prefilter is not yet in spice/truldi.sp, the model, the noise bench or the layout, so the
-  whole-filter rows, the folded noise of design review R21 and the gain measurement of R17 are not
-  run with it. The model's agreement is now the row aaf_model_agreement (doc/model.md).
+- The prefilter is not yet in spice/truldi.sp, the noise bench or the layout, so the whole-filter
+  rows, the folded noise of design review R21 and the gain measurement of R17 are not run with it.
+  It is in the model, whose agreement is the row aaf_model_agreement (doc/model.md).
 - Its share of CI's CPU time is estimated at about 16 CPU-minutes against 10 (above) with run C's
   deck, and about 19 with run D's.
 - The wire loads are estimates until the block is drawn, and the input branch in the benches is
