@@ -15,9 +15,9 @@
 // a's output for b. The amplifier is an op-amp of gain wt / s + a0 (a0 = wt / wz, its zero) with
 // an output impedance Rout + 1 / (s Cout), wired as a follower. With CL = 0 the output is solved
 // from the other states at each instant; with wt = 0 the follower is ideal and o = y. C2 takes the
-// amplifier's input capacitance and the input's wiring (cin). In the slow mode an equal copy of each array is
-// switched in; in the fast mode each copy's free plate floats on its switch node (cs1, cs2), so the
-// copy of C1 loads the output and the copy of C2 the amplifier's input through it.
+// amplifier's input capacitance and the input's wiring (cin). In the slow mode an equal copy of each
+// array is switched in; in the fast mode each copy's free plate floats on its switch node (cs1,
+// cs2), so the copy of C1 loads the output and the copy of C2 the amplifier's input through it.
 module aaf (input real in);
   localparam real PI = 3.141592653589793;
   localparam int MAX_SAMPLES = 4096;
@@ -145,8 +145,8 @@ module aaf (input real in);
     end
   endtask
 
-  // A section's output that is not stepped, from its other states and its input u
-  // (model/aaf.sv's equations with CL = 0; ideal: y)
+  // The outputs that are not stepped, from the other states and the input u (the equations above
+  // with CL = 0; ideal: y)
   task solve_outputs(input real u);
     real u_section;
     int b;
