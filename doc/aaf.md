@@ -205,13 +205,10 @@ over the budget of 10. This is an estimate from one pair of runs on a shared mac
 
 ## Not done
 
-- The prefilter is not yet in spice/truldi.sp, the noise bench or the layout, so the whole-filter
-  rows, the folded noise of design review R21 and the gain measurement of R17 are not run with it.
-  It is in the model, whose agreement is the row aaf_model_agreement (doc/model.md).
-- Its share of CI's CPU time is estimated at about 16 CPU-minutes against 10 (above) with run C's
-  deck, and about 19 with run D's.
-- The wire loads are estimates until the block is drawn, and the input branch in the benches is
-  resonator_in's schematic switches with ideal rest nodes, not its extraction.
+- Its share of CI's CPU time is over the budget of 10 CPU-minutes (README.md, "CI time", and
+  `signoff/pending`, aaf_cpu_share).
+- The input branch in these benches is resonator_in's schematic switches with ideal rest nodes, not
+  its extraction.
 - No mismatch run: the rows above are at the corners and crossings alone.
 
 ## Layout
@@ -316,6 +313,6 @@ prefilter_gain_db reads -0.065 dB at fc, against -0.062 dB from aaf_alias (doc/t
 
 - aaf_loop and aaf_response open or probe the sections (aaf_section_a and aaf_section_b), which
   have no layout of their own, so they still simulate the schematic sections, which now carry no
-  wire loads; `truldi.aaf.REALISED`, which the model takes, is the schematic's with the old
-  estimates (run C).
+  wire loads (`signoff/pending`, aaf_stability_drawn). `truldi.aaf.REALISED` is the schematic's
+  fit with the old estimates (run C); the model no longer takes it (doc/model.md).
 - No mismatch run on the drawn prefilter.

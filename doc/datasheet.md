@@ -9,7 +9,9 @@ discrete integrators (LDI) with bilinear terminations. Each of its two resonator
 finite-gain compensation (reference "Monolithic IF filter in SC technique", section 3): a unity-gain
 buffer on each integrator's virtual ground, one capacitor Cc and four switches make the resonator's
 pole frequency and Q insensitive to the amplifiers' gain, so that single-stage folded-cascode OTAs
-suffice. The signal path is single-ended, with an analog ground at half the supply.
+suffice. A fourth-order continuous-time lowpass ahead of the sampler, the prefilter `aaf`, keeps
+the images at k fclk +- fc at least 46 dB below the passband. The signal path is single-ended,
+with an analog ground at half the supply.
 
 ## Block diagram
 
@@ -17,25 +19,29 @@ suffice. The signal path is single-ended, with an analog ground at half the supp
  clk ───────► clkgen ── p1 p1b p2 p2b ───────────────────────────────────────┐ (all switches)
  range ─────► bias ──── vbn vbp vcn vcp (all amplifiers; half current when range = 1)
                                                                               │
- in ─(1 k, source)─► resonator_in ── i1 ─────────────► resonator_out ─┬──► out ─ 2 pF (load)
-                     L1, C1, RS      ◄──── v2 ─────     C2, L2, RL     │
-                     2 OTA + 2 buffers + Cc             2 OTA + 2 buffers + Cc
+ in ─(1 k, source)─► aaf ── ins ─► resonator_in ── i1 ───────► resonator_out ─┬──► out ─ 2 pF (load)
+                     2 Sallen-Key     L1, C1, RS      ◄──── v2 ───   C2, L2, RL     │
+                     sections         2 OTA + 2 buffers + Cc         2 OTA + 2 buffers + Cc
  agnd (vdd/2, from outside) ► every OTA's + input, every reference plate
 ```
 
 | block | contents | source |
 |---|---|---|
+| aaf | the anti-aliasing prefilter: two unity-gain Sallen-Key sections (a 0.02 dB Chebyshev lowpass to 1.45 fc, -3 dB near 2 fc), res_high_po and MIM units, slow-mode copies of every capacitor, a hold capacitor at ins; 144 uA (fast, tt) | `spice/aaf.sp`, `layout/aaf.tcl`, doc/aaf.md |
+| aaf_amp | two-stage Miller amplifier with a class-A output, the prefilter's follower, 73 uA (fast) | `xschem/aaf_amp.sch` |
 | resonator_in | L1 and C1 integrators with the source termination RS: 2 OTAs, 2 buffers, Cc of 266 units, 33 transmission gates, 8 capacitor arrays | `spice/resonator_in.sp`, `layout/resonators.tcl` |
-| resonator_out | C2 and L2 integrators with the load termination RL: 2 OTAs, 2 buffers, Cc of 207 units, 28 transmission gates, 7 capacitor arrays | `spice/resonator_out.sp`, `layout/resonators.tcl` |
+| resonator_out | C2 and L2 integrators with the load termination RL: 2 OTAs, 2 buffers, Cc of 213 units, 28 transmission gates, 7 capacitor arrays | `spice/resonator_out.sp`, `layout/resonators.tcl` |
 | ota | folded-cascode OTA, nfet_01v8_lvt input pair, about 390 uA (fast) | `xschem/ota.sch` |
 | buffer | diff-pair unity-gain buffer, the compensation amplifier, about 440 uA (fast) | `xschem/buffer.sch` |
 | bias | constant-gm beta multiplier on res_high_po with its start-up; `range` halves every current | `xschem/bias.sch`, `layout/bias.tcl` |
 | clkgen | cross-coupled NOR two-phase generator, non-overlapping p1 and p2 with their complements | `xschem/clkgen.sch`, `layout/clkgen.tcl` |
-| truldi | the core: the four blocks above joined by straight tracks | `spice/truldi.sp`, `layout/truldi.tcl` |
+| truldi | the core and the prefilter: the five blocks above joined by straight tracks | `spice/truldi.sp`, `layout/truldi.tcl` |
 | tgate | transmission gate, every switch of the filter | `xschem/tgate.sch` |
 
 Every capacitor is made of cap_mim_m3_1 units of 3 x 3 um (19.85 fF at tt, simulated by the model
-bench of run E), 1444 units in all (about 29 pF). The integrating capacitors are 173, 128, 136 and 138 units (L1, C1, C2, L2).
+bench of run E), 1452 units in the resonators (about 29 pF) and 1442 in the prefilter with its amplifiers' Miller capacitors. The
+integrating capacitors are 166, 129, 143 and 137 units (L1, C1, C2, L2), the counts of the ripple
+study (doc/ripple.md).
 Cc was searched again on the drawn virtual grounds' wiring (design review R24 in doc/design_review.rst).
 The amplifiers' currents in the table are those of doc/blocks.md (schematic, tt).
 
@@ -43,7 +49,7 @@ The amplifiers' currents in the table are those of doc/blocks.md (schematic, tt)
 
 | pin | direction | description |
 |---|---|---|
-| in | input | signal input, referred to agnd; driven through the source's 1 kOhm |
+| in | input | signal input, referred to agnd, the prefilter's input; driven through the source's 1 kOhm (its load is in "For the system designer") |
 | out | output | filter output (v2, the C2 integrator's OTA), referred to agnd; valid at the end of phase 1 |
 | clk | input | clock, 4.65 MHz in the fast mode and 2.325 MHz in the slow mode, rail to rail |
 | range | input | mode: low for fast, high for slow; acts on the bias only |
@@ -59,8 +65,10 @@ The amplifiers' currents in the table are those of doc/blocks.md (schematic, tt)
 | temperature | -20 | 27 | 85 | C |
 | clock, fast mode (range low) | | 4.65 | | MHz |
 | clock, slow mode (range high) | | 2.325 | | MHz |
-| clock duty cycle | | 50 | | % |
+| clock duty cycle (clk high) | 35 | 50 | 52.5 | % |
 | agnd | | vdd/2 | | V |
+| agnd source impedance at the centre | | 10 | 100 | Ohm |
+| agnd decoupling at the pin | 100 | 1000 | | pF |
 | source resistance at in | | 1 | | kOhm |
 | load at out | | 2 | | pF |
 | output amplitude for the dynamic range and THD figures | | 200 | | mV peak |

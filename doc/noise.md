@@ -51,6 +51,15 @@ the buffers. The two kinds then add in amplitude, taking the worse sign. The sam
 bias's res_high_po R1 makes thermal noise in .noise: it gives 2.9 to 4.1% of the noise power on vbn in
 the band (bias_r1_pct).
 
+**Prefilter (design review R21).** The prefilter's output at `ins` is sampled once a clock by the
+input branch, so every band k fclk +- (fc +- 15 kHz) folds onto the passband. The bench runs .noise of
+the prefilter with its bias and the input branch's 11 units hanging on `ins` (benches/noise_aaf.sp,
+the source's 1 kOhm noiseless), sums its output density at |f + k fclk| for every k with an alias below
+10 GHz, and drives the sum through the charge model's response from the input
+(`truldi.noise.prefilter_psd`). It prints how far the aliases had to be taken: every band past k = 17
+adds under 1% of the sum at tt. The result is an estimate like the rest, and the row `aaf_noise` judges
+its share of the output noise power (at most 10%).
+
 **Convention.** The signal is a 200 mV peak sine at the centre, so its rms is 141.4 mV. The noise is
 the rms of the output samples at the end of phase 1 from 450 to 480 kHz (fclk/10 plus and minus
 15 kHz), and dr_db = 20 log10(141.4 mV / noise). The hold's sinc shapes signal and noise alike and is
