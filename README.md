@@ -110,6 +110,7 @@ extracted netlist, model); `xschem/truldi.sym` is the core's symbol.
 | `make compensation-plot` | the four fitted responses of the two runs above on one plot, `build/compensation_low_gain.png` | seconds |
 | `make mode-change` | the whole filter at tt through a change to the slow mode and back (`doc/mode_change.md`) | about 40 minutes |
 | `make curves` | the model's response in both modes at the four corners with the transistor fits of a signoff run marked, and the THD spectrum (`build/curves/`, the datasheet's curves) | a few minutes |
+| `make system` | the system designer's runs on the extracted core: tones against the fit, the largest input, supply rejection, the agnd source and the clock's duty cycle (closing/system.toml, `doc/system.md`) | about 150 CPU-minutes |
 
 CI time: the CI run of commit 52ae19a took 33 minutes on this 8-core machine with nothing else
 running, and 225 CPU-minutes (user and system, `.ci/run` and its children, which `.ci/run` prints at
@@ -153,17 +154,17 @@ captions name.
 
 | folder | what |
 |---|---|
-| `xschem/` | leaf cells: `ota`, `buffer`, `bias`, `clkgen`, `tgate` (sizes with their reasons in each); the core's schematic `truldi.sch` and the symbols of the core and its blocks, written by `make_top.py` |
-| `spice/` | hand-written levels: `resonator_in`, `resonator_out`, `truldi` (the LVS references of the drawn blocks) |
-| `layout/` | Magic scripts: `resonators.tcl` (both resonators, each from its own table), `bias.tcl`, `clkgen.tcl`, `truldi.tcl` (the core), `draw.tcl` (their shared procedures), `extract.tcl`, `top_wiring.tcl`; Python: `ports.py` (the extracted netlist the benches simulate), `junctions.py`, `magic_log.py` with `magic_warnings.txt`, `rules.py` (antenna), `couplings.py`, `plot.py` |
-| `benches/` | ngspice decks: `filter_fast`, `filter_slow` (bodies `filter.inc`, `filter_dut.inc`), `resonator`, `resonator_in`, `core`, `ota_loop` (loads `ota_loads.inc`, generated), `buffer_loop`, `bias_startup`, `clkgen_check`, `tgate_check`, `model_blocks` (the model's block figures), `noise_amps` and `noise_parts` (the noise bench), `mode_change`, and the recovery decks (body `recovery.inc`) |
-| `model/` | the real-number SystemVerilog model: `ota`, `integrator`, `resonator`, `truldi`, and the testbenches `truldi_tb`, `integrator_tb` |
-| `truldi/` | Python: `design` (prototype, leapfrog, capacitor counts, charge model, compensation), `scnet` (charge-domain analysis), `extracted` and `parasitics` (the drawn wiring, generated), `fit` (pulse fit), `figures`, `loads`, `model`, `modelbench`, `blocks` and `capread` (the model and its benches), `noise`, `recovery`, `settle`, `window`, `runs`, `results`, `plot`, `curves`, `compare` |
-| `signoff/` | `truldi.toml` (the whole filter, kind models), `resonator_out.toml` with its locked limits copy, `truldi.limits.toml` (the locked copy), and the project's own configurations of the drawn blocks with their limits files: `resonator_in`, `bias`, `clkgen`, `core` (the whole core); `pending` |
-| `closing/` | configurations for the runs outside CI: `recovery.toml`, `crossings.toml`, `mode_change.toml`, `response.toml` |
-| `examples/` | `truldi_tone.sp`, the filter from a plain ngspice deck, with its `.spiceinit` |
+| `xschem/` | leaf cells: `ota`, `buffer`, `bias`, `clkgen`, `tgate`, `aaf_amp` (sizes with their reasons in each); the core's schematic `truldi.sch` and the symbols of the core and its blocks, written by `make_top.py` |
+| `spice/` | hand-written levels: `aaf` (the prefilter), `resonator_in`, `resonator_out`, `truldi` (the LVS references of the drawn blocks) |
+| `layout/` | Magic scripts: `resonators.tcl` (both resonators, each from its own table), `aaf.tcl`, `bias.tcl`, `clkgen.tcl`, `truldi.tcl` (the core), `draw.tcl` (their shared procedures), `extract.tcl`, `top_wiring.tcl`; Python: `ports.py` (the extracted netlist the benches simulate), `junctions.py`, `magic_log.py` with `magic_warnings.txt`, `rules.py` (antenna), `couplings.py`, `plot.py` |
+| `benches/` | ngspice decks: `filter_fast`, `filter_slow` (bodies `filter.inc`, `filter_dut.inc`), `resonator`, `resonator_in`, `core`, `ota_loop` (loads `ota_loads.inc`, generated), `buffer_loop`, `bias_startup`, `clkgen_check`, `tgate_check`, `aaf_alias` (with `aaf_parts.inc`), `aaf_loop`, `aaf_response`, `aaf_parts` and `aaf_input`, `model_blocks` (the model's block figures), `noise_amps`, `noise_parts` and `noise_aaf` (the noise bench), `filter_tone` and `filter_psrr` (the system runs), `mode_change`, and the recovery decks (body `recovery.inc`) |
+| `model/` | the real-number SystemVerilog model: `ota`, `integrator`, `resonator`, `leapfrog` (the switched-capacitor part), `aaf` (the prefilter, stepped in continuous time), `truldi` (the ported top: `in`, `out`, `clk`, `range`), and the testbenches `truldi_tb`, `integrator_tb`; `examples/truldi_tone.sv` instantiates the ported model |
+| `truldi/` | Python: `design` (prototype, leapfrog, capacitor counts, charge model, compensation), `scnet` (charge-domain analysis), `ripple` (the ripple study), `aaf` (the prefilter's design), `extracted` and `parasitics` (the drawn wiring, generated), `fit` (pulse fit, through the prefilter), `tone` (tone gain, THD), `figures`, `loads`, `model`, `modelbench`, `alias` and `aafparts` (the model's prefilter and its sweep), `aafbench` and `aafresponse` (the prefilter's post scripts), `blocks` and `capread` (the model and its benches), `noise`, `recovery`, `settle`, `window`, `runs`, `results`, `plot`, `curves`, `compare` |
+| `signoff/` | `truldi.toml` (the whole filter, kind models), `resonator_out.toml` with its locked limits copy, `truldi.limits.toml` (the locked copy), and the project's own configurations of the drawn blocks with their limits files: `resonator_in`, `aaf`, `bias`, `clkgen`, `core` (the whole core); `pending` |
+| `closing/` | configurations for the runs outside CI: `recovery.toml`, `crossings.toml`, `mode_change.toml`, `response.toml`, `aliasing.toml`, `system.toml` |
+| `examples/` | `truldi_tone.sp`, the filter from a plain ngspice deck, with its `.spiceinit`; `truldi_tone.sv`, the ported model from a testbench |
 | `tests/` | pytest; `cases/` (inputs written here), `faults/` (planted faults) |
-| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `using.md`, `top.md`, `couplings.md`, `blocks.md`, `model.md`, `noise.md`, `crossings.md`, `recovery.md`, `mode_change.md`, `bandwidth_budget.md`, `convergence.md`, `compensation.md`, plots |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `using.md`, `system.md`, `aaf.md`, `top.md`, `couplings.md`, `blocks.md`, `model.md`, `noise.md`, `ripple.md`, `fit_check.md`, `crossings.md`, `recovery.md`, `mode_change.md`, `bandwidth_budget.md`, `convergence.md`, `compensation.md`, plots |
 
 ## References
 
