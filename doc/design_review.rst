@@ -29,7 +29,7 @@ and its state. *Covered* means that every test or run the finding asks for exist
    "R15", "About 1.5% of the tt bandwidth error was unexplained", "moderate", "Budget found with runs on copies (doc/bandwidth_budget.md)", "``make bwbudget`` with the diagnostic patches tests/cases/bw_*.patch; doc/bandwidth_budget.md", "covered"
    "R16", "The pulse fit accepted a short run; its tolerances came from one noise seed; a slow transient biased the gain", "moderate", "The run length checked against the bench's clock count; scatter stated over 80 noise runs; a drift term models the slow transient", "tests/test_fit.py: cut file at 240 of 400 clocks fails, scatter tests (gain over 0.1 dB in 13 of 80 runs: a listed miss, caused by the pulse's position at clock 16), drift cases", "covered"
    "R17", "The pulse fit would read the prefilter's droop and the pulse's own spectrum as a gain loss", "serious", "The fit takes the sampled ``ins`` as its input, so B/A stays the fourth-order switched-capacitor filter, and the chain's figures take the prefilter's response from the same run: the transform of the samples of ``ins`` over that of the continuous pulse at ``in`` (``truldi.fit.prefilter_response``). fc, bandwidth, gain and selectivity are the chain's; B/A's own gain and the prefilter's are printed beside them", "tests/test_fit_prefilter.py: a fourth-order lowpass at 1.25 fc (-0.67 dB at fc) ahead of a known sampled filter, the chain's gain within 0.005 dB, B/A's and the prefilter's apart, a flat input and a misnamed column fail; every whole-filter row of run G reads through the prefilter; doc/fit_check.md (the fit against tones at tt and ss_cold)", "covered"
-   "R18", "A prefilter cutoff of 1.8 fc moves its droop at fc by 0.31 dB from tt to ss_hot", "moderate", "Nominal cutoff about 1.9 fc (880 kHz fast, 440 kHz slow); with the kit's spread (RC 0.71 to 1.37 with 3 x 3 um units) a Butterworth response at 1.9 fc still moved 0.28 dB, so the prefilter is a Chebyshev response of 0.02 dB ripple to 1.45 fc (doc/failures.md)", "tests/test_aaf.py (both responses over the spread); rows ``aaf_alias`` and ``aaf_gain`` at the four corners in both modes (doc/aaf.md, run C, schematic): gain within -0.017 to +0.119 dB of tt, the worst image 46.3 dB down (ff_cold, slow); the whole-filter rows with the prefilter are not run", "partly"
+   "R18", "A prefilter cutoff of 1.8 fc moves its droop at fc by 0.31 dB from tt to ss_hot", "moderate", "Nominal cutoff about 1.9 fc (880 kHz fast, 440 kHz slow); with the kit's spread (RC 0.71 to 1.37 with 3 x 3 um units) a Butterworth response at 1.9 fc still moved 0.28 dB, so the prefilter is a Chebyshev response of 0.02 dB ripple to 1.45 fc, -3 dB near 2 fc (doc/aaf.md, doc/failures.md)", "tests/test_aaf.py (both responses over the spread); rows ``aaf_alias`` and ``aaf_gain`` at the four corners in both modes on the drawn prefilter (signoff/truldi.toml and signoff/aaf.toml, run G): the worst image at least 46 dB down (ff_cold) and the gain at fc within 0.3 dB of tt; every locked row holds with the prefilter in the signal path (run G)", "covered"
    "R19", "The CPU time does not fit a 2-core machine", "serious", "A budget of 240 CPU-minutes for the whole of ``.ci/run``, which prints its own CPU time; resonator benches at 220 clocks; every addition states its share", "``.ci/cpu_time.sh`` (tests/test_ci_cpu_time.py): the CI run of commit 52ae19a took 225 CPU-minutes and 33 minutes on 8 cores; the CI shares table of the README; doc/convergence.md (whole-filter run at tt before and after the drawn core, time points and CPU seconds; resonator benches at 400 and 220 clocks)", "covered"
    "R20", "A 20 us wake-up cannot be met: the filter's envelope time constant forbids it", "serious", "Limits of 70 us fast and 130 us slow from the envelope", "Comes with power-down, which is not built", "open"
    "R21", "The prefilter's noise must be folded over every band k fclk +- fc, not read in 30 kHz", "moderate", "The noise bench runs .noise of the prefilter at ``ins`` (benches/noise_aaf.sp) and folds its density from every band k fclk +- (fc +- 15 kHz) up to 10 GHz through the input branch's response (``truldi.noise.prefilter_psd``); the figure is labelled an estimate and its share is the row ``aaf_noise`` (at most 10%)", "tests/test_noise.py (a flat density folds 21 copies, a late bump on either side is summed past, a zero density fails); row ``aaf_noise`` at the four corners (run G); at tt the prefilter's density at ins is 109 nV/rtHz at the centre, every band past k = 17 adds under 1% and the band itself is 31% of the sum: 33 uV of the filter's 635 uV, 0.28% of the power (schematic prefilter, commit 4b9dfb5)", "covered"
