@@ -57,6 +57,7 @@ import sys
 import numpy as np
 
 from truldi import aaf, aafparts, alias, model
+from truldi.wrdata import read_table
 
 COLUMNS = ("time", "vin", "vins", "vcs", "vp1", "vp2", "iaaf")
 TONES = 5
@@ -92,32 +93,7 @@ def tone_frequency(i: int, fclk: float) -> float:
 
 def read_tone(path: str) -> dict:
     """Parse one wrdata file into {name: array}; BenchError on anything garbled."""
-    if not os.path.isfile(path):
-        raise BenchError(f"no file {path}")
-    try:
-        with open(path, encoding="ascii") as fh:
-            lines = [ln for ln in fh.read().splitlines() if ln.strip()]
-    except (OSError, UnicodeDecodeError) as exc:
-        raise BenchError(f"cannot read {path}: {exc}") from exc
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    names = tuple(lines[0].lower().split())
-    if names != COLUMNS:
-        raise BenchError(f"{path}: header {lines[0].strip()!r} is not {' '.join(COLUMNS)!r}")
-    rows = []
-    for k, ln in enumerate(lines[1:], start=2):
-        fields = ln.split()
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path} line {k}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError as exc:
-            raise BenchError(f"{path} line {k}: not a number ({exc})") from exc
-    data = np.array(rows, dtype=float).reshape(-1, len(COLUMNS))
-    if data.shape[0] < 2:
-        raise BenchError(f"{path}: {data.shape[0]} data rows")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: non-finite entry")
+    data = read_table(path, COLUMNS, BenchError)
     if np.any(np.diff(data[:, 0]) < 0):
         raise BenchError(f"{path}: time is not increasing")
     return {nm: data[:, i] for i, nm in enumerate(COLUMNS)}

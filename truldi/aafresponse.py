@@ -30,6 +30,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from truldi import aaf
+from truldi.wrdata import read_table
 
 COLUMNS = ("frequency", "ha", "ha", "hb", "hb")
 FIT_BAND = (10e3, 1.5e6)     # Hz, fast mode
@@ -43,30 +44,8 @@ class ResponseError(Exception):
 
 def read_sections(path: str) -> dict:
     """Parse the wrdata file into {"f": Hz, "a": complex H, "b": complex H}."""
-    if not os.path.isfile(path):
-        raise ResponseError(f"no file {path}")
-    try:
-        with open(path, encoding="ascii") as fh:
-            lines = [ln for ln in fh.read().splitlines() if ln.strip()]
-    except (OSError, UnicodeDecodeError) as exc:
-        raise ResponseError(f"cannot read {path}: {exc}") from exc
-    if not lines:
-        raise ResponseError(f"{path} is empty")
-    if tuple(lines[0].lower().split()) != COLUMNS:
-        raise ResponseError(f"header {lines[0].strip()!r} is not {' '.join(COLUMNS)!r}")
-    rows = []
-    for k, ln in enumerate(lines[1:], start=2):
-        fields = ln.split()
-        if len(fields) != len(COLUMNS):
-            raise ResponseError(f"line {k}: {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError as exc:
-            raise ResponseError(f"line {k}: not a number ({exc})") from exc
-    d = np.array(rows, dtype=float).reshape(-1, len(COLUMNS))
-    if not np.all(np.isfinite(d)):
-        raise ResponseError("non-finite entry")
-    if d.shape[0] < 2 or np.any(np.diff(d[:, 0]) <= 0):
+    d = read_table(path, COLUMNS, ResponseError)
+    if np.any(np.diff(d[:, 0]) <= 0):
         raise ResponseError("frequency is not increasing")
     return {"f": d[:, 0], "a": d[:, 1] + 1j * d[:, 2], "b": d[:, 3] + 1j * d[:, 4]}
 
