@@ -38,19 +38,6 @@ set pitch_y 4.55
 set track 1.895
 set row0 2.2
 
-proc unit_cell {} {
-    global made
-    load aaf_unit
-    place cap_mim_m3_1 {w 3 l 3} 0.73 0
-    load $made(cap_mim_m3_1 [list w 3 l 3])
-    box values [um 0.97] [um -2] [um 2.6] [um 2]
-    erase via3
-    erase metal4
-    erase metal3
-    save
-    load aaf_unit
-    save aaf_unit
-}
 
 # positions of one group of rows, nearest its centre first, in point-symmetric pairs
 proc group_pairs {rows cols} {
@@ -355,7 +342,7 @@ proc tap {seg x kind} {
 proc aaf_cell {} {
     global sections cc_units levels column wide taps
     set taps [dict create]
-    unit_cell
+    unit_cell aaf_unit
     foreach {s table} $sections {
         dict with table {}
         set caps($s) [list cc d2 z $cc_units c2 inp agnd $c2 c2s inp s2 $c2 c1 mid out $c1 c1s s1 out $c1 \

@@ -268,3 +268,20 @@ proc cellbox {name} {
     select top cell
     lmap v [box values] {expr {$v / 200.0}}
 }
+
+# the capacitor unit of every array: the kit's 3 x 3 um MIM with its bottom-plate contact cut off,
+# centred on its capm, saved as cell `name`. Every bottom plate is reached on metal3 from below or
+# above, and the contact's metal4 would sit 0.75 um from the next unit's top plate.
+proc unit_cell {name} {
+    global made
+    load $name
+    place cap_mim_m3_1 {w 3 l 3} 0.73 0
+    load $made(cap_mim_m3_1 [list w 3 l 3])
+    box values [um 0.97] [um -2] [um 2.6] [um 2]
+    erase via3
+    erase metal4
+    erase metal3
+    save
+    load $name
+    save $name
+}

@@ -351,22 +351,6 @@ proc placement {row_pitch} {
     return $map
 }
 
-# the unit: the kit's 3 x 3 um MIM with its bottom-plate contact cut off, centred on its capm.
-# Every bottom plate is reached on metal3 from below or above, and the contact's metal4 would
-# sit 0.75 um from the next unit's top plate.
-proc unit_cell {} {
-    global made
-    load unit
-    place cap_mim_m3_1 {w 3 l 3} 0.73 0
-    load $made(cap_mim_m3_1 [list w 3 l 3])
-    box values [um 0.97] [um -2] [um 2.6] [um 2]
-    erase via3
-    erase metal4
-    erase metal3
-    save
-    load unit
-    save unit
-}
 
 # ---- channels between unit rows ----
 # Rows alternate in facing, so each channel holds either top-plate tracks (T) or bottom-plate
@@ -687,7 +671,7 @@ snap internal
 tgate_cell
 ota_cell
 buffer_cell
-unit_cell
+unit_cell unit
 # One resonator a run (CELL): a second `gds write` in the same session loses the rpm layer (86/20)
 # of the buffer's res_high_po, which LVS then reads as res_generic_po.
 set cell $::env(CELL)
