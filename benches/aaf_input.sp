@@ -13,7 +13,7 @@ xbias range vbn vbp vcn vcp vdd 0 bias
 vsrc src agnd dc 0 ac 1
 vsense src in 0
 xdut in ins range agnd vbn vdd 0 aaf
-xcin ins agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=10 m=10
+xcin ins agnd sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=11 m=11
 
 .control
 set num_threads=1
