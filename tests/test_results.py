@@ -82,3 +82,17 @@ def test_garbled_and_missing(tmp_path):
     with pytest.raises(results.ResultsError):
         results.read_values(hdr)
     assert results.main([str(tmp_path / "none.csv"), "run"]) == 1
+
+
+def test_project_rows_from_the_configuration():
+    rows = results.project_rows()
+    names = {r["name"] for r in rows}
+    assert {"aaf_alias", "aaf_gain", "aaf_stability", "aaf_current", "aaf_noise"} <= names
+    locked = {r["name"] for r in results.limits()}
+    assert not names & locked
+    vals = {"aaf_alias": [("tt rng=0", 60.0, "dB", "x"), ("tt rng=1", 58.0, "dB", "x"),
+                          ("ff_cold rng=0", 47.0, "dB", "x")]}
+    text = results.table(vals, [r for r in rows if r["name"] == "aaf_alias"], "G")
+    line = next(ln for ln in text.splitlines() if ln.startswith("| aaf_alias "))
+    # the worst of both modes at tt, and the lone figure at ff_cold
+    assert "| 58 |" in line and "| 47 |" in line and "drawn prefilter" in line

@@ -1,12 +1,13 @@
 """Results table of the datasheet from a whole `signoff run` (its generator, doc/datasheet.md).
 
-    python3 -m truldi.results build/signoff/truldi/spec/values.csv "RUN TEXT"
+    python3 -m truldi.results build/signoff/truldi/spec/values.csv "RUN TEXT" [--project]
 
 Reads signoff's values.csv (row, where, value, unit, netlist) and the locked limits
 (signoff/truldi.limits.toml); prints one markdown line per row of the specification: its limit, its
 figure at each corner (the worst printed there, against the limit), the statistics over mismatch
 samples where the row has samples, the source of the figures (schematic, extracted layout or
 model, from SOURCE when signoff/truldi.toml simulates the whole core from its layout) and the run.
+With --project the rows are the project's own, those that signoff/truldi.toml adds.
 A row with no figure in the file reads "not measured". A file without the header, or a value that
 is not a number, is an error (exit 1).
 """
@@ -33,7 +34,13 @@ SOURCE = {**{r: FILTER for r in ("fc_fast", "fc_slow", "fc_fast_mismatch", "fc_s
           "model_agreement": "model against the transistors (the whole core extracted)",
           "ota_stability": "schematic", "buffer_stability": "schematic",
           "bias_startup": "the drawn bias extracted (signoff's extraction)",
-          "dynamic_range": "estimate: .noise of the leaves (the bias extracted) plus sampled kT/C"}
+          "dynamic_range": "estimate: .noise of the leaves (the bias extracted) plus sampled kT/C",
+          "aaf_alias": "the drawn prefilter extracted, with the drawn bias and clkgen",
+          "aaf_gain": "the drawn prefilter extracted, with the drawn bias and clkgen",
+          "aaf_current": "the drawn prefilter extracted",
+          "aaf_stability": "schematic sections of the prefilter",
+          "aaf_model_agreement": "model against the drawn prefilter",
+          "aaf_noise": "estimate: .noise of the prefilter (the bias extracted), folded"}
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -43,6 +50,11 @@ class ResultsError(Exception):
 
 def limits(path=ROOT / "signoff" / "truldi.limits.toml"):
     return tomllib.loads(Path(path).read_text())["spec"]
+
+
+def project_rows(config=ROOT / "signoff" / "truldi.toml"):
+    """The project's own rows, which the configuration adds to the locked file's."""
+    return tomllib.loads(Path(config).read_text()).get("spec", [])
 
 
 def read_values(path):
@@ -127,11 +139,14 @@ def table(values, specs, run, extracted=True):
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
+    project = "--project" in argv
+    argv = [a for a in argv if a != "--project"]
     if len(argv) != 2:
-        print("usage: python3 -m truldi.results VALUES_CSV RUN_TEXT")
+        print("usage: python3 -m truldi.results VALUES_CSV RUN_TEXT [--project]")
         return 1
     try:
-        sys.stdout.write(table(read_values(argv[0]), limits(), argv[1], drawn()))
+        specs = project_rows() if project else limits()
+        sys.stdout.write(table(read_values(argv[0]), specs, argv[1], drawn()))
     except ResultsError as exc:
         print(f"results error: {exc}")
         return 1
