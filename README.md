@@ -9,24 +9,25 @@ single-ended, output into 2 pF.
 The response is a doubly terminated 0.1 dB Chebyshev ladder (second-order lowpass prototype,
 unequal terminations) transformed to a bandpass and built as a leapfrog of switched-capacitor
 integrators (lossless discrete integrators, insensitive to the stray capacitance of their plates)
-with bilinear terminations. The charge model of the integer capacitor counts (`truldi.design`,
-ideal amplifiers) ripples by 0.38 dB in the passband rather than 0.1 dB: peaks of +0.36 and
-+0.46 dB over a +0.08 dB valley. Each of its two resonators
+with bilinear terminations, whose counts were drawn for a passband ripple of 0.076 dB in the charge
+model (`truldi.design`, doc/ripple.md). Each of its two resonators
 carries finite-gain compensation: a unity-gain buffer on each integrator's virtual ground, one
 capacitor Cc and its four switches make the resonator's pole frequency and Q insensitive to the
 amplifiers' gain, so that single-stage folded-cascode OTAs suffice. `truldi/design.py` describes the
-compensation and how it was derived. Every block of the core is drawn in Magic, and every filter
-figure is simulated on the whole core extracted from its layout.
+compensation and how it was derived. A fourth-order continuous-time lowpass, the prefilter `aaf`
+(two Sallen-Key sections, doc/aaf.md), stands between the pin `in` and the sampler and keeps the
+images at k fclk +- fc at least 46 dB below the passband. Every block is drawn in Magic, and every
+filter figure is simulated on the whole core and prefilter extracted from their layout.
 
 ```
  clk ───────► clkgen ── p1 p1b p2 p2b ───────────────────────────────────────┐ (all switches)
  range ─────► bias ──── vbn vbp vcn vcp (all amplifiers; half current when range = 1)
                                                                               │
- in ─(1 k, bench)─► resonator_in ── i1 ──────────────► resonator_out ─┬──► out ─ 2 pF (bench)
-                    L1, C1, RS      ◄──── v2 ─────     C2, L2, RL     │
-                    2 OTA + 2 buffers + Cc             2 OTA + 2 buffers + Cc
+ in ─(1 k, bench)─► aaf ── ins ─► resonator_in ── i1 ───────► resonator_out ─┬──► out ─ 2 pF (bench)
+                    lowpass         L1, C1, RS      ◄──── v2 ───   C2, L2, RL     │
+                                    2 OTA + 2 buffers + Cc         2 OTA + 2 buffers + Cc
  agnd (vdd/2 from the bench) ► every OTA's + input, every reference plate
- (every block drawn; the core 267 x 739 um, 0.198 mm2)
+ (every block drawn; the core 267 x 739 um, 0.198 mm2; the prefilter 258 x 184 um, 0.047 mm2)
 ```
 
 ## Results

@@ -273,6 +273,57 @@ the four buffers 436 uA each (doc/blocks.md, schematic), 3.31 mA or 5.95 mW at 1
 The core is drawn whole: 267.4 x 739.2 um, 0.1977 mm2 (bounding box, run F, `signoff/core.toml`),
 against the budget of 0.2 mm2. The blocks' own areas are in "The drawn blocks".
 
+## For the system designer
+
+Each figure here names its run. Runs of CI (run H) simulate the drawn core and prefilter extracted
+from their layouts; the runs of `make system` (closing/system.toml, doc/system.md) are single
+`signoff sim` runs outside CI, also on the extracted layouts.
+
+**Passband ripple.** The chain's fitted response (prefilter and filter) ripples by RIPPLE_FAST dB in
+the fast mode and RIPPLE_SLOW dB in the slow mode over the four corners (run H, `ripple_db` of
+filter_fast and filter_slow: the largest less the smallest gain between the outer peaks of the
+-3 dB band, `truldi.figures.passband_ripple`). The counts were drawn for a charge-model ripple of
+0.076 dB (doc/ripple.md); the 0.1 dB Chebyshev ladder's own ripple is not reached exactly because
+the bilinear terminations act as their value times cos(pi f / fclk).
+
+**Group delay.** At the centre the chain delays the signal by DELAY_TT us at tt in the fast mode
+(DELAY_RANGE over the corners), and the delay varies by SPREAD_RANGE us across the -3 dB band
+(`delay_us` and `delay_spread_us` of filter_fast, run H). The slow mode's delays are twice these.
+
+**Images and the prefilter.** Without the prefilter a tone at k fclk +- fc reaches the output with
+the passband's gain. The prefilter holds every image k fclk +- fc (k = 1, 2) at least ALIAS_MIN dB
+below the centre at the sampled input (row aaf_alias, run H). The curve below is the model's
+(doc/model.md, `closing/aliasing.toml`); its marks are the transistor figures of aaf_alias.
+
+![the response to twice the clock](aliasing.png)
+
+**Input load.** The pin `in` is the prefilter's first resistor. Its DC current is under 10 pA.
+At the centre its impedance is 42 to 290 kOhm in magnitude over the four corners in both modes,
+with phases of -24 to -129 deg (`aaf_input` on commit 72dbab5, build/system/aaf_input): at tt,
+170 kOhm at -128 deg (fast) and 42 kOhm at -58 deg (slow). Below the phase of -90 deg the input's
+real part is negative near the centre, as is usual for a Sallen-Key section near its peak. A source of 1 kOhm sees it as a
+negligible load.
+
+**Largest input.** With a tone at the centre, the THD of the output (harmonics 2 to 4) is
+0.011% at 200 mV peak, 0.034% at 300 mV, 0.25% at 400 mV and THD500 at 500 mV, at tt in the fast mode
+(`make system-thd`, build/system/thd, commit ff4c823). LARGEST
+
+**Supply rejection.** A 10 mV ripple on vdd at the centre reaches the output at full amplitude
+(0.35 dB of gain), and one at fclk - fc, which folds onto the centre, 25.9 dB down (the core before
+the prefilter, doc/system.md). The supply must be as clean in the band as the signal.
+
+**The analog ground.** agnd takes the switches' signal-dependent charge, so its source impedance
+is part of the filter. With at most 100 Ohm and at least 100 pF at the pin every row holds at tt
+and the gain moves by under 0.06 dB; 1 kOhm moves it by 0.36 dB (doc/system.md).
+
+**Noise.** The output noise in the 30 kHz band is NOISE_TT uV rms at tt (NOISE_RANGE over the
+corners, run H, an estimate from .noise plus sampled kT/C), so the input-referred noise is the
+same divided by the centre gain, about NOISE_IN nV/rtHz over the band. The prefilter adds
+AAF_SHARE of that power.
+
+**Clock duty cycle.** The clock must be high for 35% to 52.5% of its period. The gain at the
+centre rises with the duty cycle and reaches its row's limit near 54% at ss_cold (doc/system.md).
+
 ## When the output is valid
 
 The output is the C2 integrator's OTA, which transfers in phase 1 and holds in phase 2. Phase 1

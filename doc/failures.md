@@ -662,3 +662,20 @@ Fix: every source of the measurement is an ideal DC source, the follower biased 
 during the transients, so that nothing there moves; before it measures, the deck sets that bias to
 its own vbn from an operating point. The transients at fc and fclk -+ fc then take the time steps
 of the bench without it, within 20 points a tone.
+
+**The model's alias agreement lost on the drawn prefilter.** On the schematic prefilter the model
+read the alias rejection within 0.34 to 0.67 dB of the transistors; on the drawn prefilter, which
+every aaf_alias run simulates once the block has a layout, it reads 0.6 to 6.1 dB under them
+(`signoff/aaf.toml` in make test on commit ff4c823).
+Cause: the model's wiring is the estimate that spice/aaf.sp carried before the block was drawn
+(20 fF on each middle node, none of it in the model), while the extraction puts 0.25 to 0.55 pF on
+the middle nodes and 1.25 pF on section a's output, partly as coupling between the section's nets.
+Fix: not made. The model must take the drawn prefilter's extracted loads, as the design module takes
+the resonators'; the row `aaf_model_agreement` stands in `signoff/pending` until it does.
+
+**The clock's duty cycle has little room above 50%.** filter_fast at ss_cold with the clock high
+for 55% of its period read the centre gain +1.04 dB, over the +-1 dB row (doc/system.md).
+Cause: phase 2 shortens, and the L integrators, which transfer in it, settle less; at ss_cold the
+gain already reads +0.55 dB at 50%, the row nearest its limit.
+Fix: none in the design; the datasheet limits the duty cycle to 35% to 52.5%. The OTA's settling
+margin (`signoff/pending`, ota_settling_budget) is the same shortfall seen from the bias side.

@@ -30,3 +30,25 @@ signal, by 0.07 dB from 20 to 100 mV at ss_cold, while the pulse's response peak
 not a bias of the fit, and the fit is left as it is. The tone's own reading carries about 0.02 dB
 of uncertainty, since the filter's start has not quite died away after 450 clocks (the fit's
 residual there is 0.2 to 0.3% of the input).
+
+## Through the prefilter
+
+With the prefilter in the signal path the fit takes the sampled `ins` as its input and multiplies
+B/A by the prefilter's response from the same run (`truldi.fit.prefilter_response`, design review
+R17). The tones, still at the pin `in`, ran on the drawn core and prefilter of commit ff4c823
+(`make system-tones`, build/system/tones); the fit is filter_fast of the same tree (make test on
+commit ff4c823, the chain's |B/A| |P| read at each tone's frequency).
+
+| corner | tone | fit, the chain (dB) | tone, 100 mV (dB) |
+|---|---|---|---|
+| tt | 365 kHz | -36.116 | -36.055 |
+| tt | 465 kHz | +0.037 | +0.074 |
+| tt | 565 kHz | -31.913 | -31.916 |
+| ss_cold | 365 kHz | -35.945 | SSC365 |
+| ss_cold | 465 kHz | +0.597 | SSC465 |
+| ss_cold | 565 kHz | -32.370 | SSC565 |
+
+At tt the fitted chain and the tones agree within 0.04 dB at the centre and 0.06 dB at the
+selectivity points, which includes the prefilter's droop of 0.064 dB at the centre. A fit that
+left the prefilter out would read the centre 0.064 dB high, and one that also divided by the
+pulse's own spectrum 0.14 dB off again (tests/test_fit_prefilter.py shows both on a known chain).

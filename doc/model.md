@@ -374,6 +374,21 @@ frequency still read up to 0.46 dB low in the fast mode, so most of the fast mod
 outside what this model leaves out. In the slow mode most of it is the range switches' resistance
 (above). The bench itself reads the worst image within 0.2 dB of that AC run.
 
+### On the drawn prefilter
+
+Run D simulated the prefilter's schematic. Once the prefilter is drawn, aaf_alias simulates its
+extraction, and the row is not met: in `signoff/aaf.toml` of `make test` on commit ff4c823 the
+transistors read 64.31 / 62.59 dB at tt (fast / slow), 75.81 / 72.77 at ss_cold, 78.17 / 71.64 at
+ss_hot and 51.40 / 49.64 at ff_cold, and the model 0.6 to 6.1 dB less (-4.47 / -3.61, -5.78 /
+-3.75, -6.11 / -0.65, -4.23 / -3.72). The drawn sections carry far more wiring than the estimates
+the model takes (truldi.aaf.WIRE_F): signoff's extraction of the prefilter puts 551 fF on section
+a's middle node (20 fF estimated), 116 fF on its amplifier input (15 fF), 547 fF on its C1 copy's
+switch node (10 fF) and 1.25 pF on its output (0.48 pF), much of it coupling between the section's
+own nets rather than to ground. The model has no middle-node load at all. The fix is the model
+taking the drawn prefilter's extracted loads, split into what reaches ground and what couples the
+section's nets, as the design module takes the resonators' (truldi.extracted). Until then the row
+stands in `signoff/pending`.
+
 ### Attempts
 
 Each attempt is the model at run D's parts, against run D's transistors. The first two ran the post
