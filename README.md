@@ -16,7 +16,7 @@ capacitor Cc and its four switches make the resonator's pole frequency and Q ins
 amplifiers' gain, so that single-stage folded-cascode OTAs suffice. `truldi/design.py` describes the
 compensation and how it was derived. A fourth-order continuous-time lowpass, the prefilter `aaf`
 (two Sallen-Key sections, doc/aaf.md), stands between the pin `in` and the sampler and keeps the
-images at k fclk +- fc at least 46 dB below the passband. Every block is drawn in Magic, and every
+images at k fclk +- fc at least 49 dB below the passband. Every block is drawn in Magic, and every
 filter figure is simulated on the whole core and prefilter extracted from their layout.
 
 ```

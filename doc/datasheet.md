@@ -10,7 +10,7 @@ finite-gain compensation (reference "Monolithic IF filter in SC technique", sect
 buffer on each integrator's virtual ground, one capacitor Cc and four switches make the resonator's
 pole frequency and Q insensitive to the amplifiers' gain, so that single-stage folded-cascode OTAs
 suffice. A fourth-order continuous-time lowpass ahead of the sampler, the prefilter `aaf`, keeps
-the images at k fclk +- fc at least 46 dB below the passband. The signal path is single-ended,
+the images at k fclk +- fc at least 49 dB below the passband. The signal path is single-ended,
 with an analog ground at half the supply.
 
 ## Block diagram
@@ -260,18 +260,22 @@ phase bundle and the shielded bias lines in the left column. `doc/resonator_out_
 
 | mode | tt | ss_cold | ss_hot | ff_cold | limit at tt |
 |---|---|---|---|---|---|
-| fast (mW) | 6.09 | 4.32 | 5.53 | 6.76 | 8 |
-| slow (mW) | 3.19 | 2.29 | 2.94 | 3.51 | 4 |
+| fast (mW) | 6.35 | 4.51 | 5.77 | 7.05 | 8 |
+| slow (mW) | 3.32 | 2.39 | 3.06 | 3.66 | 4 |
 
-Supply power from filter_fast and filter_slow of run F (mean vdd current times vdd, plus the agnd
-source's share, under 1 uW), the whole core extracted. The specification sets power at tt alone.
-Most of it goes to the eight amplifiers: at tt in the fast mode the four OTAs draw 391 uA each and
-the four buffers 436 uA each (doc/blocks.md, schematic), 3.31 mA or 5.95 mW at 1.8 V.
+Supply power from filter_fast and filter_slow of run H (mean vdd current times vdd, plus the agnd
+source's share, under 1 uW), the whole core and the prefilter extracted. The specification sets
+power at tt alone. Most of it goes to the eight amplifiers of the core: at tt in the fast mode the
+four OTAs draw 391 uA each and the four buffers 436 uA each (doc/blocks.md, schematic), 3.31 mA or
+5.95 mW at 1.8 V. The prefilter draws 144 uA in the fast mode at tt and 75 uA in the slow mode
+(aaf_current_ua of aaf_alias in signoff/aaf.toml, run H), 0.26 mW and 0.13 mW.
 
 ## Area
 
-The core is drawn whole: 267.4 x 739.2 um, 0.1977 mm2 (bounding box, run F, `signoff/core.toml`),
-against the budget of 0.2 mm2. The blocks' own areas are in "The drawn blocks".
+The core is drawn whole: 267.4 x 739.2 um, 0.1977 mm2 (bounding box, `signoff/core.toml`), against
+the budget of 0.2 mm2 for the core without the prefilter. The prefilter is placed under it:
+257.65 x 184.15 um, 0.0474 mm2, so the whole layout measures 0.2475 mm2 (doc/top.md). The blocks'
+own areas are in "The drawn blocks".
 
 ## For the system designer
 
@@ -279,19 +283,20 @@ Each figure here names its run. Runs of CI (run H) simulate the drawn core and p
 from their layouts; the runs of `make system` (closing/system.toml, doc/system.md) are single
 `signoff sim` runs outside CI, also on the extracted layouts.
 
-**Passband ripple.** The chain's fitted response (prefilter and filter) ripples by RIPPLE_FAST dB in
-the fast mode and RIPPLE_SLOW dB in the slow mode over the four corners (run H, `ripple_db` of
+**Passband ripple.** The chain's fitted response (prefilter and filter) ripples by 0.062 to 0.138 dB in
+the fast mode and 0.064 to 0.074 dB in the slow mode over the four corners (run H, `ripple_db` of
 filter_fast and filter_slow: the largest less the smallest gain between the outer peaks of the
 -3 dB band, `truldi.figures.passband_ripple`). The counts were drawn for a charge-model ripple of
 0.076 dB (doc/ripple.md); the 0.1 dB Chebyshev ladder's own ripple is not reached exactly because
 the bilinear terminations act as their value times cos(pi f / fclk).
 
-**Group delay.** At the centre the chain delays the signal by DELAY_TT us at tt in the fast mode
-(DELAY_RANGE over the corners), and the delay varies by SPREAD_RANGE us across the -3 dB band
-(`delay_us` and `delay_spread_us` of filter_fast, run H). The slow mode's delays are twice these.
+**Group delay.** At the centre the chain delays the signal by 15.5 us at tt in the fast mode
+(15.4 to 15.9 us over the corners), and the delay varies by 5.0 to 6.2 us across the -3 dB band
+(`delay_us` and `delay_spread_us` of filter_fast, run H). In the slow mode the delay at the centre is 30.4 to 31.7 us and its spread 10.4 to 10.6 us
+(filter_slow, run H).
 
 **Images and the prefilter.** Without the prefilter a tone at k fclk +- fc reaches the output with
-the passband's gain. The prefilter holds every image k fclk +- fc (k = 1, 2) at least ALIAS_MIN dB
+the passband's gain. The prefilter holds every image k fclk +- fc (k = 1, 2) at least 49.6 dB
 below the centre at the sampled input (row aaf_alias, run H). The curve below is the model's
 (doc/model.md, `closing/aliasing.toml`); its marks are the transistor figures of aaf_alias.
 
@@ -345,21 +350,32 @@ of phase 1.
 
 ## What is not met
 
-- **dynamic_range** (stretch row, at least 60 dB): 46.8 to 49.2 dB over the four corners (run F),
-  an estimate from .noise plus sampled kT/C. Design review R6 showed before any design work that
-  60 dB does not fit the power row. The sampled kT/C of the built capacitors alone (305 uV at tt)
-  caps the range at 53.3 dB, and reaching 60 dB would take 4.7 times every capacitor and about
-  4.7 times the amplifiers' current, some 29 mW against the 8 mW of the power row (a hand scaling,
-  not run). The folded white noise of the amplifiers adds more than that again (doc/noise.md, "The
-  arithmetic of design review R6"). The row stays printed and unmet.
-- **The OTA's settling budget**: with the drawn core's loads, eq. 19c of the reference asks 31.4 MHz
-  of the OTA in ota_loop's slowest case and 38.0 MHz of C1 in its hold phase, against 31.5 MHz at tt
-  and 26.2 MHz at ss_hot (ota_loop, commit a6d25fb). No row depends on it directly, and every row
-  holds at every corner; the gain at ss_cold (+0.55 dB) is the nearest its limit. It stands in
-  `signoff/pending` (doc/failures.md).
+- **dynamic_range** (stretch row, at least 60 dB): DR_RANGE over the four corners (run H), an
+  estimate from .noise plus sampled kT/C. Design review R6 showed before any design work that
+  60 dB does not fit the power row. The sampled kT/C of the built capacitors alone caps the range
+  near 53 dB, and reaching 60 dB would take 4.7 times every capacitor and about 4.7 times the
+  amplifiers' current, some 29 mW against the 8 mW of the power row (a hand scaling, not run). The
+  folded white noise of the amplifiers adds more than that again (doc/noise.md, "The arithmetic of
+  design review R6"). The row stays printed and unmet.
+- **The model's alias agreement on the drawn prefilter** (aaf_model_agreement, -1 to +1 dB): the
+  model reads the alias rejection 0.6 to 6.1 dB under the drawn prefilter's, because it takes the
+  wiring estimated before the block was drawn (doc/model.md, "On the drawn prefilter"). On the
+  schematic prefilter it agreed within 0.34 to 0.67 dB. It stands in `signoff/pending`.
+- **The prefilter's CPU share**: about 27 CPU-minutes of CI against its budget of 10 (README.md,
+  "CI time"), and its amplifiers' phase margin is judged on the schematic sections without their
+  wiring (`signoff/pending`).
+- **The OTA's settling budget**: with the drawn core's loads, eq. 19c of the reference asks 31.0 MHz
+  of the OTA in ota_loop's slowest case and 37.8 MHz of C1 in its hold phase, against 31.1 MHz at tt
+  (ota_loop, commit ac65197). No row depends on it directly, and every row holds at every corner;
+  the gain at ss_cold (+0.60 dB, run H) is the nearest its limit, and it also limits the clock's duty
+  cycle. It stands in `signoff/pending` (doc/failures.md).
 - Density rules are not judged on the core (the kit's rules apply to 700 um windows of a whole chip
   after fill).
 - The slow mode's noise, the mode change at the corners, and recovery and crossings under mismatch
   were not run; `make recovery`, `make crossings` (the filter part) and `make mode-change` were not
-  rerun on the drawn core (doc/noise.md, doc/mode_change.md, doc/recovery.md, doc/crossings.md).
-- The anti-aliasing prefilter and power-down are not built.
+  rerun on the drawn core with the prefilter and the redrawn counts (doc/noise.md, doc/mode_change.md,
+  doc/recovery.md, doc/crossings.md). The model's curves in both modes and the THD spectrum are of
+  the counts before the ripple redraw (`make curves` was not rerun).
+- Supply rejection and the duty-cycle and agnd runs were made on the core before the prefilter was
+  placed (doc/system.md).
+- Power-down is not built.
