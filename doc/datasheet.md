@@ -111,19 +111,23 @@ extension.
 
 ## Results
 
-Every row of the specification, at the four locked corners and under mismatch, from run F: the CI
-run (`.ci/run`) on a clean clone of commit 52ae19a with an empty HOME, 2026-12-23 01:31 to 02:04
-UTC, on this 8-core machine, 225 CPU-minutes. All six configurations ended SIGNOFF PASS. The table
-was generated with `python3 -m truldi.results` from the run's
-`build/signoff/truldi/spec/values.csv`. It gives the worst figure at each corner against the limit.
-For the mismatch rows it gives ten fixed-seed samples at tt, in which every capacitor unit and every
-device of the core draws its own mismatch. Whole-filter figures are simulated on the whole core
-extracted from its layout (capacitance only, `make layout-top`). The model's rows read the
-extracted capacitors and take each block's gain, bandwidth and DC curve from block runs of the leaf
-schematics at the same corner. signoff itself labels the filter's figures "configured netlists" and
-the model's "schematic", because the amplifiers' own benches are netlists. A "-" in a corner column
-of a mismatch row means that the row is judged on its samples alone. Run E, which the older records
-below cite, is the CI run of commit 761758c (2026-12-22), when resonator_out alone was drawn.
+Every row of the specification, at the four locked corners and under mismatch, from run H: the CI
+run (`.ci/run`) on a clean clone of commit 72dbab5 with an empty HOME, 2026-12-23 from 07:35 UTC,
+on this 8-core machine. Every configuration but `signoff/truldi.toml` ended SIGNOFF PASS; the whole
+filter's ended SIGNOFF OPEN, because the project's own row aaf_model_agreement is not met and
+stands in `signoff/pending` (below). Every locked row is met. The table was generated with
+`python3 -m truldi.results` from the run's `build/signoff/truldi/spec/values.csv`. It gives the
+worst figure at each corner against the limit. For the mismatch rows it gives ten fixed-seed
+samples at tt, in which every capacitor unit and every device of the core draws its own mismatch.
+Whole-filter figures are simulated on the whole core and the prefilter extracted from their layout
+(capacitance only, `make layout-top`), with the prefilter in the signal path, so the gain, centre,
+bandwidth and selectivity are those of the chain from the pin `in` (design review R17). The model's
+rows read the extracted capacitors and take each block's gain, bandwidth and DC curve from block
+runs of the leaf schematics at the same corner. signoff itself labels the filter's figures
+"configured netlists" and the model's "schematic", because the amplifiers' own benches are
+netlists. A "-" in a corner column of a mismatch row means that the row is judged on its samples
+alone. Run F, which older records cite, is the CI run of commit 52ae19a, before the prefilter and
+the ripple redraw; run E is that of commit 761758c, when resonator_out alone was drawn.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -157,41 +161,43 @@ its source, in the schematic and the drawn bias) was caught by `bias_startup` (u
 
 ### The drawn blocks
 
-Every block has a configuration of kind analog that judges it alone from its layout (run F). DRC
+Every block has a configuration of kind analog that judges it alone from its layout (run H). DRC
 passes with no violation in KLayout's deck and in Magic's rules, and LVS matches each against its
-netlist, as signoff reports it (parallel devices merged): resonator_out 113 devices and 13 ports,
-resonator_in 124 and 14, bias 28 and 7, clkgen 36 and 7, and the whole core 301 and 7. The planted
-layout fault (one unit of an integrating capacitor left unconnected) is caught by resonator_out's
-LVS. The antenna rules (Magic's antennacheck, `make layout-rules`) find no violation in any block
-or in the core.
+netlist (parallel devices merged) in every configuration: resonator_out, resonator_in, aaf, bias,
+clkgen and the whole core with the prefilter. The planted layout fault (one unit of an integrating
+capacitor left unconnected) is caught by resonator_out's LVS. The antenna rules (Magic's
+antennacheck, `make layout-rules`) find no violation in any block or in the core.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| resonator_fc, resonator_out's resonance error from clock/10 (%) | -1 to 1 | +0.478 | +0.395 | +0.452 | +0.476 | extracted |
-| resonator_pole, resonator_out's pole against the design module's (%) | -0.1 to 0.1 | +0.005 | -0.077 | -0.021 | +0.003 | extracted |
-| resonator_in_fc, resonator_in's resonance error from clock/10 (%) | -1 to 1 | -0.545 | -0.551 | -0.525 | -0.543 | extracted |
-| resonator_in_pole, resonator_in's pole against the design module's (%) | -0.1 to 0.1 | -0.009 | -0.016 | +0.010 | -0.007 | extracted |
+| resonator_fc, resonator_out's resonance error from clock/10 (%) | -1 to 1 | +0.235 | +0.154 | +0.210 | +0.229 | extracted |
+| resonator_pole, resonator_out's pole against the design module's (%) | -0.1 to 0.1 | +0.003 | -0.079 | -0.023 | -0.004 | extracted |
+| resonator_in_fc, resonator_in's resonance error from clock/10 (%) | -1 to 1 | -0.269 | -0.267 | -0.246 | -0.265 | extracted |
+| resonator_in_pole, resonator_in's pole against the design module's (%) | -0.1 to 0.1 | -0.010 | -0.008 | +0.013 | -0.006 | extracted |
+| aaf_alias_drawn, the prefilter's alias rejection, fast / slow (dB) | at least 40 | 64.3 / 62.6 | 75.8 / 72.8 | 78.2 / 71.6 | 51.4 / 49.6 | extracted |
 | bias start-up, drawn bias (us) | at most 10 | 0.067 | 0.243 | 0.133 | 0 | extracted |
 | clkgen non-overlap with its real load (ns) | 2 to 8 | | | 6.40 (largest) | 3.76 (least) | extracted |
 | core non-overlap of p1 and p2 (ns) | 2 to 8 | | | 6.41 (largest) | 3.77 (least) | extracted |
 
-The resonators' error from clock/10 is that of their integer counts (+0.47% and -0.54% in the
+The resonators' error from clock/10 is that of their integer counts (+0.23% and -0.26% in the
 charge model); the pole rows against the design module's own pole show what the layout adds. The
-extracted couplings from top plates and virtual grounds to bottom plates and outputs are 0.37 fF in
-resonator_out and 0.44 fF in resonator_in (doc/couplings.md, from 41 fF before the routing was
-repaired).
+extracted couplings from top plates and virtual grounds to bottom plates and outputs are 0.36 fF in
+resonator_out and 0.44 fF in resonator_in (doc/couplings.md).
 
-| block | area (um2) | wiring capacitance (fF, signoff's extraction) |
-|---|---|---|
-| resonator_out | 80,913 | 8,566 |
-| resonator_in | 90,205 | 10,053 |
-| bias | 5,261 | 333 |
-| clkgen | 3,269 | 270 |
-| truldi, the core | 197,700 (267.4 x 739.2 um) | 20,405 |
+| block | area (um2) |
+|---|---|
+| resonator_out | 80,913 |
+| resonator_in | 90,205 |
+| aaf | 47,445 (257.65 x 184.15 um) |
+| bias | 5,261 |
+| clkgen | 3,269 |
+| truldi, the core | 197,700 (267.4 x 739.2 um), 247,500 with the prefilter |
 
 ### The model in both modes
 
-The rows judge the model in the fast mode. `make curves` (commit 14767d7, 2026-12-22 16:25 UTC)
+These figures are of the capacitor counts before the ripple redraw (`make curves` was not rerun);
+run H's model row reads the redrawn counts (rejection above). The rows judge the model in the fast
+mode. `make curves` (commit 14767d7, 2026-12-22 16:25 UTC)
 runs the same model in both modes at the four corners, with the bias at `range` high and a 2.325 MHz
 clock for the slow mode, where the rejection is taken at the centre +-50 kHz (the same share of the
 clock). Its fast-mode figures equal run E's.
