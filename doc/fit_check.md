@@ -44,11 +44,13 @@ commit ff4c823, the chain's |B/A| |P| read at each tone's frequency).
 | tt | 365 kHz | -36.116 | -36.055 |
 | tt | 465 kHz | +0.037 | +0.074 |
 | tt | 565 kHz | -31.913 | -31.916 |
-| ss_cold | 365 kHz | -35.945 | SSC365 |
-| ss_cold | 465 kHz | +0.597 | SSC465 |
-| ss_cold | 565 kHz | -32.370 | SSC565 |
+| ss_cold | 365 kHz | -35.945 | -35.934 |
+| ss_cold | 465 kHz | +0.597 | +0.674 |
+| ss_cold | 565 kHz | -32.370 | -32.332 |
 
 At tt the fitted chain and the tones agree within 0.04 dB at the centre and 0.06 dB at the
-selectivity points, which includes the prefilter's droop of 0.064 dB at the centre. A fit that
+selectivity points, which includes the prefilter's droop of 0.064 dB at the centre. At ss_cold the
+tone reads the centre 0.08 dB above the fit, the filter's growth with the signal seen above (0.07 dB
+from 20 to 100 mV at ss_cold), and the selectivity points within 0.04 dB. A fit that
 left the prefilter out would read the centre 0.064 dB high, and one that also divided by the
 pulse's own spectrum 0.14 dB off again (tests/test_fit_prefilter.py shows both on a known chain).
