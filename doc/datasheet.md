@@ -318,7 +318,7 @@ negligible load.
 **Largest input.** With a tone at the centre, the THD of the output (harmonics 2 to 4) is
 0.011% at 200 mV peak, 0.034% at 300 mV, 0.25% at 400 mV and 0.84% at 500 mV, at tt in the fast mode
 (`make system-thd`, build/system/thd, commit ff4c823, the drawn core and prefilter extracted). At
-500 mV the centre gain has compressed by 0.33 dB from its small-signal value, so the largest input
+500 mV the centre gain has compressed by about 0.3 dB from its small-signal value, so the largest input
 for 1% THD is about 500 mV peak; the output then swings about 490 mV around agnd.
 
 **Supply rejection.** A 10 mV ripple on vdd at the centre reaches the output at full amplitude

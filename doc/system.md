@@ -61,3 +61,37 @@ The filter is single-ended and its amplifiers reject the supply weakly, so a rip
 reaches the output as if it were signal. The supply must be clean in the band: at the centre, a
 ripple at vdd gives the same output as the same ripple at `in`.
 Runs: build/system/psrr of commit d08500e, tt, the core without the prefilter.
+
+## The largest input
+
+A tone at the centre at the pin, 700 clocks, the last 250 samples fitted with its harmonics 2 to 4
+(`make system-thd`: `signoff sim closing/system.toml tone --corner tt --at ftone=465e3 --at
+atone=0.2,0.3,0.4,0.5`, build/system/thd, commit ff4c823, the drawn core and prefilter extracted):
+
+| input peak | output peak | centre gain | THD |
+|---|---|---|---|
+| 200 mV | 203 mV | +0.10 dB | 0.011% (-78.9 dBc) |
+| 300 mV | 306 mV | +0.15 dB | 0.034% (-69.4 dBc) |
+| 400 mV | 409 mV | +0.17 dB | 0.25% (-52.0 dBc) |
+| 500 mV | 489 mV | -0.22 dB | 0.84% (-41.5 dBc) |
+
+1% THD is reached at about 500 mV peak at the input, where the gain has started to compress. The
+model's THD row (stretch, at most -50 dBc at 200 mV peak at the output) is met by the transistors
+too at tt (-78.9 dBc).
+
+## The input's load
+
+`aaf_input` (benches/aaf_input.sp) drives the prefilter from an AC source and reads the current into
+`in` at the centre (`signoff sim closing/system.toml aaf_input --corner tt,ss_cold,ss_hot,ff_cold
+--at rng=0,1`, build/system/aaf_input on commit 72dbab5, the drawn prefilter extracted):
+
+| corner | fast: abs(Z), phase | slow: abs(Z), phase |
+|---|---|---|
+| tt | 170 kOhm, -128 deg | 42 kOhm, -58 deg |
+| ss_cold | 98 kOhm, -118 deg | 56 kOhm, -27 deg |
+| ss_hot | 90 kOhm, -114 deg | 62 kOhm, -24 deg |
+| ff_cold | 290 kOhm, -129 deg | 63 kOhm, -112 deg |
+
+The DC current into `in` is under 10 pA. Near a Sallen-Key section's peak its input current leads
+the voltage by more than 90 deg, so the real part of the input's admittance is negative there; a
+source of a few kOhm sees either as a light load.
