@@ -1,7 +1,7 @@
 # Using Truldi from your own deck
 
 Truldi is one SPICE subcircuit, `truldi`, written by hand in `spice/truldi.sp`. It places the clock
-generator, the bias and the two resonators, so a deck of your own needs that file, the files of the
+generator, the bias, the anti-aliasing prefilter and the two resonators, so a deck of your own needs that file, the files of the
 blocks under it, the kit's models and a start-up that sets the integrators' nodes. The deck
 `examples/truldi_tone.sp` does all of this with plain ngspice and no sign-off tool.
 
@@ -32,7 +32,7 @@ and it is what every filter figure of the datasheet simulates.
 | file | made by | holds |
 |---|---|---|
 | `build/top/truldi.ext.spice` | `make layout-top` | the whole core as drawn and extracted |
-| `spice/truldi.sp` with `spice/resonator_in.sp`, `spice/resonator_out.sp` and `build/xschem/*.spice` | in the repository, and `make netlist` | the schematic of the same core (no wiring), its LVS reference |
+| `spice/truldi.sp` with `spice/aaf.sp`, `spice/resonator_in.sp`, `spice/resonator_out.sp` and `build/xschem/*.spice` | in the repository, and `make netlist` | the schematic of the same core (no wiring), its LVS reference |
 
 The two define the same subcircuit `truldi`, so a deck includes one or the other, never both.
 
@@ -118,7 +118,9 @@ parameters that ngspice does not know (sw_et, isnoisy, p2, q2), which it ignores
 
 | block | schematic | symbol | SPICE | layout | extracted netlist | model |
 |---|---|---|---|---|---|---|
-| truldi (top) | `xschem/truldi.sch` | `xschem/truldi.sym` | `spice/truldi.sp` | `layout/truldi.tcl` (`make layout-top`) | `build/top/truldi.ext.spice` (`make layout-top`, the whole core) | `model/truldi.sv` (no ports; driven by `model/truldi_tb.sv`) |
+| truldi (top) | `xschem/truldi.sch` | `xschem/truldi.sym` | `spice/truldi.sp` | `layout/truldi.tcl` (`make layout-top`) | `build/top/truldi.ext.spice` (`make layout-top`, the whole core) | `model/truldi.sv` (ports `in`, `out` as reals, `clk`, `range`; `examples/truldi_tone.sv` instantiates it, doc/model.md) |
+| aaf | no (SPICE) | `xschem/aaf.sym` | `spice/aaf.sp` | `layout/aaf.tcl` (`make layout-blocks`) | signoff's own (`signoff extract signoff/aaf.toml aaf`); in the core's | `model/aaf.sv` |
+| aaf_amp | `xschem/aaf_amp.sch` | no | `build/xschem/aaf_amp.spice` | inside the prefilter | inside the prefilter's | a follower with its measured gain and output impedance in `model/aaf.sv` |
 | resonator_in | no (SPICE) | `xschem/resonator_in.sym` | `spice/resonator_in.sp` | `layout/resonators.tcl` (`make layout`) | `build/layout/resonator_in.ext.spice` | `model/resonator.sv` |
 | resonator_out | no (SPICE) | `xschem/resonator_out.sym` | `spice/resonator_out.sp` | `layout/resonators.tcl` (`make layout`) | `build/layout/resonator_out.ext.spice` | `model/resonator.sv` |
 | ota | `xschem/ota.sch` | no | `build/xschem/ota.spice` | inside each resonator | inside each resonator's | `model/ota.sv` |
@@ -129,7 +131,7 @@ parameters that ngspice does not know (sw_et, isnoisy, p2, q2), which it ignores
 
 ## Top-level schematic
 
-`xschem/truldi.sch` places the four blocks of `spice/truldi.sp`, and names
+`xschem/truldi.sch` places the five blocks of `spice/truldi.sp`, and names
 every pin's net with a label. `xschem/truldi.sym` is its symbol, for a schematic of your own. The
 resonators' symbols take their netlists from their SPICE files, and the leaves' from their schematics.
 These six files are written by `xschem/make_top.py` from `spice/truldi.sp`, and
