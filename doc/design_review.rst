@@ -28,11 +28,11 @@ and its state. *Covered* means that every test or run the finding asks for exist
    "R14", "With one C-integrator OTA saturated the charge model had a growing mode (z = 1.047)", "serious", "One buffer on each virtual ground; Cc searched again (248 and 194 units)", "tests/test_design.py ``test_stable_with_any_set_of_saturated_otas``; ``make recovery`` (doc/recovery.md): the rail start recovers at every corner in both modes (time constant 1.05 to 1.12 times the filter's own, ends within 0.18 mV, within 0.43 mV of the filter's offset); after a 0.8 V burst the output decays with 0.96 to 1.01 times the filter's own time constant at every corner in both modes", "covered"
    "R15", "About 1.5% of the tt bandwidth error was unexplained", "moderate", "Budget found with runs on copies (doc/bandwidth_budget.md)", "``make bwbudget`` with the diagnostic patches tests/cases/bw_*.patch; doc/bandwidth_budget.md", "covered"
    "R16", "The pulse fit accepted a short run; its tolerances came from one noise seed; a slow transient biased the gain", "moderate", "The run length checked against the bench's clock count; scatter stated over 80 noise runs; a drift term models the slow transient", "tests/test_fit.py: cut file at 240 of 400 clocks fails, scatter tests (gain over 0.1 dB in 13 of 80 runs: a listed miss, caused by the pulse's position at clock 16), drift cases", "covered"
-   "R17", "The pulse fit would read the prefilter's droop and the pulse's own spectrum as a gain loss", "serious", "The fit takes the sampled ``ins`` as its input, so B/A stays the fourth-order switched-capacitor filter, and the chain's figures take the prefilter's response from the same run: the transform of the samples of ``ins`` over that of the continuous pulse at ``in`` (``truldi.fit.prefilter_response``). fc, bandwidth, gain and selectivity are the chain's; B/A's own gain and the prefilter's are printed beside them", "tests/test_fit_prefilter.py: a fourth-order lowpass at 1.25 fc (-0.67 dB at fc) ahead of a known sampled filter, the chain's gain within 0.005 dB, B/A's and the prefilter's apart, a flat input and a misnamed column fail; every whole-filter row of run G reads through the prefilter; doc/fit_check.md (the fit against tones at tt and ss_cold)", "covered"
-   "R18", "A prefilter cutoff of 1.8 fc moves its droop at fc by 0.31 dB from tt to ss_hot", "moderate", "Nominal cutoff about 1.9 fc (880 kHz fast, 440 kHz slow); with the kit's spread (RC 0.71 to 1.37 with 3 x 3 um units) a Butterworth response at 1.9 fc still moved 0.28 dB, so the prefilter is a Chebyshev response of 0.02 dB ripple to 1.45 fc, -3 dB near 2 fc (doc/aaf.md, doc/failures.md)", "tests/test_aaf.py (both responses over the spread); rows ``aaf_alias`` and ``aaf_gain`` at the four corners in both modes on the drawn prefilter (signoff/truldi.toml and signoff/aaf.toml, run G): the worst image at least 46 dB down (ff_cold) and the gain at fc within 0.3 dB of tt; every locked row holds with the prefilter in the signal path (run G)", "covered"
+   "R17", "The pulse fit would read the prefilter's droop and the pulse's own spectrum as a gain loss", "serious", "The fit takes the sampled ``ins`` as its input, so B/A stays the fourth-order switched-capacitor filter, and the chain's figures take the prefilter's response from the same run: the transform of the samples of ``ins`` over that of the continuous pulse at ``in`` (``truldi.fit.prefilter_response``). fc, bandwidth, gain and selectivity are the chain's; B/A's own gain and the prefilter's are printed beside them", "tests/test_fit_prefilter.py: a fourth-order lowpass at 1.25 fc (-0.67 dB at fc) ahead of a known sampled filter, the chain's gain within 0.005 dB, B/A's and the prefilter's apart, a flat input and a misnamed column fail; every whole-filter row of run H (doc/datasheet.md) reads through the prefilter; doc/fit_check.md (the fit against tones at tt and ss_cold)", "covered"
+   "R18", "A prefilter cutoff of 1.8 fc moves its droop at fc by 0.31 dB from tt to ss_hot", "moderate", "Nominal cutoff about 1.9 fc (880 kHz fast, 440 kHz slow); with the kit's spread (RC 0.71 to 1.37 with 3 x 3 um units) a Butterworth response at 1.9 fc still moved 0.28 dB, so the prefilter is a Chebyshev response of 0.02 dB ripple to 1.45 fc, -3 dB near 2 fc (doc/aaf.md, doc/failures.md)", "tests/test_aaf.py (both responses over the spread); rows ``aaf_alias`` and ``aaf_gain`` at the four corners in both modes on the drawn prefilter (signoff/truldi.toml and signoff/aaf.toml, run H of doc/datasheet.md): the worst image 49.6 dB down (ff_cold, slow) and the gain at fc within -0.003 to +0.102 dB of tt; every locked row holds with the prefilter in the signal path (run H)", "covered"
    "R19", "The CPU time does not fit a 2-core machine", "serious", "A budget of 240 CPU-minutes for the whole of ``.ci/run``, which prints its own CPU time; resonator benches at 220 clocks; every addition states its share", "``.ci/cpu_time.sh`` (tests/test_ci_cpu_time.py): the CI run of commit 52ae19a took 225 CPU-minutes and 33 minutes on 8 cores; the CI shares table of the README; doc/convergence.md (whole-filter run at tt before and after the drawn core, time points and CPU seconds; resonator benches at 400 and 220 clocks)", "covered"
    "R20", "A 20 us wake-up cannot be met: the filter's envelope time constant forbids it", "serious", "Limits of 70 us fast and 130 us slow from the envelope", "Comes with power-down, which is not built", "open"
-   "R21", "The prefilter's noise must be folded over every band k fclk +- fc, not read in 30 kHz", "moderate", "The noise bench runs .noise of the prefilter at ``ins`` (benches/noise_aaf.sp) and folds its density from every band k fclk +- (fc +- 15 kHz) up to 10 GHz through the input branch's response (``truldi.noise.prefilter_psd``); the figure is labelled an estimate and its share is the row ``aaf_noise`` (at most 10%)", "tests/test_noise.py (a flat density folds 21 copies, a late bump on either side is summed past, a zero density fails); row ``aaf_noise`` at the four corners (run G); at tt the prefilter's density at ins is 109 nV/rtHz at the centre, every band past k = 17 adds under 1% and the band itself is 31% of the sum: 33 uV of the filter's 635 uV, 0.28% of the power (schematic prefilter, commit 4b9dfb5)", "covered"
+   "R21", "The prefilter's noise must be folded over every band k fclk +- fc, not read in 30 kHz", "moderate", "The noise bench runs .noise of the prefilter at ``ins`` (benches/noise_aaf.sp) and folds its density from every band k fclk +- (fc +- 15 kHz) up to 10 GHz through the input branch's response (``truldi.noise.prefilter_psd``); the figure is labelled an estimate and its share is the row ``aaf_noise`` (at most 10%)", "tests/test_noise.py (a flat density folds 21 copies, a late bump on either side is summed past, a zero density fails); row ``aaf_noise`` at the four corners (run H of doc/datasheet.md): 0.29 to 0.57% of the output noise power; at tt the prefilter's density at ins is 112 nV/rtHz at the centre, every band past k = 18 adds under 1% and the band itself is 31% of the sum, 33 uV of the filter's 543 uV", "covered"
    "R22", "The drawn routing broke the stray-insensitive switching: 41 fF from top plates and virtual grounds to bottom plates and outputs moved resonator_out's pole by -0.165%", "serious", "Top plates and virtual grounds leave the array on the left, bottom plates and outputs on the right; in the blocks' channel the two groups sit behind vss tracks; a metal4 vss grid around every top plate and metal3 vss lines at the edges of the top-plate channels", "doc/couplings.md (``make couplings``, layout/couplings.py with tests/test_couplings.py): 0.37 fF in resonator_out and 0.44 fF in resonator_in (from 41 fF); the rows ``resonator_pole`` and ``resonator_in_pole`` (see R23)", "covered"
    "R23", "The drawn resonator's row against clock/10 cannot tell a layout error from a good layout", "moderate", "The resonator benches also print the pole's error against the design module's pole for that resonator's counts (``truldi.fit --design``), judged within 0.1% at every corner as the project's own rows", "tests/test_fit.py (pole against the design); rows ``resonator_pole`` (signoff/resonator_out.toml) and ``resonator_in_pole`` (signoff/resonator_in.toml) at the four corners: -0.077 to +0.005% (resonator_out) and -0.016 to +0.010% (resonator_in), the CI run of commit 52ae19a, extracted", "covered"
    "R24", "The undrawn half's estimated loads and the design constants were far from the drawn ones (virtual grounds 708 fF against 60 fF)", "moderate", "resonator_in drawn; ``truldi.extracted`` writes ``truldi/parasitics.py`` from both extractions (``make parasitics-check`` fails when it is not the build's); the design module's virtual-ground parasitic is 0.22 to 0.28 Ck by integrator (was 0.12), ota_loop's loads take the extracted output and bottom-plate wiring, and Cc is searched again: 266 and 207 units (were 248 and 194), both arrays redrawn; on the wiring of the ripple's redraw the search returns the drawn 266 and 213 units", "tests/test_extracted.py, tests/test_loads.py; tests/test_design.py at A = 100, 150, 200: f0 within 0.1% and Q within 1% from A = 200 (listed misses: A = 150 for resonator_out, Q +1.03%; resonator_in at A = 100 with the buffer's gain error, Q +1.26% against 1.2%); the design's bandwidth need rises to 37.8 MHz (8.1 times the clock, a listed miss of ``test_required_bandwidth_within_eight_clocks``) and ota_loop's slowest case asks 31.0 MHz against the OTA's 31.1 MHz at tt (ota_loop on commit ac65197; 26.2 MHz at ss_hot with the earlier loads, commit a6d25fb), which stands in ``signoff/pending``; the filter rows hold at every corner (the CI run of commit 52ae19a: gain +0.55 dB at ss_cold is the nearest its limit)", "covered"

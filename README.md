@@ -33,31 +33,37 @@ filter figure is simulated on the whole core and prefilter extracted from their 
 ## Results
 
 Every row of the specification is met at the four locked corners and under mismatch on the whole
-core extracted from its layout. The CI run of commit 52ae19a (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-23, 33 minutes) ended SIGNOFF PASS on all six configurations (the whole filter,
-both resonators, bias, clkgen and the core) and caught every planted fault. The goal beyond the
-required limits for distortion (`thd`) is met; the one for dynamic range is not. The datasheet,
-`doc/datasheet.md`, has each row's figure at each corner with its source and run, the curves, the
-power, the area and what is not met.
+core and prefilter extracted from their layout, with the prefilter in the signal path. The CI run of
+commit 72dbab5 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23, run H of the datasheet)
+ended SIGNOFF PASS on six configurations (both resonators, the prefilter, bias, clkgen and the core)
+and SIGNOFF OPEN on the whole filter's: every locked row is met there, and the project's own row
+on the model's alias agreement is not, which `signoff/pending` states. Every planted fault was
+caught. The goal beyond the required limits for distortion (`thd`) is met; the one for dynamic
+range is not. The datasheet, `doc/datasheet.md`, has each row's figure at each corner with its
+source and run, the system designer's figures, the power, the area and what is not met.
 
-| row | limit | worst figure (CI run of 52ae19a) | source |
+| row | limit | worst figure (run H) | source |
 |---|---|---|---|
-| centre error, both modes, corners and 10 mismatch samples | -1 to 1% | +0.069% (slow, ff_cold) | transistors, whole core extracted |
-| bandwidth error, fast | -8 to 8% | +1.12% (tt) | transistors, whole core extracted |
-| centre gain, fast | -1 to 1 dB | +0.55 dB (ss_cold) | transistors, whole core extracted |
-| offset, mean -+ 3 sigma over 10 mismatch samples | -20 to 20 mV | -5.2 to +9.2 mV | transistors, whole core extracted |
-| rejection at the centre +-100 kHz | at least 28 dB | 32.8 dB | real-number model |
-| model against transistors, centre | -0.5 to 0.5% | -0.063% (ff_cold) | model against transistors |
-| power at tt, fast and slow | 8 mW, 4 mW | 6.09 mW, 3.19 mW | transistors, whole core extracted |
-| THD at 200 mV peak (goal) | at most -50 dBc | -76.9 dBc (ss_hot) | real-number model |
-| dynamic range (goal) | at least 60 dB | 46.8 dB (ff_cold), not met | estimate: .noise plus sampled kT/C |
-| core area | at most 0.2 mm2 | 0.1977 mm2 (267.4 x 739.2 um) | layout |
+| centre error, both modes, corners and 10 mismatch samples | -1 to 1% | +0.067% (slow, ff_cold) | transistors, core and prefilter extracted |
+| bandwidth error, fast | -8 to 8% | -0.40% (ff_cold) | transistors, core and prefilter extracted |
+| centre gain, fast, from the pin through the prefilter | -1 to 1 dB | +0.60 dB (ss_cold) | transistors, core and prefilter extracted |
+| offset, mean -+ 3 sigma over 10 mismatch samples | -20 to 20 mV | -10.7 to +11.5 mV | transistors, core and prefilter extracted |
+| rejection at the centre +-100 kHz | at least 28 dB | 32.1 dB | real-number model |
+| model against transistors, centre | -0.5 to 0.5% | -0.050% (ff_cold) | model against transistors |
+| power at tt, fast and slow | 8 mW, 4 mW | 6.35 mW, 3.32 mW | transistors, core and prefilter extracted |
+| THD at 200 mV peak (goal) | at most -50 dBc | -76.1 dBc (ss_hot) | real-number model |
+| dynamic range (goal) | at least 60 dB | 48.2 dB (ff_cold), not met | estimate: .noise plus sampled kT/C |
+| alias rejection at the sampler, both modes (the project's) | at least 40 dB | 49.6 dB (slow, ff_cold) | the drawn prefilter extracted |
+| passband ripple of the chain, both modes | (none) | 0.062 to 0.138 dB | transistors, core and prefilter extracted |
+| core area, without the prefilter | at most 0.2 mm2 | 0.1977 mm2 (267.4 x 739.2 um); the prefilter 0.0474 mm2 | layout |
 
 ![filter_fast at tt](doc/filter_fast_tt.png)
 
-The fitted fourth-order response of the filter (filter_fast, tt, the CI run of 52ae19a, whole core
-extracted; `python3 -m truldi.plot` on the run's samples) beside the charge model of the same
-capacitor counts with ideal amplifiers (truldi.design); the dotted lines mark clock/10 +- 100 kHz.
+The fitted fourth-order response of the switched-capacitor filter from its sampled input `ins`
+(filter_fast, tt, run H, the core and prefilter extracted; `python3 -m truldi.plot` on the run's
+samples) beside the charge model of the same capacitor counts with ideal amplifiers (truldi.design);
+the dotted lines mark clock/10 +- 100 kHz. Its own gain reads +0.10 dB; with the prefilter's droop
+of 0.064 dB the chain from the pin reads +0.036 dB, the figure of the gain row.
 `doc/filter_slow_tt.png` is the same for the slow mode.
 
 ![the drawn core](doc/truldi_layout.png)
@@ -113,19 +119,27 @@ extracted netlist, model); `xschem/truldi.sym` is the core's symbol.
 | `make curves` | the model's response in both modes at the four corners with the transistor fits of a signoff run marked, and the THD spectrum (`build/curves/`, the datasheet's curves) | a few minutes |
 | `make system` | the system designer's runs on the extracted core: tones against the fit, the largest input, supply rejection, the agnd source and the clock's duty cycle (closing/system.toml, `doc/system.md`) | about 150 CPU-minutes |
 
-CI time: the CI run of commit 52ae19a took 33 minutes on this 8-core machine with nothing else
-running, and 225 CPU-minutes (user and system, `.ci/run` and its children, which `.ci/run` prints at
-its end), against a budget of 240. On a 2-core machine the same CPU time needs at least 113 minutes,
-close to CI's 120-minute limit; that has not been run. The shares below come from single runs on
-this machine, so they add up only roughly:
+CI time: the CI run of commit 72dbab5 (run H) took 38 minutes on this 8-core machine, part of it
+beside other simulations, and 230.0 CPU-minutes (user and system, `.ci/run` and its children, which
+`.ci/run` prints at its end), against a budget of 240. On a 2-core machine the same CPU time needs at
+least 115 minutes, close to CI's 120-minute limit; that has not been run. The whole-filter benches
+now run 300 clocks instead of 400 (doc/convergence.md), which paid for the prefilter. The shares
+below come from single runs on this machine, so they add up only roughly:
 
 | share | CPU-minutes | from |
 |---|---|---|
-| 32 whole-filter runs on the extracted core (both modes at four corners and ten mismatch samples, and the agreement bench's four) | about 180 (5.6 each) | filter_fast at tt: 335.9 CPU-seconds (doc/convergence.md) |
-| the rest of `signoff/truldi.toml`: model and noise at four corners, block benches, two planted faults | about 25 | the difference |
-| `signoff/resonator_out.toml` and `signoff/resonator_in.toml` | 8.1 and 8.0 | their own `signoff run` |
+| 32 whole-filter runs on the extracted core and prefilter (both modes at four corners and ten mismatch samples, and the agreement bench's four), 300 clocks | about 160 (5 each) | filter_fast at tt on the drawn prefilter: 321.5 CPU-seconds (doc/aaf.md) |
+| the rest of `signoff/truldi.toml`: model and noise at four corners, the block benches, aaf_alias and aaf_loop at eight points, three planted faults | about 35 | the difference |
+| `signoff/resonator_out.toml` and `signoff/resonator_in.toml` | about 8 each | their own `signoff run` (run F) |
+| `signoff/aaf.toml` | 7.7 | its own `signoff run` (doc/aaf.md) |
 | `signoff/core.toml`, `signoff/bias.toml`, `signoff/clkgen.toml` | 2.2, 0.7, 0.6 | their own `signoff run` |
-| pytest, layouts, extractions and antenna checks | about 5 | pytest: 1.8 CPU-minutes with numpy on one thread |
+| pytest, layouts, extractions and antenna checks | about 8 | pytest: about 4.5 minutes of one core |
+
+The prefilter's own share is over its budget of 10 CPU-minutes: its bench aaf_alias runs at eight
+corner and mode points in both `signoff/truldi.toml` and `signoff/aaf.toml` (about 8 CPU-minutes
+each), and every whole-filter run grows by about 6% with it (filter_fast at tt, extracted, 337.4
+against 318.9 CPU-seconds side by side, doc/aaf.md), about 9 CPU-minutes over the 32 runs, so about
+27 CPU-minutes in all. It stands in `signoff/pending` (aaf_cpu_share).
 
 Tools the project needs: `signoff` (the machine's sign-off command, installed with the machine),
 ngspice, xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib

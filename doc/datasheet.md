@@ -131,33 +131,48 @@ the ripple redraw; run E is that of commit 761758c, when resonator_out alone was
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| fc_fast | -1 to 1 | % | 0.0286 | -0.0531 | -0.000289 | 0.0565 |  | the whole core extracted from its layout | F |
-| fc_slow | -1 to 1 | % | 0.0259 | 0.0189 | 0.0104 | 0.0689 |  | the whole core extracted from its layout | F |
-| fc_fast_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean 0.0261, sigma 0.0137, 0.000281 to 0.0448 | the whole core extracted from its layout | F |
-| fc_slow_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean 0.0279, sigma 0.0107, 0.00545 to 0.0476 | the whole core extracted from its layout | F |
-| bw_fast | -8 to 8 | % | 1.12 | 0.478 | 0.445 | 1.05 |  | the whole core extracted from its layout | F |
-| gain_fast | -1 to 1 | dB | 0.0874 | 0.547 | 0.234 | -0.00447 |  | the whole core extracted from its layout | F |
-| offset | -20 to 20 | mV | - | - | - | - | 3sigma of 10 samples, mean -+ 3 sigma: -5.17 to 9.15 | the whole core extracted from its layout | F |
-| rejection | >= 28 | dB | 32.8 | 32.8 | 32.8 | 32.8 |  | model, the extracted core's capacitors | F |
-| power_fast | <= 8 | mW | 6.09 |  |  |  |  | the whole core extracted from its layout | F |
-| power_slow | <= 4 | mW | 3.19 |  |  |  |  | the whole core extracted from its layout | F |
-| model_agreement | -0.5 to 0.5 | % | -0.0342 | 0.0493 | -0.0053 | -0.0634 |  | model against the transistors (the whole core extracted) | F |
-| function_tt | >= 28 | dB | 32.7 |  |  |  |  | the whole core extracted from its layout | F |
-| function | >= 28 | dB | 32.7 | 33.2 | 32.9 | 32.6 |  | the whole core extracted from its layout | F |
-| ota_stability | >= 60 | deg | 77.6 | 77.9 | 78.7 | 76.8 |  | schematic | F |
-| buffer_stability | >= 60 | deg | 75.8 | 74.7 | 75.3 | 72.9 |  | schematic | F |
-| bias_startup | <= 10 | us | 0.0674 | 0.243 | 0.133 | 0 |  | the drawn bias extracted (signoff's extraction) | F |
-| dynamic_range (stretch) | >= 60 | dB | 47 | 49.2 | 47.2 | 46.8 |  | estimate: .noise of the leaves (the bias extracted) plus sampled kT/C | F |
-| thd (stretch) | <= -50 | dBc | -95.7 | -102 | -76.9 | -103 |  | model, the extracted core's capacitors | F |
+| fc_fast | -1 to 1 | % | 0.022 | -0.0489 | -0.00913 | 0.0409 |  | the whole core extracted from its layout | H |
+| fc_slow | -1 to 1 | % | 0.0201 | 0.0196 | 0.00126 | 0.0672 |  | the whole core extracted from its layout | H |
+| fc_fast_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean 0.0241, sigma 0.0161, 0.0019 to 0.0475 | the whole core extracted from its layout | H |
+| fc_slow_mismatch | -1 to 1 | % | - | - | - | - | 10 samples: mean 0.0198, sigma 0.013, 0.00149 to 0.0471 | the whole core extracted from its layout | H |
+| bw_fast | -8 to 8 | % | 0.238 | -0.344 | -0.257 | -0.397 |  | the whole core extracted from its layout | H |
+| gain_fast | -1 to 1 | dB | 0.0363 | 0.597 | 0.217 | 0.016 |  | the whole core extracted from its layout | H |
+| offset | -20 to 20 | mV | - | - | - | - | 3sigma of 10 samples, mean -+ 3 sigma: -10.7 to 11.5 | the whole core extracted from its layout | H |
+| rejection | >= 28 | dB | 32.1 | 32.1 | 32.1 | 32.1 |  | model, the extracted core's capacitors | H |
+| power_fast | <= 8 | mW | 6.35 |  |  |  |  | the whole core extracted from its layout | H |
+| power_slow | <= 4 | mW | 3.32 |  |  |  |  | the whole core extracted from its layout | H |
+| model_agreement | -0.5 to 0.5 | % | -0.03 | 0.0429 | 0.00122 | -0.0501 |  | model against the transistors (the whole core extracted) | H |
+| function_tt | >= 28 | dB | 31.9 |  |  |  |  | the whole core extracted from its layout | H |
+| function | >= 28 | dB | 31.9 | 33 | 33.1 | 31.8 |  | the whole core extracted from its layout | H |
+| ota_stability | >= 60 | deg | 77.6 | 77.9 | 78.7 | 76.8 |  | schematic | H |
+| buffer_stability | >= 60 | deg | 75.8 | 74.7 | 75.3 | 72.9 |  | schematic | H |
+| bias_startup | <= 10 | us | 0.0674 | 0.243 | 0.133 | 0 |  | the drawn bias extracted (signoff's extraction) | H |
+| dynamic_range (stretch) | >= 60 | dB | 48.3 | 50.6 | 48.5 | 48.2 |  | estimate: .noise of the leaves (the bias extracted) plus sampled kT/C | H |
+| thd (stretch) | <= -50 | dBc | -95.2 | -101 | -76.1 | -102 |  | model, the extracted core's capacitors | H |
 
-The stretch rows gate nothing. `thd` is met with 25 dB to spare at its worst corner, and
-`dynamic_range` is not met (see "What is not met").
+The project's own rows (signoff/truldi.toml), each at every corner, the prefilter's in both modes
+(the worst of the two in each column), with the same conventions:
 
-The row `function` is the selectivity of the transistor filter itself (its fitted response at the
-centre +-100 kHz), beside the model's `rejection`. Fault 1 of the design review (both coupling
-capacitors doubled, `tests/faults/couplings_doubled.patch`) was caught in run F: the model read
-rejection 23.427 to 23.432 dB at the four corners. Fault 2 (the bias start-up device's gate tied to
-its source, in the schematic and the drawn bias) was caught by `bias_startup` (up to 140 us).
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
+|---|---|---|---|---|---|---|---|---|---|
+| aaf_alias | >= 40 | dB | 62.6 | 72.8 | 71.6 | 49.6 |  | the drawn prefilter extracted, with the drawn bias and clkgen | H |
+| aaf_gain | -0.3 to 0.3 | dB | 7.43e-05 | 0.102 | 0.0644 | 0.00479 |  | the drawn prefilter extracted, with the drawn bias and clkgen | H |
+| aaf_stability | >= 60 | deg | 77 | 80.5 | 79.4 | 74.7 |  | schematic sections of the prefilter | H |
+| aaf_current | <= 300 | uA | 144 |  |  |  |  | the drawn prefilter extracted | H |
+| aaf_model_agreement | -1 to 1 | dB | -4.47 | -5.78 | -6.11 | -4.23 |  | model against the drawn prefilter | H |
+| aaf_noise | <= 10 | % | 0.375 | 0.572 | 0.546 | 0.289 |  | estimate: .noise of the prefilter (the bias extracted), folded | H |
+
+The stretch rows gate nothing. `thd` is met with 26 dB to spare at its worst corner, and
+`dynamic_range` is not met (see "What is not met"). Of the project's rows, aaf_model_agreement is
+not met on the drawn prefilter and stands in `signoff/pending`; every other row is met.
+
+The row `function` is the selectivity of the transistor filter itself (the chain's fitted response
+at the centre +-100 kHz), beside the model's `rejection`. The flatter passband of the redrawn counts
+costs 0.7 dB of selectivity against run F. Fault 1 of the design review (both coupling capacitors
+doubled, `tests/faults/couplings_doubled.patch`), fault 2 (the bias start-up device's gate tied to
+its source) and the prefilter's planted case (its amplifier's Miller capacitor at 12 units in place
+of 60, `tests/faults/aaf_miller_cap_small.patch`) were each caught in run H: the model read rejection 23.25 to 23.26 dB at the four corners, bias_startup
+read up to 140 us, and aaf_stability 32.2 to 46.0 deg.
 
 ### The drawn blocks
 
@@ -329,10 +344,11 @@ the prefilter, doc/system.md). The supply must be as clean in the band as the si
 is part of the filter. With at most 100 Ohm and at least 100 pF at the pin every row holds at tt
 and the gain moves by under 0.06 dB; 1 kOhm moves it by 0.36 dB (doc/system.md).
 
-**Noise.** The output noise in the 30 kHz band is NOISE_TT uV rms at tt (NOISE_RANGE over the
-corners, run H, an estimate from .noise plus sampled kT/C), so the input-referred noise is the
-same divided by the centre gain, about NOISE_IN nV/rtHz over the band. The prefilter adds
-AAF_SHARE of that power.
+**Noise.** The output noise in the 30 kHz band is 543 uV rms at tt (418 to 552 uV over the
+corners, `noise_total_uv` of run H, an estimate from .noise plus sampled kT/C). The centre gain is
+within 0.6 dB of unity, so the input-referred noise is about the same, 3.1 uV/rtHz averaged over
+the band at tt. The prefilter adds 0.29% to 0.57% of that power (row aaf_noise, its density folded
+from every band k fclk +- fc up to 10 GHz, design review R21).
 
 **Clock duty cycle.** The clock must be high for 35% to 52.5% of its period. The gain at the
 centre rises with the duty cycle and reaches its row's limit near 54% at ss_cold (doc/system.md).
@@ -358,7 +374,7 @@ of phase 1.
 
 ## What is not met
 
-- **dynamic_range** (stretch row, at least 60 dB): DR_RANGE over the four corners (run H), an
+- **dynamic_range** (stretch row, at least 60 dB): 48.2 to 50.6 dB over the four corners (run H), an
   estimate from .noise plus sampled kT/C. Design review R6 showed before any design work that
   60 dB does not fit the power row. The sampled kT/C of the built capacitors alone caps the range
   near 53 dB, and reaching 60 dB would take 4.7 times every capacitor and about 4.7 times the

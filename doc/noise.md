@@ -56,8 +56,9 @@ input branch, so every band k fclk +- (fc +- 15 kHz) folds onto the passband. Th
 the prefilter with its bias and the input branch's 11 units hanging on `ins` (benches/noise_aaf.sp,
 the source's 1 kOhm noiseless), sums its output density at |f + k fclk| for every k with an alias below
 10 GHz, and drives the sum through the charge model's response from the input
-(`truldi.noise.prefilter_psd`). It prints how far the aliases had to be taken: every band past k = 17
-adds under 1% of the sum at tt. The result is an estimate like the rest, and the row `aaf_noise` judges
+(`truldi.noise.prefilter_psd`). It prints how far the aliases had to be taken: every band past k = 18
+adds under 1% of the sum at tt (run H of doc/datasheet.md), and 0.29 to 0.57% of the output noise
+power over the corners is the prefilter's. The result is an estimate like the rest, and the row `aaf_noise` judges
 its share of the output noise power (at most 10%).
 
 **Convention.** The signal is a 200 mV peak sine at the centre, so its rms is 141.4 mV. The noise is
