@@ -328,9 +328,16 @@ layout-rules: layout layout-top
 # Cc take from the drawn resonators (design review R24), against the build's extraction; a redrawn
 # resonator that moves a figure by more than 5% (or 5 fF) fails until the table is written again
 # (`python3 -m truldi.extracted --out truldi/parasitics.py ...`, then Cc checked with truldi.design).
+# It also compares benches/aaf_wires.inc, the drawn prefilter's wiring that aaf_loop and the model
+# take, with signoff's extraction of the built block (`signoff extract`; truldi/aafwires.py); a redrawn
+# prefilter that moves a branch by more than 5% (or 5 fF) fails until the file is written again
+# (`python3 -m truldi.aafwires --out benches/aaf_wires.inc build/aafx/aaf.spice`).
 .PHONY: parasitics-check
 parasitics-check: layout
 	$(PYTHON) -m truldi.extracted --check $(RESONATORS:%=build/layout/%.ext.spice)
+	rm -rf build/aafx
+	$(SIGNOFF) extract signoff/aaf.toml aaf --to build/aafx
+	$(PYTHON) -m truldi.aafwires --check build/aafx/aaf.spice
 
 # ---- Drawn blocks: bias, clkgen and the prefilter aaf ----
 # make layout-blocks: layout/bias.tcl, layout/clkgen.tcl and layout/aaf.tcl (Magic, batch) draw each

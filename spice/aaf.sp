@@ -7,7 +7,9 @@
 * estimated wire loads; it is the LVS reference of the layout.
 
 * ---- section a: designed for Q 1.822 at 893.7 kHz (fast), set 2.2% low in f0 at tt ----
-.subckt aaf_section_a in out drv agnd range rangeb vbn vdd vss
+* mid, inp, s1 and s2 are ports so that a bench can load them with the drawn block's wiring
+* (benches/aaf_loop.sp with benches/aaf_wires.inc); the prefilter leaves them inside.
+.subckt aaf_section_a in out drv agnd range rangeb vbn vdd vss mid inp s1 s2
 * R1 and R2: a matched pair, four segments each
 xr1_1 in r1_1 vss sky130_fd_pr__res_high_po W=0.69 L=42.89 mult=1 m=1
 xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po W=0.69 L=42.89 mult=1 m=1
@@ -32,7 +34,7 @@ xamp inp out drv vbn vdd vss aaf_amp
 .ends aaf_section_a
 
 * ---- section b: designed for Q 0.583 at 690.8 kHz (fast), set 2.2% low; drives ins and the hold capacitor ----
-.subckt aaf_section_b in out drv agnd range rangeb vbn vdd vss
+.subckt aaf_section_b in out drv agnd range rangeb vbn vdd vss mid inp s1 s2
 * R1 and R2: a matched pair, four segments each
 xr1_1 in r1_1 vss sky130_fd_pr__res_high_po W=0.69 L=48.87 mult=1 m=1
 xr1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po W=0.69 L=48.87 mult=1 m=1
@@ -63,6 +65,6 @@ xinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xa in a a agnd range rangeb vbn vdd vss aaf_section_a
-xb a ins ins agnd range rangeb vbn vdd vss aaf_section_b
+xa in a a agnd range rangeb vbn vdd vss xa_mid xa_inp xa_s1 xa_s2 aaf_section_a
+xb a ins ins agnd range rangeb vbn vdd vss xb_mid xb_inp xb_s1 xb_s2 aaf_section_b
 .ends aaf
