@@ -200,6 +200,21 @@ def test_main_prints_the_figures(tmp_path, capsys, monkeypatch):
     assert ab.main([]) == 1
 
 
+def test_no_model_leaves_out_the_model_alone(tmp_path, capsys):
+    write_run(tmp_path, gains=(GAIN0, 2e-3) + IMAGES[1:])
+    assert ab.main([str(tmp_path), "--rng", "0", "--no-model"]) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "aaf_alias_db") == pytest.approx(53.80, abs=0.01)
+    assert "aaf_model" not in out
+    # the parts lines are still checked
+    path = os.path.join(tmp_path, "run.log")
+    with open(path, encoding="ascii") as fh:
+        text = fh.read()
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write(text.replace("unit_ff 19.845", "unit_ff 19.8x45"))
+    assert ab.main([str(tmp_path), "--rng", "0", "--no-model"]) == 1
+
+
 def test_model_figures_known_answer(tmp_path, capsys):
     """The tt parts give the model 59.84 dB in the fast mode; against synthetic transistors of
     20 log10(0.98 / 2e-3) = 53.80 dB the difference is +6.04 dB, and against 73.78 dB (1e-4 at the

@@ -38,6 +38,9 @@ Figures:
   `in` as the figures above are read from it (no source resistance);
 - aaf_model_diff_db = aaf_model_db - aaf_alias_db, the model less the transistors.
 
+With --no-model the two model figures are left out (signoff/aaf.toml, whose row does not read them);
+the parts lines are still read and checked.
+
 No figure is printed, and the exit status is 1, for: a missing, unreadable or garbled file (header,
 field count, a non-numeric or non-finite entry, time running back), a run that does not hold the
 bench's CLOCKS clocks, no clock edges, a clock period off 1/fclk or uneven edges, a tone's amplitude at
@@ -276,6 +279,8 @@ def main(argv=None) -> int:
                                 description="figures of the aaf_alias bench")
     p.add_argument("folder", nargs="?", help="the run's folder (default $SIGNOFF_DIR)")
     p.add_argument("--rng", type=int, choices=(0, 1), help="the mode (default $SIGNOFF_RNG)")
+    p.add_argument("--no-model", action="store_true",
+                   help="leave out the model's figures (the parts lines are still read and checked)")
     a = p.parse_args(argv)
     try:
         folder = a.folder or os.environ.get("SIGNOFF_DIR")
@@ -293,8 +298,9 @@ def main(argv=None) -> int:
         tones = load_tones(folder, rng)
         figs = figures(tones)
         parts = read_parts(folder)
-        figs.update(model_figures(folder, parts, tones[0]["rng"], figs["aaf_alias_db"],
-                                  log=lambda line: print(line, file=sys.stderr)))
+        if not a.no_model:
+            figs.update(model_figures(folder, parts, tones[0]["rng"], figs["aaf_alias_db"],
+                                      log=lambda line: print(line, file=sys.stderr)))
     except BenchError as exc:
         print(f"truldi.aafbench: {exc}", file=sys.stderr)
         return 1
