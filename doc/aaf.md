@@ -203,10 +203,48 @@ CPU-seconds against 318.9 (+5.8%), with the same number of time points (110 960 
 about 12 CPU-minutes, so with the prefilter's own benches its share comes to about 16 CPU-minutes,
 over the budget of 10. This is an estimate from one pair of runs on a shared machine.
 
+### Attempts at the CPU budget, and the bench's own accuracy
+
+The prefilter's own benches in CI are aaf_alias at eight corner and mode points in each of
+`signoff/truldi.toml` and `signoff/aaf.toml` (the rows ask for both, on the same extraction),
+aaf_loop at eight points and the planted Miller fault's eight aaf_loop runs. On the drawn block
+aaf_alias takes 56 to 61 CPU-seconds a run at tt (ngspice alone 56.0 s, `/usr/bin/time` around one
+run of run.sp), so its sixteen runs alone take about 15.5 CPU-minutes, against a budget of 10 for
+the whole share. Three attempts at a cheaper deck, each run with `signoff sim signoff/aaf.toml
+aaf_alias --corner tt,ss_cold,ss_hot,ff_cold` on a copy of commit 2e0e9df with the change (scratch
+changes, not kept), against the committed deck on the same extraction:
+
+| attempt | change | CPU-s a run | worst image against the committed deck (dB) | kept |
+|---|---|---|---|---|
+| 1 | reltol 1e-3 in place of 1e-4 | 42.6 | tt -0.04 / +0.02, ss_cold -1.08 / -0.18, ss_hot +0.11 / -0.23, ff_cold +0.01 / 0.00 | no |
+| 2 | attempt 1 and 30 clocks at fc, 18 an image (fitted 20 and 10) | 34.2 | tt -0.93 / -0.69, ss_cold -0.30 / -0.97, ss_hot +0.87 / -0.99, ff_cold -0.46 / -0.39; gain at fc -0.37 / -0.26 at ss_hot | no |
+| 3 | attempt 1, images at 0.3 V in place of 0.1 V and the 2 fclk -+ fc images stepped at an 80th of their period | 38.5 | tt -0.03 / +0.02, ss_cold -1.10 / +0.04, ss_hot +0.07 / +0.12, ff_cold +0.01 / +0.01 | no |
+
+(fast / slow mode; CPU-seconds a run with the model's post script, from `/usr/bin/time` around each
+`signoff sim`, eight runs at once.) Attempt 2 cuts the settling: its windows start 4 and 2 clocks after the tone's
+rise, where the prefilter's slowest mode (2.9 clocks of time constant at ss_hot, truldi/alias.py) has not settled. Attempt 3
+reads the same ss_cold figure as attempt 1 with three times the image's amplitude, so the shift is
+the tolerance's, not noise. None is kept, because each moves the worst image by about 1 dB at
+ss_cold, as much as the model's agreement row allows.
+
+The committed deck is not exact there either. At ss_cold in the fast mode the worst image, fclk - fc,
+reads 75.81 dB with the committed options (reltol 1e-4, trtol 20), 75.12 dB with trtol 7 (68 CPU-s),
+75.59 dB with reltol 1e-5 (100 CPU-s) and 74.73 dB with reltol 1e-3, against 75.07 dB from an AC run
+of the same extraction with the sampled capacitor held on ins (scratch decks on the run folder of
+`signoff sim signoff/aaf.toml aaf_alias --corner ss_cold`, commit 2e0e9df). At tt the same image
+reads 64.31 dB against 64.30 dB from the AC run. So where the image is 75 dB down the bench reads it
+within about 0.7 dB, and trtol 20 (taken for its speed, above) is the larger part of that; at tt and
+ff_cold, where the rows have their least margin, it is within 0.05 dB. The images at 2 fclk -+ fc
+scatter by 1 to 2 dB between these runs.
+
+The one saving kept: `signoff/aaf.toml` runs the post script without the model (`--no-model`),
+whose figures no row of the block reads: about 5 CPU-seconds a run, 40 over its eight runs.
+
 ## Not done
 
 - Its share of CI's CPU time is over the budget of 10 CPU-minutes (README.md, "CI time", and
-  `signoff/pending`, aaf_cpu_share).
+  `signoff/pending`, aaf_cpu_share): the sixteen aaf_alias runs alone take about 15.5 CPU-minutes,
+  and the three attempts above at a cheaper deck moved the worst image by up to 1.1 dB.
 - The input branch in these benches is resonator_in's schematic switches with ideal rest nodes, not
   its extraction.
 - No mismatch run: the rows above are at the corners and crossings alone.
@@ -309,10 +347,39 @@ runs. In the top level, `signoff run signoff/core.toml` passes with the prefilte
 filter_fast at tt on the whole extracted core meets its rows with the prefilter in the chain; its
 prefilter_gain_db reads -0.065 dB at fc, against -0.062 dB from aaf_alias (doc/top.md).
 
+### Stability with the drawn wiring
+
+aaf_loop opens each amplifier's loop inside its section, and the sections have no layout of their
+own. The drawn block's wiring therefore reaches the bench from its extraction:
+`benches/aaf_wires.inc` holds every branch of signoff's extraction of the drawn prefilter between
+the sections' nets (mid, inp, s1, s2 of each), their outputs a and ins, `in` and the static nets,
+summed by pair (truldi/aafwires.py writes it from `signoff extract signoff/aaf.toml aaf`, and `make
+parasitics-check` fails when the build differs from it by more than 5% or 5 fF in a branch). The
+sections' inner nets are ports of aaf_section_a and aaf_section_b for this, and aaf_loop names its
+nets as the extraction does, so the file is included as it is. Branches from those nets to nets
+inside an amplifier or a resistor sit on agnd in the file, since a bench can't reach those nets:
+each is under 14 fF. The largest branches are C1's own fringe beside C1 (478 fF in section a, 183 fF
+in b), the same beside the copy of C1, the output's bottom plates to vss (229 fF on a, 189 fF on ins)
+and C2's fringe (152 fF to agnd and 137 fF to its copy in section b).
+
+Run L: `signoff sim signoff/truldi.toml aaf_loop --corner tt,ss_cold,ss_hot,ff_cold --out ...` on
+the tree committed as c6b34fc (both modes, schematic sections with the drawn wiring):
+
+| phase margin (deg) | limit | mode | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| least (section b) | >= 60 | fast | 85.4 | 90.3 | 88.4 | 81.8 |
+| | | slow | 73.5 | 77.4 | 76.4 | 70.5 |
+| section a | | fast / slow | 111.1 / 95.5 | 115.0 / 98.8 | 114.0 / 98.1 | 107.2 / 92.5 |
+
+The same bench without the wiring (commit 2e0e9df, `--corner tt,ff_cold`) reads 89.8 / 77.0 deg
+(fast / slow) at tt and 86.9 / 74.7 at ff_cold for section b, and 120.7 / 101.8 and 118.4 / 100.1 for
+section a. The drawn wiring takes 3.5 to 5.1 deg from section b and 6.3 to 11.2 deg from section a,
+whose output carries 1.25 pF of wiring beside C1 and its copy; the least margin, 70.5 deg at ff_cold
+in the slow mode, stays 10.5 deg above the row.
+
 ### Not done on the layout
 
-- aaf_loop and aaf_response open or probe the sections (aaf_section_a and aaf_section_b), which
-  have no layout of their own, so they still simulate the schematic sections, which now carry no
-  wire loads (`signoff/pending`, aaf_stability_drawn). `truldi.aaf.REALISED` is the schematic's
-  fit with the old estimates (run C); the model no longer takes it (doc/model.md).
+- aaf_response probes the sections without the drawn wiring, and `truldi.aaf.REALISED` is the
+  schematic's fit with the old estimates (run C); the model no longer takes it (doc/model.md).
+- Branches from the sections' nets to the amplifiers' inner nets sit on agnd in aaf_loop (above).
 - No mismatch run on the drawn prefilter.
