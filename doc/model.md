@@ -389,6 +389,35 @@ taking the drawn prefilter's extracted loads, split into what reaches ground and
 section's nets, as the design module takes the resonators' (truldi.extracted). Until then the row
 stands in `signoff/pending`.
 
+The drawn block's wiring is now in the project as a table that a bench or the model can take,
+`benches/aaf_wires.inc` (truldi/aafwires.py, checked against the build by `make parasitics-check`);
+aaf_loop takes it (doc/aaf.md). The model does not take it yet. What it would reach was analysed at
+tt in the fast mode, against the transistors' 64.31 dB (fclk - fc, the worst image), with scratch
+scripts and decks on the run folder of `signoff sim signoff/aaf.toml aaf_alias --corner tt` on commit
+2e0e9df (not kept):
+
+| circuit | worst image (dB) | less the transistors |
+|---|---|---|
+| the extracted prefilter, AC, the sampled capacitor held on ins | 64.30 | -0.01 |
+| the same with every branch to the amplifiers' inner nets removed | 63.65 | -0.66 |
+| the same with each amplifier replaced by the model's op-amp (the follower's fit, measured with the amplifier's own extracted devices and wiring), branches to the amplifiers' inner nets removed | 63.79 | -0.52 |
+| as above with ideal resistors | 63.66 | -0.65 |
+| a nodal analysis of the model's equations with every extracted branch between the sections' nets, the follower as measured today (no wiring), branches to inner nets on agnd | 62.97 | -1.34 |
+| the same with the follower measured with its extracted wiring | 63.16 | -1.15 |
+| the model today (sections' wiring from the old estimates, no middle-node load) | 59.84 | -4.47 |
+
+So the sections' wiring takes the model from -4.47 to about -1.3 dB. With the follower measured as
+drawn and what else lies between the nodal analysis and the op-amp deck, which hold the same op-amp
+(0.63 dB, of which the resistors' own capacitance is 0.13 dB; the rest was not split, the range
+switches' capacitance being the likeliest part), it could reach about -0.5 dB at tt, the limit of a
+follower fitted at one frequency. The model needs for that a node-capacitance form of
+each section (the middle node's load and the bridge across R2, which it lacks), and the parts run a
+follower that carries the drawn amplifier's wiring. Each of these is short of the row on its own.
+
+The bench it is judged against reads the worst image within about 0.05 dB of an AC run at tt and
+ff_cold but about 0.7 dB high at ss_cold (doc/aaf.md, "Attempts at the CPU budget, and the bench's
+own accuracy"), so at ss_cold the row's 1 dB holds the model and the bench's own error together.
+
 ### Attempts
 
 Each attempt is the model at run D's parts, against run D's transistors. The first two ran the post
