@@ -670,8 +670,22 @@ every aaf_alias run simulates once the block has a layout, it reads 0.6 to 6.1 d
 Cause: the model's wiring is the estimate that spice/aaf.sp carried before the block was drawn
 (20 fF on each middle node, none of it in the model), while the extraction puts 0.25 to 0.55 pF on
 the middle nodes and 1.25 pF on section a's output, partly as coupling between the section's nets.
-Fix: not made. The model must take the drawn prefilter's extracted loads, as the design module takes
-the resonators'; the row `aaf_model_agreement` stands in `signoff/pending` until it does.
+Fix: partly made. The drawn wiring is now a table checked against the build (benches/aaf_wires.inc,
+truldi/aafwires.py), which aaf_loop takes; the model does not take it yet, and a scratch analysis puts
+it at about -1.3 dB with the sections' wiring alone (doc/model.md, "On the drawn prefilter"). The row
+`aaf_model_agreement` stands in `signoff/pending`.
+
+**aaf_alias reads a 75 dB image about 0.7 dB high at ss_cold.** The bench's worst image at ss_cold in
+the fast mode read 75.81 dB, against 75.07 dB from an AC run of the same extraction with the sampled
+capacitor held on ins, and 75.12 dB from the same bench with trtol 7 (doc/aaf.md, "Attempts at the CPU
+budget, and the bench's own accuracy").
+Cause: trtol 20, taken to cut the bench's time points by a third after it was checked at tt, where
+the image is 64 dB down and the figure moved by under 0.03 dB. At 75 dB down the image at ins is
+about 18 uV, and the truncation error of the coarser steps reaches it.
+Fix: not made: trtol 7 costs about 20% more a run, and the CPU share is already over its budget
+(`signoff/pending`, aaf_cpu_share). The rows' least margins lie at tt and ff_cold, where the bench
+is within 0.05 dB of the AC run; the error is stated beside the model's agreement row, which it
+bears on at ss_cold.
 
 **The clock's duty cycle has little room above 50%.** filter_fast at ss_cold with the clock high
 for 55% of its period read the centre gain +1.04 dB, over the +-1 dB row (doc/system.md).
