@@ -233,8 +233,9 @@ reads 75.81 dB with the committed options (reltol 1e-4, trtol 20), 75.12 dB with
 of the same extraction with the sampled capacitor held on ins (scratch decks on the run folder of
 `signoff sim signoff/aaf.toml aaf_alias --corner ss_cold`, commit 2e0e9df). At tt the same image
 reads 64.31 dB against 64.30 dB from the AC run. So where the image is 75 dB down the bench reads it
-within about 0.7 dB, and trtol 20 (taken for its speed, above) is the larger part of that; at tt and
-ff_cold, where the rows have their least margin, it is within 0.05 dB. The images at 2 fclk -+ fc
+within about 0.7 dB, and trtol 20 (taken for its speed, above) is the larger part of that. At tt it
+is within 0.01 dB of the AC run; at ff_cold, where the rows have their least margin, no AC run was
+made, and the worst image moved by 0.01 dB or less between the tolerances of attempts 1 and 3. The images at 2 fclk -+ fc
 scatter by 1 to 2 dB between these runs.
 
 The one saving kept: `signoff/aaf.toml` runs the post script without the model (`--no-model`),

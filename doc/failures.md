@@ -683,9 +683,9 @@ Cause: trtol 20, taken to cut the bench's time points by a third after it was ch
 the image is 64 dB down and the figure moved by under 0.03 dB. At 75 dB down the image at ins is
 about 18 uV, and the truncation error of the coarser steps reaches it.
 Fix: not made: trtol 7 costs about 20% more a run, and the CPU share is already over its budget
-(`signoff/pending`, aaf_cpu_share). The rows' least margins lie at tt and ff_cold, where the bench
-is within 0.05 dB of the AC run; the error is stated beside the model's agreement row, which it
-bears on at ss_cold.
+(`signoff/pending`, aaf_cpu_share). The rows' least margins lie at ff_cold, where the worst image
+moved by 0.01 dB or less between the tolerances tried, and at tt, where the bench is within 0.01 dB of
+the AC run; the error is stated beside the model's agreement row, which it bears on at ss_cold.
 
 **The clock's duty cycle has little room above 50%.** filter_fast at ss_cold with the clock high
 for 55% of its period read the centre gain +1.04 dB, over the +-1 dB row (doc/system.md).

@@ -400,22 +400,28 @@ scripts and decks on the run folder of `signoff sim signoff/aaf.toml aaf_alias -
 |---|---|---|
 | the extracted prefilter, AC, the sampled capacitor held on ins | 64.30 | -0.01 |
 | the same with every branch to the amplifiers' inner nets removed | 63.65 | -0.66 |
-| the same with each amplifier replaced by the model's op-amp (the follower's fit, measured with the amplifier's own extracted devices and wiring), branches to the amplifiers' inner nets removed | 63.79 | -0.52 |
+| the same with each amplifier replaced by the model's op-amp (the follower's fit, measured with the amplifier's own extracted devices and wiring), branches to the amplifiers' inner nets and between each amplifier's input and output removed | 63.79 | -0.52 |
 | as above with ideal resistors | 63.66 | -0.65 |
-| a nodal analysis of the model's equations with every extracted branch between the sections' nets, the follower as measured today (no wiring), branches to inner nets on agnd | 62.97 | -1.34 |
-| the same with the follower measured with its extracted wiring | 63.16 | -1.15 |
+| as above with the range switches as their capacitance off (6.2 fF a tgate terminal, 2.8 fF the nfet's drain, measured at tt) | 63.65 | -0.66 |
+| as above without the 47 branches that touch the resistors' inner nets (each 1.1 fF or less, most between segments of R1 and R2, which are drawn interleaved as a matched pair) | 63.21 | -1.10 |
+| a nodal analysis of the model's equations with every extracted branch between the sections' nets, the switches' capacitance, the follower measured with its extracted wiring, ideal resistors | 63.21 | -1.10 |
+| the same with the follower measured without wiring, as the parts run measures it today, no switch capacitance, and the branches to the amplifiers' inner nets on agnd | 62.97 | -1.34 |
 | the model today (sections' wiring from the old estimates, no middle-node load) | 59.84 | -4.47 |
 
-So the sections' wiring takes the model from -4.47 to about -1.3 dB. With the follower measured as
-drawn and what else lies between the nodal analysis and the op-amp deck, which hold the same op-amp
-(0.63 dB, of which the resistors' own capacitance is 0.13 dB; the rest was not split, the range
-switches' capacitance being the likeliest part), it could reach about -0.5 dB at tt, the limit of a
-follower fitted at one frequency. The model needs for that a node-capacitance form of
-each section (the middle node's load and the bridge across R2, which it lacks), and the parts run a
-follower that carries the drawn amplifier's wiring. Each of these is short of the row on its own.
+The nodal analysis and the op-amp deck agree once they hold the same elements (63.21 dB both), so
+the steps are these. The sections' wiring takes the model from -4.47 to about -1.3 dB; the follower
+measured with its drawn wiring and the switches' capacitance give 0.24 dB more. Then 0.45 dB comes
+from couplings of about 1 fF between the resistors' inner nets: at fclk - fc the prefilter passes
+only 600 ppm of its input, and a femtofarad across the segments of R1 and R2 is comparable with that
+path. The rest, 0.65 dB, is the resistors' own capacitance (0.13 dB) and the amplifiers' inner
+wiring seen by the sections with the follower's fit at one frequency (0.51 dB). A model that holds
+each section as the design's lumped R1, R2, C1 and C2 can't take the resistors' inner couplings without distributed resistors, so at tt it would stay about
+1 dB under the transistors even with every lumped part taken from the extraction. The row stands in
+`signoff/pending`; its reach, on this analysis, needs the resistors as segments with their
+extracted couplings, which is a netlist of the drawn block more than a model of it.
 
-The bench it is judged against reads the worst image within about 0.05 dB of an AC run at tt and
-ff_cold but about 0.7 dB high at ss_cold (doc/aaf.md, "Attempts at the CPU budget, and the bench's
+The bench it is judged against reads the worst image within 0.01 dB of an AC run at tt but about
+0.7 dB high at ss_cold (doc/aaf.md, "Attempts at the CPU budget, and the bench's
 own accuracy"), so at ss_cold the row's 1 dB holds the model and the bench's own error together.
 
 ### Attempts
