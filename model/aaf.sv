@@ -1,23 +1,32 @@
 `timescale 1ns / 1fs
 // Anti-aliasing prefilter: two unity-gain Sallen-Key lowpass sections, a (the higher Q) then b,
-// stepped in continuous time by a fixed number of fourth-order Runge-Kutta steps a clock. The
+// stepped in continuous time by fourth-order Runge-Kutta steps, at least `steps` a clock. The
 // input is read at every half step, on a grid timed from the last clock's period, and the state is
 // carried to the end of each phase 1 when the switched-capacitor part samples it. Each section
-// holds the voltage v1 on C1 (middle node less the section's output), y on C2 (the amplifier's
-// input), the output o, and the amplifier's own states q and w, all less agnd:
+// holds the voltage v1 on C1 (middle node m less the section's output o), y on C2 (the amplifier's
+// input), the output o, and the amplifier's own states q and w, all less agnd. Its nodes m, y and o
+// carry a capacitance matrix: C1 from m to o, Cb from m to y (across R2), Cm from m, C2 from y and
+// CL from o to agnd:
 //
-//   x = v1 + o,   i1 = (u - x) / R1,   i2 = (x - y) / R2
-//   C1 dv1/dt = i1 - i2,   C2 dy/dt = i2
+//   m = v1 + o,   i1 = (u - m) / R1,   i2 = (m - y) / R2
+//   (C1 + Cm + Cb) dm/dt - Cb dy/dt - C1 do/dt = i1 - i2
+//   -Cb dm/dt + (C2 + Cb) dy/dt                = i2
+//   -C1 dm/dt + (C1 + CL) do/dt                = ia
 //   e = q + a0 (y - o),   dq/dt = wt (y - o),   ia = (e - w - o) / Rout,   Cout dw/dt = ia
-//   CL do/dt = ia + i1 - i2
 //
 // u is the source voltage for section a, whose R1 takes the source's resistance in series, and
 // a's output for b. The amplifier is an op-amp of gain wt / s + a0 (a0 = wt / wz, its zero) with
-// an output impedance Rout + 1 / (s Cout), wired as a follower. With CL = 0 the output is solved
-// from the other states at each instant; with wt = 0 the follower is ideal and o = y. C2 takes the
-// amplifier's input capacitance and the input's wiring (cin). In the slow mode an equal copy of each
-// array is switched in; in the fast mode each copy's free plate floats on its switch node (cs1,
-// cs2), so the copy of C1 loads the output and the copy of C2 the amplifier's input through it.
+// an output impedance Rout + 1 / (s Cout), wired as a follower. With wt = 0 the follower is ideal:
+// o = y, and the amplifier supplies o's current, so only the first two rows hold, with do/dt =
+// dy/dt. With CL = 0 (and Cm = Cb = 0) the output is solved from the other states at each instant
+// (ia = i2 - i1). C2 takes the amplifier's input capacitance and the input's wiring (cin). In the
+// slow mode an equal copy of each array is switched in: C1's copy and its wiring (c1sw) join C1,
+// its switch node's load (cs1) joins Cm, and C2's copy and its wiring (c2sw) join C2. In the fast
+// mode each copy's free plate floats on its switch node (cs1, cs2), so the copy of C1 loads the
+// output and the copy of C2 the amplifier's input, each in series with its switch node. The wiring
+// of the drawn block (c1w beside C1, cmid, cbr, cload, cin and the switch nodes' loads) comes from
+// its extraction (truldi.aafparts, benches/aaf_wires.inc). A clock takes more than `steps` steps
+// when the stiffest rate of the equations asks a shorter one.
 module aaf (input real in);
   localparam real PI = 3.141592653589793;
   localparam int MAX_SAMPLES = 4096;
@@ -31,6 +40,11 @@ module aaf (input real in);
   real cload [0:1];         // on the section's output (fF); 0: the output is solved, not stepped
   real cs1 [0:1];           // the copies' switch nodes in the fast mode (fF); 0: no copy there
   real cs2 [0:1];
+  real cmid [0:1];          // the middle node's wiring to agnd (fF)
+  real cbr [0:1];           // wiring from the middle node to the amplifier's input, across R2 (fF)
+  real c1w [0:1];           // wiring beside C1, middle node to output (fF)
+  real c1sw [0:1];          // wiring beside the copy of C1, its switch node to output (fF)
+  real c2sw [0:1];          // wiring beside the copy of C2, amplifier's input to its switch node (fF)
   real r_scale = 1.0;       // the corner's resistors against nominal
   real c_scale = 1.0;       // the corner's capacitors against nominal
   real r_source = 0.0;      // the source's resistance at in (Ohm)
@@ -64,6 +78,7 @@ module aaf (input real in);
     for (int m = 0; m < 2; m++) begin
       ft[m] = 0.0; fz[m] = 0.0; rout[m] = 0.0; cout[m] = 0.0; camp[m] = 0.0;
       cin[m] = 0.0; cload[m] = 0.0; cs1[m] = 0.0; cs2[m] = 0.0;
+      cmid[m] = 0.0; cbr[m] = 0.0; c1w[m] = 0.0; c1sw[m] = 0.0; c2sw[m] = 0.0;
     end
   end
 
@@ -107,6 +122,9 @@ module aaf (input real in);
   real ce1 [0:1];
   real ce2 [0:1];
   real cel [0:1];
+  real cem [0:1];
+  real ceb [0:1];
+  real mi [0:1][0:2][0:2];  // each section's inverse capacitance matrix (1/F)
   bit  stepped [0:1];       // the output is a state, else it is solved
   real wt, a0, ro, co;
   logic ideal;
@@ -116,8 +134,37 @@ module aaf (input real in);
     return (a > 0.0 && b > 0.0) ? a * b / (a + b) : 0.0;
   endfunction
 
-  // Elements in the mode: in the slow mode each array with its copy, in the fast mode each copy in
-  // series with its switch node. Returns the fastest rate of the equations (1/s).
+  // The inverse of section s's capacitance matrix: over m, y and o when its output is stepped, over
+  // m and y (with o = y) when the follower is ideal.
+  task automatic invert(input int s);
+    real a11, a12, a13, a21, a22, a23, a31, a32, a33, det;
+    for (int r = 0; r < 3; r++) for (int c = 0; c < 3; c++) mi[s][r][c] = 0.0;
+    if (ideal) begin
+      a11 = ce1[s] + cem[s] + ceb[s];  a12 = -(ce1[s] + ceb[s]);
+      a21 = -ceb[s];                   a22 = ce2[s] + ceb[s];
+      det = a11 * a22 - a12 * a21;
+      mi[s][0][0] = a22 / det;  mi[s][0][1] = -a12 / det;
+      mi[s][1][0] = -a21 / det; mi[s][1][1] = a11 / det;
+    end
+    else if (stepped[s]) begin
+      a11 = ce1[s] + cem[s] + ceb[s]; a12 = -ceb[s];           a13 = -ce1[s];
+      a21 = -ceb[s];                  a22 = ce2[s] + ceb[s];   a23 = 0.0;
+      a31 = -ce1[s];                  a32 = 0.0;               a33 = ce1[s] + cel[s];
+      det = a11 * (a22 * a33 - a23 * a32) - a12 * (a21 * a33 - a23 * a31)
+            + a13 * (a21 * a32 - a22 * a31);
+      mi[s][0][0] = (a22 * a33 - a23 * a32) / det;
+      mi[s][0][1] = (a13 * a32 - a12 * a33) / det;
+      mi[s][0][2] = (a12 * a23 - a13 * a22) / det;
+      mi[s][1][0] = (a23 * a31 - a21 * a33) / det;
+      mi[s][1][1] = (a11 * a33 - a13 * a31) / det;
+      mi[s][1][2] = (a13 * a21 - a11 * a23) / det;
+      mi[s][2][0] = (a21 * a32 - a22 * a31) / det;
+      mi[s][2][1] = (a12 * a31 - a11 * a32) / det;
+      mi[s][2][2] = (a11 * a22 - a12 * a21) / det;
+    end
+  endtask
+
+  // Elements in the mode (see above). Returns the fastest rate of the equations (1/s).
   task automatic prepare(input logic slow, output real rate);
     real m;
     m = c_scale * 1.0e-15;
@@ -130,17 +177,23 @@ module aaf (input real in);
     for (int s = 0; s < 2; s++) begin
       re1[s] = r1[s] * r_scale + (s == 0 ? r_source : 0.0);
       re2[s] = r2[s] * r_scale;
+      ceb[s] = cbr[s] * m;
       if (slow) begin
-        ce1[s] = 2.0 * c1[s] * m;
-        ce2[s] = (2.0 * c2[s] + cin[s] + camp[1]) * m;
+        ce1[s] = (2.0 * c1[s] + c1w[s] + c1sw[s]) * m;
+        ce2[s] = (2.0 * c2[s] + c2sw[s] + cin[s] + camp[1]) * m;
         cel[s] = cload[s] * m;
+        cem[s] = (cmid[s] + cs1[s]) * m;
       end
       else begin
-        ce1[s] = c1[s] * m;
-        ce2[s] = (c2[s] + series(c2[s], cs2[s]) + cin[s] + camp[0]) * m;
-        cel[s] = (cload[s] + series(c1[s], cs1[s])) * m;
+        ce1[s] = (c1[s] + c1w[s]) * m;
+        ce2[s] = (c2[s] + series(c2[s] + c2sw[s], cs2[s]) + cin[s] + camp[0]) * m;
+        cel[s] = (cload[s] + series(c1[s] + c1sw[s], cs1[s])) * m;
+        cem[s] = cmid[s] * m;
       end
       stepped[s] = !ideal && ro > 0.0 && cel[s] > 0.0;
+      if (!ideal && !stepped[s] && (cem[s] > 0.0 || ceb[s] > 0.0))
+        $fatal(1, "aaf: section %0d has wiring on its middle node but no load on its output", s);
+      invert(s);
       if (stepped[s] && (1.0 + a0) / (ro * cel[s]) > rate) rate = (1.0 + a0) / (ro * cel[s]);
     end
   endtask
@@ -163,7 +216,7 @@ module aaf (input real in);
 
   // derivatives of the trial state into k[stage]
   task slope(input int stage, input real u);
-    real u_section, node, i1, i2, e, ia;
+    real u_section, node, i1, i2, e, ia, dm, dy, dout;
     int b;
     solve_outputs(u);
     for (int s = 0; s < 2; s++) begin
@@ -172,17 +225,32 @@ module aaf (input real in);
       node = trial[b] + trial[b+2];
       i1 = (u_section - node) / re1[s];
       i2 = (node - trial[b+1]) / re2[s];
-      k[stage][b] = (i1 - i2) / ce1[s];
-      k[stage][b+1] = i2 / ce2[s];
       if (ideal) begin
+        dm = mi[s][0][0] * (i1 - i2) + mi[s][0][1] * i2;
+        dy = mi[s][1][0] * (i1 - i2) + mi[s][1][1] * i2;
+        k[stage][b] = dm - dy;
+        k[stage][b+1] = dy;
         k[stage][b+2] = 0.0;
         k[stage][b+3] = 0.0;
         k[stage][b+4] = 0.0;
       end
       else begin
         e = trial[b+3] + a0 * (trial[b+1] - trial[b+2]);
-        ia = stepped[s] ? (e - trial[b+4] - trial[b+2]) / ro : i2 - i1;
-        k[stage][b+2] = stepped[s] ? (ia + i1 - i2) / cel[s] : 0.0;
+        if (stepped[s]) begin
+          ia = (e - trial[b+4] - trial[b+2]) / ro;
+          dm = mi[s][0][0] * (i1 - i2) + mi[s][0][1] * i2 + mi[s][0][2] * ia;
+          dy = mi[s][1][0] * (i1 - i2) + mi[s][1][1] * i2 + mi[s][1][2] * ia;
+          dout = mi[s][2][0] * (i1 - i2) + mi[s][2][1] * i2 + mi[s][2][2] * ia;
+          k[stage][b] = dm - dout;
+          k[stage][b+1] = dy;
+          k[stage][b+2] = dout;
+        end
+        else begin
+          ia = i2 - i1;
+          k[stage][b] = (i1 - i2) / ce1[s];
+          k[stage][b+1] = i2 / ce2[s];
+          k[stage][b+2] = 0.0;
+        end
         k[stage][b+3] = wt * (trial[b+1] - trial[b+2]);
         k[stage][b+4] = co > 0.0 ? ia / co : 0.0;
       end
@@ -207,19 +275,26 @@ module aaf (input real in);
     x[7] = trial[7];
   endtask
 
-  // Carry the state from the last advance to now in `steps` steps. The first advance starts the
-  // prefilter at rest.
+  // Carry the state from the last advance to now in `steps` steps, or in more where the stiffest
+  // rate asks a step of at most RATE_STEP / rate (RK4 is stable to 2.78 on the real axis). The first
+  // advance starts the prefilter at rest.
+  localparam real RATE_STEP = 2.5;
+  localparam int MAX_STEPS = 100000;
   task automatic advance(input logic slow);
     real now, h, t, rate;
+    int n_steps;
     now = $realtime * 1.0e-9;
     record(now, in);
     if (started) begin
-      h = (now - t_last) / steps;
       prepare(slow, rate);
-      if (rate * h > 2.5)
-        $fatal(1, "aaf: step %g s too long for the amplifier of %g Hz and its load", h, ft[slow]);
+      n_steps = steps;
+      if (rate * (now - t_last) / steps > RATE_STEP)
+        n_steps = $rtoi(rate * (now - t_last) / RATE_STEP) + 1;
+      if (n_steps > MAX_STEPS)
+        $fatal(1, "aaf: %0d steps a clock for the amplifier of %g Hz and its load", n_steps, ft[slow]);
+      h = (now - t_last) / n_steps;
       found = 0;
-      for (int n = 0; n < steps; n++) begin
+      for (int n = 0; n < n_steps; n++) begin
         t = t_last + n * h;
         rk4_step(h, input_at(t), input_at(t + 0.5 * h), input_at(t + h));
       end

@@ -12,7 +12,7 @@ module truldi #(parameter PARAMS = "", parameter CURVE = "") (
   input  logic clk,
   input  logic range
 );
-  localparam int NAMES = 65;
+  localparam int NAMES = 75;
 
   aaf prefilter(.in(in));
   leapfrog filter();
@@ -114,6 +114,16 @@ module truldi #(parameter PARAMS = "", parameter CURVE = "") (
     else if (name == "aaf_cs2_b")     begin i = 62; prefilter.cs2[1] = value; end
     else if (name == "aaf_cin_amp_fast") begin i = 63; prefilter.camp[0] = value; end
     else if (name == "aaf_cin_amp_slow") begin i = 64; prefilter.camp[1] = value; end
+    else if (name == "aaf_cmid_a")    begin i = 65; prefilter.cmid[0] = value; end
+    else if (name == "aaf_cmid_b")    begin i = 66; prefilter.cmid[1] = value; end
+    else if (name == "aaf_cbr_a")     begin i = 67; prefilter.cbr[0] = value; end
+    else if (name == "aaf_cbr_b")     begin i = 68; prefilter.cbr[1] = value; end
+    else if (name == "aaf_c1w_a")     begin i = 69; prefilter.c1w[0] = value; end
+    else if (name == "aaf_c1w_b")     begin i = 70; prefilter.c1w[1] = value; end
+    else if (name == "aaf_c1sw_a")    begin i = 71; prefilter.c1sw[0] = value; end
+    else if (name == "aaf_c1sw_b")    begin i = 72; prefilter.c1sw[1] = value; end
+    else if (name == "aaf_c2sw_a")    begin i = 73; prefilter.c2sw[0] = value; end
+    else if (name == "aaf_c2sw_b")    begin i = 74; prefilter.c2sw[1] = value; end
     else $fatal(1, "truldi: unknown parameter %0s", name);
     if (seen[i]) $fatal(1, "truldi: parameter %0s given twice", name);
     seen[i] = 1;
@@ -158,7 +168,8 @@ module truldi #(parameter PARAMS = "", parameter CURVE = "") (
         $fatal(1, "truldi: a prefilter value of section %0d is not positive", s);
     for (int s = 0; s < 2; s++)
       if (!(prefilter.cin[s] >= 0.0 && prefilter.cload[s] >= 0.0 && prefilter.cs1[s] >= 0.0
-            && prefilter.cs2[s] >= 0.0))
+            && prefilter.cs2[s] >= 0.0 && prefilter.cmid[s] >= 0.0 && prefilter.cbr[s] >= 0.0
+            && prefilter.c1w[s] >= 0.0 && prefilter.c1sw[s] >= 0.0 && prefilter.c2sw[s] >= 0.0))
         $fatal(1, "truldi: a prefilter load of section %0d is negative", s);
   endtask
 

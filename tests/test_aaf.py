@@ -161,15 +161,13 @@ def test_transistor_count():
     assert amps * amp + bare + 2 * tgates == 22
 
 
-def test_wire_loads_are_the_models_own():
-    """The drawn prefilter's netlist is the LVS reference and carries no estimated wire loads; the
-    model keeps the estimates it had as its own stated figures."""
+def test_no_wire_loads_in_the_lvs_reference():
+    """The drawn prefilter's netlist is the LVS reference and carries no wire loads: the wiring is
+    the extraction's (benches/aaf_wires.inc), which aaf_loop and the model take."""
     with open(os.path.join(ROOT, "spice", "aaf.sp"), encoding="ascii") as fh:
         text = fh.read()
-    assert not re.findall(r"^cw_", text, re.M)
-    for k in aaf.SECTIONS:
-        assert set(aaf.WIRE_F[k]) == {"mid", "inp", "out", "s1", "s2"}
-        assert all(0 < v < 1e-12 for v in aaf.WIRE_F[k].values())
+    assert not re.findall(r"^c", text, re.M | re.I)
+    assert not hasattr(aaf, "WIRE_F")
 
 
 def test_parts_circuit_has_the_drawn_segments_and_unit():

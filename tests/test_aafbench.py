@@ -216,29 +216,29 @@ def test_no_model_leaves_out_the_model_alone(tmp_path, capsys):
 
 
 def test_model_figures_known_answer(tmp_path, capsys):
-    """The tt parts give the model 59.84 dB in the fast mode; against synthetic transistors of
-    20 log10(0.98 / 2e-3) = 53.80 dB the difference is +6.04 dB, and against 73.78 dB (1e-4 at the
-    worst image) -13.94 dB: the model less the transistors, in either order."""
+    """The tt parts and the drawn wiring give the model 62.77 dB in the fast mode; against synthetic
+    transistors of 20 log10(0.98 / 2e-3) = 53.80 dB the difference is +8.97 dB, and against 79.82 dB
+    (a tenth of each image) -17.05 dB: the model less the transistors, in either order."""
     write_run(tmp_path, gains=(GAIN0, 2e-3) + IMAGES[1:])
     assert ab.main([str(tmp_path), "--rng", "0"]) == 0
     out = capsys.readouterr().out
     assert figure(out, "aaf_alias_db") == pytest.approx(53.80, abs=0.01)
-    assert figure(out, "aaf_model_db") == pytest.approx(59.84, abs=0.01)
-    assert figure(out, "aaf_model_diff_db") == pytest.approx(6.04, abs=0.02)
+    assert figure(out, "aaf_model_db") == pytest.approx(62.77, abs=0.01)
+    assert figure(out, "aaf_model_diff_db") == pytest.approx(8.97, abs=0.02)
     other = tmp_path / "other"
     other.mkdir()
     write_run(str(other), gains=(GAIN0,) + tuple(g / 10 for g in IMAGES))
     assert ab.main([str(other), "--rng", "0"]) == 0
     out = capsys.readouterr().out
     assert figure(out, "aaf_alias_db") == pytest.approx(79.82, abs=0.01)
-    assert figure(out, "aaf_model_diff_db") == pytest.approx(59.84 - 79.82, abs=0.02)
+    assert figure(out, "aaf_model_diff_db") == pytest.approx(62.77 - 79.82, abs=0.02)
 
 
 def test_model_figures_slow_mode(tmp_path, capsys):
-    """The slow mode's own follower: 58.97 dB at the tt parts."""
+    """The slow mode's own follower: 61.58 dB at the tt parts and the drawn wiring."""
     write_run(tmp_path, rng=1)
     assert ab.main([str(tmp_path), "--rng", "1"]) == 0
-    assert figure(capsys.readouterr().out, "aaf_model_db") == pytest.approx(58.97, abs=0.01)
+    assert figure(capsys.readouterr().out, "aaf_model_db") == pytest.approx(61.58, abs=0.01)
 
 
 @pytest.mark.parametrize("damage", ["no log", "no parts line", "garbled", "failed run", "one mode"])

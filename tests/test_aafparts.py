@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from truldi import aaf, aafparts, alias, model
+from truldi import aaf, aafparts, aafwires, alias, model
 from truldi.aafparts import PartsError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,44 +99,84 @@ def test_missing_or_garbled_parts_fail(text, why):
         aafparts.parse_parts(text)
 
 
+WIRES = {("xa_mid", "a"): 400.0, ("xa_s1", "xa_mid"): 20.0, ("xa_mid", "xa_inp"): 15.0,
+         ("xa_mid", "vss"): 10.0, ("xa_inp", "agnd"): 30.0, ("xa_inp", "xa_s2"): 25.0,
+         ("xa_inp", "a"): 4.0, ("xa_s1", "a"): 450.0, ("xa_s1", "vss"): 30.0, ("xa_s2", "agnd"): 12.0,
+         ("a", "vss"): 200.0, ("xb_mid", "a"): 5.0, ("xb_mid", "ins"): 180.0, ("xb_inp", "agnd"): 150.0,
+         ("xb_s1", "ins"): 180.0, ("xb_s2", "vss"): 40.0, ("ins", "vss"): 190.0}
+
+
+def test_wiring_known_answer():
+    """Each branch on the model's element: beside C1 (with mid-s1), beside the copies, across R2;
+    every other branch to agnd at each end, whichever way round the pair is written."""
+    unit = 19.845e-15
+    loads, wires = aafparts.wiring(WIRES, unit)
+    f = 1e-15
+    assert wires["a"] == pytest.approx((10 * f, 15 * f, 420 * f, 450 * f, 25 * f), rel=1e-12)
+    assert loads["a"] == pytest.approx((34 * f, 209 * f, 30 * f, 12 * f), rel=1e-12)
+    assert wires["b"] == pytest.approx((5 * f, 0.0, 180 * f, 180 * f, 0.0), abs=1e-20)
+    assert loads["b"] == pytest.approx((150 * f, 190 * f + 61 * unit, 0.0, 40 * f), abs=1e-20)
+    swapped = {(y, x): v for (x, y), v in WIRES.items()}
+    assert aafparts.wiring(swapped, unit) == aafparts.wiring(WIRES, unit)
+
+
+def test_wiring_needs_every_net():
+    wires = {k: v for k, v in WIRES.items() if "xb_s2" not in k}
+    with pytest.raises(PartsError, match="xb_s2"):
+        aafparts.wiring(wires, 19.845e-15)
+    with pytest.raises(PartsError, match="no wiring on xa_mid"):
+        aafparts.wiring({}, 19.845e-15)
+
+
 def test_prefilter_of_the_parts():
-    """Four segments a resistor, the drawn units at the unit's value, the wiring of spice/aaf.sp,
-    and on b's output its wiring, the hold and the sampled capacitor."""
+    """Four segments a resistor, the drawn units at the unit's value, the drawn wiring of
+    benches/aaf_wires.inc, and on b's output the hold and the sampled capacitor."""
     parts = aafparts.parse_parts(TT)
     pre = aafparts.prefilter(parts)
     unit = 19.845e-15
     assert pre.values["a"] == pytest.approx((82903.6, 82903.6, 370 * unit, 25 * unit), rel=1e-9)
     assert pre.values["b"] == pytest.approx((94169.2, 94169.2, 141 * unit, 100 * unit), rel=1e-9)
-    assert pre.loads["a"] == pytest.approx((15e-15, 0.0, 0.0, 30e-15), rel=1e-12)
-    assert pre.loads["b"] == pytest.approx((15e-15, 221e-15 + 60 * unit, 10e-15, 89e-15), rel=1e-12)
+    assert (pre.loads, pre.wires) == aafparts.wiring(aafwires.read_include(), unit)
+    # the committed drawn wiring: C1's fringe beside it, the hold capacitor on b's output
+    assert 200e-15 < pre.wires["a"][2] < 1e-12 and pre.loads["b"][1] > 61 * unit
     assert pre.r_source == aaf.R_SOURCE and aafparts.prefilter(parts, r_source=0.0).r_source == 0.0
     assert pre.amplifier(0)[0] == pytest.approx(26.97e6, rel=2e-3)
     assert pre.amplifier(1)[2] == pytest.approx(3651.4, rel=2e-3)
+    other = aafparts.prefilter(parts, wires=WIRES)
+    assert other.wires["a"][2] == pytest.approx(420e-15, rel=1e-12)
 
 
 def test_model_rejection_at_the_tt_parts():
-    """The model's equations at the tt parts, driven at in: 59.84 dB fast and 58.97 dB slow (the
-    frequency-domain form, which the model follows within 0.01 dB in tests/test_alias.py)."""
+    """The model's equations at the tt parts and the drawn wiring, driven at in: 62.77 dB fast and
+    61.58 dB slow (the frequency-domain form, which the model follows within 0.01 dB in
+    tests/test_alias.py)."""
     pre = aafparts.prefilter(aafparts.parse_parts(TT), r_source=0.0)
-    for rng, fclk, want in ((0, 4.65e6, 59.84), (1, 2.325e6, 58.97)):
+    for rng, fclk, want in ((0, 4.65e6, 62.77), (1, 2.325e6, 61.58)):
         gains = {f: abs(alias.prefilter_response(f, pre, rng)) for f in alias.image_tones(fclk)}
         assert alias.rejection_db(gains, fclk) == pytest.approx(want, abs=0.01)
 
 
 def test_elements_of_each_mode():
-    """The slow mode takes each array with its copy, the fast mode each copy in series with its
-    switch node; C2 takes the input's wiring and the amplifier's input capacitance."""
+    """The slow mode takes each array with its copy and the copies' wiring, and the copy of C1's
+    switch node on the middle node; the fast mode each copy with its wiring in series with its switch
+    node; C2 takes the input's wiring and the amplifier's input capacitance."""
+    f = 1e-15
     pre = model.Prefilter(values={"a": (1e5, 1e5, 4e-12, 1e-12), "b": (1e5, 1e5, 2e-12, 2e-12)},
-                          loads={"a": (10e-15, 0.0, 0.0, 20e-15), "b": (10e-15, 1e-12, 10e-15, 30e-15)},
+                          loads={"a": (10 * f, 0.0, 0.0, 20 * f), "b": (10 * f, 1e-12, 10 * f, 30 * f)},
+                          wires={"a": (0.0,) * 5, "b": (7 * f, 3 * f, 100 * f, 50 * f, 40 * f)},
                           r_source=1e3, cin_fast=25e-15, cin_slow=24e-15)
-    r1, r2, c1, c2, cl = alias.section_elements(pre, "a", 0)
-    assert (r1, r2, c1, cl) == (101e3, 1e5, 4e-12, 0.0)
+    r1, r2, c1, c2, cl, cm, cb = alias.section_elements(pre, "a", 0)
+    assert (r1, r2, c1, cl, cm, cb) == (101e3, 1e5, 4e-12, 0.0, 0.0, 0.0)
     assert c2 == pytest.approx(1e-12 + 1e-12 * 20e-15 / (1e-12 + 20e-15) + 10e-15 + 25e-15, rel=1e-12)
-    r1, r2, c1, c2, cl = alias.section_elements(pre, "b", 1)
-    assert (r1, c1) == (1e5, 4e-12)
-    assert c2 == pytest.approx(4e-12 + 10e-15 + 24e-15, rel=1e-12) and cl == pytest.approx(1e-12)
-    _, _, _, _, cl = alias.section_elements(pre, "b", 0)
-    assert cl == pytest.approx(1e-12 + 2e-12 * 10e-15 / (2e-12 + 10e-15), rel=1e-12)
+    r1, r2, c1, c2, cl, cm, cb = alias.section_elements(pre, "b", 1)
+    assert (r1, cb) == (1e5, 3 * f)
+    assert c1 == pytest.approx(4e-12 + 150 * f, rel=1e-12) and cm == pytest.approx(17 * f, rel=1e-12)
+    assert c2 == pytest.approx(4e-12 + 40 * f + 10 * f + 24 * f, rel=1e-12) and cl == pytest.approx(1e-12)
+    _, _, c1, c2, cl, cm, cb = alias.section_elements(pre, "b", 0)
+    assert c1 == pytest.approx(2e-12 + 100 * f, rel=1e-12) and cm == pytest.approx(7 * f, rel=1e-12)
+    assert cl == pytest.approx(1e-12 + 2.05e-12 * 10e-15 / (2.05e-12 + 10e-15), rel=1e-12)
+    assert c2 == pytest.approx(2e-12 + 2.04e-12 * 30e-15 / (2.04e-12 + 30e-15) + 10 * f + 25 * f,
+                               rel=1e-12)
 
 
 def test_corner_parts_fails_without_a_good_run(tmp_path):

@@ -297,34 +297,63 @@ def tt_prefilter(**kw):
 
 @pytest.mark.parametrize("fclk,rng", [(FAST, 0), (SLOW, 1)])
 def test_measured_prefilter_follows_its_equations(tmp_path, vvp, fclk, rng):
-    """The prefilter of the tt parts (every element of the equations in use: the follower's zero,
-    its output impedance, the hold capacitor stepped on b's output, a's output solved, the copies):
-    the model follows prefilter_response within 0.01 dB at fc and fclk - fc, and within 0.2 dB at
-    the higher images, whose error comes from the stiff output of b at 64 steps a clock (0.014 dB at
-    fclk + fc, 0.19 dB at 2 fclk + fc in the slow mode); the rejection, set by fclk - fc, within
-    0.01 dB (59.84 dB fast, 58.97 dB slow)."""
+    """The prefilter of the tt parts and the drawn wiring (every element of the equations in use:
+    the follower's zero, its output impedance, both outputs stepped with their wiring, the middle
+    nodes' wiring and the wiring across R2, the copies): the model follows prefilter_response within
+    0.01 dB at fc and fclk - fc, and within 0.2 dB at the higher images; the rejection, set by
+    fclk - fc, within 0.01 dB (62.77 dB fast, 61.58 dB slow)."""
     pre = tt_prefilter()
     p = replace(model.ideal(gain=1e9, fclk=fclk), prefilter=pre)
     got, gains = alias.alias_rejection(p, tmp_path, fclk, rng, vvp)
     for i, (f, g) in enumerate(gains.items()):
         assert db(g) == pytest.approx(db(abs(alias.prefilter_response(f, pre, rng))),
                                       abs=0.01 if i < 2 else 0.2), f
-    assert got == pytest.approx((59.84, 58.97)[rng], abs=0.01)
+    assert got == pytest.approx((62.77, 61.58)[rng], abs=0.01)
 
 
-def test_halving_the_step_of_the_measured_prefilter(tmp_path, vvp):
-    """Slow mode, tt parts: 128 steps a clock against 64 move fc and fclk - fc by under 0.005 dB,
-    and bring 2 fclk + fc within 0.01 dB of prefilter_response (0.19 dB at 64)."""
+def test_stiff_outputs_take_more_steps(tmp_path, vvp):
+    """Slow mode, tt parts: the outputs' stiffness asks more than 64 steps a clock, so 64 and 128
+    read every tone within 0.01 dB of each other and 2 fclk + fc within 0.02 dB of
+    prefilter_response. Without the wiring, whose output loads set the stiffness, 64 steps read
+    2 fclk + fc more than 0.05 dB off it (the step then is the clock's 64th)."""
     tones = [232.5e3, 2.0925e6, 4.8825e6]
     base = alias.alias_gains(replace(model.ideal(gain=1e9, fclk=SLOW), prefilter=tt_prefilter()),
                              tmp_path, SLOW, 1, vvp, tones=tones)
     fine = alias.alias_gains(replace(model.ideal(gain=1e9, fclk=SLOW), prefilter=tt_prefilter(steps=128)),
                              tmp_path, SLOW, 1, vvp, tones=tones)
-    for f in tones[:2]:
-        assert db(fine[f]) == pytest.approx(db(base[f]), abs=5e-3)
+    for f in tones:
+        assert db(fine[f]) == pytest.approx(db(base[f]), abs=0.01)
     ref = db(abs(alias.prefilter_response(tones[2], tt_prefilter(), 1)))
-    assert db(fine[tones[2]]) == pytest.approx(ref, abs=0.01)
-    assert db(base[tones[2]]) - ref > 0.05
+    assert db(base[tones[2]]) == pytest.approx(ref, abs=0.02)
+    bare = tt_prefilter(loads={"a": (0.0, 0.0, 0.0, 0.0), "b": (0.0, 1.4316e-12, 0.0, 0.0)},
+                        wires=model.no_wires())
+    coarse = alias.alias_gains(replace(model.ideal(gain=1e9, fclk=SLOW), prefilter=bare),
+                               tmp_path, SLOW, 1, vvp, tones=tones[2:])
+    assert abs(db(coarse[tones[2]]) - db(abs(alias.prefilter_response(tones[2], bare, 1)))) > 0.05
+
+
+def test_each_wiring_figure_reaches_the_rejection():
+    """Twice any one of the drawn wiring's larger figures moves the tt rejection (62.77 dB fast) by
+    more than its known answer's 0.01 dB: C1's fringe by +1.48 dB, the amplifier input's wiring by
+    +1.13 dB, C2's copy's switch node by +0.62 dB, the outputs' wiring by -0.12 dB, the wiring across
+    R2 by +0.10 dB and the middle nodes' by +0.04 dB. (The wiring beside the copies and C1's switch
+    node move it by under 0.01 dB.)"""
+    pre = tt_prefilter()
+
+    def rejection(p):
+        return alias.rejection_db({f: abs(alias.prefilter_response(f, p, 0))
+                                   for f in alias.image_tones(FAST)}, FAST)
+
+    def doubled(table, i):
+        return {k: tuple(2 * x if j == i else x for j, x in enumerate(v)) for k, v in table.items()}
+    base = rejection(pre)
+    assert base == pytest.approx(62.77, abs=0.01)
+    for name, i, move in (("c1w", 2, 1.48), ("cbr", 1, 0.10), ("cmid", 0, 0.04)):
+        assert rejection(replace(pre, wires=doubled(pre.wires, i))) - base == \
+            pytest.approx(move, abs=0.01), name
+    for name, i, move in (("cin", 0, 1.13), ("cload", 1, -0.12), ("cs2", 3, 0.62)):
+        assert rejection(replace(pre, loads=doubled(pre.loads, i))) - base == \
+            pytest.approx(move, abs=0.01), name
 
 
 def test_prefilter_response_reduces_to_the_one_pole_follower():
@@ -343,18 +372,18 @@ def test_prefilter_response_reduces_to_the_one_pole_follower():
 
 
 def test_each_follower_figure_reaches_the_rejection():
-    """Twice any one of the follower's figures moves the tt rejection (59.84 dB fast) by more than
+    """Twice any one of the follower's figures moves the tt rejection (62.77 dB fast) by more than
     0.1 dB, so the known answer above catches a factor of two in any of them: ft by -1.7 dB, rout
-    by +0.7 dB, cin by +0.5 dB, cout by -0.2 dB, fz by -0.2 dB."""
+    by +0.7 dB, cin by +0.4 dB, cout by -0.25 dB, fz by -0.19 dB."""
     pre = tt_prefilter()
 
     def rejection(p):
         return alias.rejection_db({f: abs(alias.prefilter_response(f, p, 0))
                                    for f in alias.image_tones(FAST)}, FAST)
     base = rejection(pre)
-    assert base == pytest.approx(59.84, abs=0.01)
-    for name, move in (("ft_fast", -1.68), ("rout_fast", 0.67), ("cin_fast", 0.46),
-                       ("cout_fast", -0.21), ("fz_fast", -0.17)):
+    assert base == pytest.approx(62.77, abs=0.01)
+    for name, move in (("ft_fast", -1.72), ("rout_fast", 0.71), ("cin_fast", 0.42),
+                       ("cout_fast", -0.25), ("fz_fast", -0.19)):
         assert rejection(replace(pre, **{name: 2 * getattr(pre, name)})) - base == \
             pytest.approx(move, abs=0.02), name
 
@@ -451,10 +480,23 @@ def test_bad_tone_inputs_fail(tmp_path, vvp):
         assert why in r.stdout + r.stderr
 
 
-def test_step_too_long_for_the_amplifier_fails(tmp_path, vvp):
-    """Four steps a clock and a 1 GHz follower: the step would be unstable, and the model stops."""
-    p = with_prefilter(ft_fast=1e9, steps=4)
-    with pytest.raises(model.ModelError, match="too long"):
+def test_a_stiff_amplifier_takes_more_steps(tmp_path, vvp):
+    """Four steps a clock and a 1 GHz follower: four steps would be unstable, so the model takes the
+    steps that the follower's rate asks and reads fc within 0.01 dB of 64 steps a clock (0.004 dB:
+    the input is still read at eight points a clock and interpolated between them)."""
+    few = model.tone_run(with_prefilter(ft_fast=1e9, steps=4), tmp_path, [(465e3, 1.0)], FAST, 0, 30,
+                         vvp=vvp, tag="few")[0]
+    many = model.tone_run(with_prefilter(ft_fast=1e9, steps=64), tmp_path, [(465e3, 1.0)], FAST, 0, 30,
+                          vvp=vvp, tag="many")[0]
+    a = alias.tone_amplitudes(few[10:], [0.1])[0]
+    b = alias.tone_amplitudes(many[10:], [0.1])[0]
+    assert np.all(np.isfinite(few)) and db(a) == pytest.approx(db(b), abs=0.01)
+
+
+def test_too_many_steps_fail(tmp_path, vvp):
+    """A follower of 10 THz would ask millions of steps a clock: the model stops."""
+    p = with_prefilter(ft_fast=1e13, steps=4)
+    with pytest.raises(model.ModelError, match="steps a clock"):
         model.tone_run(p, tmp_path, [(465e3, 1.0)], FAST, 0, 5, vvp=vvp)
 
 

@@ -102,13 +102,6 @@ DRAWN = {
 HOLD_UNITS = 50                # the hold capacitor at ins, 4.5 times the 11 sampled units
 SAMPLED_UNITS = 11             # resonator_in's input capacitor c1in
 
-# Wire loads (F) that the model adds: the estimates that spice/aaf.sp carried before the block was drawn,
-# on the middle node, the amplifier's input, the section's output and the switch nodes of the copies.
-WIRE_F = {
-    "a": {"mid": 20e-15, "inp": 15e-15, "out": 478e-15, "s1": 10e-15, "s2": 30e-15},
-    "b": {"mid": 20e-15, "inp": 15e-15, "out": 221e-15, "s1": 10e-15, "s2": 89e-15},
-}
-
 # Sections of the transistor prefilter at tt, schematic, from its AC response from `in` (aaf_response,
 # run C of doc/aaf.md): {rng: {section: (f0 in Hz, Q, DC gain)}}. The slow mode's f0 is given at the
 # fast mode's scale (twice the real one).

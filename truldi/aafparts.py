@@ -20,14 +20,21 @@ capacitance is Im(Y) / w. A scratch run from 1 to 20 MHz (not kept) held ft with
 within 4% of their values at fclk - fc at every locked corner.
 
 Prefilter (`prefilter`): R1 = R2 = four segments, C1 and C2 the drawn units of truldi.aaf.DRAWN
-at the unit's value, the wiring estimates that spice/aaf.sp held before the block was drawn (truldi.aaf.WIRE_F) on each amplifier
-input and on the copies' switch nodes, and on b's output its wiring, the hold capacitor and the
-sampled capacitor (as in phase 1, when the sample is taken). Section a's output is solved, not
-stepped: its 0.49 pF of wiring and the copy of C1 on it are left out, since a scratch nodal analysis
-of the prefilter (not kept) moved the rejection by under 0.05 dB with them, and they would need a
-step four times shorter. Also left out: the middle nodes' wiring and the resistors' own
-capacitance (each 0.15 dB or less in the same analysis), the range switches' resistance (0.11 to
-0.38 dB in the slow mode) and section b's load on a's output.
+at the unit's value, and the drawn block's wiring from its extraction (benches/aaf_wires.inc,
+truldi.aafwires), reduced onto the model's elements (`wiring`): for section s with the nets mid,
+inp, s1, s2 and its output out (a, ins), W(x, y) the branch between two nets,
+
+    c1w = W(mid, out) + W(mid, s1)    beside C1 (s1 follows out through the copy in the fast mode)
+    c1sw = W(s1, out)                 beside the copy of C1
+    c2sw = W(inp, s2)                 beside the copy of C2
+    cbr = W(mid, inp)                 across R2
+    cmid, cin, cs1, cs2, cload        every other branch of mid, inp, s1, s2 and out, to agnd
+
+so a branch between two nets that the model does not join (one section's net and the other's, an
+amplifier's input and output, `in` and a net) sits on agnd at both ends. On b's output the hold
+capacitor and the sampled capacitor are added (as in phase 1, when the sample is taken). Left out:
+the resistors' own capacitance, the couplings between the resistors' inner nets and the range
+switches' capacitance (doc/model.md, "On the drawn prefilter", gives each one's weight).
 """
 from __future__ import annotations
 
@@ -35,7 +42,7 @@ import math
 import subprocess
 from pathlib import Path
 
-from truldi import aaf, model
+from truldi import aaf, aafwires, model
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUIT = ROOT / "benches" / "aaf_parts.inc"
@@ -138,21 +145,46 @@ def follower_figures(f, k, z, y) -> dict:
     return figures
 
 
-def prefilter(parts: dict, r_source: float = aaf.R_SOURCE) -> model.Prefilter:
-    """The model's prefilter at the corner of `parts` (parse_parts), both modes."""
+def wiring(wires: dict, unit_f: float) -> tuple:
+    """({section: (cin, cload, cs1, cs2)}, {section: (cmid, cbr, c1w, c1sw, c2sw)}) in F from the
+    wiring branches {(net1, net2): fF} (truldi.aafwires.read_include), as above."""
+    def w(x, y):
+        return wires.get((x, y), wires.get((y, x), 0.0)) * 1e-15
+
+    def rest(net, *joined):
+        return sum(v for (x, y), v in wires.items()
+                   if net in (x, y) and not ({x, y} - {net}) <= set(joined)) * 1e-15
+
+    loads, wire = {}, {}
+    for k in aaf.SECTIONS:
+        mid, inp, s1, s2 = (f"x{k}_{n}" for n in aafwires.SECTION_NETS)
+        out = aafwires.OUTPUTS[k]
+        missing = [n for n in (mid, inp, s1, s2, out) if not any(n in key for key in wires)]
+        if missing:
+            raise PartsError(f"no wiring on {', '.join(missing)}")
+        wire[k] = (rest(mid, out, s1, inp), w(mid, inp), w(mid, out) + w(mid, s1), w(s1, out),
+                   w(inp, s2))
+        cload = rest(out, mid, s1)
+        if k == aaf.SECTIONS[-1]:
+            cload += (aaf.HOLD_UNITS + aaf.SAMPLED_UNITS) * unit_f
+        loads[k] = (rest(inp, mid, s2), cload, rest(s1, out, mid), rest(s2, inp))
+    return loads, wire
+
+
+def prefilter(parts: dict, r_source: float = aaf.R_SOURCE, wires: dict | None = None) -> model.Prefilter:
+    """The model's prefilter at the corner of `parts` (parse_parts), both modes, with the drawn
+    wiring `wires` (default: benches/aaf_wires.inc)."""
     unit = parts["unit_f"]
-    values, loads = {}, {}
+    values = {}
     for k in aaf.SECTIONS:
         r = aaf.SEGMENTS * parts["segment_ohm"][k]
         values[k] = (r, r, aaf.DRAWN[k]["c1_units"] * unit, aaf.DRAWN[k]["c2_units"] * unit)
-        wire = aaf.WIRE_F[k]
-        if k == aaf.SECTIONS[-1]:
-            loads[k] = (wire["inp"], wire["out"] + (aaf.HOLD_UNITS + aaf.SAMPLED_UNITS) * unit,
-                        wire["s1"], wire["s2"])
-        else:
-            loads[k] = (wire["inp"], 0.0, 0.0, wire["s2"])
+    try:
+        loads, wire = wiring(aafwires.read_include() if wires is None else wires, unit)
+    except aafwires.WireError as exc:
+        raise PartsError(str(exc)) from None
     amps = {m: follower_figures(*parts["follower"][m]) for m in MODES}
-    return model.Prefilter(values=values, loads=loads, r_source=r_source,
+    return model.Prefilter(values=values, loads=loads, wires=wire, r_source=r_source,
                            ft_fast=amps[0]["ft"], ft_slow=amps[1]["ft"],
                            fz_fast=amps[0]["fz"], fz_slow=amps[1]["fz"],
                            rout_fast=amps[0]["rout"], rout_slow=amps[1]["rout"],

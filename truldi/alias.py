@@ -177,47 +177,62 @@ def series(a, b):
 
 
 def section_elements(pre: model.Prefilter, section: str, rng) -> tuple:
-    """(R1, R2, C1, C2, CL) of a section in the mode rng, as model/aaf.sv takes them: in the slow
-    mode each array with its copy, in the fast mode each copy in series with its switch node, the
-    copy of C2 beside C2 and the copy of C1 on the output; C2 with the input's wiring and the
-    amplifier's input capacitance."""
+    """(R1, R2, C1, C2, CL, Cm, Cb) of a section in the mode rng, as model/aaf.sv takes them: in the
+    slow mode each array with its copy and the copies' wiring, and the copy of C1's switch node on the
+    middle node; in the fast mode each copy with its wiring in series with its switch node, the copy
+    of C2 beside C2 and the copy of C1 on the output; C2 with the input's wiring and the amplifier's
+    input capacitance; Cm the middle node's wiring, Cb the wiring across R2."""
     r1, r2, c1, c2 = pre.values[section]
     cin, cload, cs1, cs2 = pre.loads[section]
+    cmid, cbr, c1w, c1sw, c2sw = pre.wires[section]
     camp = pre.amplifier(rng)[4]
     r1 = r1 * pre.r_scale + (pre.r_source if section == aaf.SECTIONS[0] else 0.0)
     r2 = r2 * pre.r_scale
     m = pre.c_scale
     if rng:
-        return r1, r2, 2 * c1 * m, (2 * c2 + cin + camp) * m, cload * m
-    return r1, r2, c1 * m, (c2 + series(c2, cs2) + cin + camp) * m, (cload + series(c1, cs1)) * m
+        return (r1, r2, (2 * c1 + c1w + c1sw) * m, (2 * c2 + c2sw + cin + camp) * m, cload * m,
+                (cmid + cs1) * m, cbr * m)
+    return (r1, r2, (c1 + c1w) * m, (c2 + series(c2 + c2sw, cs2) + cin + camp) * m,
+            (cload + series(c1 + c1sw, cs1)) * m, cmid * m, cbr * m)
 
 
 def prefilter_response(f, pre: model.Prefilter, rng):
     """H(j 2 pi f) of the model's prefilter equations (model/aaf.sv), section by section: with the
     amplifier's gain A = wt / s + wt / wz and its output impedance Zo = rout + 1 / (s cout),
 
-        (x - u) / R1 + (x - y) / R2 + s C1 (x - o) = 0
-        (y - x) / R2 + s C2 y = 0
+        (x - u) / R1 + (x - y) / R2 + s C1 (x - o) + s Cm x + s Cb (x - y) = 0
+        (y - x) / R2 + s C2 y + s Cb (y - x) = 0
         Zo (s C1 (o - x) + s CL o) + o - A (y - o) = 0
 
-    which is truldi.aaf.response when the follower is ideal (ft = 0: o = y)."""
+    and with an ideal follower (ft = 0) the first two with o = y, which is truldi.aaf.response when
+    Cm and Cb are 0."""
     s = 2j * math.pi * np.atleast_1d(np.asarray(f, dtype=float))
     ft, fz, rout, cout, _ = pre.amplifier(rng)
     h = np.ones_like(s)
     for sec in aaf.SECTIONS:
-        r1, r2, c1, c2, cl = section_elements(pre, sec, rng)
-        if ft == 0:
+        r1, r2, c1, c2, cl, cm, cb = section_elements(pre, sec, rng)
+        if ft == 0 and cm == 0 and cb == 0:
             h = h / (s * s * r1 * r2 * c1 * c2 + s * c2 * (r1 + r2) + 1)
+            continue
+        if ft == 0:
+            m = np.zeros((s.size, 2, 2), dtype=complex)
+            m[:, 0, 0] = 1 / r1 + 1 / r2 + s * (c1 + cm + cb)
+            m[:, 0, 1] = -1 / r2 - s * (c1 + cb)
+            m[:, 1, 0] = -1 / r2 - s * cb
+            m[:, 1, 1] = 1 / r2 + s * (c2 + cb)
+            rhs = np.zeros((s.size, 2), dtype=complex)
+            rhs[:, 0] = 1 / r1
+            h = h * np.linalg.solve(m, rhs[..., None])[:, 1, 0]
             continue
         wt = 2 * math.pi * ft
         gain = wt / s + (ft / fz if fz > 0 else 0.0)
         zo = rout + (1 / (s * cout) if cout > 0 else 0.0)
         m = np.zeros((s.size, 3, 3), dtype=complex)
-        m[:, 0, 0] = 1 / r1 + 1 / r2 + s * c1
-        m[:, 0, 1] = -1 / r2
+        m[:, 0, 0] = 1 / r1 + 1 / r2 + s * (c1 + cm + cb)
+        m[:, 0, 1] = -1 / r2 - s * cb
         m[:, 0, 2] = -s * c1
-        m[:, 1, 0] = -1 / r2
-        m[:, 1, 1] = 1 / r2 + s * c2
+        m[:, 1, 0] = -1 / r2 - s * cb
+        m[:, 1, 1] = 1 / r2 + s * (c2 + cb)
         m[:, 2, 0] = -zo * s * c1
         m[:, 2, 1] = -gain
         m[:, 2, 2] = zo * s * (c1 + cl) + 1 + gain

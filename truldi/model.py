@@ -59,6 +59,13 @@ def no_loads():
     return {k: (0.0, 0.0, 0.0, 0.0) for k in aaf.SECTIONS}
 
 
+WIRES = ("cmid", "cbr", "c1w", "c1sw", "c2sw")
+
+
+def no_wires():
+    return {k: (0.0,) * len(WIRES) for k in aaf.SECTIONS}
+
+
 @dataclass
 class Prefilter:
     """The prefilter as the model takes it (model/aaf.sv's equations).
@@ -66,6 +73,9 @@ class Prefilter:
     values {section: (R1, R2, C1, C2)} in Ohm and F, the fast mode's arrays (prefilter_values);
     loads {section: (cin, cload, cs1, cs2)} in F: the amplifier's input besides C2, the section's
     output, and the switch nodes on which the copies of C1 and C2 float in the fast mode (0: none);
+    wires {section: (cmid, cbr, c1w, c1sw, c2sw)} in F (WIRES): the middle node's wiring to agnd, the
+    wiring across R2 (middle node to the amplifier's input), beside C1, beside the copy of C1 (its
+    switch node to the output) and beside the copy of C2 (the amplifier's input to its switch node);
     the corner's scales of every resistor and capacitor; the source's resistance; the amplifier in
     each mode: its unity-gain frequency ft (0: an ideal follower), its zero fz (0: none), its output
     impedance rout + 1 / (s cout) (cout 0: none) and its input capacitance cin; the steps a clock;
@@ -79,6 +89,7 @@ class Prefilter:
     steps: int = PREFILTER_STEPS
     on: bool = True
     loads: dict = field(default_factory=no_loads)
+    wires: dict = field(default_factory=no_wires)
     fz_fast: float = 0.0
     fz_slow: float = 0.0
     rout_fast: float = 0.0
@@ -89,7 +100,8 @@ class Prefilter:
     cin_slow: float = 0.0
 
     def lines(self) -> list:
-        if set(self.values) != set(aaf.SECTIONS) or set(self.loads) != set(aaf.SECTIONS):
+        if set(self.values) != set(aaf.SECTIONS) or set(self.loads) != set(aaf.SECTIONS) \
+                or set(self.wires) != set(aaf.SECTIONS):
             raise ModelError("the prefilter's sections are not those of truldi.aaf")
         rows = [("aaf_on", 1.0 if self.on else 0.0), ("aaf_steps", float(self.steps)),
                 ("aaf_r_source", self.r_source), ("aaf_r_scale", self.r_scale),
@@ -105,6 +117,8 @@ class Prefilter:
                  ("aaf_cin_amp_fast", self.cin_fast * 1e15), ("aaf_cin_amp_slow", self.cin_slow * 1e15)]
         for i, name in enumerate(("cin", "cload", "cs1", "cs2")):
             rows += [(f"aaf_{name}_{k}", self.loads[k][i] * 1e15) for k in aaf.SECTIONS]
+        for i, name in enumerate(WIRES):
+            rows += [(f"aaf_{name}_{k}", self.wires[k][i] * 1e15) for k in aaf.SECTIONS]
         return rows
 
     def amplifier(self, rng: int) -> tuple:

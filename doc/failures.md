@@ -671,9 +671,11 @@ Cause: the model's wiring is the estimate that spice/aaf.sp carried before the b
 (20 fF on each middle node, none of it in the model), while the extraction puts 0.25 to 0.55 pF on
 the middle nodes and 1.25 pF on section a's output, partly as coupling between the section's nets.
 Fix: partly made. The drawn wiring is now a table checked against the build (benches/aaf_wires.inc,
-truldi/aafwires.py), which aaf_loop takes; the model does not take it yet, and a scratch analysis puts
-it at about -1.3 dB with the sections' wiring alone (doc/model.md, "On the drawn prefilter"). The row
-`aaf_model_agreement` stands in `signoff/pending`.
+truldi/aafwires.py), which aaf_loop and the model take, the model with a capacitance matrix on each
+section's middle node, amplifier input and output. It now reads -3.6 to +1.1 dB from the
+transistors (attempt 4 of doc/model.md), within 1 dB at ff_cold; the rest lies in femtofarad
+couplings between the resistors' inner nets and into the amplifiers, which lumped sections don't
+hold. The row `aaf_model_agreement` stands in `signoff/pending`.
 
 **aaf_alias reads a 75 dB image about 0.7 dB high at ss_cold.** The bench's worst image at ss_cold in
 the fast mode read 75.81 dB, against 75.07 dB from an AC run of the same extraction with the sampled

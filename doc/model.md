@@ -120,47 +120,52 @@ A = wt / s + a0 and open-loop output impedance rout + 1 / (s cout). Its a0 = wt 
 that the Miller compensation's resistor puts near 50 MHz, and cout stands for the rise of the output
 impedance below the loop's bandwidth. The model's states are the voltage v1 across C1 (middle node
 less output), y across C2, the output o, the op-amp's integrator q and the voltage w across cout.
-With the middle node x = v1 + o,
+The middle node m = v1 + o, y and o carry a capacitance matrix: C1 from m to o, Cb across R2 (m to
+y), and Cm, C2 and CL from m, y and o to agnd:
 
-    i1 = (u - x) / R1,   i2 = (x - y) / R2
-    C1 dv1/dt = i1 - i2,   C2 dy/dt = i2
+    i1 = (u - m) / R1,   i2 = (m - y) / R2
+    (C1 + Cm + Cb) dm/dt - Cb dy/dt - C1 do/dt = i1 - i2
+    -Cb dm/dt + (C2 + Cb) dy/dt                = i2
+    -C1 dm/dt + (C1 + CL) do/dt                = ia
     e = q + a0 (y - o),   dq/dt = wt (y - o),   ia = (e - w - o) / rout,   cout dw/dt = ia
-    CL do/dt = ia + i1 - i2
 
 where u is the source voltage for section a and a's output for section b. Section a's R1 takes the
-source's 1 kOhm (`truldi.aaf.R_SOURCE`) in series. CL is the load on the section's output. With
-CL = 0 the output is solved from the other states at each instant instead of stepped, and with
-wt = 0 the follower is ideal (o = y). In the frequency domain, section by section,
+source's 1 kOhm (`truldi.aaf.R_SOURCE`) in series. With wt = 0 the follower is ideal (o = y, and it
+supplies o's current, so the first two rows hold with do/dt = dy/dt); with CL, Cm and Cb all 0 the
+output is solved from the other states at each instant. A clock takes at least `steps` (64)
+Runge-Kutta steps, and more where the outputs' stiffness, (1 + a0) / (rout CL), asks a shorter step
+(section a's output takes about 160 a clock in the fast mode at tt). In the frequency domain,
+section by section,
 
-    (x - u) / R1 + (x - y) / R2 + s C1 (x - o) = 0
-    (y - x) / R2 + s C2 y = 0
-    Zo (s C1 (o - x) + s CL o) + o - A (y - o) = 0,   Zo = rout + 1 / (s cout)
+    (m - u) / R1 + (m - y) / R2 + s C1 (m - o) + s Cm m + s Cb (m - y) = 0
+    (y - m) / R2 + s C2 y + s Cb (y - m) = 0
+    Zo (s C1 (o - m) + s CL o) + o - A (y - o) = 0,   Zo = rout + 1 / (s cout)
 
-(`truldi.alias.prefilter_response`). Without rout, cout and the zero this is the one-pole follower's
-K / (1 + s (R1 + R2) C2 + s R1 C1 (1 - K) + s^2 R1 R2 C1 C2), K = 1 / (1 + s / wt), and with an
-ideal follower `truldi.aaf.response`.
+(`truldi.alias.prefilter_response`). Without rout, cout, the zero and the wiring this is the
+one-pole follower's K / (1 + s (R1 + R2) C2 + s R1 C1 (1 - K) + s^2 R1 R2 C1 C2),
+K = 1 / (1 + s / wt), and with an ideal follower `truldi.aaf.response`.
 
 The elements come from the drawn values, not from `truldi.aaf.REALISED`. The realised sections of
 the AC fit fold the amplifier into each section's f0 and Q at tt, so scaling them by a corner's RC
 would count the amplifier twice once the follower is modelled, and would carry tt's amplifier to
 every corner. R1 = R2 are four res_high_po segments of the drawn length, C1 and C2 the drawn numbers
-of units (`truldi.aaf.DRAWN`), each at its value at the corner. C2 also takes the amplifier's input
-capacitance and the estimated wiring on the amplifier's input (`truldi.aaf.WIRE_F`, from
-spice/aaf.sp). On b's output CL is its wiring, the hold capacitor and the input branch's 10 units,
-which sit on ins in phase 1 when the sample is taken. In the slow mode each array is taken with its
-equal copy, and the wiring, the amplifier and the hold capacitor are not doubled. In the fast mode
-each copy's free plate floats on its switch node, so the copy of C2 adds its series capacitance with
-that node to C2, and the copy of C1 adds its series capacitance to b's output. So the slow mode is
-its own set of elements and its own amplifier, not the fast mode with every capacitor doubled.
+of units (`truldi.aaf.DRAWN`), each at its value at the corner. The wiring is the drawn block's,
+from its extraction (`benches/aaf_wires.inc`, reduced by `truldi.aafparts.wiring`): C1's own fringe
+and the middle node's coupling to the copy's switch node beside C1, the coupling across R2 as Cb,
+every other branch of a section's nets to agnd, the amplifier's input capacitance on C2. On b's
+output CL is its wiring, the hold capacitor and the input branch's 11 units, which sit on ins in
+phase 1 when the sample is taken. In the slow mode each array is taken with its equal copy and the
+copy's wiring, and the copy of C1's switch node joins the middle node. In the fast mode each copy's
+free plate floats on its switch node, so the copy of C2 adds its series capacitance with that node
+to C2, and the copy of C1 its series capacitance to the output. So the slow mode is its own set of
+elements and its own amplifier, not the fast mode with every capacitor doubled.
 
-Some of the circuit is left out. Section a's output is solved, so its 0.49 pF of wiring and C1's copy
-on it are not in the model. A scratch nodal analysis of the prefilter (not kept) moved the rejection
-by under 0.05 dB with them, and they would need a step four times shorter. The middle nodes' wiring
-and the resistors' own capacitance (about 3.3 fF a segment) each moved it by 0.15 dB or less, mostly
-towards the transistors, and are left out too. So are the range switches' resistance, which puts
-the copies of C1 and C2 behind about 1.2 kOhm in the slow mode and without which the slow mode reads
-0.11 (ff_cold) to 0.38 dB (ss_hot) less rejection, section b's load on a's output, and any pole of
-the amplifier beyond its first.
+Some of the circuit is left out: the resistors' own capacitance (about 3.3 fF a segment) and the
+couplings between their inner nets, the range switches' capacitance and resistance (the latter puts
+the copies of C1 and C2 behind about 1.2 kOhm in the slow mode; without it the slow mode read 0.11
+to 0.38 dB less rejection on the schematic), the branches from the sections' nets to the
+amplifiers' inner nets (on agnd), and any pole of the amplifier beyond its first. "On the drawn
+prefilter" below gives their weight.
 
 The parts are measured at the corner (`truldi.aafparts`, `benches/aaf_parts.inc`). One run holds one
 res_high_po segment of each section's length at DC, one cap_mim_m3_1 unit at fclk - fc, and one
@@ -381,7 +386,7 @@ extraction, and the row is not met: in `signoff/aaf.toml` of `make test` on comm
 transistors read 64.31 / 62.59 dB at tt (fast / slow), 75.81 / 72.77 at ss_cold, 78.17 / 71.64 at
 ss_hot and 51.40 / 49.64 at ff_cold, and the model 0.6 to 6.1 dB less (-4.47 / -3.61, -5.78 /
 -3.75, -6.11 / -0.65, -4.23 / -3.72). The drawn sections carry far more wiring than the estimates
-the model takes (truldi.aaf.WIRE_F): signoff's extraction of the prefilter puts 551 fF on section
+the model took then (the estimates that spice/aaf.sp held before the block was drawn): signoff's extraction of the prefilter puts 551 fF on section
 a's middle node (20 fF estimated), 116 fF on its amplifier input (15 fF), 547 fF on its C1 copy's
 switch node (10 fF) and 1.25 pF on its output (0.48 pF), much of it coupling between the section's
 own nets rather than to ground. The model has no middle-node load at all. The fix is the model
@@ -391,7 +396,8 @@ stands in `signoff/pending`.
 
 The drawn block's wiring is now in the project as a table that a bench or the model can take,
 `benches/aaf_wires.inc` (truldi/aafwires.py, checked against the build by `make parasitics-check`);
-aaf_loop takes it (doc/aaf.md). The model does not take it yet. What it would reach was analysed at
+aaf_loop takes it (doc/aaf.md), and so does the model (attempt 4 below). What a model of this form
+can reach was analysed at
 tt in the fast mode, against the transistors' 64.31 dB (fclk - fc, the worst image), with scratch
 scripts and decks on the run folder of `signoff sim signoff/aaf.toml aaf_alias --corner tt` on commit
 2e0e9df (not kept):
@@ -433,9 +439,14 @@ script's model with the figures left out, in a scratch script (not kept).
 |---|---|---|---|---|---|
 | 1 | drawn R and C at the corner's parts, wiring and the amplifier's input capacitance, the follower as one pole at its measured ft | -1.95 / -2.21 | -2.97 / -2.78 | -3.00 / -2.91 | -1.21 / -1.34 |
 | 2 | attempt 1 and the output resistance rout | -1.27 / -1.22 | -2.20 / -1.79 | -2.31 / -2.07 | -0.81 / -0.76 |
-| 3 | attempt 2 and the zero and cout (the model above) | -0.48 / -0.40 | -0.67 / -0.40 | -0.53 / -0.45 | -0.44 / -0.34 |
+| 3 | attempt 2 and the zero and cout | -0.48 / -0.40 | -0.67 / -0.40 | -0.53 / -0.45 | -0.44 / -0.34 |
+| 3, drawn | attempt 3 against the drawn prefilter (`signoff/aaf.toml` in make test on commit ff4c823) | -4.47 / -3.61 | -5.78 / -3.75 | -6.11 / -0.65 | -4.23 / -3.72 |
+| 4, drawn | attempt 3 with the drawn wiring (the model above; run M) | -1.54 / -1.01 | -3.23 / -1.65 | -3.59 / +1.05 | -0.83 / -0.63 |
 
-Differences in dB, model less transistors, fast / slow. The one-pole follower reads too little
+Differences in dB, model less transistors, fast / slow. Run M is `signoff sim signoff/truldi.toml
+aaf_alias --corner tt,ss_cold,ss_hot,ff_cold` on the tree committed with this table (the drawn
+prefilter, extracted; the transistors' figures are those of the other drawn runs to the digit). The
+first three rows are on the schematic prefilter. The one-pole follower reads too little
 rejection, and most at ss_cold and ss_hot, where the sections have taken the image furthest down and
 what passes through the amplifier weighs most. Its phase lag is larger than the real amplifier's,
 whose zero near 50 MHz takes back part of it, and its output is an ideal source, where the real one
@@ -454,6 +465,15 @@ at 2 fclk -+ fc (6800 more time points a run), about 6 s the model's run in the 
 post script took 7.2 CPU-seconds at tt), and the rest the parts run and the idle follower, within the
 shared machine's spread.
 
+Attempt 4 takes the drawn wiring, which brings the model within 1 dB at ff_cold and within about
+1.5 dB at tt, but leaves it 3.2 to 3.6 dB under the transistors at ss_cold and ss_hot in the fast
+mode. There the worst image is 76 to 78 dB down, where the couplings that the lumped sections leave
+out (between the resistors' inner nets, into the amplifiers' inner nets) weigh most, and where the
+bench itself read the worst image about 0.7 dB high at ss_cold (above). At ss_hot in the slow mode the worst image is
+2 fclk + fc, which the bench reads with 1 to 2 dB of scatter. With the outputs stepped, section a's
+output sets the step (about 160 a clock at tt in the fast mode), and run M took 585.8 CPU-seconds for
+its eight runs, 73 a run, about 12 more than with the model of attempt 3.
+
 ## What the model leaves out
 
 - Slewing and the OTA's second pole. Settling is one exponential from the last phase's output.
@@ -462,8 +482,9 @@ shared machine's spread.
 - Switch resistance, charge injection and clock feedthrough. The 1 kOhm source is in the prefilter,
   not in front of the input capacitor. With the prefilter off (`aaf_on 0`) in reaches the input
   branch as it is.
-- In the prefilter: the elements listed in its section (section a's output load, the middle nodes'
-  wiring, the resistors' own capacitance, the range switches' resistance, b's load on a), the
+- In the prefilter: the elements listed in its section (the resistors' own capacitance and the
+  couplings between their inner nets, the range switches' capacitance and resistance, the wiring
+  into the amplifiers' inner nets, b's load on a beyond the wiring), the
   amplifier's figures away from fclk - fc, its slewing, offset and noise, the kick of the input
   branch's capacitor on ins and the amplifier's recovery from it within phase 1, and the
   prefilter's own distortion.
