@@ -157,10 +157,14 @@ The project's own rows (signoff/truldi.toml), each at every corner, the prefilte
 |---|---|---|---|---|---|---|---|---|---|
 | aaf_alias | >= 40 | dB | 62.6 | 72.8 | 71.6 | 49.6 |  | the drawn prefilter extracted, with the drawn bias and clkgen | H |
 | aaf_gain | -0.3 to 0.3 | dB | 7.43e-05 | 0.102 | 0.0644 | 0.00479 |  | the drawn prefilter extracted, with the drawn bias and clkgen | H |
-| aaf_stability | >= 60 | deg | 77 | 80.5 | 79.4 | 74.7 |  | schematic sections of the prefilter | H |
+| aaf_stability | >= 60 | deg | 73.5 | 77.4 | 76.4 | 70.5 |  | schematic sections of the prefilter with the drawn block's extracted wiring | L |
 | aaf_current | <= 300 | uA | 144 |  |  |  |  | the drawn prefilter extracted | H |
-| aaf_model_agreement | -1 to 1 | dB | -4.47 | -5.78 | -6.11 | -4.23 |  | model against the drawn prefilter | H |
+| aaf_model_agreement | -1 to 1 | dB | -1.54 | -3.23 | -3.59 | -0.83 |  | model with the drawn wiring against the drawn prefilter | M |
 | aaf_noise | <= 10 | % | 0.375 | 0.572 | 0.546 | 0.289 |  | estimate: .noise of the prefilter (the bias extracted), folded | H |
+
+Runs L and M are `signoff sim` runs at the four corners in both modes: aaf_loop with the drawn
+prefilter's extracted wiring (run L, doc/aaf.md, "Stability with the drawn wiring") and aaf_alias
+with the model that takes that wiring (run M, doc/model.md, "Attempts"); run H predates both.
 
 The stretch rows gate nothing. `thd` is met with 26 dB to spare at its worst corner, and
 `dynamic_range` is not met (see "What is not met"). Of the project's rows, aaf_model_agreement is
@@ -381,13 +385,16 @@ of phase 1.
   amplifiers' current, some 29 mW against the 8 mW of the power row (a hand scaling, not run). The
   folded white noise of the amplifiers adds more than that again (doc/noise.md, "The arithmetic of
   design review R6"). The row stays printed and unmet.
-- **The model's alias agreement on the drawn prefilter** (aaf_model_agreement, -1 to +1 dB): the
-  model reads the alias rejection 0.6 to 6.1 dB under the drawn prefilter's, because it takes the
-  wiring estimated before the block was drawn (doc/model.md, "On the drawn prefilter"). On the
-  schematic prefilter it agreed within 0.34 to 0.67 dB. It stands in `signoff/pending`.
-- **The prefilter's CPU share**: about 27 CPU-minutes of CI against its budget of 10 (README.md,
-  "CI time"), and its amplifiers' phase margin is judged on the schematic sections without their
-  wiring (`signoff/pending`).
+- **The model's alias agreement on the drawn prefilter** (aaf_model_agreement, -1 to +1 dB): with
+  the drawn block's wiring the model reads the alias rejection -3.6 to +1.1 dB from the drawn
+  prefilter's (run M; 0.6 to 6.1 dB under it before it took the wiring), within 1 dB at ff_cold
+  only. The rest lies in femtofarad couplings between the resistors' inner nets and into the
+  amplifiers, which a model of lumped sections does not hold (doc/model.md, "On the drawn
+  prefilter"). On the schematic prefilter it agreed within 0.34 to 0.67 dB. It stands in
+  `signoff/pending` after four recorded attempts.
+- **The prefilter's CPU share**: its sixteen aaf_alias runs alone take about 15.5 CPU-minutes of CI
+  against its budget of 10; three recorded attempts at a cheaper bench moved its worst image by up
+  to 1.1 dB (doc/aaf.md, `signoff/pending`).
 - **The OTA's settling budget**: with the drawn core's loads, eq. 19c of the reference asks 31.0 MHz
   of the OTA in ota_loop's slowest case and 37.8 MHz of C1 in its hold phase, against 31.1 MHz at tt
   (ota_loop, commit ac65197). No row depends on it directly, and every row holds at every corner;

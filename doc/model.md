@@ -319,28 +319,32 @@ tone's frequency over the last 40, after 64 clocks in which the slowest prefilte
 Every image lands on fc, so the switched-capacitor part gives it its gain at fc and the figure at out
 is the same. The `aaf` bench prints it in both modes (`aaf_model_db_fast`, `aaf_model_db_slow`), with
 the source's 1 kOhm in front and the parts measured behind the drawn bias block. At tt it reads
-59.98 dB fast and 59.11 dB slow (`signoff sim signoff/truldi.toml aaf --corner tt --out
-build/runE_aaf`, the model of commit 5b91b0c, 20.6 CPU-seconds with the parts run). The agreement below drives the model at `in` instead, as the
-transistors' figure is read from there, which reads 0.13 to 0.14 dB lower at tt.
+62.91 dB fast and 61.71 dB slow (`signoff sim signoff/truldi.toml aaf --corner tt --out
+build/runO_aaf`, the model of commit ddd60bd with the drawn wiring, 28.2 CPU-seconds with the parts
+run; the model of commit 5b91b0c, without the wiring, read 59.98 and 59.11 dB). The agreement below
+drives the model at `in` instead, as the transistors' figure is read from there, which reads 0.14
+dB lower at tt.
 
 ## Aliasing sweep
 
 ![Aliasing sweep](aliasing.png)
 
 The plot shows the gain from a tone at in to out at the tone's aliased frequency, relative to the
-gain at fc, from near DC to twice the clock in each mode. It comes from the model at tt, from
-`signoff sim closing/aliasing.toml aliasing --corner tt --out build/runD_aliasing` on commit
-5b91b0c (resonators extracted, the model bench's block figures in each mode, the prefilter of the
-parts measured at tt), plotted with `python3 -m truldi.alias plot build/runD_aliasing/spec/aliasing/tt
---out doc/aliasing.png --marks build/runE_alias/spec/values.csv` and a caption (generated, with its
-generator in `truldi/alias.py`). The crosses are the transistors' worst image at tt in each mode, from
-aaf_alias in run D below (schematic), marked at fclk - fc, where it lies at tt. The plot takes marks
+gain at fc, from near DC to twice the clock in each mode. It comes from the model at tt with the
+drawn prefilter's wiring (attempt 4 below), run N: `signoff sim closing/aliasing.toml aliasing
+--corner tt --out build/runN_aliasing` on commit ddd60bd (resonators extracted, the model bench's
+block figures in each mode, the prefilter of the parts measured at tt; 167.8 CPU-seconds), plotted
+with `python3 -m truldi.alias plot build/runN_aliasing/spec/aliasing/tt --out doc/aliasing.png
+--marks build/runM_alias/spec/values.csv` and a caption (generated, with its generator in
+`truldi/alias.py`). The crosses are the drawn prefilter's worst image at tt in each mode, from
+aaf_alias in run M below (extracted), marked at fclk - fc, where it lies at tt. The plot takes marks
 from signoff's `spec/values.csv` (rows `aaf_alias`, those of the run folder's corner) or from a CSV of
 `mode,freq_hz,rel_db` rows.
 
-Without the prefilter every image reaches out as fc does. With it, fclk - fc is 60.0 dB down in the
-fast mode and 59.1 dB in the slow mode, fclk + fc 67.7 and 66.8 dB, and 2 fclk - fc 84.2 and 78.3 dB.
-The transistors read fclk - fc 60.3 and 59.4 dB down at tt, from `in` rather than from the source.
+Without the prefilter every image reaches out as fc does. With it, fclk - fc is 62.9 dB down in the
+fast mode and 61.7 dB in the slow mode, fclk + fc 70.8 and 69.4 dB, and 2 fclk - fc 85.8 and 79.1 dB
+(read from the sweep, with the source's 1 kOhm in front). The drawn prefilter's transistors read
+fclk - fc 64.3 and 62.6 dB down at tt, from `in` rather than from the source.
 Each sweep run holds 99 tones of one half-clock zone on the bins of a 200-clock record, so that no two
 share an aliased frequency, and the model is linear, so each tone's gain is the one it has alone. The
 gain at ins is read after 40 clocks of settling and multiplied by the switched-capacitor part's
