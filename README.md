@@ -119,27 +119,32 @@ extracted netlist, model); `xschem/truldi.sym` is the core's symbol.
 | `make curves` | the model's response in both modes at the four corners with the transistor fits of a signoff run marked, and the THD spectrum (`build/curves/`, the datasheet's curves) | a few minutes |
 | `make system` | the system designer's runs on the extracted core: tones against the fit, the largest input, supply rejection, the agnd source and the clock's duty cycle (closing/system.toml, `doc/system.md`) | about 150 CPU-minutes |
 
-CI time: the CI run of commit 72dbab5 (run H) took 38 minutes on this 8-core machine, part of it
-beside other simulations, and 230.0 CPU-minutes (user and system, `.ci/run` and its children, which
-`.ci/run` prints at its end), against a budget of 240. On a 2-core machine the same CPU time needs at
-least 115 minutes, close to CI's 120-minute limit; that has not been run. The whole-filter benches
-now run 300 clocks instead of 400 (doc/convergence.md), which paid for the prefilter. The shares
-below come from single runs on this machine, so they add up only roughly:
+CI time: the CI run of commit 3ba34d0 (run K of doc/datasheet.md) took 38 minutes on this 8-core
+machine and 230.6 CPU-minutes (user and system, `.ci/run` and its children, which `.ci/run` prints
+at its end), against a budget of 240; run H, of commit 72dbab5, took 230.0, and run J, of commit
+c0271ea (the prefilter's wiring in aaf_loop, the model without it), 219.3 in the same wall time, so
+runs of the same work spread by several CPU-minutes on this shared machine. On a 2-core machine the
+same CPU time needs at least 115 minutes, close to CI's 120-minute limit; that has not been run. The
+whole-filter benches run 300 clocks instead of 400 (doc/convergence.md), which paid for the
+prefilter. The shares below come from single runs on this machine, so they add up only roughly:
 
 | share | CPU-minutes | from |
 |---|---|---|
 | 32 whole-filter runs on the extracted core and prefilter (both modes at four corners and ten mismatch samples, and the agreement bench's four), 300 clocks | about 160 (5 each) | filter_fast at tt on the drawn prefilter: 321.5 CPU-seconds (doc/aaf.md) |
 | the rest of `signoff/truldi.toml`: model and noise at four corners, the block benches, aaf_alias and aaf_loop at eight points, three planted faults | about 35 | the difference |
 | `signoff/resonator_out.toml` and `signoff/resonator_in.toml` | about 8 each | their own `signoff run` (run F) |
-| `signoff/aaf.toml` | 7.7 | its own `signoff run` (doc/aaf.md) |
+| `signoff/aaf.toml` | 7.7 | its own `signoff run` (doc/aaf.md), before its post script left out the model (about 0.7 less since) |
 | `signoff/core.toml`, `signoff/bias.toml`, `signoff/clkgen.toml` | 2.2, 0.7, 0.6 | their own `signoff run` |
 | pytest, layouts, extractions and antenna checks | about 8 | pytest: about 4.5 minutes of one core |
 
 The prefilter's own share is over its budget of 10 CPU-minutes: its bench aaf_alias runs at eight
-corner and mode points in both `signoff/truldi.toml` and `signoff/aaf.toml` (about 8 CPU-minutes
-each), and every whole-filter run grows by about 6% with it (filter_fast at tt, extracted, 337.4
-against 318.9 CPU-seconds side by side, doc/aaf.md), about 9 CPU-minutes over the 32 runs, so about
-27 CPU-minutes in all. It stands in `signoff/pending` (aaf_cpu_share).
+corner and mode points in both `signoff/truldi.toml` and `signoff/aaf.toml` on the same extraction,
+56 to 61 CPU-seconds a run at tt and 73 with the model's post script in `signoff/truldi.toml`
+(run M of doc/model.md), about 17 CPU-minutes for the sixteen. Three recorded attempts at a cheaper
+deck moved its worst image by up to 1.1 dB (doc/aaf.md, "Attempts at the CPU budget"). Every
+whole-filter run grows by about 6% with the prefilter (filter_fast at tt, extracted, 337.4 against
+318.9 CPU-seconds side by side, doc/aaf.md), within the 10% that the plan allows. It stands in
+`signoff/pending` (aaf_cpu_share).
 
 Tools the project needs: `signoff` (the machine's sign-off command, installed with the machine),
 ngspice, xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib

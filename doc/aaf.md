@@ -209,8 +209,9 @@ The prefilter's own benches in CI are aaf_alias at eight corner and mode points 
 `signoff/truldi.toml` and `signoff/aaf.toml` (the rows ask for both, on the same extraction),
 aaf_loop at eight points and the planted Miller fault's eight aaf_loop runs. On the drawn block
 aaf_alias takes 56 to 61 CPU-seconds a run at tt (ngspice alone 56.0 s, `/usr/bin/time` around one
-run of run.sp), so its sixteen runs alone take about 15.5 CPU-minutes, against a budget of 10 for
-the whole share. Three attempts at a cheaper deck, each run with `signoff sim signoff/aaf.toml
+run of run.sp), and 73 in `signoff/truldi.toml` once its post script's model takes the drawn wiring
+(run M of doc/model.md), so its sixteen runs alone take about 17 CPU-minutes, against a budget of
+10 for the whole share. Three attempts at a cheaper deck, each run with `signoff sim signoff/aaf.toml
 aaf_alias --corner tt,ss_cold,ss_hot,ff_cold` on a copy of commit 2e0e9df with the change (scratch
 changes, not kept), against the committed deck on the same extraction:
 
@@ -244,7 +245,7 @@ whose figures no row of the block reads: about 5 CPU-seconds a run, 40 over its 
 ## Not done
 
 - Its share of CI's CPU time is over the budget of 10 CPU-minutes (README.md, "CI time", and
-  `signoff/pending`, aaf_cpu_share): the sixteen aaf_alias runs alone take about 15.5 CPU-minutes,
+  `signoff/pending`, aaf_cpu_share): the sixteen aaf_alias runs alone take about 17 CPU-minutes,
   and the three attempts above at a cheaper deck moved the worst image by up to 1.1 dB.
 - The input branch in these benches is resonator_in's schematic switches with ideal rest nodes, not
   its extraction.

@@ -157,14 +157,18 @@ The project's own rows (signoff/truldi.toml), each at every corner, the prefilte
 |---|---|---|---|---|---|---|---|---|---|
 | aaf_alias | >= 40 | dB | 62.6 | 72.8 | 71.6 | 49.6 |  | the drawn prefilter extracted, with the drawn bias and clkgen | H |
 | aaf_gain | -0.3 to 0.3 | dB | 7.43e-05 | 0.102 | 0.0644 | 0.00479 |  | the drawn prefilter extracted, with the drawn bias and clkgen | H |
-| aaf_stability | >= 60 | deg | 73.5 | 77.4 | 76.4 | 70.5 |  | schematic sections of the prefilter with the drawn block's extracted wiring | L |
+| aaf_stability | >= 60 | deg | 73.5 | 77.4 | 76.4 | 70.5 |  | schematic sections of the prefilter with the drawn block's extracted wiring | K, L |
 | aaf_current | <= 300 | uA | 144 |  |  |  |  | the drawn prefilter extracted | H |
-| aaf_model_agreement | -1 to 1 | dB | -1.54 | -3.23 | -3.59 | -0.83 |  | model with the drawn wiring against the drawn prefilter | M |
+| aaf_model_agreement | -1 to 1 | dB | -1.54 | -3.23 | -3.59 | -0.83 |  | model with the drawn wiring against the drawn prefilter | K, M |
 | aaf_noise | <= 10 | % | 0.375 | 0.572 | 0.546 | 0.289 |  | estimate: .noise of the prefilter (the bias extracted), folded | H |
 
-Runs L and M are `signoff sim` runs at the four corners in both modes: aaf_loop with the drawn
-prefilter's extracted wiring (run L, doc/aaf.md, "Stability with the drawn wiring") and aaf_alias
-with the model that takes that wiring (run M, doc/model.md, "Attempts"); run H predates both.
+Run K, the CI run of commit 3ba34d0 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23
+from 09:42 UTC, 230.6 CPU-minutes, 38 minutes), came after aaf_loop and the model took the drawn
+prefilter's extracted wiring. It read every row of the first table to the figures printed there,
+and the project's rows as above; its aaf_stability and aaf_model_agreement are those of runs L and
+M, `signoff sim` runs at the four corners in both modes of the same benches (doc/aaf.md, "Stability
+with the drawn wiring"; doc/model.md, "Attempts"). Every configuration but `signoff/truldi.toml`
+ended SIGNOFF PASS in run K too.
 
 The stretch rows gate nothing. `thd` is met with 26 dB to spare at its worst corner, and
 `dynamic_range` is not met (see "What is not met"). Of the project's rows, aaf_model_agreement is
@@ -176,7 +180,8 @@ costs 0.7 dB of selectivity against run F. Fault 1 of the design review (both co
 doubled, `tests/faults/couplings_doubled.patch`), fault 2 (the bias start-up device's gate tied to
 its source) and the prefilter's planted case (its amplifier's Miller capacitor at 12 units in place
 of 60, `tests/faults/aaf_miller_cap_small.patch`) were each caught in run H: the model read rejection 23.25 to 23.26 dB at the four corners, bias_startup
-read up to 140 us, and aaf_stability 32.2 to 46.0 deg.
+read up to 140 us, and aaf_stability 32.2 to 46.0 deg. In run K, with the drawn wiring in aaf_loop,
+the planted prefilter case read 29.6 to 43.3 deg, and the other two the same figures as in run H.
 
 ### The drawn blocks
 
@@ -392,7 +397,7 @@ of phase 1.
   amplifiers, which a model of lumped sections does not hold (doc/model.md, "On the drawn
   prefilter"). On the schematic prefilter it agreed within 0.34 to 0.67 dB. It stands in
   `signoff/pending` after four recorded attempts.
-- **The prefilter's CPU share**: its sixteen aaf_alias runs alone take about 15.5 CPU-minutes of CI
+- **The prefilter's CPU share**: its sixteen aaf_alias runs alone take about 17 CPU-minutes of CI
   against its budget of 10; three recorded attempts at a cheaper bench moved its worst image by up
   to 1.1 dB (doc/aaf.md, `signoff/pending`).
 - **The OTA's settling budget**: with the drawn core's loads, eq. 19c of the reference asks 31.0 MHz
