@@ -471,7 +471,14 @@ shared machine's spread.
 
 Attempt 4 takes the drawn wiring, which brings the model within 1 dB at ff_cold and within about
 1.5 dB at tt, but leaves it 3.2 to 3.6 dB under the transistors at ss_cold and ss_hot in the fast
-mode. There the worst image is 76 to 78 dB down, where the couplings that the lumped sections leave
+mode. At ss_cold in the fast mode the 3.23 dB splits as follows (AC runs of the extracted prefilter
+with the sampled capacitor held on ins, scratch decks on the run folder of `signoff sim
+signoff/aaf.toml aaf_alias --corner ss_cold`, commit 2e0e9df, not kept): the bench reads the worst
+image 0.74 dB above the AC run (75.81 against 75.07 dB); removing the branches that touch the
+resistors' inner nets takes the AC figure to 74.39 dB, removing those into the amplifiers' inner
+nets to 74.36 dB, and removing both to 73.69 dB (1.38 dB); the remaining 1.10 dB to the model's
+72.59 dB holds the follower's fit at one frequency, its unmeasured wiring, and the resistors' and
+switches' own capacitance, as at tt. There the worst image is 76 to 78 dB down, where the couplings that the lumped sections leave
 out (between the resistors' inner nets, into the amplifiers' inner nets) weigh most, and where the
 bench itself read the worst image about 0.7 dB high at ss_cold (above). At ss_hot in the slow mode the worst image is
 2 fclk + fc, which the bench reads with 1 to 2 dB of scatter. With the outputs stepped, section a's
