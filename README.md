@@ -119,14 +119,15 @@ extracted netlist, model); `xschem/truldi.sym` is the core's symbol.
 | `make curves` | the model's response in both modes at the four corners with the transistor fits of a signoff run marked, and the THD spectrum (`build/curves/`, the datasheet's curves) | a few minutes |
 | `make system` | the system designer's runs on the extracted core: tones against the fit, the largest input, supply rejection, the agnd source and the clock's duty cycle (closing/system.toml, `doc/system.md`) | about 150 CPU-minutes |
 
-CI time: the CI run of commit 3ba34d0 (run K of doc/datasheet.md) took 38 minutes on this 8-core
-machine and 230.6 CPU-minutes (user and system, `.ci/run` and its children, which `.ci/run` prints
-at its end), against a budget of 240; run H, of commit 72dbab5, took 230.0, and run J, of commit
-c0271ea (the prefilter's wiring in aaf_loop, the model without it), 219.3 in the same wall time, so
-runs of the same work spread by several CPU-minutes on this shared machine. On a 2-core machine the
-same CPU time needs at least 115 minutes, close to CI's 120-minute limit; that has not been run. The
-whole-filter benches run 300 clocks instead of 400 (doc/convergence.md), which paid for the
-prefilter. The shares below come from single runs on this machine, so they add up only roughly:
+CI time: the CI run of commit 6df7e6b (run P of doc/datasheet.md, `.ci/run` on a clean clone with
+an empty HOME, 2026-12-23 from 11:53 UTC) took 35 minutes on this 8-core machine and 212.9
+CPU-minutes (user and system, `.ci/run` and its children, which `.ci/run` prints at its end),
+against a budget of 240. Run K, of commit 3ba34d0, which differs from 6df7e6b in comments and docs
+alone, took 230.6 in 38 minutes, so runs of the same work spread by up to 18 CPU-minutes on this
+shared machine (run H, of commit 72dbab5, took 230.0 and run J, of commit c0271ea, 219.3). On a
+2-core machine 213 to 231 CPU-minutes need at least 107 to 116 minutes, close to CI's 120-minute
+limit; that has not been run. The whole-filter benches run 300 clocks instead of 400
+(doc/convergence.md), which paid for the prefilter. The shares below come from single runs on this machine, so they add up only roughly:
 
 | share | CPU-minutes | from |
 |---|---|---|

@@ -170,6 +170,13 @@ M, `signoff sim` runs at the four corners in both modes of the same benches (doc
 with the drawn wiring"; doc/model.md, "Attempts"). Every configuration but `signoff/truldi.toml`
 ended SIGNOFF PASS in run K too.
 
+Run P, the CI run of commit 6df7e6b (`.ci/run` on a clean clone with an empty HOME, 2026-12-23 from
+11:53 UTC, 212.9 CPU-minutes, 35 minutes), read every figure of both tables as printed here
+(`python3 -m truldi.results` on its values.csv, compared line by line), with the same verdicts:
+SIGNOFF PASS on every configuration but `signoff/truldi.toml`, which ended SIGNOFF OPEN on
+aaf_model_agreement alone, and the planted cases of `signoff/truldi.toml` and resonator_out's
+layout fault caught.
+
 The stretch rows gate nothing. `thd` is met with 26 dB to spare at its worst corner, and
 `dynamic_range` is not met (see "What is not met"). Of the project's rows, aaf_model_agreement is
 not met on the drawn prefilter and stands in `signoff/pending`; every other row is met.
@@ -345,13 +352,14 @@ negligible load.
 500 mV the centre gain has compressed by about 0.3 dB from its small-signal value, so the largest input
 for 1% THD is about 500 mV peak; the output then swings about 490 mV around agnd.
 
-**Supply rejection.** A 10 mV ripple on vdd at the centre reaches the output at full amplitude
-(0.35 dB of gain), and one at fclk - fc, which folds onto the centre, 25.9 dB down (the core before
-the prefilter, doc/system.md). The supply must be as clean in the band as the signal.
+**Supply rejection.** A 10 mV ripple on vdd at the centre reaches the output 1.6 dB down, and
+one at fclk - fc, which folds onto the centre, 23.7 dB down (run Q of doc/system.md, tt, the core
+and prefilter extracted). The supply must be about as clean in the band as the signal.
 
 **The analog ground.** agnd takes the switches' signal-dependent charge, so its source impedance
 is part of the filter. With at most 100 Ohm and at least 100 pF at the pin every row holds at tt
-and the gain moves by under 0.06 dB; 1 kOhm moves it by 0.36 dB (doc/system.md).
+and the gain moves by under 0.07 dB; 1 kOhm moves it by 0.35 dB (run Q of doc/system.md, tt, the
+core and prefilter extracted).
 
 **Noise.** The output noise in the 30 kHz band is 543 uV rms at tt (418 to 552 uV over the
 corners, `noise_total_uv` of run H, an estimate from .noise plus sampled kT/C). The centre gain is
@@ -360,7 +368,9 @@ the band at tt. The prefilter adds 0.29% to 0.57% of that power (row aaf_noise, 
 from every band k fclk +- fc up to 10 GHz, design review R21).
 
 **Clock duty cycle.** The clock must be high for 35% to 52.5% of its period. The gain at the
-centre rises with the duty cycle and reaches its row's limit near 54% at ss_cold (doc/system.md).
+centre rises with the duty cycle: at ss_cold it reads +0.81 dB at 52.5% and misses its row at 55%
+(+1.10 dB; run Q of doc/system.md, with the prefilter). The lower bound comes from the runs before
+the prefilter was placed.
 
 ## When the output is valid
 
@@ -412,6 +422,6 @@ of phase 1.
   rerun on the drawn core with the prefilter and the redrawn counts (doc/noise.md, doc/mode_change.md,
   doc/recovery.md, doc/crossings.md). The model's curves in both modes and the THD spectrum are of
   the counts before the ripple redraw (`make curves` was not rerun).
-- Supply rejection and the duty-cycle and agnd runs were made on the core before the prefilter was
-  placed (doc/system.md).
+- Supply rejection and the agnd source were run at tt only, and the duty cycle's lower bound (35%)
+  only on the core before the prefilter was placed (doc/system.md).
 - Power-down is not built.

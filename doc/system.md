@@ -3,10 +3,11 @@
 These runs answer what a system designer asks of the filter beyond its rows: the clock's duty
 cycle, the analog ground's source, supply rejection, the largest input and the response to twice
 the clock. They run outside CI (`make system`, closing/system.toml), one bench at a time through
-`signoff sim`, on the extracted core. The agnd, duty-cycle and supply runs below were made on the
-core before the prefilter was placed (commit d08500e, whole core extracted, 300-clock benches);
-the prefilter does not take part in either the clock or agnd's loading beyond its own 0.5 pF of C2
-to agnd, and its own supply path is given separately.
+`signoff sim`, on the extracted core. The agnd, duty-cycle and supply runs were first made on the
+core before the prefilter was placed (commit d08500e, whole core extracted, 300-clock benches), and
+made again with the drawn prefilter in the signal path (run Q: `signoff sim closing/system.toml`
+on the build of run P, the CI run of commit 6df7e6b, 2026-12-23 from 12:37 UTC, the whole core and
+the prefilter extracted). Each section gives both; the figures with the prefilter stand.
 
 ## Clock duty cycle
 
@@ -25,9 +26,22 @@ integrators transfer, shortens; it is the row that limits D.
 | 0.60 | +0.12 dB | | +1.04 dB (gain_fast missed) |
 
 Every other row holds in every one of these runs (fc within 0.17%, bandwidth within 2.1%,
-selectivity at least 32.6 dB). The clock must therefore be high for 35% to 52.5% of its period at
-the worst corner (ss_cold). The 50% figures are those of run F in the datasheet.
+selectivity at least 32.6 dB). The 50% figures are those of run F in the datasheet.
 Runs: build/system/duty, duty2 and duty3 of commit d08500e (ss_hot at 0.35 and ff_cold were not run).
+
+With the prefilter (run Q, `signoff sim closing/system.toml filter_fast --corner ss_cold --samples 0
+--at duty=0.525,0.55`), at the corner that sets the upper bound:
+
+| D | ss_cold |
+|---|---|
+| 0.50 (run P, CI) | +0.60 dB |
+| 0.525 | +0.81 dB |
+| 0.55 | +1.10 dB (gain_fast missed) |
+
+fc stays within -0.15% and the bandwidth within -0.86%; selectivity is at least 33.1 dB. The
+prefilter adds about 0.05 dB at each point and moves no bound: the clock must be high for 35% to
+52.5% of its period at the worst corner (ss_cold). The lower bound, 35%, was not run again with the
+prefilter; the gain falls as D falls, away from its limit.
 
 ## The analog ground's source
 
@@ -43,9 +57,23 @@ part of the filter.
 | 10 Ohm, 100 pF | +0.06 dB | +1.1% | +0.03% |
 
 At tt all of these meet every row, but 1 kOhm moves the gain by 0.36 dB, which would leave ss_cold
-(+0.55 dB today) close to its limit. The agnd source must be at most 100 Ohm at the centre
-frequency, decoupled by at least 100 pF at the pin. Its mean current is under 0.1 uA.
+(+0.55 dB then) close to its limit. Its mean current is under 0.1 uA.
 Runs: build/system/agnd and agnd_c of commit d08500e, tt.
+
+With the prefilter (run Q, `filter_fast --corner tt --samples 0 --at ragnd=100,1000` and `--at
+cagnd=100p`; the first line is run P's, the CI run):
+
+| agnd source | gain | bandwidth error | fc error |
+|---|---|---|---|
+| 10 Ohm, 1 nF (the benches, run P) | +0.04 dB | +0.24% | +0.02% |
+| 100 Ohm, 1 nF | -0.03 dB | +1.14% | +0.04% |
+| 1 kOhm, 1 nF | +0.38 dB | -0.45% | +0.12% |
+| 10 Ohm, 100 pF | +0.06 dB | -0.04% | +0.03% |
+
+Every row holds at each of these points. 1 kOhm moves the gain by 0.35 dB from the benches' source,
+which at ss_cold (+0.60 dB in run P) would leave about 0.05 dB to the row's limit (a sum, not run).
+The agnd source must be at most 100 Ohm at the centre frequency, decoupled by at least 100 pF at
+the pin.
 
 ## Supply rejection
 
@@ -57,10 +85,21 @@ samples fitted, `truldi.tone`):
 | 465 kHz, the centre | 10.4 mV at 465 kHz | -0.35 dB (the ripple passes at full amplitude) |
 | 4.185 MHz, the clock's image | 0.51 mV at 465 kHz | 25.9 dB |
 
-The filter is single-ended and its amplifiers reject the supply weakly, so a ripple at the centre
-reaches the output as if it were signal. The supply must be clean in the band: at the centre, a
-ripple at vdd gives the same output as the same ripple at `in`.
 Runs: build/system/psrr of commit d08500e, tt, the core without the prefilter.
+
+With the prefilter (run Q, `signoff sim closing/system.toml psrr --corner tt --at
+fripple=465e3,4.185e6`):
+
+| ripple | output | rejection |
+|---|---|---|
+| 465 kHz, the centre | 8.33 mV at 465 kHz | 1.6 dB |
+| 4.185 MHz, the clock's image | 0.66 mV at 465 kHz | 23.7 dB |
+
+The filter is single-ended and its amplifiers reject the supply weakly, so a ripple at the centre
+reaches the output almost as if it were signal. The supply must be clean in the band: at the
+centre, a ripple at vdd gives about the same output as the same ripple at `in`. The prefilter's
+amplifiers add a path of their own; the two paths partly cancel at the centre (1.6 dB against
+-0.35 dB without the prefilter) and add at the image (23.7 dB against 25.9 dB). Only tt was run.
 
 ## The largest input
 
