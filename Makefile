@@ -170,7 +170,7 @@ curves: netlist layout-top
 	set -o pipefail; $(SIGNOFF) sim closing/response.toml response --corner tt,ss_cold,ss_hot,ff_cold \
 	  -j 4 --out build/curves/run | tee build/curves/response.log
 	$(PYTHON) -m truldi.curves response build/curves/run/spec $(FITS) --out build/curves/response_corners.png \
-	  --title "model response at four corners, resonator_out extracted (make curves); marks: transistor fits ($(FITS_RUN))"
+	  --title "model response at four corners, the extracted core's capacitors (make curves); marks: transistor fits ($(FITS_RUN))"
 	$(PYTHON) -m truldi.curves thd build/curves/run/spec/response/tt/fast/model_sine.out \
 	  --out build/curves/thd_tt.png
 
