@@ -226,42 +226,47 @@ resonator_out and 0.44 fF in resonator_in (doc/couplings.md).
 
 ### The model in both modes
 
-These figures are of the capacitor counts before the ripple redraw (`make curves` was not rerun);
-run H's model row reads the redrawn counts (rejection above). The rows judge the model in the fast
-mode. `make curves` (commit 14767d7, 2026-12-22 16:25 UTC)
-runs the same model in both modes at the four corners, with the bias at `range` high and a 2.325 MHz
-clock for the slow mode, where the rejection is taken at the centre +-50 kHz (the same share of the
-clock). Its fast-mode figures equal run E's.
+The rows judge the model in the fast mode. `make curves` (on the build of run P, commit 6df7e6b's
+tree with the commit that renames its plot's title, 2026-12-23 12:50 UTC) runs the same model in
+both modes at the four corners, with the bias at `range` high and a 2.325 MHz clock for the slow
+mode, where the rejection is taken at the centre +-50 kHz (the same share of the clock). The model
+reads the extracted core's capacitors and the redrawn counts; its fast-mode rejection and THD equal
+run P's rows to the digits printed in the results above.
 
 | figure | mode | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| rejection (dB) | fast | 32.80 | 32.80 | 32.80 | 32.80 |
-| rejection (dB) | slow | 32.80 | 32.79 | 32.80 | 32.80 |
-| THD at 200 mV peak (dBc) | fast | -96.1 | -101.8 | -75.8 | -103.6 |
-| THD at 200 mV peak (dBc) | slow | -105.9 | -107.5 | -99.0 | -110.0 |
-| centre error (%) | fast | -0.009 | -0.007 | -0.009 | -0.010 |
-| centre error (%) | slow | -0.008 | -0.007 | -0.008 | -0.010 |
-| bandwidth error (%) | fast | +0.66 | +0.67 | +0.65 | +0.65 |
-| bandwidth error (%) | slow | +0.66 | +0.67 | +0.67 | +0.65 |
+| rejection (dB) | fast | 32.08 | 32.08 | 32.08 | 32.08 |
+| rejection (dB) | slow | 32.08 | 32.07 | 32.08 | 32.08 |
+| THD at 200 mV peak (dBc) | fast | -95.2 | -101.3 | -76.1 | -102.5 |
+| THD at 200 mV peak (dBc) | slow | -105.0 | -106.8 | -98.4 | -109.0 |
+| centre error (%) | fast | -0.003 | -0.002 | -0.003 | -0.004 |
+| centre error (%) | slow | -0.003 | -0.002 | -0.002 | -0.004 |
+| bandwidth error (%) | fast | -0.45 | -0.44 | -0.46 | -0.44 |
+| bandwidth error (%) | slow | -0.44 | -0.44 | -0.45 | -0.44 |
 
 The model's THD comes from the OTAs' DC curves alone. Switches, the capacitors' voltage coefficient
 and slewing are not in it, so it bounds the amplifiers' share of the distortion and does not predict
-the transistor filter's. The model's bandwidth reads 1.0 to 1.5% wider than the transistors'
-(run E), which the agreement row does not judge (doc/model.md).
+the transistor filter's. The transistors' bandwidth error in run P is -0.40 to +0.24% in the fast
+mode and -0.25 to +0.64% in the slow mode (the filter benches' fits, with the prefilter), so the
+model reads the bandwidth up to 0.7% (fast) and 1.1% (slow) narrower than the transistors, which the
+agreement row does not judge (doc/model.md). Before the ripple redraw the model read it 1.0 to 1.5%
+wider (run E).
 
 ## Curves
 
 ![response in both modes at the four corners](response_corners.png)
 
-The model's response in both modes at the four corners (`make curves`, commit 14767d7), with the
-transistor fits of run E marked. Top: the band, with the rejection points (dotted) and a line 28 dB down
-(dashed). Bottom: the passband. The four corners lie within 0.015 dB of each other, so their
-lines overlap. The transistors' bandwidth is 1.0 to 1.5% narrower than the model's.
+The model's response in both modes at the four corners (`make curves` on the build of run P), with
+the transistor fits of run P marked (the chain through the prefilter). Top: the band, with the
+rejection points (dotted) and a line 28 dB down (dashed). Bottom: the passband. The four corners
+lie within 0.01 dB of each other, so their lines overlap. The transistors' centre gain spreads
+from +0.02 dB (ff_cold) to +0.60 dB (ss_cold) in the fast mode, against the model's +0.08 dB at
+every corner.
 
 ![THD test](thd_tt.png)
 
 The THD test: the spectrum of the model's output for 200 mV peak at the centre, tt, fast mode, over
-the 1000 clocks analysed (`make curves`, commit 14767d7). At ten samples a period every harmonic
+the 1000 clocks analysed (`make curves` on the build of run P). At ten samples a period every harmonic
 folds onto 0.2, 0.3, 0.4 or 0.5 of the clock. The third harmonic dominates.
 
 ![noise breakdown](noise_breakdown.png)
@@ -420,8 +425,7 @@ of phase 1.
 - The slow mode's noise, the mode change at the corners, and recovery and crossings under mismatch
   were not run; `make recovery`, `make crossings` (the filter part) and `make mode-change` were not
   rerun on the drawn core with the prefilter and the redrawn counts (doc/noise.md, doc/mode_change.md,
-  doc/recovery.md, doc/crossings.md). The model's curves in both modes and the THD spectrum are of
-  the counts before the ripple redraw (`make curves` was not rerun).
+  doc/recovery.md, doc/crossings.md).
 - Supply rejection and the agnd source were run at tt only, and the duty cycle's lower bound (35%)
   only on the core before the prefilter was placed (doc/system.md).
 - Power-down is not built.
