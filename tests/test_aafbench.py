@@ -152,31 +152,11 @@ def test_short_run_fails(tmp_path):
         ab.run(str(tmp_path), 0)
 
 
-@pytest.mark.parametrize("damage", ["missing", "header", "word", "fields", "time", "empty", "nan"])
-def test_garbled_input_fails_with_no_figure(tmp_path, capsys, damage):
+@pytest.mark.parametrize("damage", ["missing", "header", "word", "fields", "order", "empty", "nan"])
+def test_garbled_input_fails_with_no_figure(tmp_path, capsys, damage, damage_table):
     write_run(tmp_path)
-    path = os.path.join(tmp_path, "aaf_tone2.txt")
-    with open(path, encoding="ascii") as fh:
-        lines = fh.read().splitlines()
-    if damage == "missing":
-        os.remove(path)
-    else:
-        if damage == "header":
-            lines[0] = "time vin vcs vins vp1 vp2 iaaf"
-        elif damage == "word":
-            lines[100] = lines[100].replace("e", "x", 1)
-        elif damage == "fields":
-            lines[100] = " ".join(lines[100].split()[:-1])
-        elif damage == "time":
-            lines[100], lines[101] = lines[101], lines[100]
-        elif damage == "empty":
-            lines = []
-        elif damage == "nan":
-            f = lines[100].split()
-            f[3] = "nan"
-            lines[100] = " ".join(f)
-        with open(path, "w", encoding="ascii") as fh:
-            fh.write("\n".join(lines) + "\n")
+    damage_table(os.path.join(tmp_path, "aaf_tone2.txt"), damage, 100,
+                 header="time vin vcs vins vp1 vp2 iaaf")
     assert ab.main([str(tmp_path), "--rng", "0"]) == 1
     assert " = " not in capsys.readouterr().out
 

@@ -62,26 +62,10 @@ def test_a_misfit_fails(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "header", "word", "fields", "order", "empty"])
-def test_garbled_input_fails_with_no_figure(tmp_path, capsys, damage):
+def test_garbled_input_fails_with_no_figure(tmp_path, capsys, damage, damage_table):
     path = os.path.join(tmp_path, "aaf_sections.txt")
     write(path, A, B)
-    with open(path, encoding="ascii") as fh:
-        lines = fh.read().splitlines()
-    if damage == "missing":
-        os.remove(path)
-    else:
-        if damage == "header":
-            lines[0] = "frequency hb hb ha ha"
-        elif damage == "word":
-            lines[50] = lines[50].replace("e", "x", 1)
-        elif damage == "fields":
-            lines[50] = " ".join(lines[50].split()[:-1])
-        elif damage == "order":
-            lines[50], lines[51] = lines[51], lines[50]
-        elif damage == "empty":
-            lines = []
-        with open(path, "w", encoding="ascii") as fh:
-            fh.write("\n".join(lines) + "\n")
+    damage_table(path, damage, 50, header="frequency hb hb ha ha")
     assert ar.main([path, "--rng", "0"]) == 1
     assert " = " not in capsys.readouterr().out
 

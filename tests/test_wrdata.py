@@ -1,7 +1,7 @@
-"""truldi.wrdata.read_table, the wrdata reader of the prefilter's post scripts."""
+"""truldi.wrdata: the wrdata reader and the run's mode of the prefilter's post scripts."""
 import pytest
 
-from truldi.wrdata import read_table
+from truldi.wrdata import read_table, run_mode
 
 
 def test_known_table(tmp_path):
@@ -23,3 +23,21 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
         read_table(str(tmp_path / "none.txt"), ("time",))
+
+
+@pytest.mark.parametrize("env, mode", [("1", 1), ("0", 0), ("1.0", 1), ("0.0", 0)])
+def test_run_mode_known(monkeypatch, env, mode):
+    monkeypatch.setenv("SIGNOFF_RNG", env)
+    assert run_mode(KeyError, default=7) == mode
+
+
+def test_run_mode_unset_gives_default(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RNG", raising=False)
+    assert run_mode(KeyError) is None and run_mode(KeyError, default=0) == 0
+
+
+@pytest.mark.parametrize("env", ["2", "0.5", "-1", "fast", ""])
+def test_run_mode_garbled_fails(monkeypatch, env):
+    monkeypatch.setenv("SIGNOFF_RNG", env)
+    with pytest.raises(KeyError):
+        run_mode(KeyError)

@@ -60,7 +60,7 @@ import sys
 import numpy as np
 
 from truldi import aaf, aafparts, alias, model
-from truldi.wrdata import read_table
+from truldi.wrdata import read_table, run_mode
 
 COLUMNS = ("time", "vin", "vins", "vcs", "vp1", "vp2", "iaaf")
 TONES = 5
@@ -286,15 +286,7 @@ def main(argv=None) -> int:
         folder = a.folder or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise BenchError("no folder given and SIGNOFF_DIR is not set")
-        rng = a.rng
-        env = os.environ.get("SIGNOFF_RNG")
-        if rng is None and env is not None:
-            try:
-                rng = int(float(env))
-            except ValueError as exc:
-                raise BenchError(f"SIGNOFF_RNG={env!r} is not a mode") from exc
-            if rng not in (0, 1):
-                raise BenchError(f"SIGNOFF_RNG={env!r} is not a mode")
+        rng = a.rng if a.rng is not None else run_mode(BenchError)
         tones = load_tones(folder, rng)
         figs = figures(tones)
         parts = read_parts(folder)

@@ -30,7 +30,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from truldi import aaf
-from truldi.wrdata import read_table
+from truldi.wrdata import read_table, run_mode
 
 COLUMNS = ("frequency", "ha", "ha", "hb", "hb")
 FIT_BAND = (10e3, 1.5e6)     # Hz, fast mode
@@ -104,15 +104,7 @@ def main(argv=None) -> int:
             if not os.environ.get("SIGNOFF_DIR"):
                 raise ResponseError("no FILE given and SIGNOFF_DIR is not set")
             path = os.path.join(os.environ["SIGNOFF_DIR"], "aaf_sections.txt")
-        rng = a.rng
-        if rng is None:
-            env = os.environ.get("SIGNOFF_RNG", "0")
-            try:
-                rng = int(float(env))
-            except ValueError as exc:
-                raise ResponseError(f"SIGNOFF_RNG={env!r} is not a mode") from exc
-            if rng not in (0, 1):
-                raise ResponseError(f"SIGNOFF_RNG={env!r} is not a mode")
+        rng = a.rng if a.rng is not None else run_mode(ResponseError, default=0)
         figs = figures(read_sections(path), rng)
     except ResponseError as exc:
         print(f"truldi.aafresponse: {exc}", file=sys.stderr)

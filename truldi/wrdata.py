@@ -1,4 +1,6 @@
-"""An ngspice wrdata table (`set wr_singlescale; set wr_vecnames`): a header of names, then rows of numbers."""
+"""The prefilter's post scripts' inputs: an ngspice wrdata table (`set wr_singlescale; set
+wr_vecnames`: a header of names, then rows of numbers), and the run's mode from signoff's
+SIGNOFF_RNG."""
 from __future__ import annotations
 
 import os
@@ -36,3 +38,18 @@ def read_table(path: str, columns: tuple, error=ValueError) -> np.ndarray:
     if not np.all(np.isfinite(data)):
         raise error(f"{path}: non-finite entry")
     return data
+
+
+def run_mode(error=ValueError, default=None):
+    """The mode (0 fast, 1 slow) that signoff sets in SIGNOFF_RNG for a run at `rng=...`, or
+    `default` where it is not set. Raises `error` for a value that is not 0 or 1."""
+    env = os.environ.get("SIGNOFF_RNG")
+    if env is None:
+        return default
+    try:
+        rng = float(env)
+    except ValueError as exc:
+        raise error(f"SIGNOFF_RNG={env!r} is not a mode") from exc
+    if rng not in (0.0, 1.0):
+        raise error(f"SIGNOFF_RNG={env!r} is not a mode")
+    return int(rng)
