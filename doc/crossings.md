@@ -5,7 +5,8 @@ with low ones. The specification's ranges allow other pairings, and a few of the
 some block than any locked corner. Each block's bench therefore runs once, outside CI, at four
 crossings (`closing/crossings.toml`, which includes the sign-off configuration and adds these
 corners). The whole filter then runs at the crossing with the least block margin. Every figure here
-comes from the schematic (xschem leaf cells, ngspice, estimated wire loads).
+comes from the schematic (xschem leaf cells, ngspice, estimated wire loads), except run X2 and the
+section "Drawn bias and clock generator, extracted", which name their extracted layouts.
 
 ## The crossings
 
@@ -23,6 +24,7 @@ comes from the schematic (xschem leaf cells, ngspice, estimated wire loads).
 | build/h_blocks/crossings | `signoff sim closing/crossings.toml ota_loop buffer_loop bias_startup tgate_check --corner ss_cold_typrc,ff_hot_lowv,ss_lowrc_hot,ff_highrc_cold -j 2` | commit 6db37ac |
 | build/h_blocks/crossings_clkgen | the same for clkgen_check | commit be47a25 |
 | build/crossings_filter | `make crossings-filter CROSSING=ss_lowrc_hot JOBS=2` (filter_fast and filter_slow, no mismatch) | commit be47a25 |
+| build/crossings_filter (run X2) | `make crossings-filter JOBS=2` (filter_fast and filter_slow at ss_lowrc_hot, no mismatch), the whole core and the prefilter drawn and extracted, 300 clocks, 2026-12-23 | commit 6eb218b |
 | build/me/blocks2 | `signoff sim closing/crossings.toml tgate_check bias_startup clkgen_check` at the four locked corners and the four crossings, after the mends below | commit d80525e |
 
 clkgen_check ran on its own after commit 5fc9bb7, which made the clock generator's drivers three
@@ -141,7 +143,8 @@ bench gives no figure there. The whole filter ran there.
 
 ## The filter at ss_lowrc_hot
 
-Both modes ran for 400 clocks with no mismatch. The rows of the specification hold the filter to
+Both modes ran for 400 clocks with no mismatch, on the schematic (run build/crossings_filter of
+commit be47a25). The rows of the specification hold the filter to
 these figures. Fast mode is binding and slow mode is shown for the record, except for centre
 frequency, which binds in both. Power is limited only at tt, so the figures here are for the record.
 
@@ -155,7 +158,28 @@ frequency, which binds in both. Power is limited only at tt, so the figures here
 | output offset, no mismatch (mV) | - | -1.04 | -0.29 |
 | fit residual (% of peak) | <= 1 (else no figures) | 0.052 | 0.069 |
 
-Every row that applies is met. The 68.6 fF on each buffer's input and the OTA's gain near its floor
+The same runs on the drawn core with the prefilter in the signal path (run X2 above: the whole core
+and the prefilter extracted from their layouts, the redrawn counts, 300 clocks; its table from
+`python3 -m truldi.runs`):
+
+| figure | row | fast | slow |
+|---|---|---|---|
+| centre frequency error (%) | within +-1.0 | -0.006 | +0.002 |
+| -3 dB bandwidth error (%) | within +-8 | -0.02 | -0.08 |
+| gain at the centre, the chain (dB) | 0 +-1 | -0.10 | +0.04 |
+| the prefilter's gain at the centre (dB) | - | -0.09 | -0.04 |
+| selectivity at the centre +-100 kHz (dB) | >= 28 | 32.01 | 42.64 |
+| passband ripple (dB) | - | 0.062 | 0.069 |
+| power (mW) | <= 8 / 4, at tt only | 8.70 | 4.73 |
+| output offset, no mismatch (mV) | - | -0.27 | +0.49 |
+| fit residual (% of peak) | <= 1 (else no figures) | 0.045 | 0.036 |
+
+Every row that applies is met here too. The power at this crossing grew by 0.37 mW (fast) with the
+prefilter's amplifiers, which draw more than at tt for the same reason as the core's. The block
+benches at the crossings were not run again on the drawn blocks beyond those of "Drawn bias and
+clock generator, extracted", and the prefilter's own benches at the crossings are in doc/aaf.md.
+
+In the first runs, every row that applies is met. The 68.6 fF on each buffer's input and the OTA's gain near its floor
 move no figure out of its row. The power is high because the amplifiers draw 1.4 to 1.5 times
 their tt current here (ota_loop, buffer_loop). `signoff sim` prints power_fast and power_slow as
 missed at this corner, because `--corner` puts every row at the corners given, but the locked file
