@@ -92,7 +92,7 @@ pending:
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 
 # ---- Design runs outside CI ----
-# make sim: the whole filter at tt in fast mode (resonator_out extracted, no mismatch), its figures, and a plot of
+# make sim: the whole filter at tt in fast mode (the core and prefilter extracted, no mismatch), its figures, and a plot of
 # its fitted response beside the charge model's in build/, so that the committed plots in doc/ keep
 # the run that their captions name.
 SIM_DIR := build/signoff/truldi.sim.filter_fast/spec/filter_fast/tt
@@ -144,9 +144,9 @@ compensation-low-gain:
 	  { echo "build/lowgain/$$c.log: no filter_fast figures"; exit 1; }; done
 
 # make mode-change: the whole filter at tt through a change to slow mode and back (design review R8,
-# benches/mode_change.sp in closing/mode_change.toml), with resonator_out extracted, on a copy of the
-# committed tree (build/mode_change_tree). 1640 clocks: about 80 minutes of one core on a quiet
-# machine. Figures in build/mode_change.log, the envelope plot in build/mode_change.png
+# benches/mode_change.sp in closing/mode_change.toml), the core and prefilter extracted, on a copy of
+# the committed tree (build/mode_change_tree). 1640 clocks: about 25 minutes of one core beside
+# other runs. Figures in build/mode_change.log, the envelope plot in build/mode_change.png
 # (doc/mode_change.md).
 MODE_RUN := build/mode_change_tree/build/run/spec/mode_change/tt
 mode-change:
@@ -156,7 +156,7 @@ mode-change:
 	set -o pipefail; cd build/mode_change_tree && $(SIGNOFF) sim closing/mode_change.toml mode_change \
 	  --corner tt --samples 0 --out build/run | tee ../mode_change.log
 	$(PYTHON) -m truldi.settle $(MODE_RUN)/samples.txt --clocks 1640 --plot build/mode_change.png \
-	  --title "mode_change at tt, resonator_out extracted (make mode-change)"
+	  --title "mode_change at tt, the core and prefilter extracted (make mode-change)"
 
 # make curves: the datasheet's model curves. The `response` bench (closing/response.toml) runs the
 # model in both modes at the four corners on the built tree; its response is drawn with the

@@ -19,7 +19,7 @@ and its state. *Covered* means that every test or run the finding asks for exist
    "R5", "The offset budget left out the buffer and depends on Cc's orientation", "serious", "Sense L2 and inject into C2; every offset gain reported", "tests/test_design.py ``test_offset_gains_uncompensated`` (L2 OTA at 1, others 0) and ``test_offset_gains_compensated`` (L2 OTA 1.41, C2 buffer 1.40, L2 buffer 0.41); the offset row under mismatch", "covered"
    "R6", "60 dB of dynamic range does not fit in 8 mW (about 52 dB from kT/C)", "serious", "The arithmetic stated; the stretch row planned as printed and unmet", "The ``noise`` bench (``truldi/noise.py``, row dynamic_range, stretch), doc/noise.md: 46.5 to 49.0 dB over the four corners, an estimate from .noise plus sampled kT/C (kT/C alone 305 uV at tt, about 53 dB; the amplifiers' folded white noise is the larger part); printed and unmet, with its analysis in the datasheet", "covered"
    "R7", "``bias_startup`` judged against each current's final value passes a dead start-up; range 1 never shown", "serious", "Each current judged against its design value; the run length printed when a current ends low; both ranges, both ramps", "benches/bias_startup.sp; planted fault 2 (tests/faults/bias_startup_gate_to_source.patch) fails ``spec:bias_startup``", "covered"
-   "R8", "Range pin and clock rate are two unrelated inputs", "serious", "The datasheet states the pairing and the order of a change", "``make mode-change`` (doc/mode_change.md): at tt, resonator_out extracted, both changes in the stated order settle within 37 clocks of their first event (amplitude within 1%, mean within 1 mV); doc/datasheet.md, section ""Modes and their pairing with the clock"". Corners and the other order not run", "covered"
+   "R8", "Range pin and clock rate are two unrelated inputs", "serious", "The datasheet states the pairing and the order of a change", "``make mode-change`` (doc/mode_change.md): at tt, the core and prefilter extracted (run MC2, commit 6eb218b), both changes in the stated order settle within 210 clocks of their first event (amplitude within 1%, mean within 1 mV), against the 400 of the decision; before the prefilter, 37 clocks (run MC1); doc/datasheet.md, section ""Modes and their pairing with the clock"". Corners and the other order not run", "covered"
    "R9", "Fault 1 with one coupling capacitor doubled is not caught (28.25 dB)", "serious", "Both coupling capacitors doubled; the design module asserts at most 26 dB", "tests/test_design.py ``test_both_couplings_doubled_are_caught``; the ``[[fault]]`` tests/faults/couplings_doubled.patch in signoff/truldi.toml (fails ``spec:rejection``; caught in run E of doc/datasheet.md with 23.43 to 23.44 dB at the four corners) and tests/test_model.py ``test_doubled_couplings_fail_rejection``", "covered"
    "R10", "Numbers in the plan were off", "serious", "Figures recomputed from \|H(clock/10)\| and the charge model", "tests/test_design.py ``test_loaded_q``, ``test_trimmed_ideal_edges_and_rejection``, ``test_uncompensated_errors_at_a100``", "covered"
    "R11", "The compensation's bound and its stability for every A > 0", "serious", "Exact charge equations with the virtual-ground parasitics; a buffer on each virtual ground (see R13, R14)", "tests/test_design.py ``test_compensated_resonator`` (bound from A = 200; A = 100 and 150 listed misses), ``test_stable_for_every_positive_gain`` (met since the rewiring), ``test_stable_with_any_set_of_saturated_otas``; recovery runs in doc/recovery.md", "covered"

@@ -115,7 +115,7 @@ extracted netlist, model); `xschem/truldi.sym` is the core's symbol.
 | `make compensation` | filter_fast at tt with and without the compensation (`doc/compensation.md`) | about 12 minutes |
 | `make compensation-low-gain` | filter_fast at tt with every OTA loaded to a gain of about 100, with and without the compensation (`doc/compensation.md`) | about 12 minutes |
 | `make compensation-plot` | the four fitted responses of the two runs above on one plot, `build/compensation_low_gain.png` | seconds |
-| `make mode-change` | the whole filter at tt through a change to the slow mode and back (`doc/mode_change.md`) | about 40 minutes |
+| `make mode-change` | the whole filter at tt through a change to the slow mode and back (`doc/mode_change.md`) | about 25 minutes |
 | `make curves` | the model's response in both modes at the four corners with the transistor fits of a signoff run marked, and the THD spectrum (`build/curves/`, the datasheet's curves) | a few minutes |
 | `make system` | the system designer's runs on the extracted core: tones against the fit, the largest input, supply rejection, the agnd source and the clock's duty cycle (closing/system.toml, `doc/system.md`) | about 150 CPU-minutes |
 

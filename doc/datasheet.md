@@ -96,10 +96,13 @@ the slow clock with `range` low, never through the fast clock with `range` high:
 - fast to slow: lower the clock, then set `range`;
 - slow to fast: clear `range`, then raise the clock.
 
-At tt, with resonator_out extracted, a change in this order leaves the output within 1% of its
-amplitude and 1 mV of its mean 37 clocks after the first step of the change to slow and 18 clocks
-after the first step of the change to fast (`make mode-change` on commit 5086a31,
-doc/mode_change.md). Corners and the reverse order were not run.
+At tt, with the core and the prefilter extracted, a change in this order leaves the output within
+1% of its amplitude and 1 mV of its mean 210 clocks after the first step of the change to slow
+(90 us) and 190 clocks after the first step of the change to fast (`make mode-change` on commit
+6eb218b, run MC2 of doc/mode_change.md). Between the two steps the prefilter's phase at the tone
+steps by 41 deg, which the filter follows with its own envelope time constant, so the amplitude
+dips by up to 9.4% on the way. Before the prefilter was placed the same changes took 37 and 18
+clocks. Corners and the reverse order were not run.
 
 ## No synthesised logic
 
