@@ -289,9 +289,10 @@ within 0.02 dB, against -1.31% and -4.0 dB without it.
 
 ![recovery from the rails](recovery_rail_fast_tt.png)
 
-Recovery from the rails: every OTA output starts near a rail, fast mode, tt, resonator_out
-extracted (`make recovery` on commit 8e7fe73, doc/recovery.md). The envelope decays with 1.13 times
-the filter's own time constant and ends within 0.2 mV of the final level.
+Recovery from the rails: every OTA output starts near a rail, fast mode, tt, the core and the
+prefilter extracted (`make recovery` on commit 6eb218b, run R2 of doc/recovery.md). The envelope
+decays with 1.02 times the filter's own time constant (82 clocks) and ends within 0.04 mV of the
+final level.
 
 ![layout of the core](truldi_layout.png)
 
@@ -426,9 +427,9 @@ of phase 1.
 - Density rules are not judged on the core (the kit's rules apply to 700 um windows of a whole chip
   after fill).
 - The slow mode's noise, the mode change at the corners, and recovery and crossings under mismatch
-  were not run; `make recovery`, `make crossings` (the filter part) and `make mode-change` were not
-  rerun on the drawn core with the prefilter and the redrawn counts (doc/noise.md, doc/mode_change.md,
-  doc/recovery.md, doc/crossings.md).
+  were not run (doc/noise.md, doc/mode_change.md, doc/recovery.md, doc/crossings.md). `make
+  recovery`, `make crossings-filter` and `make mode-change` were run again on the drawn core with the
+  prefilter (runs R2, X2 and MC2 on commit 6eb218b); the block benches at the crossings were not.
 - Supply rejection and the agnd source were run at tt only, and the duty cycle's lower bound (35%)
   only on the core before the prefilter was placed (doc/system.md).
 - Power-down is not built.

@@ -22,7 +22,7 @@ phase runs on through every change, so the filter sees one sampled sequence thro
 
 | clocks | clock | range | event |
 |---|---|---|---|
-| 0 to 600 | 4.65 MHz | low | the tone builds up (the filter's time constant is about 91 clocks) |
+| 0 to 600 | 4.65 MHz | low | the tone builds up (the filter's time constant is about 80 clocks) |
 | 600 | 2.325 MHz | low | the clock is lowered at a clock edge |
 | 620 | 2.325 MHz | high | `range` is set, 20 slow clocks later |
 | 1110 | 2.325 MHz | low | `range` is cleared |
@@ -58,7 +58,8 @@ clock/10 of the slow clock, 232.5 kHz, while the prefilter still has (or already
 cutoff. Its phase there is -42.7 deg, against -84.0 deg in the slow mode
 (`truldi.aaf.response(232.5e3, rng=0 or 1)`, the realised sections at tt). Setting or clearing
 `range` therefore steps the phase of the tone that reaches the sampler by 41 deg. The filter follows
-the new phase with its own envelope time constant (about 91 clocks), and while the old and new
+the new phase with its own envelope time constant (80.2 clocks, the slowest pole of the charge model
+of the drawn counts, `truldi.recovery.own_tau_clk`), and while the old and new
 responses cross, the amplitude dips by up to cos(41/2 deg), about 6%. The run reads 9.4% and 6.4%,
 since the prefilter's own transient adds to it. The dip is the filter's narrow band tracking a phase
 step, not a fault, and any order of the two steps passes through it. Only a change in which the
@@ -78,7 +79,7 @@ committed; doc/mode_change.png is run MC2's.
 
 Neither change disturbed the response for long then. The tone's amplitude moved by 1.5% at most,
 against the 1% tolerance, and was back within 37 clocks of the first event (16 us at the slow
-clock). The filter's own time constant of about 91 clocks did not show, since the poles, in clocks,
+clock). The filter's own time constant (about 91 clocks for the counts of then) did not show, since the poles, in clocks,
 are the same in both modes. Each change moved the output's mean, which is the filter's offset, by
 about 1.3 mV for a few clocks while the bias settled to its new current.
 

@@ -17,13 +17,50 @@ benches `recovery_*`, body `benches/recovery.inc`, post script `truldi.recovery`
 The output is sampled at the end of phase 1. From the quiet input on, the post script takes the
 envelope of the output's distance from its final level (the largest in each 10-clock window) and
 fits its time constant between 100 mV and 3 mV. The filter's own time constant is that of its
-slowest pole in the charge model, 91 clocks. A run passes when the envelope's time constant lies
+slowest pole in the charge model: 80.2 clocks for the drawn counts (91 before the ripple redraw). A run passes when the envelope's time constant lies
 within 0.7 to 1.4 times that and the output ends within 2 mV of its final level over the last 50
 clocks. The deck also reports the range of all four OTA outputs over the last 100 clocks, which must
 sit near agnd. The final level is compared with the offset of the filter bench at the same corner and
 mode.
 
 ## Runs
+
+### On the drawn core with the prefilter (run R2)
+
+`make recovery JOBS=5` on commit 6eb218b (a copy of the committed tree in build/recovery_tree), the
+whole core and the prefilter extracted from their layouts, 2026-12-23, beside other runs on this
+machine. The table is `python3 -m truldi.runs` on its log (build/recovery_tables.md), rounded.
+
+| bench | corner | tau_clk | tau_ratio | peak_mv | end_dev_mv | final_mv | OTA outputs, last 100 clocks (V) | recovered |
+|---|---|---|---|---|---|---|---|---|
+| recovery_rail_fast | tt | 82.1 | 1.02 | 781 | 0.04 | 0.39 | 0.898 to 0.908 | yes |
+| recovery_rail_fast | ss_cold | 87.8 | 1.09 | 744 | 0.07 | -0.26 | 0.841 to 0.857 | yes |
+| recovery_rail_fast | ss_hot | 83.4 | 1.04 | 718 | 0.05 | 0.19 | 0.848 to 0.856 | yes |
+| recovery_rail_fast | ff_cold | 84.0 | 1.05 | 841 | 0.08 | 1.05 | 0.944 to 0.967 | yes |
+| recovery_rail_slow | tt | 82.0 | 1.02 | 798 | 0.04 | 0.96 | 0.897 to 0.911 | yes |
+| recovery_rail_slow | ss_cold | 80.5 | 1.00 | 756 | 0.06 | 0.09 | 0.843 to 0.858 | yes |
+| recovery_rail_slow | ss_hot | 80.2 | 1.00 | 739 | 0.04 | 0.81 | 0.849 to 0.859 | yes |
+| recovery_rail_slow | ff_cold | 83.9 | 1.05 | 856 | 0.05 | 1.59 | 0.943 to 0.970 | yes |
+| recovery_burst_fast | tt | 80.7 | 1.01 | 115 | 0.38 | 0.40 | 0.897 to 0.909 | yes |
+| recovery_burst_fast | ss_cold | 85.0 | 1.06 | 90 | 0.42 | -0.26 | 0.841 to 0.858 | yes |
+| recovery_burst_fast | ss_hot | 86.3 | 1.08 | 92 | 0.35 | 0.19 | 0.847 to 0.856 | yes |
+| recovery_burst_fast | ff_cold | 70.1 | 0.87 | 127 | 0.45 | 1.04 | 0.944 to 0.968 | yes |
+| recovery_burst_slow | tt | 79.7 | 0.99 | 120 | 0.42 | 0.96 | 0.897 to 0.912 | yes |
+| recovery_burst_slow | ss_cold | 82.1 | 1.02 | 91 | 0.30 | 0.09 | 0.842 to 0.858 | yes |
+| recovery_burst_slow | ss_hot | 85.0 | 1.06 | 102 | 0.33 | 0.82 | 0.848 to 0.859 | yes |
+| recovery_burst_slow | ff_cold | 69.9 | 0.87 | 135 | 0.46 | 1.59 | 0.943 to 0.971 | yes |
+
+Every run recovers. The rail starts decay with 1.00 to 1.09 times the filter's own time constant
+and end within 0.08 mV of their final level, which equals the offset of run P's filter benches at
+the same corner and mode (the same extracted netlist, no mismatch) within 0.002 mV. Every OTA
+output ends within 21 mV of agnd (vdd/2 at the corner). After a burst the output now peaks at 90 to 135 mV, against 141
+to 144 mV without the prefilter, and lowest at the ss corners (1.7 V). The likely reason is the
+prefilter's first section, whose middle node peaks with its Q of 1.8 and whose amplifier then
+clips under 0.8 V peak; the prefilter's own nodes were not saved, so this was not checked. The
+bursts decay with 0.87 to 1.08 times the filter's own time constant, the fastest at ff_cold, and
+end within 0.46 mV of their final level after 600 clocks. The rail-start plot below is this run's recovery_rail_fast at tt.
+
+### Before the prefilter (run R1)
 
 `make recovery JOBS=8` on commit 02fe753 (a copy of the committed tree in
 build/recovery_tree), schematic (resonator_out as its transistor netlist with its estimated wire
@@ -54,7 +91,7 @@ sparse solver, which doc/convergence.md shows to give the same figures as the pr
 | recovery_burst_slow | ff_cold | 87.7 | 0.96 | 142 | 1.06 | 1.05 | 0.946 to 0.966 | yes |
 
 
-## What the runs show
+## What run R1 showed
 
 Every rail start recovers, at every corner in both modes. The envelope decays with a time constant
 of 96 to 102 clocks, 1.05 to 1.12 times the filter's own, from 730 to 867 mV down to within 0.18 mV
@@ -82,6 +119,9 @@ after 600 clocks. The burst leaves no OTA at a rail.
 
 ![recovery from the rails](recovery_rail_fast_tt.png)
 
-The plot is a rail start in fast mode at tt from a later run, `signoff sim closing/recovery.toml
-recovery_rail_fast --corner tt --samples 0` on commit 8e7fe73 (resonator_out extracted, KLU and the
-5 ns step): tau 102.6 clocks (1.13 times the filter's own), ending within 0.15 mV, final level 0.23 mV.
+The plot is run R2's rail start in fast mode at tt (the core and the prefilter extracted, commit
+6eb218b; `python3 -m truldi.recovery` on its samples with `--plot`): tau 82.1 clocks (1.02 times
+the filter's own 80.2), ending within 0.04 mV, final level 0.39 mV. The plot committed before it
+was of `signoff sim closing/recovery.toml recovery_rail_fast --corner tt --samples 0` on commit
+8e7fe73 (resonator_out extracted): tau 102.6 clocks, 1.13 times the own time constant of the counts
+of then, ending within 0.15 mV.
