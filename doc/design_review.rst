@@ -25,7 +25,7 @@ and its state. *Covered* means that every test or run the finding asks for exist
    "R11", "The compensation's bound and its stability for every A > 0", "serious", "Exact charge equations with the virtual-ground parasitics; a buffer on each virtual ground (see R13, R14)", "tests/test_design.py ``test_compensated_resonator`` (bound from A = 200; A = 100 and 150 listed misses), ``test_stable_for_every_positive_gain`` (met since the rewiring), ``test_stable_with_any_set_of_saturated_otas``; recovery runs in doc/recovery.md", "covered"
    "R12", "The buffer's settling was judged on a 5 mV input step; the real event, c12's bottom plate swinging 0.3 V, left 63 uV on Cc at ss_cold and +0.46 dB of gain", "serious", "Buffer tail 44 units (0.436 mA at tt), pair W 90 L 0.35; every switch on a buffer output and each of Cc's four switches is two tgates in parallel", "buffer_loop judges the kick at every corner in both modes: 0.93 uV across Cc at the end of the phase at ss_cold fast, settled to 5 uV in 82.9 of 97.5 ns (doc/blocks.md); filter_fast at ss_cold +0.15 dB against +0.13 dB at tt (schematic, before Cc's switches were doubled), +0.31 dB against +0.19 dB with resonator_out extracted (run A of the README), against +0.46 and +0.10 dB in the review", "covered"
    "R13", "The switched buffer input is a loss that Cc cannot cancel; the module counted only the buffer's gate", "serious", "One buffer on each virtual ground, no switched input; each buffer's gate counted on its virtual ground", "tests/test_design.py ``test_compensated_resonator``: f0 within 0.1% and Q within 1% from A = 200 (stated in the test); at A = 100 f0 -0.16%, Q +1.6% (listed misses)", "covered"
-   "R14", "With one C-integrator OTA saturated the charge model had a growing mode (z = 1.047)", "serious", "One buffer on each virtual ground; Cc searched again (248 and 194 units)", "tests/test_design.py ``test_stable_with_any_set_of_saturated_otas``; ``make recovery`` (doc/recovery.md): the rail start recovers at every corner in both modes (time constant 1.05 to 1.12 times the filter's own, ends within 0.18 mV, within 0.43 mV of the filter's offset); after a 0.8 V burst the output decays with 0.96 to 1.01 times the filter's own time constant at every corner in both modes", "covered"
+   "R14", "With one C-integrator OTA saturated the charge model had a growing mode (z = 1.047)", "serious", "One buffer on each virtual ground; Cc searched again (248 and 194 units)", "tests/test_design.py ``test_stable_with_any_set_of_saturated_otas``; ``make recovery`` (doc/recovery.md) on the drawn core with the prefilter (run R2, commit 6eb218b): the rail start recovers at every corner in both modes (time constant 1.00 to 1.09 times the filter's own, ends within 0.08 mV of the filter's offset); after a 0.8 V burst the output decays with 0.87 to 1.08 times the filter's own time constant at every corner in both modes. Run R1, before the prefilter: 1.05 to 1.12 and 0.96 to 1.01", "covered"
    "R15", "About 1.5% of the tt bandwidth error was unexplained", "moderate", "Budget found with runs on copies (doc/bandwidth_budget.md)", "``make bwbudget`` with the diagnostic patches tests/cases/bw_*.patch; doc/bandwidth_budget.md", "covered"
    "R16", "The pulse fit accepted a short run; its tolerances came from one noise seed; a slow transient biased the gain", "moderate", "The run length checked against the bench's clock count; scatter stated over 80 noise runs; a drift term models the slow transient", "tests/test_fit.py: cut file at 240 of 400 clocks fails, scatter tests (gain over 0.1 dB in 13 of 80 runs: a listed miss, caused by the pulse's position at clock 16), drift cases", "covered"
    "R17", "The pulse fit would read the prefilter's droop and the pulse's own spectrum as a gain loss", "serious", "The fit takes the sampled ``ins`` as its input, so B/A stays the fourth-order switched-capacitor filter, and the chain's figures take the prefilter's response from the same run: the transform of the samples of ``ins`` over that of the continuous pulse at ``in`` (``truldi.fit.prefilter_response``). fc, bandwidth, gain and selectivity are the chain's; B/A's own gain and the prefilter's are printed beside them", "tests/test_fit_prefilter.py: a fourth-order lowpass at 1.25 fc (-0.67 dB at fc) ahead of a known sampled filter, the chain's gain within 0.005 dB, B/A's and the prefilter's apart, a flat input and a misnamed column fail; every whole-filter row of run H (doc/datasheet.md) reads through the prefilter; doc/fit_check.md (the fit against tones at tt and ss_cold)", "covered"
