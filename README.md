@@ -122,13 +122,14 @@ extracted netlist, model); `xschem/truldi.sym` is the core's symbol.
 CI time: the CI run of commit 6df7e6b (run P of doc/datasheet.md, `.ci/run` on a clean clone with
 an empty HOME, 2026-12-23 from 11:53 UTC) took 35 minutes on this 8-core machine and 212.9
 CPU-minutes (user and system, `.ci/run` and its children, which `.ci/run` prints at its end),
-against a budget of 240; the CI run of commit 5fc1c2b (the same benches, with this page's later
-runs recorded) took 216.6 CPU-minutes in 36 minutes. Run K, of commit 3ba34d0, which differs from 6df7e6b in comments and docs
-alone, took 230.6 in 38 minutes, so runs of the same work spread by up to 18 CPU-minutes on this
-shared machine (run H, of commit 72dbab5, took 230.0 and run J, of commit c0271ea, 219.3). On a
-2-core machine 213 to 231 CPU-minutes need at least 107 to 116 minutes, close to CI's 120-minute
-limit; that has not been run. The whole-filter benches run 300 clocks instead of 400
-(doc/convergence.md), which paid for the prefilter. The shares below come from single runs on this machine, so they add up only roughly:
+against a budget of 240. The CI run of commit 5fc1c2b (the same benches; the commits between the two change
+docs, plots and the prefilter post scripts' reading of the mode) took 216.6 CPU-minutes in 36
+minutes. Run K, of commit 3ba34d0, which differs from 6df7e6b in comments and docs alone, took
+230.6 in 38 minutes, so runs of the same work spread by up to 18 CPU-minutes on this shared machine
+(run H, of commit 72dbab5, took 230.0 and run J, of commit c0271ea, 219.3). On a 2-core machine 213
+to 231 CPU-minutes need at least 107 to 116 minutes, close to CI's 120-minute limit; that has not
+been run. The whole-filter benches run 300 clocks instead of 400 (doc/convergence.md), which paid
+for the prefilter. The shares below come from single runs on this machine, so they add up only roughly:
 
 | share | CPU-minutes | from |
 |---|---|---|
