@@ -14,8 +14,11 @@ spec = importlib.util.spec_from_file_location("junctions", ROOT / "layout" / "ju
 junctions = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(junctions)
 
-EXT = (CASES / "junction_small.ext").read_text()
-FLAT = (CASES / "junction_small.spice").read_text()
+_gen = importlib.util.spec_from_file_location("make_junction_case", CASES / "make_junction_case.py")
+_case = importlib.util.module_from_spec(_gen)
+_gen.loader.exec_module(_case)
+EXT = _case.texts()["junction_small.ext"]
+FLAT = _case.texts()["junction_small.spice"]
 # what layout/ports.py writes for the case (tests/test_ports.py)
 GOOD = """.subckt junction_small a bn inp vdd vss
 X0 a inp t vss sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.87 ps=6.87 w=4 l=0.5 nf=2
@@ -34,16 +37,9 @@ def check(tmp_path, capsys, netlist=GOOD, ext=EXT):
     return rc, capsys.readouterr().out
 
 
-def test_case_is_its_generator_output():
-    gen = importlib.util.spec_from_file_location("make_junction_case", CASES / "make_junction_case.py")
-    module = importlib.util.module_from_spec(gen)
-    gen.loader.exec_module(module)
-    for name, text in module.texts().items():
-        assert (CASES / name).read_text() == text
-
-
 def test_known_tail_totals(tmp_path, capsys):
-    ext = junctions.read_ext(CASES / "junction_small.ext")
+    (tmp_path / "case.ext").write_text(EXT)
+    ext = junctions.read_ext(tmp_path / "case.ext")
     assert ext.unit == pytest.approx(0.005)
     assert ext.node("xota.tail") == "t"
     assert ext.diffusion[("t", "n")] == pytest.approx([2.32, 18.32])
@@ -130,10 +126,12 @@ def test_missing_or_garbled_input_fails(tmp_path, capsys, case):
 
 def test_command_line(tmp_path):
     (tmp_path / "x.spice").write_text(GOOD)
-    ok = subprocess.run([sys.executable, str(ROOT / "layout" / "junctions.py"), str(CASES / "junction_small.ext"),
+    (tmp_path / "case.ext").write_text(EXT)
+    (tmp_path / "flat.spice").write_text(FLAT)
+    ok = subprocess.run([sys.executable, str(ROOT / "layout" / "junctions.py"), str(tmp_path / "case.ext"),
                          str(tmp_path / "x.spice")], capture_output=True, text=True)
     assert ok.returncode == 0, ok.stdout
-    bad = subprocess.run([sys.executable, str(ROOT / "layout" / "junctions.py"), str(CASES / "junction_small.ext"),
-                          str(CASES / "junction_small.spice")], capture_output=True, text=True)
+    bad = subprocess.run([sys.executable, str(ROOT / "layout" / "junctions.py"), str(tmp_path / "case.ext"),
+                          str(tmp_path / "flat.spice")], capture_output=True, text=True)
     assert bad.returncode == 1
     assert subprocess.run([sys.executable, str(ROOT / "layout" / "junctions.py")], capture_output=True).returncode == 2

@@ -11,8 +11,11 @@ spec = importlib.util.spec_from_file_location("ports", ROOT / "layout" / "ports.
 ports = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ports)
 
-FLAT = (CASES / "junction_small.spice").read_text()
-EXT = (CASES / "junction_small.ext").read_text()
+_gen = importlib.util.spec_from_file_location("make_junction_case", CASES / "make_junction_case.py")
+_case = importlib.util.module_from_spec(_gen)
+_gen.loader.exec_module(_case)
+EXT = _case.texts()["junction_small.ext"]
+FLAT = _case.texts()["junction_small.spice"]
 SCHEMATIC = ".subckt cell a bn inp vdd vss\n.ends\n"
 
 

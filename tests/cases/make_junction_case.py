@@ -1,6 +1,8 @@
-"""Writes junction_small.ext and junction_small.spice, a small flat extraction in Magic's formats.
+"""The texts of junction_small.ext and junction_small.spice, a small flat extraction in Magic's
+formats, which tests/test_junctions.py and tests/test_ports.py take from texts(); neither file is
+committed.
 
-    python3 tests/cases/make_junction_case.py
+    python3 tests/cases/make_junction_case.py DIR     writes both into DIR, to look at
 
 The cell is an amplifier's tail: a pair of two lvt fingers from a to t, one lvt dummy whose source,
 drain and gate are all t, two current-source fingers from t to vss, and one pfet from a to vdd, with
@@ -12,7 +14,6 @@ and the dummy given the tail's whole diffusion.
 """
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
 CLASSES = 24
 WHOLE = "23200,916"
 HALF = "11600,458"
@@ -78,10 +79,13 @@ def texts():
     return {"junction_small.ext": "\n".join(EXT) + "\n", "junction_small.spice": SPICE}
 
 
-def main():
+def main(argv):
+    if len(argv) != 1:
+        raise SystemExit("usage: python3 tests/cases/make_junction_case.py DIR")
     for name, text in texts().items():
-        (HERE / name).write_text(text)
+        (Path(argv[0]) / name).write_text(text)
 
 
 if __name__ == "__main__":
-    main()
+    import sys
+    main(sys.argv[1:])

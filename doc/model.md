@@ -478,7 +478,7 @@ image 0.74 dB above the AC run (75.81 against 75.07 dB); removing the branches t
 resistors' inner nets takes the AC figure to 74.39 dB, removing those into the amplifiers' inner
 nets to 74.36 dB, and removing both to 73.69 dB (1.38 dB); the remaining 1.10 dB to the model's
 72.59 dB holds the follower's fit at one frequency, its unmeasured wiring, and the resistors' and
-switches' own capacitance, as at tt. There the worst image is 76 to 78 dB down, where the couplings that the lumped sections leave
+switches' own capacitance, as at tt. At ss_cold and ss_hot the worst image is 76 to 78 dB down, where the couplings that the lumped sections leave
 out (between the resistors' inner nets, into the amplifiers' inner nets) weigh most, and where the
 bench itself read the worst image about 0.7 dB high at ss_cold (above). At ss_hot in the slow mode the worst image is
 2 fclk + fc, which the bench reads with 1 to 2 dB of scatter. With the outputs stepped, section a's
