@@ -116,8 +116,8 @@ extension.
 
 Every row of the specification, at the four locked corners and under mismatch, from run H: the CI
 run (`.ci/run`) on a clean clone of commit 72dbab5 with an empty HOME, 2026-12-23 from 07:35 UTC,
-on this 8-core machine. Every configuration but `signoff/truldi.toml` ended SIGNOFF PASS; the whole
-filter's ended SIGNOFF OPEN, because the project's own row aaf_model_agreement is not met and
+on this 8-core machine. The gain rows are small-signal figures. Every configuration but
+`signoff/truldi.toml` ended SIGNOFF PASS; the whole filter's ended SIGNOFF OPEN, because the project's own row aaf_model_agreement is not met and
 stands in `signoff/pending` (below). Every locked row is met. The table was generated with
 `python3 -m truldi.results` from the run's `build/signoff/truldi/spec/values.csv`. It gives the
 worst figure at each corner against the limit. For the mismatch rows it gives ten fixed-seed
@@ -359,7 +359,8 @@ negligible load.
 0.011% at 200 mV peak, 0.034% at 300 mV, 0.25% at 400 mV and 0.84% at 500 mV, at tt in the fast mode
 (`make system-thd`, build/system/thd, commit ff4c823, the drawn core and prefilter extracted). At
 500 mV the centre gain has compressed by about 0.3 dB from its small-signal value, so the largest input
-for 1% THD is about 500 mV peak; the output then swings about 490 mV around agnd.
+for 1% THD is about 500 mV peak; the output then swings about 490 mV around agnd. This was run at
+tt only. At ss_cold the centre gain grows faster with the input (see Clock duty cycle).
 
 **Supply rejection.** A 10 mV ripple on vdd at the centre reaches the output 1.6 dB down, and
 one at fclk - fc, which folds onto the centre, 23.7 dB down (run Q of doc/system.md, tt, the core
@@ -378,8 +379,11 @@ from every band k fclk +- fc up to 10 GHz, design review R21).
 
 **Clock duty cycle.** The clock must be high for 35% to 52.5% of its period. The gain at the
 centre rises with the duty cycle: at ss_cold it reads +0.81 dB at 52.5% and misses its row at 55%
-(+1.10 dB; run Q of doc/system.md, with the prefilter). The lower bound comes from the runs before
-the prefilter was placed.
+(+1.10 dB; run Q of doc/system.md, with the prefilter). These gains are small-signal figures. At
+ss_cold the centre gain grows with the input, and with the clock high for 52.5% of its period an
+input of three 100 mV tones at the centre and the centre +-100 kHz (300 mV peak) takes it past
++1 dB, failing the limit of gain_fast. The lower bound comes from the runs before the prefilter
+was placed.
 
 ## When the output is valid
 
