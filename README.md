@@ -128,11 +128,12 @@ minutes. Run K, of commit 3ba34d0, which differs from 6df7e6b in comments and do
 230.6 in 38 minutes, so runs of the same work spread by up to 18 CPU-minutes on this shared machine
 (run H, of commit 72dbab5, took 230.0 and run J, of commit c0271ea, 219.3). The CI run of commit
 6de0722 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24 from 02:21 UTC) took 240.4
-CPU-minutes in 39 minutes, with the same verdicts: over the budget of 240, and 19.2 more than the CI
-run of commit ff710d1 (221.2), from which it differs in docs alone. Runs of the same work thus spread
-by up to 28 CPU-minutes, and the whole check stands at its budget; the miss stands in
-`signoff/pending` (ci_cpu_time). On a 2-core machine 213 to 240 CPU-minutes need at least 107 to 120
-minutes, up to CI's 120-minute limit; that has not been run. The whole-filter benches run 300 clocks
+CPU-minutes in 39 minutes, and that of commit 5b830e5 (from 03:05 UTC) 269.5 in 44 minutes, with
+the same verdicts. Both are over the budget of 240. Neither commit changes a bench, a netlist or a
+test from ff710d1 (221.2 CPU-minutes), so runs of the same work spread from 213 to 270 CPU-minutes
+on this shared machine, and the whole check does not hold its budget with any margin; the miss
+stands in `signoff/pending` (ci_cpu_time). On a 2-core machine 213 to 270 CPU-minutes need at least
+107 to 135 minutes, past CI's 120-minute limit at the top of that spread; that has not been run. The whole-filter benches run 300 clocks
 instead of 400 (doc/convergence.md), which paid for the prefilter. The shares below come from
 single runs on this machine, so they add up only roughly:
 
