@@ -38,4 +38,4 @@ stand in ``signoff/pending``.
    "R24", "The undrawn half's estimated loads and the design constants were far from the drawn ones (virtual grounds 708 fF against 60 fF)", "moderate", "resonator_in drawn; ``truldi.extracted`` writes ``truldi/parasitics.py`` from both extractions (``make parasitics-check`` fails when it is not the build's); the design module's virtual-ground parasitic is 0.22 to 0.28 Ck by integrator (was 0.12), ota_loop's loads take the extracted output and bottom-plate wiring, and Cc is searched again: 266 and 207 units (were 248 and 194), both arrays redrawn; on the wiring of the ripple's redraw the search returns the drawn 266 and 213 units", "tests/test_extracted.py, tests/test_loads.py; tests/test_design.py at A = 100, 150, 200: f0 within 0.1% and Q within 1% from A = 200 (listed misses: A = 150 for resonator_out, Q +1.03%; resonator_in at A = 100 with the buffer's gain error, Q +1.26% against 1.2%); the design's bandwidth need rises to 37.8 MHz (8.1 times the clock, a listed miss of ``test_required_bandwidth_within_eight_clocks``) and ota_loop's slowest case asks 31.0 MHz against the OTA's 31.1 MHz at tt (ota_loop on commit ac65197; 26.2 MHz at ss_hot with the earlier loads, commit a6d25fb), which stands in ``signoff/pending``; the filter rows hold at every corner (the CI run of commit 52ae19a: gain +0.55 dB at ss_cold is the nearest its limit)", "covered"
    "R25", "Merging fingers gave the OTA's tail nodes about three times their junction area", "low", "layout/ports.py takes each finger's drain and source from Magic's ``.ext``; layout/junctions.py checks every node's totals after each extraction in ``make layout``", "tests/test_ports.py, tests/test_junctions.py (a small generated case); ``make layout`` runs layout/junctions.py on both resonators", "covered"
    "R26", "The build read none of Magic's warnings; the pins sat behind clock lines; bcc ran between both outputs", "low", "layout/magic_log.py reads every Magic log against layout/magic_warnings.txt (each accepted warning with its reason) and fails on any other; antenna rules by Magic's antennacheck on every drawn block (``make layout-rules``, in ``make test``); pins on the blocks' edges; bcc beside vss, away from both outputs", "tests/test_magic_log.py, tests/test_rules.py (a planted antenna case); bcc to v2 24 fF and to l2o 26 fF (doc/failures.md); density is not judged on a block and stands in ``signoff/pending``", "covered"
-   "R27", "The datasheet's gains are small-signal; at ss_cold, clock high 52.5%, three 100 mV tones take the centre gain past +1 dB", "moderate", "Stated in the datasheet: Results, Largest input, Clock duty cycle", "None: documents only", "covered"
+   "R27", "The datasheet's gains are small-signal; at ss_cold, clock high 52.5%, three 100 mV tones take the centre gain past +1 dB", "moderate", "Stated in the datasheet: Results, Largest input, Clock duty cycle", "None: documents only; no bench runs the three-tone case", "covered"

@@ -126,16 +126,17 @@ against a budget of 240. The CI run of commit 5fc1c2b (the same benches; the com
 docs, plots and the prefilter post scripts' reading of the mode) took 216.6 CPU-minutes in 36
 minutes. Run K, of commit 3ba34d0, which differs from 6df7e6b in comments and docs alone, took
 230.6 in 38 minutes, so runs of the same work spread by up to 18 CPU-minutes on this shared machine
-(run H, of commit 72dbab5, took 230.0 and run J, of commit c0271ea, 219.3). The CI run of commit
-6de0722 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24 from 02:21 UTC) took 240.4
-CPU-minutes in 39 minutes, and that of commit 5b830e5 (from 03:05 UTC) 269.5 in 44 minutes, with
-the same verdicts. Both are over the budget of 240. Neither commit changes a bench, a netlist or a
-test from ff710d1 (221.2 CPU-minutes), so runs of the same work spread from 213 to 270 CPU-minutes
-on this shared machine, and the whole check does not hold its budget with any margin; the miss
-stands in `signoff/pending` (ci_cpu_time). On a 2-core machine 213 to 270 CPU-minutes need at least
-107 to 135 minutes, past CI's 120-minute limit at the top of that spread; that has not been run. The whole-filter benches run 300 clocks
-instead of 400 (doc/convergence.md), which paid for the prefilter. The shares below come from
-single runs on this machine, so they add up only roughly:
+(run H, of commit 72dbab5, took 230.0 and run J, of commit c0271ea, 219.3). The CI runs of
+commits 6de0722, 5b830e5 and 700f9f4 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24 from
+02:21, 03:05 and 03:56 UTC) took 240.4, 269.5 and 282.5 CPU-minutes in 39, 44 and 47 minutes, with
+the same verdicts: all three over the budget of 240. None of these commits changes a bench, a
+netlist or a test from ff710d1 (221.2 CPU-minutes), and the same pytest run took 329, 371 and 432 s
+in them, so this shared machine slowed from run to run; runs of the same work spread from 213 to 283
+CPU-minutes, and the whole check does not hold its budget. The miss stands in `signoff/pending`
+(ci_cpu_time). On a 2-core machine 213 to 283 CPU-minutes need at least 107 to 142 minutes, past
+CI's 120-minute limit at the top of that spread; that has not been run. The whole-filter benches
+run 300 clocks instead of 400 (doc/convergence.md), which paid for the prefilter. The shares below
+come from single runs on this machine, so they add up only roughly:
 
 | share | CPU-minutes | from |
 |---|---|---|

@@ -115,22 +115,23 @@ extension.
 ## Results
 
 Every row of the specification, at the four locked corners and under mismatch, from run H: the CI
-run (`.ci/run`) on a clean clone of commit 72dbab5 with an empty HOME, 2026-12-23 from 07:35 UTC,
-on this 8-core machine. The gain rows are small-signal figures. Every configuration but
-`signoff/truldi.toml` ended SIGNOFF PASS; the whole filter's ended SIGNOFF OPEN, because the project's own row aaf_model_agreement is not met and
-stands in `signoff/pending` (below). Every locked row is met. The table was generated with
-`python3 -m truldi.results` from the run's `build/signoff/truldi/spec/values.csv`. It gives the
-worst figure at each corner against the limit. For the mismatch rows it gives ten fixed-seed
-samples at tt, in which every capacitor unit and every device of the core draws its own mismatch.
-Whole-filter figures are simulated on the whole core and the prefilter extracted from their layout
-(capacitance only, `make layout-top`), with the prefilter in the signal path, so the gain, centre,
-bandwidth and selectivity are those of the chain from the pin `in` (design review R17). The model's
-rows read the extracted capacitors and take each block's gain, bandwidth and DC curve from block
-runs of the leaf schematics at the same corner. signoff itself labels the filter's figures
-"configured netlists" and the model's "schematic", because the amplifiers' own benches are
-netlists. A "-" in a corner column of a mismatch row means that the row is judged on its samples
-alone. Run F, which older records cite, is the CI run of commit 52ae19a, before the prefilter and
-the ripple redraw; run E is that of commit 761758c, when resonator_out alone was drawn.
+run (`.ci/run`) on a clean clone of commit 72dbab5 with an empty HOME, 2026-12-23 from 07:35 UTC, on
+this 8-core machine. The gain rows are small-signal figures. Every configuration but
+`signoff/truldi.toml` ended SIGNOFF PASS; the whole filter's ended SIGNOFF OPEN, because the
+project's own row aaf_model_agreement is not met and stands in `signoff/pending` (below). Every
+locked row is met. The table was generated with `python3 -m truldi.results` from the run's
+`build/signoff/truldi/spec/values.csv`. It gives the worst figure at each corner against the limit.
+For the mismatch rows it gives ten fixed-seed samples at tt, in which every capacitor unit and every
+device of the core draws its own mismatch. Whole-filter figures are simulated on the whole core and
+the prefilter extracted from their layout (capacitance only, `make layout-top`), with the prefilter
+in the signal path, so the gain, centre, bandwidth and selectivity are those of the chain from the
+pin `in` (design review R17). The model's rows read the extracted capacitors and take each block's
+gain, bandwidth and DC curve from block runs of the leaf schematics at the same corner. signoff
+itself labels the filter's figures "configured netlists" and the model's "schematic", because the
+amplifiers' own benches are netlists. A "-" in a corner column of a mismatch row means that the row
+is judged on its samples alone. Run F, which older records cite, is the CI run of commit 52ae19a,
+before the prefilter and the ripple redraw; run E is that of commit 761758c, when resonator_out
+alone was drawn.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | mismatch (tt) | source | run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -377,13 +378,13 @@ within 0.6 dB of unity, so the input-referred noise is about the same, 3.1 uV/rt
 the band at tt. The prefilter adds 0.29% to 0.57% of that power (row aaf_noise, its density folded
 from every band k fclk +- fc up to 10 GHz, design review R21).
 
-**Clock duty cycle.** The clock must be high for 35% to 52.5% of its period. The gain at the
-centre rises with the duty cycle: at ss_cold it reads +0.81 dB at 52.5% and misses its row at 55%
-(+1.10 dB; run Q of doc/system.md, with the prefilter). These gains are small-signal figures. At
-ss_cold the centre gain grows with the input, and with the clock high for 52.5% of its period an
-input of three 100 mV tones at the centre and the centre +-100 kHz (300 mV peak) takes it past
-+1 dB, failing the limit of gain_fast. The lower bound comes from the runs before the prefilter
-was placed.
+**Clock duty cycle.** The clock must be high for 35% to 52.5% of its period. The gain at the centre
+rises with the duty cycle: at ss_cold it reads +0.81 dB at 52.5% and misses its row at 55% (+1.10
+dB; run Q of doc/system.md, with the prefilter). These gains are small-signal figures. At ss_cold
+the centre gain grows with the input, and with the clock high for 52.5% of its period an input of
+three 100 mV tones at the centre and the centre +-100 kHz (300 mV peak) takes it past +1 dB, failing
+the limit of gain_fast; no bench of the project runs that case. The lower bound comes from the runs
+before the prefilter was placed.
 
 ## When the output is valid
 
